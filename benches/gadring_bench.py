@@ -1,0 +1,368 @@
+"""Shared parts of Gadring's command benches.
+
+A bench point is one ngspice transient of the whole gadring_analog (both rings, the bias and both
+buffers, counter clock pins loaded with 20 fF) at one temperature and supply. The rings start from
+an operating point with both enables high and the bias node settled; an initial condition on each
+ring's tap breaks the ring's symmetric DC point. The point measures each ring's mean period over a
+fixed count of whole cycles of its buffered clock, and turns the periods into the counts that
+gadring_ctrl's counters would give (both tring edges, floor, saturation at 4095).
+
+Readings come from the RTL correction itself (rtl/gadring_corr.sv run in Icarus by tb/run_corr.sh);
+the trims are derived here the production way, with the RTL's own fixed-point D.
+
+Signoff supplies, for each corner and sample: SIGNOFF_HEADER (models, seed, .temp, .param vdd),
+SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (this run's folder), SIGNOFF_VDD and SIGNOFF_TEMP.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "rtl" / "gadring_params.svh"
+
+COUNT_MAX = 4095            # 12-bit saturating counters (DR3)
+S_GATE_S = 16e-6            # supply gate: exactly 16 bench clocks of 1 MHz
+WINDOW_MAX_US = 14.0        # DR1: the window may last at most 14 us anywhere
+T_TRIM = 27.0               # production trims at 27 C alone
+V_TRIM = (1.14, 1.26)       # slope trim from these two supplies
+V_OFFSET = 1.2              # offset trim at this supply
+SKIP_Z, COUNT_Z = 3, 5      # zring cycles: skipped after start, then measured
+SKIP_T, COUNT_T = 6, 10     # tring cycles: skipped after start, then measured
+F_Z_LEAST = 40e6            # the slowest rings that a first point allows for (its stop time)
+F_T_LEAST = 60e6
+# Integration: trapezoidal with steps of at most 20 ps. Gear's damping, and trapezoidal steps left
+# to the truncation-error control alone, lengthened a test ring's period by 0.3 to 0.6 %; at
+# 20 ps the error was 4e-4 against 2 ps steps, and it is the same at every point of a run.
+TRAN_OPTIONS = ".option method=trap reltol=1e-4"
+TRAN_TMAX = "20p"
+CLOCK_LOAD = "20f"          # counter clock pin load (architecture: at least 20 fF)
+# Temperature code: signed 16 bits, LSB 2^-7 C. Trim pins: trim_offset signed 20 bits, LSB 2^-6 count;
+# trim_slope signed 16 bits, LSB 2^-12 count per supply-code LSB.
+TEMP_LSB_C = 2.0 ** -7
+OFFSET_BITS, OFFSET_FRAC = 20, 6
+SLOPE_BITS, SLOPE_FRAC = 16, 12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"bench error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def params():
+    """The design constants of rtl/gadring_params.svh, by name (integers)."""
+    found = dict(re.findall(r"localparam\s+(?:(?:int|integer|logic|bit|signed|unsigned|\[[^\]]*\])\s+)*(\w+)\s*=\s*(-?\d+)", PARAMS.read_text()))
+    names = ("W_Z", "S_NOM", "Q_Q", "G_Q", "H_Q", "N_FLOOR", "S_FLOOR", "TRIM_OFFSET_NOM", "TRIM_SLOPE_NOM")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{PARAMS} lacks {', '.join(missing)}")
+    return {name: int(found[name]) for name in names}
+
+
+def environment():
+    """The corner and sample this run simulates, from signoff's variables."""
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff variable {missing} is not set: run this bench through signoff")
+
+
+def analog_instance(supply_node="vdd"):
+    """The whole analog part, with its counter clock loads, as the benches instantiate it."""
+    return "\n".join([
+        f"xdut {supply_node} 0 en_t en_z t_clk z_clk gadring_analog",
+        f"cl_t t_clk 0 {CLOCK_LOAD}",
+        f"cl_z z_clk 0 {CLOCK_LOAD}",
+    ])
+
+
+def includes(env):
+    return "\n".join([
+        f".include {env['header']}",
+        "{temp_line}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'gadring_core.spice'}",
+        f".include {ROOT / 'spice' / 'gadring_analog.spice'}",
+    ])
+
+
+def point_deck(env, temp, vdd, title, stop_ns):
+    """A deck that measures both rings' mean periods at one temperature and supply."""
+    lines = [
+        f"* {title}",
+        includes(env).replace("{temp_line}", f".temp {temp}"),
+        TRAN_OPTIONS,
+        f"vsup vdd 0 {vdd}",
+        f"ven_t en_t 0 {vdd}",
+        f"ven_z en_z 0 {vdd}",
+        analog_instance(),
+        "* break the rings' symmetric operating point: each tap starts low",
+        ".ic v(xdut.t_osc)=0 v(xdut.z_osc)=0",
+        ".save v(t_clk) v(z_clk) i(vsup)",
+        ".control",
+        f"tran 50p {stop_ns:.1f}n 0 {TRAN_TMAX}",
+        f"meas tran tz0 when v(z_clk)={vdd / 2} rise={SKIP_Z}",
+        f"meas tran tz1 when v(z_clk)={vdd / 2} rise={SKIP_Z + COUNT_Z}",
+        f"meas tran tt0 when v(t_clk)={vdd / 2} rise={SKIP_T}",
+        f"meas tran tt1 when v(t_clk)={vdd / 2} rise={SKIP_T + COUNT_T}",
+        "meas tran iavg avg i(vsup) from=tz0 to=tz1",
+        "echo point_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_text, name, folder, temp):
+    """Runs one deck in this run's folder; returns its measures. Any error, failed measure or wrong
+    temperature stops the bench."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if bad:
+        raise BenchError(f"{deck}: {bad[0].strip()}")
+    seen = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
+    if not seen or any(abs(float(t) - temp) > 1e-6 for t in seen):
+        raise BenchError(f"{deck}: ran at {seen or 'no temperature'}, not {temp} C")
+    if "point_done" not in text:
+        raise BenchError(f"{deck}: the run did not reach its end")
+    values = {}
+    for key, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        values[key.lower()] = float(value)
+    return values
+
+
+def counts(t_z, t_t, p):
+    """Counts as gadring_ctrl forms them: N = tring edges (both) in W_Z zring cycles, S = zring
+    cycles in the 16 us gate; unfloored values too."""
+    n_real = 2.0 * p["W_Z"] * t_z / t_t
+    s_real = S_GATE_S / t_z
+    return {
+        "n_real": n_real, "s_real": s_real,
+        "n": min(int(math.floor(n_real)), COUNT_MAX),
+        "s": min(int(math.floor(s_real)), COUNT_MAX),
+        "window_us": p["W_Z"] * t_z * 1e6,
+    }
+
+
+def measure(env, temp, vdd, p, tag, guess=None):
+    """One bench point: periods, frequencies, counts, window and supply current. The run lasts
+    each ring's counted cycles plus one, at half again its period at a point measured before
+    (guess), or at the slowest rings allowed for."""
+    name = f"pt_{tag}_{temp:g}C_{vdd:.3f}V".replace("-", "m")
+    t_z = 1.5 * guess["t_z"] if guess else 1.0 / F_Z_LEAST
+    t_t = 1.5 * guess["t_t"] if guess else 1.0 / F_T_LEAST
+    stop_ns = 5.0 + max((SKIP_Z + COUNT_Z + 1) * t_z, (SKIP_T + COUNT_T + 1) * t_t) * 1e9
+    values = run_ngspice(point_deck(env, temp, vdd, f"Gadring point {temp} C {vdd} V", stop_ns), name, env["dir"], temp)
+    t_z = (values["tz1"] - values["tz0"]) / COUNT_Z
+    t_t = (values["tt1"] - values["tt0"]) / COUNT_T
+    if not (t_z > 0 and t_t > 0):
+        raise BenchError(f"{name}: no period measured")
+    point = counts(t_z, t_t, p)
+    point.update({"temp": temp, "vdd": vdd, "f_t_mhz": 1e-6 / t_t, "f_z_mhz": 1e-6 / t_z, "t_z": t_z, "t_t": t_t,
+                  "power_uw": -values["iavg"] * vdd * 1e6})
+    return point
+
+
+def check_window(points):
+    """DR1: a point whose window exceeds 14 us fails the bench."""
+    worst = max(point["window_us"] for point in points)
+    print(f"window_us = {worst:.4f}")
+    if worst > WINDOW_MAX_US:
+        raise BenchError(f"window of {worst:.3f} us exceeds {WINDOW_MAX_US} us")
+
+
+# ---- the correction's arithmetic, as the RTL does it (for the trims only) ----
+
+def d_code(n, s, slope, p):
+    """D in LSB 2^-6 count, with the RTL's shifts (arithmetic, floor)."""
+    ds = s - p["S_NOM"]
+    return (n << 6) + ((slope * s) >> 6) + ((p["Q_Q"] * ds * ds) >> 14)
+
+
+def clamp_signed(value, bits):
+    high = (1 << (bits - 1)) - 1
+    return max(-high - 1, min(high, value))
+
+
+def derive_trims(low, high, mid, p):
+    """Production trims at 27 C: the slope so that D(1.14 V) = D(1.26 V), the Q term included;
+    then the offset C27 = D at 1.2 V with that quantised slope."""
+    if high["s"] == low["s"]:
+        raise BenchError("the supply code did not move between the slope-trim supplies")
+    q_low = p["Q_Q"] * (low["s"] - p["S_NOM"]) ** 2 / 2.0 ** 20
+    q_high = p["Q_Q"] * (high["s"] - p["S_NOM"]) ** 2 / 2.0 ** 20
+    k = -((high["n"] - low["n"]) + (q_high - q_low)) / (high["s"] - low["s"])
+    slope = clamp_signed(int(round(k * 2 ** SLOPE_FRAC)), SLOPE_BITS)
+    offset = clamp_signed(d_code(mid["n"], mid["s"], slope, p), OFFSET_BITS)
+    return {"trim_offset": offset, "trim_slope": slope, "k": k}
+
+
+def readings(vectors, folder, tag="corr"):
+    """Runs the RTL correction in Icarus on (n, s, trim_offset, trim_slope) vectors; returns C."""
+    infile = folder / f"{tag}_in.txt"
+    outfile = folder / f"{tag}_out.txt"
+    infile.write_text("".join(f"{n} {s} {off} {slope}\n" for n, s, off, slope in vectors))
+    result = subprocess.run(["bash", str(ROOT / "tb" / "run_corr.sh"), str(infile), str(outfile)],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the RTL correction did not run: {result.stdout[-400:]}{result.stderr[-400:]}")
+    codes = [int(line.split()[0]) for line in outfile.read_text().splitlines() if line.strip()]
+    if len(codes) != len(vectors):
+        raise BenchError(f"the RTL correction gave {len(codes)} readings for {len(vectors)} vectors")
+    return [code * TEMP_LSB_C for code in codes]
+
+
+def trim_points(env, p, tag="trim"):
+    """The three production trim conversions at 27 C, as bench points."""
+    mid = measure(env, T_TRIM, V_OFFSET, p, tag)
+    low = measure(env, T_TRIM, V_TRIM[0], p, tag, mid)
+    high = measure(env, T_TRIM, V_TRIM[1], p, tag, mid)
+    return low, high, mid
+
+
+def main(body):
+    """Runs a bench body; any BenchError fails the bench with its message."""
+    try:
+        body()
+    except BenchError as error:
+        fail(str(error))
+
+
+# ---- one full conversion: gadring_ctrl in Icarus (ngspice d_cosim) against the transistors ----
+
+CLK_PERIOD_US = 1.0          # 1 MHz bench clock
+CLK_FIRST_EDGE_US = 0.5      # first rising edge of clk
+START_EDGE = 1               # start is sampled at this clk rising edge (counted from 0)
+START_SETUP_NS = 10.0        # start rises this long before that edge, as a host register would
+RIPPLE_PP = 0.060            # 60 mV peak-to-peak square ripple
+RIPPLE_HZ = 17e6             # at 17 MHz
+RIPPLE_EDGE = 200e-12        # with 200 ps edges
+SOURCE_OHM = 1.0             # through a 1 ohm source
+
+
+def cosim_wrapper(trims):
+    """The Verilog top that ngspice runs: gadring_ctrl with its trim pins tied to this run's trims,
+    printing each result with its time."""
+    return f"""`timescale 1ns/1ps
+// Written by benches/gadring_bench.py for one co-simulated conversion; not a project source.
+module gadring_cosim_top(input clk, input rst_n, input en, input start, input t_clk, input z_clk,
+                         output en_t, output en_z, output valid, output timeout);
+  wire [11:0] code_n, code_s;
+  wire signed [15:0] temp;
+  wire ovf, sovf;
+  gadring_ctrl u_ctrl(.clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
+                      .trim_offset({trims['trim_offset']}), .trim_slope({trims['trim_slope']}),
+                      .en_t(en_t), .en_z(en_z), .code_n(code_n), .code_s(code_s), .temp(temp),
+                      .valid(valid), .ovf(ovf), .sovf(sovf), .timeout(timeout));
+  always @(posedge start) $strobe("cosim_start t_ns=%0.4f", $realtime);
+  always @(posedge valid) $strobe("cosim_valid t_ns=%0.4f code_n=%0d code_s=%0d temp=%0d ovf=%0d sovf=%0d", $realtime, code_n, code_s, temp, ovf, sovf);
+  always @(posedge timeout) $strobe("cosim_timeout t_ns=%0.4f", $realtime);
+endmodule
+"""
+
+
+def compile_cosim(folder, trims):
+    top = folder / "gadring_cosim_top.sv"
+    top.write_text(cosim_wrapper(trims))
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "gadring_cosim_top",
+                             "-o", "gadring_cosim.vvp", top.name, *sources],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr[-600:]}")
+
+
+def cosim_deck(env, temp, vdd, ripple, title):
+    """One conversion from idle: clk at 1 MHz, start rising 10 ns before the edge that samples it,
+    supply through 1 ohm, square ripple optional."""
+    period = CLK_PERIOD_US * 1e-6
+    first = CLK_FIRST_EDGE_US * 1e-6
+    start_rise = first + START_EDGE * period - START_SETUP_NS * 1e-9
+    stop = first + (START_EDGE + 21) * period
+    if ripple:
+        half = 0.5 / RIPPLE_HZ
+        source = (f"vsrc vsrc 0 pulse({vdd - RIPPLE_PP / 2} {vdd + RIPPLE_PP / 2} 0 {RIPPLE_EDGE} {RIPPLE_EDGE} "
+                  f"{half - RIPPLE_EDGE} {1 / RIPPLE_HZ})")
+    else:
+        source = f"vsrc vsrc 0 {vdd}"
+    lines = [
+        f"* {title}",
+        includes(env).replace("{temp_line}", f".temp {temp}"),
+        TRAN_OPTIONS,
+        source,
+        f"rsrc vsrc vdd {SOURCE_OHM}",
+        f"vclk clk_a 0 pulse(0 {vdd} {first - 0.5 * period} 1n 1n {0.5 * period - 1e-9} {period})",
+        f"vrst rst_a 0 pwl(0 0 100n 0 101n {vdd})",
+        f"ven en_a 0 {vdd}",
+        f"vstart start_a 0 pwl(0 0 {start_rise} 0 {start_rise + 1e-9} {vdd} {start_rise + 0.9 * period} {vdd} "
+        f"{start_rise + 0.9 * period + 1e-9} 0)",
+        analog_instance(),
+        f".model to_d adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model to_a dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        "abr_in [clk_a rst_a en_a start_a t_clk z_clk] [clk rst_n en start t_clk_d z_clk_d] to_d",
+        ".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"gadring_cosim.vvp\"]",
+        "actrl [clk rst_n en start t_clk_d z_clk_d] [en_t_d en_z_d valid timeout] ctrl",
+        "abr_out [en_t_d en_z_d] [en_t en_z] to_a",
+        ".save v(t_clk) v(z_clk) v(en_t) i(vsrc)",
+        ".control",
+        f"tran 50p {stop * 1e6:.3f}u 0 {TRAN_TMAX}",
+        "meas tran iavg avg i(vsrc)",
+        "echo point_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def conversion(env, temp, vdd, trims, ripple, tag):
+    """Runs one co-simulated conversion; returns its time, codes and reading."""
+    compile_cosim(env["dir"], trims)
+    name = f"conv_{tag}"
+    deck = cosim_deck(env, temp, vdd, ripple, f"Gadring conversion {tag} {temp} C {vdd} V")
+    deck_path = env["dir"] / f"{name}.sp"
+    deck_path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env["dir"], capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (env["dir"] / f"{name}.log").write_text(text)
+    if result.returncode != 0 or "point_done" not in text:
+        raise BenchError(f"{deck_path}: ngspice exited {result.returncode} before the end")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|simulation\(s\) aborted", line)]
+    if bad:
+        raise BenchError(f"{deck_path}: {bad[0].strip()}")
+    seen = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
+    if not seen or any(abs(float(t) - temp) > 1e-6 for t in seen):
+        raise BenchError(f"{deck_path}: ran at {seen or 'no temperature'}, not {temp} C")
+    if re.search(r"cosim_timeout", text):
+        raise BenchError(f"{deck_path}: the conversion ended in timeout")
+    start = re.search(r"cosim_start t_ns=([\d.]+)", text)
+    valid = re.search(r"cosim_valid t_ns=([\d.]+) code_n=(\d+) code_s=(\d+) temp=(-?\d+) ovf=(\d) sovf=(\d)", text)
+    if not start or not valid:
+        raise BenchError(f"{deck_path}: no {'start' if not start else 'valid result'} seen")
+    return {
+        "time_us": (float(valid.group(1)) - float(start.group(1))) / 1000.0,
+        "code_n": int(valid.group(2)), "code_s": int(valid.group(3)),
+        "reading_c": int(valid.group(4)) * TEMP_LSB_C,
+        "ovf": int(valid.group(5)), "sovf": int(valid.group(6)),
+    }

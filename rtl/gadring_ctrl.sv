@@ -1,0 +1,286 @@
+// Gadring conversion control: FSM, supply gate, window, counters, timeout and correction.
+//
+// Clock domains: clk (bench clock, 1 MHz), z_clk (zring, up to 120 MHz), t_clk (tring, up to
+// 250 MHz, both edges counted: a posedge and a negedge counter, each with its own synchronisers).
+// Crossings:
+//   clk -> rings : clr_n, a clk register, clears every ring-domain register asynchronously (so a
+//                  dead ring is cleared too) and is released through a two-flop reset synchroniser
+//                  in each ring domain; gate and win_req are levels from clk registers, taken in
+//                  through three-flop synchronisers, one flop more than the reset synchroniser, so
+//                  the counters are out of reset before a gate or window edge can reach them.
+//   z -> t       : win_z, a z_clk register, through three-flop synchronisers (posedge, negedge).
+//   rings -> clk : done_z and the four acknowledgement flags (each set once a conversion: its one
+//                  toggle after the clear) through two-flop synchronisers; the counts are captured
+//                  in clk at the falling clk edge in the middle of cycle 17, when they have stood
+//                  still for at least 0.5 us, and are used only if every flag was seen by cycle 17.
+//
+// Cycles (1 MHz clk): -1 rings on (from idle only); 0 trims sampled, counters cleared; 1 to 16
+// supply gate; 1 window opens in z_clk, lasts W_Z z_clk cycles; 17 counts still, flags checked,
+// correction; 18 result registered with valid (or timeout), and cycle 0 of the next conversion if
+// start and en were high at the end of cycle 17.
+`timescale 1ns/1ps
+module gadring_ctrl (
+    input  logic        clk,          // bench clock, 1 MHz
+    input  logic        rst_n,        // asynchronous reset, active low: aborts at once
+    input  logic        en,           // enable; low stops after the current conversion
+    input  logic        start,        // level: high in idle starts, high at cycle 17 continues
+    input  logic        t_clk,        // tring clock (buffered)
+    input  logic        z_clk,        // zring clock (buffered)
+    input  logic [19:0] trim_offset,  // signed, C27, LSB 2^-6 count
+    input  logic [15:0] trim_slope,   // signed, k, LSB 2^-12 count per supply-code LSB
+    output logic        en_t,         // tring on
+    output logic        en_z,         // zring and bias on
+    output logic [11:0] code_n,       // N, tring edges in W_Z zring cycles, saturating
+    output logic [11:0] code_s,       // S, zring cycles in 16 clk, saturating
+    output logic [15:0] temp,         // signed, LSB 2^-7 C
+    output logic        valid,        // one clk cycle with each new result
+    output logic        ovf,          // N saturated (true count above 4095)
+    output logic        sovf,         // S saturated (true count above 4095)
+    output logic        timeout       // one clk cycle: conversion ended without a valid result
+);
+`include "gadring_params.svh"
+
+    localparam int WB = $clog2(W_Z + 1);  // window counter bits
+
+    // ---------------------------------------------------------------- clk domain
+    logic [1:0] rst_sync;                 // reset: asynchronous assertion, synchronous release
+    logic       rst_c_n;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    assign rst_c_n = rst_sync[1];
+
+    typedef enum logic [1:0] {IDLE, SETTLE, RUN} state_t;
+    state_t      state;
+    logic [4:0]  cyc;                     // cycle 0 to 17 in RUN
+    logic        on;                      // rings and bias on
+    logic        clr_n;                   // ring-domain clear, low in idle, cycle -1 and cycle 0
+    logic        gate;                    // supply gate, cycles 1 to 16
+    logic        win_req;                 // window request, cycles 1 to 17
+    logic signed [19:0] off_r;            // trims sampled at cycle 0
+    logic signed [15:0] slope_r;
+
+    // flags from the ring domains, two-flop synchronisers
+    logic       done_z, ack_po, ack_pc, ack_no, ack_nc;
+    logic [4:0] flag_s1, flag_s2;
+    logic       flags_ok;
+
+    // counts captured at the falling clk edge in cycle 17
+    logic [11:0] np_cnt, nn_cnt, s_cnt;   // ring-domain counters
+    logic        sovf_z;
+    logic [11:0] np_c, nn_c, s_c;
+    logic        sovf_c;
+    logic [12:0] n_sum;
+    logic [11:0] n_sat;
+    logic        n_ovf;
+    logic signed [15:0] temp_c;
+    logic        result_ok;
+
+    always_ff @(posedge clk or negedge rst_c_n)
+        if (!rst_c_n) begin
+            flag_s1 <= '0;
+            flag_s2 <= '0;
+        end else begin
+            flag_s1 <= {done_z, ack_po, ack_pc, ack_no, ack_nc};
+            flag_s2 <= flag_s1;
+        end
+    assign flags_ok = &flag_s2;
+
+    always_ff @(negedge clk or negedge rst_c_n)
+        if (!rst_c_n) begin
+            np_c   <= '0;
+            nn_c   <= '0;
+            s_c    <= '0;
+            sovf_c <= 1'b0;
+        end else if (state == RUN && cyc == 5'd17) begin
+            np_c   <= np_cnt;
+            nn_c   <= nn_cnt;
+            s_c    <= s_cnt;
+            sovf_c <= sovf_z;
+        end
+
+    assign n_sum = {1'b0, np_c} + {1'b0, nn_c};
+    assign n_ovf = n_sum[12];
+    assign n_sat = n_ovf ? 12'hfff : n_sum[11:0];
+    assign result_ok = flags_ok && (n_sat >= 12'(N_FLOOR)) && (s_c >= 12'(S_FLOOR));
+
+    gadring_corr corr (
+        .n(n_sat), .s(s_c), .trim_offset(off_r), .trim_slope(slope_r), .temp(temp_c));
+
+    always_ff @(posedge clk or negedge rst_c_n)
+        if (!rst_c_n) begin
+            state   <= IDLE;
+            cyc     <= '0;
+            on      <= 1'b0;
+            clr_n   <= 1'b0;
+            gate    <= 1'b0;
+            win_req <= 1'b0;
+            off_r   <= '0;
+            slope_r <= '0;
+            valid   <= 1'b0;
+            timeout <= 1'b0;
+            code_n  <= '0;
+            code_s  <= '0;
+            temp    <= '0;
+            ovf     <= 1'b0;
+            sovf    <= 1'b0;
+        end else begin
+            valid   <= 1'b0;
+            timeout <= 1'b0;
+            case (state)
+                IDLE:
+                    if (en && start) begin          // cycle -1 follows: rings on, settle
+                        state <= SETTLE;
+                        on    <= 1'b1;
+                    end
+                SETTLE: begin                       // end of cycle -1
+                    state <= RUN;
+                    cyc   <= 5'd0;
+                end
+                default: begin                      // RUN
+                    case (cyc)
+                        5'd0: begin                 // end of cycle 0
+                            off_r   <= trim_offset;
+                            slope_r <= trim_slope;
+                            clr_n   <= 1'b1;
+                            gate    <= 1'b1;
+                            win_req <= 1'b1;
+                            cyc     <= 5'd1;
+                        end
+                        5'd16: begin                // end of cycle 16: gate was open 16 clk
+                            gate <= 1'b0;
+                            cyc  <= 5'd17;
+                        end
+                        5'd17: begin                // end of cycle 17: result, next or idle
+                            if (result_ok) begin
+                                valid  <= 1'b1;
+                                code_n <= n_sat;
+                                code_s <= s_c;
+                                temp   <= temp_c;
+                                ovf    <= n_ovf;
+                                sovf   <= sovf_c;
+                            end else begin
+                                timeout <= 1'b1;
+                            end
+                            clr_n   <= 1'b0;
+                            win_req <= 1'b0;
+                            gate    <= 1'b0;
+                            cyc     <= 5'd0;
+                            if (!(en && start)) begin
+                                state <= IDLE;
+                                on    <= 1'b0;
+                            end
+                        end
+                        default: cyc <= cyc + 5'd1;
+                    endcase
+                end
+            endcase
+        end
+
+    assign en_t = on;
+    assign en_z = on;
+
+    // ---------------------------------------------------------------- z_clk domain
+    logic [1:0]    zr_sync;
+    logic          z_rst_n;
+    logic [2:0]    gate_z, win_req_z;
+    logic [WB-1:0] w_cnt;
+    logic          win_z;
+
+    always_ff @(posedge z_clk or negedge clr_n)
+        if (!clr_n) zr_sync <= 2'b00;
+        else        zr_sync <= {zr_sync[0], 1'b1};
+    assign z_rst_n = zr_sync[1];
+
+    // gate and window request synchronisers: cleared by clr_n itself, not held in the
+    // domain's reset, so that their latency is three z_clk edges at both ends of the gate
+    always_ff @(posedge z_clk or negedge clr_n)
+        if (!clr_n) begin
+            gate_z    <= '0;
+            win_req_z <= '0;
+        end else begin
+            gate_z    <= {gate_z[1:0], gate};
+            win_req_z <= {win_req_z[1:0], win_req};
+        end
+
+    always_ff @(posedge z_clk or negedge z_rst_n)
+        if (!z_rst_n) begin
+            s_cnt     <= '0;
+            sovf_z    <= 1'b0;
+            w_cnt     <= '0;
+            win_z     <= 1'b0;
+            done_z    <= 1'b0;
+        end else begin
+            if (gate_z[2]) begin                    // S: z_clk cycles in the gate, saturating
+                if (s_cnt != 12'hfff) s_cnt  <= s_cnt + 12'd1;
+                else                  sovf_z <= 1'b1;
+            end
+            if (win_req_z[2] && !done_z) begin      // window: exactly W_Z z_clk cycles
+                if (!win_z) begin
+                    win_z <= 1'b1;
+                    w_cnt <= WB'(1);
+                end else if (w_cnt == WB'(W_Z)) begin
+                    win_z  <= 1'b0;
+                    done_z <= 1'b1;
+                end else begin
+                    w_cnt <= w_cnt + WB'(1);
+                end
+            end
+        end
+
+    // ---------------------------------------------------------------- t_clk domain, rising edges
+    logic [1:0] tp_sync;
+    logic       tp_rst_n;
+    logic [2:0] win_tp;
+
+    always_ff @(posedge t_clk or negedge clr_n)
+        if (!clr_n) tp_sync <= 2'b00;
+        else        tp_sync <= {tp_sync[0], 1'b1};
+    assign tp_rst_n = tp_sync[1];
+
+    always_ff @(posedge t_clk or negedge clr_n)    // window synchroniser
+        if (!clr_n) win_tp <= '0;
+        else        win_tp <= {win_tp[1:0], win_z};
+
+    always_ff @(posedge t_clk or negedge tp_rst_n)
+        if (!tp_rst_n) begin
+            np_cnt <= '0;
+            ack_po <= 1'b0;
+            ack_pc <= 1'b0;
+        end else begin
+            if (win_tp[2]) begin
+                if (np_cnt != 12'hfff) np_cnt <= np_cnt + 12'd1;
+                ack_po <= 1'b1;                     // window opening seen
+            end else if (ack_po) begin
+                ack_pc <= 1'b1;                     // window closing seen
+            end
+        end
+
+    // ---------------------------------------------------------------- t_clk domain, falling edges
+    logic [1:0] tn_sync;
+    logic       tn_rst_n;
+    logic [2:0] win_tn;
+
+    always_ff @(negedge t_clk or negedge clr_n)
+        if (!clr_n) tn_sync <= 2'b00;
+        else        tn_sync <= {tn_sync[0], 1'b1};
+    assign tn_rst_n = tn_sync[1];
+
+    always_ff @(negedge t_clk or negedge clr_n)    // window synchroniser
+        if (!clr_n) win_tn <= '0;
+        else        win_tn <= {win_tn[1:0], win_z};
+
+    always_ff @(negedge t_clk or negedge tn_rst_n)
+        if (!tn_rst_n) begin
+            nn_cnt <= '0;
+            ack_no <= 1'b0;
+            ack_nc <= 1'b0;
+        end else begin
+            if (win_tn[2]) begin
+                if (nn_cnt != 12'hfff) nn_cnt <= nn_cnt + 12'd1;
+                ack_no <= 1'b1;
+            end else if (ack_no) begin
+                ack_nc <= 1'b1;
+            end
+        end
+endmodule

@@ -1,0 +1,395 @@
+// Logic bench of gadring_ctrl with behavioural rings (clock generators with set half periods that
+// can be stopped or stuck), and a check of the correction against a plain integer reference.
+// Prints one line per case (PASS/FAIL and why), then "failures = M", then "N passed, M failed".
+`timescale 1ns/1ps
+module gadring_ctrl_tb;
+`include "gadring_params.svh"
+
+    // ------------------------------------------------------------------ DUT
+    logic        clk = 1'b0, rst_n = 1'b0, en = 1'b0, start = 1'b0;
+    logic        t_clk = 1'b0, z_clk = 1'b0;
+    logic [19:0] trim_offset = '0;
+    logic [15:0] trim_slope = '0;
+    wire         en_t, en_z, valid, ovf, sovf, timeout;
+    wire  [11:0] code_n, code_s;
+    wire  [15:0] temp;
+
+    gadring_ctrl dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
+        .trim_offset(trim_offset), .trim_slope(trim_slope), .en_t(en_t), .en_z(en_z),
+        .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid), .ovf(ovf), .sovf(sovf),
+        .timeout(timeout));
+
+    always #500 clk = ~clk;                       // 1 MHz bench clock
+
+    // ------------------------------------------------------------------ behavioural rings
+    localparam int RUN = 0, STUCK_HI = 1, STUCK_LO = 2;
+    localparam realtime NEVER = 1.0e15;
+    localparam realtime T_HALF_TYP = 3.641;       // f_T = 137.32 MHz (exact in ps)
+    localparam realtime Z_HALF_TYP = 7.851;       // f_Z = 63.686 MHz
+    int      t_mode = RUN, z_mode = RUN;
+    realtime t_half = T_HALF_TYP, z_half = Z_HALF_TYP;
+    realtime t_stop = NEVER, z_stop = NEVER;      // the ring stops (holds its level) from then on
+
+    // A ring runs while enabled; off it rests low; stuck, it holds its level whatever EN does.
+    always begin
+        if (en_t && t_mode == RUN && $realtime < t_stop) begin
+            #(t_half);
+            if (en_t && t_mode == RUN && $realtime < t_stop) t_clk = ~t_clk;
+        end else begin
+            if (t_mode == STUCK_HI)                         t_clk = 1'b1;
+            else if (t_mode == STUCK_LO || !en_t)           t_clk = 1'b0;
+            #1;
+        end
+    end
+    always begin
+        if (en_z && z_mode == RUN && $realtime < z_stop) begin
+            #(z_half);
+            if (en_z && z_mode == RUN && $realtime < z_stop) z_clk = ~z_clk;
+        end else begin
+            if (z_mode == STUCK_HI)                         z_clk = 1'b1;
+            else if (z_mode == STUCK_LO || !en_z)           z_clk = 1'b0;
+            #1;
+        end
+    end
+
+    // ------------------------------------------------------------------ monitors
+    int      v_cnt, to_cnt, ent_fall, bad_width;
+    realtime v_time[0:63];
+    realtime rise_t;
+    logic [11:0] v_n[0:63], v_s[0:63];
+    logic [15:0] v_temp[0:63];
+    logic        v_ovf[0:63], v_sovf[0:63];
+
+    always @(posedge valid) begin
+        rise_t = $realtime;
+        if (v_cnt < 64) v_time[v_cnt] = $realtime;
+    end
+    always @(negedge valid) if ($realtime - rise_t != 1000.0) bad_width++;
+    always @(negedge clk) begin                  // results, sampled mid-cycle
+        if (valid) begin
+            if (v_cnt < 64) begin
+                v_n[v_cnt] = code_n; v_s[v_cnt] = code_s; v_temp[v_cnt] = temp;
+                v_ovf[v_cnt] = ovf;  v_sovf[v_cnt] = sovf;
+            end
+            v_cnt++;
+        end
+        if (timeout) to_cnt++;
+    end
+    always @(negedge en_t) ent_fall++;
+
+    task automatic clear_monitors();
+        v_cnt = 0; to_cnt = 0; ent_fall = 0; bad_width = 0;
+    endtask
+
+    // ------------------------------------------------------------------ bookkeeping
+    int passed = 0, failed = 0;
+    task automatic report(input bit ok, input string name, input string why);
+        if (ok) begin passed++; $display("PASS %s: %s", name, why); end
+        else    begin failed++; $display("FAIL %s: %s", name, why); end
+    endtask
+
+    // ------------------------------------------------------------------ reference correction
+    // Plain integer arithmetic, 128-bit signed: no clamp, no narrow widths.
+    function automatic logic signed [15:0] ref_corr(input longint n, input longint s,
+            input longint off, input longint slope, input longint s_nom, input longint q_q,
+            input longint g_q, input longint h_q);
+        logic signed [127:0] d, num, x, t, nn, ss, ds;
+        nn  = n; ss = s; ds = ss - s_nom;
+        d   = (nn <<< 6) + ((128'(slope) * ss) >>> 6) + ((128'(q_q) * ds * ds) >>> 14);
+        num = 128'(off) - d;
+        if (n == 0) return (num == 0) ? 16'sd3456 : (num < 0 ? -16'sd32768 : 16'sd32767);
+        x = (num <<< 10) / nn;                    // truncates toward zero
+        t = 128'sd3456 + ((128'(g_q) * x) >>> 17) + ((128'(h_q) * x * x) >>> 33);
+        if (t > 32767)  return 16'sd32767;
+        if (t < -32768) return -16'sd32768;
+        return 16'(t);
+    endfunction
+
+    function automatic longint d_ref(input longint n, input longint s, input longint slope);
+        logic signed [127:0] ds;
+        ds = s - S_NOM;
+        return (n <<< 6) + ((slope * s) >>> 6) + ((128'(Q_Q) * ds * ds) >>> 14);
+    endfunction
+
+    // ------------------------------------------------------------------ correction instances
+    logic [11:0] cn, cs;
+    logic signed [19:0] coff;
+    logic signed [15:0] cslope;
+    localparam int NV = 6;                        // variants: the project's constants and five more
+    wire signed [15:0] ct[0:NV-1];
+    gadring_corr c0 (.n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[0]));
+    gadring_corr_core #(.S_NOM(1800), .Q_Q(-700),   .G_Q(95000),    .H_Q(-30000)) c1 (
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[1]));
+    gadring_corr_core #(.S_NOM(500),  .Q_Q(1200),   .G_Q(-80000),   .H_Q(45000)) c2 (
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[2]));
+    gadring_corr_core #(.S_NOM(4095), .Q_Q(32767),  .G_Q(0),        .H_Q(0)) c3 (
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[3]));
+    gadring_corr_core #(.S_NOM(0),    .Q_Q(-32768), .G_Q(8388607),  .H_Q(1)) c4 (
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[4]));
+    gadring_corr_core #(.S_NOM(2047), .Q_Q(5),      .G_Q(-8388608), .H_Q(-8388608)) c5 (
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[5]));
+    longint vs_nom[0:NV-1] = '{S_NOM, 1800, 500, 4095, 0, 2047};
+    longint vq_q[0:NV-1]   = '{Q_Q, -700, 1200, 32767, -32768, 5};
+    longint vg_q[0:NV-1]   = '{G_Q, 95000, -80000, 0, 8388607, -8388608};
+    longint vh_q[0:NV-1]   = '{H_Q, -30000, 45000, 0, 1, -8388608};
+
+    task automatic corr_check();
+        int seed = 12345;
+        int bad[0:NV-1];
+        int sat[0:NV-1];
+        string first[0:NV-1];
+        longint n, s, off, slope, e;
+        int nvec = 0;
+        for (int v = 0; v < NV; v++) begin bad[v] = 0; sat[v] = 0; first[v] = ""; end
+        for (int i = 0; i < 600; i++) begin
+            case (i % 4)
+                0: begin                          // anything
+                    n = $urandom(seed) % 4096; s = $urandom % 4096;
+                    slope = $signed(16'($urandom)); off = $signed(20'($urandom));
+                end
+                1: begin                          // small n
+                    n = $urandom % 64; s = $urandom % 4096;
+                    slope = $signed(16'($urandom)); off = $signed(20'($urandom));
+                end
+                default: begin                    // realistic: offset near D at another count
+                    n = 1800 + $urandom % 2200; s = 500 + $urandom % 3300;
+                    slope = $signed(16'($urandom % 4096)) - 2048;
+                    off = d_ref(n + longint'($urandom % 1601) - 800, s, slope);
+                    if (off > 524287) off = 524287;
+                    if (off < -524288) off = -524288;
+                end
+            endcase
+            if (i < 12) begin                     // edge vectors
+                n = (i % 3 == 0) ? 0 : (i % 3 == 1) ? 1 : 4095;
+                s = (i % 2) ? 4095 : 0;
+                slope = (i < 6) ? -32768 : 32767;
+                off = (i % 4 < 2) ? -524288 : 524287;
+                if (i == 0) begin off = 0; slope = 0; s = 0; end   // 0/0
+            end
+            cn = n; cs = s; coff = off; cslope = slope;
+            #1;
+            nvec++;
+            for (int v = 0; v < NV; v++) begin
+                e = ref_corr(n, s, off, slope, vs_nom[v], vq_q[v], vg_q[v], vh_q[v]);
+                if (e == 32767 || e == -32768) sat[v]++;
+                if (longint'(ct[v]) != e) begin
+                    if (bad[v] == 0)
+                        first[v] = $sformatf("n=%0d s=%0d off=%0d slope=%0d: got %0d, want %0d",
+                                             n, s, off, slope, ct[v], e);
+                    bad[v]++;
+                end
+            end
+        end
+        for (int v = 0; v < NV; v++) begin
+            string why;
+            if (bad[v] == 0)
+                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated (S_NOM=%0d Q_Q=%0d G_Q=%0d H_Q=%0d)",
+                                nvec, sat[v], vs_nom[v], vq_q[v], vg_q[v], vh_q[v]);
+            else
+                why = $sformatf("%0d of %0d differ, first %s", bad[v], nvec, first[v]);
+            report(bad[v] == 0, $sformatf("corr_reference_%0d", v), why);
+        end
+    endtask
+
+    // ------------------------------------------------------------------ stimulus helpers
+    realtime t_go;                                // the clk edge that saw start (cycle -1 begins)
+
+    task automatic pulse_start();                 // a one-cycle start pulse, from idle
+        @(negedge clk) start = 1'b1;
+        @(posedge clk) t_go = $realtime;
+        @(negedge clk) start = 1'b0;
+    endtask
+
+    task automatic restore_rings();
+        t_mode = RUN; z_mode = RUN; t_half = T_HALF_TYP; z_half = Z_HALF_TYP;
+        t_stop = NEVER; z_stop = NEVER;
+    endtask
+
+    function automatic real n_expect();
+        return 2.0 * W_Z * z_half / t_half;
+    endfunction
+    function automatic real s_expect();
+        return 16000.0 / (2.0 * z_half);
+    endfunction
+
+    // One pulsed conversion with the rings as set; waits 40 us.
+    task automatic one_conversion();
+        clear_monitors();
+        pulse_start();
+        #40000;
+    endtask
+
+    // A pulsed conversion with a dead ring, after a good one that leaves real counts behind.
+    task automatic dead_case(input string name);
+        report(v_cnt == 0 && to_cnt == 1 && !en_t && !en_z,
+               name, $sformatf("valid %0d times, timeout %0d times, rings %s afterwards",
+                               v_cnt, to_cnt, (en_t || en_z) ? "on" : "off"));
+    endtask
+
+    // ------------------------------------------------------------------ the cases
+    real ne, se;
+    logic signed [15:0] tref;
+    bit ok;
+    int held_fall;
+    string names[0:5] = '{"tring_stuck_high", "tring_stuck_low", "tring_stops_mid_window",
+                          "zring_stuck_high", "zring_stuck_low", "zring_stops_mid_window"};
+
+    initial begin : main
+        // correction against the reference
+        corr_check();
+
+        // realistic trims: k = -300/4096 count per S LSB, C27 a little below this D
+        trim_slope  = -16'sd300;
+        trim_offset = 20'(d_ref(2560, 1019, -300));
+        en = 1'b1;
+        #2300 rst_n = 1'b1;
+        #5000;
+
+        // idle: rings off
+        report(!en_t && !en_z && valid == 0 && timeout == 0, "idle_after_reset",
+               $sformatf("en_t=%0b en_z=%0b with start low", en_t, en_z));
+
+        // 1. normal conversion, pulsed start
+        one_conversion();
+        ne = n_expect(); se = s_expect();
+        if (v_cnt >= 1) begin
+            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
+                            S_NOM, Q_Q, G_Q, H_Q);
+            ok = (v_cnt == 1) && (real'(v_n[0]) >= ne - 2.0) && (real'(v_n[0]) <= ne + 2.0) &&
+                 (real'(v_s[0]) >= se - 1.0) && (real'(v_s[0]) <= se + 1.0) &&
+                 ($signed(v_temp[0]) == tref) && !v_ovf[0] && !v_sovf[0] && to_cnt == 0;
+            report(ok, "normal_conversion",
+                   $sformatf("N=%0d (expect %.2f +-2), S=%0d (expect %.2f +-1), temp=%0d = %.3f C (reference %0d), ovf=%0b sovf=%0b",
+                             v_n[0], ne, v_s[0], se, $signed(v_temp[0]), $signed(v_temp[0]) / 128.0,
+                             tref, v_ovf[0], v_sovf[0]));
+            report(v_time[0] - t_go == 19000.0, "start_to_valid",
+                   $sformatf("%.3f us from the clk edge that saw start, in idle (19 expected)",
+                             (v_time[0] - t_go) / 1000.0));
+        end else begin
+            report(1'b0, "normal_conversion", $sformatf("no valid (timeout %0d)", to_cnt));
+            report(1'b0, "start_to_valid", "no valid");
+        end
+        report(v_cnt == 1 && to_cnt == 0 && bad_width == 0 && ent_fall == 1 && !en_t && !en_z,
+               "pulsed_start", $sformatf("valid %0d time(s), %0d wrong width, rings turned off %0d time(s), now %s",
+                                         v_cnt, bad_width, ent_fall, (en_t || en_z) ? "on" : "off"));
+
+        // 2. held start: back-to-back conversions 18 us apart, rings on throughout
+        clear_monitors();
+        @(negedge clk) start = 1'b1;
+        wait (v_cnt == 3);
+        held_fall = ent_fall;
+        @(negedge clk) start = 1'b0;              // during cycle 0 of the fourth conversion
+        #40000;
+        ok = (v_cnt == 4) && (to_cnt == 0) && (held_fall == 0) && (ent_fall == 1) && !en_t;
+        for (int i = 1; i < 4 && i < v_cnt; i++) ok &= (v_time[i] - v_time[i - 1] == 18000.0);
+        report(ok, "held_start",
+               $sformatf("%0d valids, spacing %.3f %.3f %.3f us, rings off while held %0d times, off at end %0b",
+                         v_cnt, (v_time[1] - v_time[0]) / 1000.0, (v_time[2] - v_time[1]) / 1000.0,
+                         (v_time[3] - v_time[2]) / 1000.0, held_fall, !en_t));
+
+        // 3. dead rings: each after a good conversion, so the counters hold a real count
+        begin
+            for (int c = 0; c < 6; c++) begin
+                restore_rings();
+                one_conversion();                 // good one first
+                if (v_cnt != 1) report(1'b0, names[c], "the good conversion before it failed");
+                clear_monitors();
+                case (c)
+                    0: t_mode = STUCK_HI;
+                    1: t_mode = STUCK_LO;
+                    3: z_mode = STUCK_HI;
+                    4: z_mode = STUCK_LO;
+                    default: ;
+                endcase
+                pulse_start();
+                if (c == 2) t_stop = $realtime + 6000.0;   // window spans about 1 to 10 us
+                if (c == 5) z_stop = $realtime + 6000.0;
+                #40000;
+                dead_case(names[c]);
+            end
+            restore_rings();
+        end
+
+        // 4. fast zring: S saturates with sovf (DR3)
+        z_half = 1.5;                             // 333 MHz: 5333 cycles in 16 us
+        one_conversion();
+        ne = n_expect();
+        if (v_cnt == 1) begin
+            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
+                            S_NOM, Q_Q, G_Q, H_Q);
+            report(v_s[0] == 12'hfff && v_sovf[0] && !v_ovf[0] && $signed(v_temp[0]) == tref &&
+                   real'(v_n[0]) >= ne - 2.0 && real'(v_n[0]) <= ne + 2.0,
+                   "zring_fast_sovf", $sformatf("S=%0d sovf=%0b (true S %.1f), N=%0d (expect %.2f), temp=%0d (reference %0d)",
+                                                v_s[0], v_sovf[0], s_expect(), v_n[0], ne, $signed(v_temp[0]), tref));
+        end else report(1'b0, "zring_fast_sovf", $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
+        restore_rings();
+
+        // 5. fast tring: N saturates with ovf
+        t_half = 2.0;                             // 250 MHz: true N about 4710
+        one_conversion();
+        if (v_cnt == 1) begin
+            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
+                            S_NOM, Q_Q, G_Q, H_Q);
+            report(v_n[0] == 12'hfff && v_ovf[0] && !v_sovf[0] && $signed(v_temp[0]) == tref,
+                   "tring_fast_ovf", $sformatf("N=%0d ovf=%0b (true N %.1f), S=%0d, temp=%0d (reference %0d)",
+                                               v_n[0], v_ovf[0], n_expect(), v_s[0], $signed(v_temp[0]), tref));
+        end else report(1'b0, "tring_fast_ovf", $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
+        restore_rings();
+
+        // 5b. slow zring: a 14 us window (DR1 budget) still gives a valid result; 15.5 us does not
+        z_half = 14000.0 / (2.0 * W_Z);
+        one_conversion();
+        ne = n_expect(); se = s_expect();
+        report(v_cnt == 1 && to_cnt == 0 && real'(v_n[0]) >= ne - 2.0 && real'(v_n[0]) <= ne + 2.0 &&
+               real'(v_s[0]) >= se - 1.0 && real'(v_s[0]) <= se + 1.0, "window_14us_valid",
+               $sformatf("valid %0d, timeout %0d, N=%0d (expect %.2f), S=%0d (expect %.2f)",
+                         v_cnt, to_cnt, v_n[0], ne, v_s[0], se));
+        z_half = 15500.0 / (2.0 * W_Z);
+        one_conversion();
+        report(v_cnt == 0 && to_cnt == 1, "window_15p5us_timeout",
+               $sformatf("valid %0d, timeout %0d", v_cnt, to_cnt));
+        restore_rings();
+
+        // 6. rst_n mid-conversion: aborts at once, rings off, no valid, no timeout
+        clear_monitors();
+        pulse_start();
+        #8300 rst_n = 1'b0;
+        #1;
+        ok = !en_t && !en_z;
+        #2000 rst_n = 1'b1;
+        #40000;
+        report(ok && v_cnt == 0 && to_cnt == 0 && !en_t && !en_z, "reset_mid_conversion",
+               $sformatf("rings %s 1 ns after rst_n fell; valid %0d, timeout %0d afterwards",
+                         ok ? "off" : "on", v_cnt, to_cnt));
+
+        // 7. en low mid-conversion with start held: that conversion finishes, then idle
+        clear_monitors();
+        @(negedge clk) start = 1'b1;
+        #8000 en = 1'b0;
+        #40000;
+        start = 1'b0;
+        report(v_cnt == 1 && to_cnt == 0 && !en_t && !en_z && ent_fall == 1, "en_low_mid_conversion",
+               $sformatf("valid %0d time(s) (N=%0d), timeout %0d, rings %s", v_cnt, v_n[0], to_cnt,
+                         (en_t || en_z) ? "on" : "off"));
+        en = 1'b1;
+
+        // 8. after all that, a normal conversion still works
+        one_conversion();
+        report(v_cnt == 1 && to_cnt == 0, "normal_after_faults",
+               $sformatf("valid %0d, timeout %0d, N=%0d S=%0d", v_cnt, to_cnt, v_n[0], v_s[0]));
+
+        $display("failures = %0d", failed);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    initial begin : watchdog
+        #5ms;
+        $display("FAIL watchdog: the bench did not finish in 5 ms of simulated time");
+        failed++;
+        $display("failures = %0d", failed);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+endmodule
