@@ -3,7 +3,9 @@
 A bench point is one ngspice transient of the whole gadring_analog (both rings, the bias and both
 buffers, counter clock pins loaded with 20 fF) at one temperature and supply. The rings start from
 an operating point with both enables high and the bias node settled; an initial condition on each
-ring's tap breaks the ring's symmetric DC point. The point measures each ring's mean period over a
+ring's tap breaks the ring's symmetric DC point: the temperature ring's tap starts low; the ZTC
+ring's starts high, the level at which the ring parks it when off (without it, or with it low, the
+operating point failed to converge at some temperatures and supplies). The point measures each ring's mean period over a
 fixed count of whole cycles of its buffered clock, and turns the periods into the counts that
 gadring_ctrl's counters would give (both tring edges, floor, saturation at 4095).
 
@@ -29,15 +31,19 @@ WINDOW_MAX_US = 14.0        # DR1: the window may last at most 14 us anywhere
 T_TRIM = 27.0               # production trims at 27 C alone
 V_TRIM = (1.14, 1.26)       # slope trim from these two supplies
 V_OFFSET = 1.2              # offset trim at this supply
-SKIP_Z, COUNT_Z = 3, 5      # zring cycles: skipped after start, then measured
+SKIP_Z, COUNT_Z = 6, 5      # zring cycles: skipped after start (the bias and the ZTC ring's
+                            # mirror settle), then measured
 SKIP_T, COUNT_T = 6, 10     # tring cycles: skipped after start, then measured
 F_Z_LEAST = 40e6            # the slowest rings that a first point allows for (its stop time)
 F_T_LEAST = 60e6
-# Integration: trapezoidal with steps of at most 20 ps. Gear's damping, and trapezoidal steps left
-# to the truncation-error control alone, lengthened a test ring's period by 0.3 to 0.6 %; at
-# 20 ps the error was 4e-4 against 2 ps steps, and it is the same at every point of a run.
+# Integration: trapezoidal with steps of at most 40 ps. Gear's damping, and trapezoidal steps left
+# to the truncation-error control alone, lengthened a test ring's period by 0.3 to 0.6 %. With the
+# first-cut blocks at typical, 27 C, the temperature ring's period at 40 ps is 1.7e-4 longer than
+# at 10 ps, and five-cycle ZTC-ring periods scatter by about 2e-4 (0.1 C) from window to window
+# after the first 100 ns; 20 ps costs twice as much for no less scatter. Every bench point and
+# co-simulated conversion uses the same settings, so the step's bias is common to trims and rows.
 TRAN_OPTIONS = ".option method=trap reltol=1e-4"
-TRAN_TMAX = "20p"
+TRAN_TMAX = "40p"
 CLOCK_LOAD = "20f"          # counter clock pin load (architecture: at least 20 fF)
 # Temperature code: signed 16 bits, LSB 2^-7 C. Trim pins: trim_offset signed 20 bits, LSB 2^-6 count;
 # trim_slope signed 16 bits, LSB 2^-12 count per supply-code LSB.
@@ -109,8 +115,9 @@ def point_deck(env, temp, vdd, title, stop_ns):
         f"ven_t en_t 0 {vdd}",
         f"ven_z en_z 0 {vdd}",
         analog_instance(),
-        "* break the rings' symmetric operating point: each tap starts low",
-        ".ic v(xdut.t_osc)=0 v(xdut.z_osc)=0",
+        "* break the temperature ring's symmetric operating point (its tap starts low); the ZTC",
+        "* ring's tap starts high, as the ring parks it when off, which its operating point needs",
+        f".ic v(xdut.t_osc)=0 v(xdut.z_osc)={vdd}",
         ".save v(t_clk) v(z_clk) i(vsup)",
         ".control",
         f"tran 50p {stop_ns:.1f}n 0 {TRAN_TMAX}",
@@ -167,11 +174,11 @@ def counts(t_z, t_t, p):
 
 def measure(env, temp, vdd, p, tag, guess=None):
     """One bench point: periods, frequencies, counts, window and supply current. The run lasts
-    each ring's counted cycles plus one, at half again its period at a point measured before
+    each ring's counted cycles plus one, at 1.25 times its period at a point measured before
     (guess), or at the slowest rings allowed for."""
     name = f"pt_{tag}_{temp:g}C_{vdd:.3f}V".replace("-", "m")
-    t_z = 1.5 * guess["t_z"] if guess else 1.0 / F_Z_LEAST
-    t_t = 1.5 * guess["t_t"] if guess else 1.0 / F_T_LEAST
+    t_z = 1.25 * guess["t_z"] if guess else 1.0 / F_Z_LEAST
+    t_t = 1.25 * guess["t_t"] if guess else 1.0 / F_T_LEAST
     stop_ns = 5.0 + max((SKIP_Z + COUNT_Z + 1) * t_z, (SKIP_T + COUNT_T + 1) * t_t) * 1e9
     values = run_ngspice(point_deck(env, temp, vdd, f"Gadring point {temp} C {vdd} V", stop_ns), name, env["dir"], temp)
     t_z = (values["tz1"] - values["tz0"]) / COUNT_Z
@@ -299,7 +306,7 @@ def cosim_deck(env, temp, vdd, ripple, title):
     period = CLK_PERIOD_US * 1e-6
     first = CLK_FIRST_EDGE_US * 1e-6
     start_rise = first + START_EDGE * period - START_SETUP_NS * 1e-9
-    stop = first + (START_EDGE + 21) * period
+    stop = first + (START_EDGE + 19) * period + 0.3e-6     # valid rises at edge START_EDGE + 19
     if ripple:
         half = 0.5 / RIPPLE_HZ
         source = (f"vsrc vsrc 0 pulse({vdd - RIPPLE_PP / 2} {vdd + RIPPLE_PP / 2} 0 {RIPPLE_EDGE} {RIPPLE_EDGE} "
@@ -312,7 +319,7 @@ def cosim_deck(env, temp, vdd, ripple, title):
         TRAN_OPTIONS,
         source,
         f"rsrc vsrc vdd {SOURCE_OHM}",
-        f"vclk clk_a 0 pulse(0 {vdd} {first - 0.5 * period} 1n 1n {0.5 * period - 1e-9} {period})",
+        f"vclk clk_a 0 pulse(0 {vdd} {first} 1n 1n {0.5 * period - 1e-9} {period})",   # rises at first + k period
         f"vrst rst_a 0 pwl(0 0 100n 0 101n {vdd})",
         f"ven en_a 0 {vdd}",
         f"vstart start_a 0 pwl(0 0 {start_rise} 0 {start_rise + 1e-9} {vdd} {start_rise + 0.9 * period} {vdd} "
@@ -336,15 +343,17 @@ def cosim_deck(env, temp, vdd, ripple, title):
 
 
 def conversion(env, temp, vdd, trims, ripple, tag):
-    """Runs one co-simulated conversion; returns its time, codes and reading."""
-    compile_cosim(env["dir"], trims)
+    """Runs one co-simulated conversion in a folder of its own; returns its time, codes and reading."""
+    folder = env["dir"] / f"conv_{tag}"
+    folder.mkdir(exist_ok=True)
+    compile_cosim(folder, trims)
     name = f"conv_{tag}"
     deck = cosim_deck(env, temp, vdd, ripple, f"Gadring conversion {tag} {temp} C {vdd} V")
-    deck_path = env["dir"] / f"{name}.sp"
+    deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env["dir"], capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    (env["dir"] / f"{name}.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
     if result.returncode != 0 or "point_done" not in text:
         raise BenchError(f"{deck_path}: ngspice exited {result.returncode} before the end")
     bad = [line for line in text.splitlines()

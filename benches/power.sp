@@ -1,8 +1,8 @@
 Gadring power: analog blocks and buffers converting continuously
 * Both rings, the bias and both buffers run, as during a conversion (en_t and en_z high, which
 * continuous mode keeps); each counter clock pin is loaded with 20 fF. The rings start from the
-* settled bias point (operating point with both enables high; each ring tap starts low), and the
-* mean supply current is taken over 20 whole ZTC-ring periods after 3 periods of start-up.
+* settled bias point (operating point with both enables high; the temperature ring's tap starts low and the ZTC ring's high, where it parks), and the
+* mean supply current is taken over 20 whole ZTC-ring periods after 8 periods of start-up.
 .include spice/gadring_core.spice
 .include spice/gadring_analog.spice
 .option method=trap reltol=1e-4
@@ -13,11 +13,15 @@ ehalf half 0 vol='vdd/2'
 xdut vdd 0 en_t en_z t_clk z_clk gadring_analog
 cl_t t_clk 0 20f
 cl_z z_clk 0 20f
-.ic v(xdut.t_osc)=0 v(xdut.z_osc)=0
+.ic v(xdut.t_osc)=0 v(xdut.z_osc)={vdd}
 .save v(t_clk) v(z_clk) v(half) i(vsup)
-.tran 50p 700n 0 20p
-.meas tran t_from when v(z_clk)=v(half) rise=3
-.meas tran t_to when v(z_clk)=v(half) rise=23
-.meas tran iavg avg i(vsup) from=t_from to=t_to
-.meas tran power_uw param='-iavg*vdd*1e6'
+.csparam vsupply={vdd}
+.control
+tran 50p 900n 0 40p
+meas tran t_from when v(z_clk)=v(half) rise=8
+meas tran t_to when v(z_clk)=v(half) rise=28
+meas tran iavg avg i(vsup) from=t_from to=t_to
+let power_uw = -iavg * vsupply * 1e6
+print power_uw
+.endc
 .end

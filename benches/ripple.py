@@ -4,6 +4,8 @@ peak-to-peak square ripple at 17 MHz with 200 ps edges; both through a 1 ohm sou
 derived in this run at 27 C from counts formed from measured ring frequencies.
 Prints shift_c = |rippled - clean|, reading_clean_c, reading_ripple_c and both conversions' codes.
 """
+from concurrent.futures import ThreadPoolExecutor
+
 import gadring_bench as gb
 
 
@@ -13,8 +15,12 @@ def body():
     low, high, mid = gb.trim_points(env, p)
     gb.check_window([low, high, mid])
     trims = gb.derive_trims(low, high, mid, p)
-    clean = gb.conversion(env, env["temp"], env["vdd"], trims, ripple=False, tag="clean")
-    rippled = gb.conversion(env, env["temp"], env["vdd"], trims, ripple=True, tag="ripple")
+    # The two conversions are independent runs of one circuit: each is one single-threaded
+    # ngspice in a folder of its own, run side by side.
+    with ThreadPoolExecutor(2) as pool:
+        clean_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], trims, False, "clean")
+        ripple_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], trims, True, "ripple")
+        clean, rippled = clean_run.result(), ripple_run.result()
     print(f"reading_clean_c = {clean['reading_c']:.4f}")
     print(f"reading_ripple_c = {rippled['reading_c']:.4f}")
     print(f"code_n_clean = {clean['code_n']}")

@@ -7,9 +7,14 @@
 * OUT is node n3, the middle stage's output. It carries the buffer's input and the route to it
 * (gadring_analog adds that route, 2 fF); every other node carries an equal load (dummy gates of the
 * buffer's first stage and a 2 fF balance stub), so the five stages are alike.
-* Measured (decks in /tmp/work_tring, char_tring.py, with gadring_buf and 2 fF at OUT as in
-* gadring_analog): typ (tt, 27 C, 1.2 V) f_T 139 MHz, 19.8 uW; TC -0.24 %/C near 27 C;
-* see the designer's report for the corner tables.
+* Measured (decks in /tmp/work_tring: char_tring.py, char_mismatch.py, char_misc.py; ring with
+* gadring_buf, 2 fF at OUT and 20 fF on the buffer, as in gadring_analog):
+*   typ (tt, 27 C, 1.2 V): f_T 129.3 MHz, 19.7 uW; d ln f_T/dT -0.278 %/C at 27 C, -0.241 %/C at
+*   105 C; d ln f_T/dVDD 1.06 /V (curvature -1.76 /V2).
+*   over tt/ss/ff, -20 to 105 C, 1.08 to 1.32 V: f_T 83.4 MHz (ss, 105 C, 1.08 V) to 178.5 MHz (ff,
+*   -20 C, 1.32 V), power 9.7 to 35.5 uW; TC -0.22 to -0.25 %/C at 105 C, -0.26 to -0.29 %/C at 27 C.
+*   mismatch (10 seeds, typ): period sigma 0.30 %, TC sigma 0.07 % of itself.
+*   starts at the steady period from the first cycle after EN rises; EN low: 0.8 nA at typ.
 .subckt gadring_tring VDD VSS EN OUT
 * stage 1, NAND2. Feedback pair is the same as every other stage (L = 1.1 um: sets f_T; Wp/Wn = 3
 * because the long PMOS is weak: trip point 0.54 V, rise and fall edges within 1.5x).

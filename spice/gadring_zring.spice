@@ -1,5 +1,17 @@
 * gadring_zring: ZTC reference ring oscillator, starved on both edges from VBN.
-* MEASURED (header filled in from the characterisation below)
+* Measured with gadring_zbias driving VBN, 5 fF estimated buffer load on OUT, 40 periods after
+* 20 (decks ch_<corner>_<T>_<V>.sp from run.py; mismatch mc_tt_mismatch_<T>_1.2_s<N>.sp):
+*   typ (tt, 27 C, 1.2 V): f_Z 61.95 MHz; zring 23.3 uA, 28.0 uW (zbias 7.3 uA more)
+*   tt, 1.2 V: 61.750 / 61.948 / 61.956 / 61.785 MHz at -20 / 27 / 60 / 105 C: best-line slope
+*     +4.8 ppm/C, end to end +4.5 ppm/C; curvature -0.82 ppm/C2 (peak near 45 C, 0.33 % p-p)
+*   tt, 27 C: 56.04 / 57.40 / 59.83 / 61.95 / 63.80 / 65.44 MHz at 1.05 / 1.08 / 1.14 / 1.2 /
+*     1.26 / 1.32 V: d ln f / d VDD = 0.54 /V at 1.2 V, d2 ln f / d VDD2 = -1.5 /V2
+*   slowest: ss, 1.05 V, -20 C: 41.32 MHz, 0.667 of typ; fastest: ff, 1.32 V, -20 C: 81.59 MHz
+*   mismatch (10 seeds, tt 27 C): f_Z sigma 0.86 %, temperature coefficient sigma 19 ppm/C
+*   open: the temperature coefficient moves with corner: +780 ppm/C at ss 1.05 V, -270 ppm/C at
+*     ff 1.32 V, while the bias current moves only +160 / -90 ppm/C there (the gate that reads
+*     each slow ramp is near its threshold sum at ss, cold, 1.05 V)
+*   OUT full swing; 10-90 % rise 0.11 ns, fall 0.26 ns into 5 fF at typ (0.17 / 0.37 ns at ss)
 .subckt gadring_zring VDD VSS EN VBN OUT
 * PMOS bias: one NMOS at VBN (a copy of one foot) feeds the diode PMOS; vbp drives the heads 1:1
 XMN vbp VBN VSS VSS sg13_lv_nmos w=6u l=10u ng=3

@@ -1,0 +1,97 @@
+# Gadring: on-die temperature sensor IP for IHP SG13G2
+
+Gadring is an on-die temperature sensor for a 100G optical-link transceiver on IHP SG13G2. It runs
+from the noisy 1.2 V core rail that it shares with the SerDes logic, converts at 50 kS/s (18 bench
+clocks a conversion at 1 MHz, 19 from idle), reads within 4 C after one trim at 27 C, and gives a
+supply code with every reading. A zero-temperature-coefficient (ZTC) reference ring gates the count
+of a temperature ring; its own count against the bench clock is the supply code; and a trimmed
+linear correction removes what supply dependence is left.
+
+```
+              VDD (1.08 to 1.32 V, noisy core rail)
+               |
+   +-----------+------------------ gadring_analog ------------------+
+   |  +------ gadring_core (the drawn core) ------+                   |
+   |  | gadring_tring  long-channel ring, NAND EN |-- T_OSC -> buf ---|--> t_clk --+
+   |  | gadring_zbias  rppd + ZTC replica + cmim  |-- VBN             |            |
+   |  | gadring_zring  ring starved at VBN        |-- Z_OSC -> buf ---|--> z_clk --+
+   |  +-------------------------------------------+                   |            |
+   +---------------------------------------------- EN_T  EN_Z ------+            |
+                                                     ^     ^                      v
+   +------------------------------ gadring_ctrl (SystemVerilog, sg13g2_stdcell) ----------+
+   |  FSM (18 clk, 19 from idle)  N = t_clk edges (both) in W_Z z_clk cycles, 12 bit sat.  |
+   |  S = z_clk cycles in 16 clk, 12 bit sat.   D = N + k S + Q (S - S_NOM)^2              |
+   |  x = (C27 - D) / N     T = 27 C + G x + H x^2      k = trim_slope, C27 = trim_offset   |
+   +----------------------------------------------------------------------------------------+
+        clk (1 MHz)  rst_n  en  start  trim_offset  trim_slope  ->  temp  code_n  code_s  valid ...
+```
+
+## Results
+
+The table is `spec/table.md` of the run named above it; see docs/results.md for the run, its
+figures, and what stays pending (signoff/pending) and why.
+
+RESULTS_TABLE
+
+## Set-up
+
+    make typ      # one conversion at 27 C and 1.2 V with a 1 MHz bench clock: prints the code and the reading
+    make test     # every signoff configuration; only a last line of SIGNOFF PASS is signed off
+
+Also: `make sweep T="-20 27 105" VDD="1.08 1.2 1.32"` (the same conversion at each listed point),
+`make ripple` (60 mV peak-to-peak, 17 MHz square ripple with 200 ps edges through 1 ohm),
+`make logic-bench` (the control logic with behavioural rings), `make synth` (gadring_ctrl in
+sg13g2_stdcell with yosys). `make core`, `drc`, `lvs`, `pex`, `model` and `datasheet` are not built
+yet: each stops with the key under which signoff/pending lists it. `bash .ci/run` is what CI runs.
+
+## Tools
+
+- **signoff** (the project's sign-off, on PATH): `signoff run signoff/gadring.toml` judges every
+  row of the specification's locked limits (signoff/gadring.limits.toml) and the project's own
+  rows. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+  all that failed is listed in signoff/pending.
+- **ngspice** 45 with XSPICE d_cosim and its Icarus bridge (ivlng), and the IHP SG13G2 kit under
+  `$PDK_ROOT` (sg13_lv devices, rppd, cap_cmim; PSP and r3_cmc OSDI models).
+- **Icarus Verilog** 13 (iverilog, vvp): the logic bench, the correction run by the benches, and the
+  co-simulated conversions.
+- **yosys** with read_slang built in, for `make synth`; **python3** with numpy for the benches.
+
+## Ports
+
+gadring_analog (what the benches instantiate): `VDD VSS EN_T EN_Z T_CLK Z_CLK`. gadring_core:
+`VDD VSS EN_T EN_Z T_OSC Z_OSC VBN`. Leaf cells: gadring_tring `VDD VSS EN OUT`, gadring_zring
+`VDD VSS EN VBN OUT`, gadring_zbias `VDD VSS EN VBN`, gadring_buf `VDD VSS IN OUT`.
+
+gadring_ctrl:
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | bench clock, 1 MHz |
+| rst_n | in | 1 | low aborts at once (asynchronous), rings and bias off |
+| en | in | 1 | low: stop after the current conversion; rings and bias off |
+| start | in | 1 | a level, synchronous to clk, sampled in idle and at the end of cycle 17: high begins a conversion (held high: back-to-back conversions, 18 clk apart; one-cycle pulse: one conversion, 19 clk from idle, then idle with rings off) |
+| t_clk | in | 1 | temperature-ring clock from gadring_analog (up to 250 MHz); both edges counted |
+| z_clk | in | 1 | ZTC-ring clock from gadring_analog (up to 120 MHz) |
+| trim_offset | in | 20 | signed, C27: D at 27 C and 1.2 V, LSB 2^-6 count (plus or minus 8192 counts); sampled at cycle 0 |
+| trim_slope | in | 16 | signed, k: LSB 2^-12 count per supply-code LSB (plus or minus 8); sampled at cycle 0 |
+| en_t, en_z | out | 1 | ring enables (en_z also runs the bias) |
+| code_n | out | 12 | unsigned: t_clk edges (both polarities) in W_Z z_clk cycles; saturates at 4095 with ovf |
+| code_s | out | 12 | unsigned supply code: z_clk cycles in 16 clk; saturates at 4095 with sovf |
+| temp | out | 16 | signed reading, LSB 2^-7 C (0.0078125 C), -256 to +255.99 C, saturating |
+| valid | out | 1 | high for one clk with a new result (code_n, code_s, temp, ovf, sovf held until the next) |
+| ovf, sovf | out | 1 | code_n, code_s saturated |
+| timeout | out | 1 | high for one clk when a conversion ended without a result: window or acknowledgement missing by cycle 17, or N or S under its floor (a dead ring never leaves a stale reading) |
+
+Production trim, at 27 C alone: conversions at 1.14 and 1.26 V give k so that D(1.14) = D(1.26),
+the fixed Q term included; a conversion at 1.2 V then gives C27 = D with that k. Both are quantised
+to their pins. The fixed design constants (W_Z, S_NOM, Q, G, H, floors) are in
+rtl/gadring_params.svh, generated by benches/fit.py.
+
+## Files
+
+    spice/    one cell a file (leaf cells, gadring_core, gadring_analog)
+    rtl/      gadring_ctrl, the correction, the generated design constants
+    tb/       the logic bench, the correction harness for the benches, synthesis
+    benches/  command benches (trim, supply, resolution, conversion, ripple), the power deck, fit.py
+    signoff/  gadring.toml, the locked limits, pending
+    docs/     results, review table, failures, attempts
