@@ -1,11 +1,11 @@
 """Shared parts of Gadring's command benches.
 
 A bench point is one ngspice transient of the whole gadring_analog (both rings, the bias and both
-buffers, counter clock pins loaded with 20 fF) at one temperature and supply. The rings start from
-an operating point with both enables high and the bias node settled; an initial condition on each
-ring's tap breaks the ring's symmetric DC point: the temperature ring's tap starts low; the ZTC
-ring's starts high, the level at which the ring parks it when off (without it, or with it low, the
-operating point failed to converge at some temperatures and supplies). The point measures each ring's mean period over a
+buffers, counter clock pins loaded with 20 fF) at one temperature and supply. The ZTC ring and its
+bias start from an operating point with en_z high, so the bias node is settled, and the ring leaves
+that point by itself; the temperature ring starts parked and is enabled at 1 ns. (Initial
+conditions on the rings' taps made the operating point fail at the slow corner, -20 C, and at some
+typical points, and ngspice's slow transient operating point took over.) The point measures each ring's mean period over a
 fixed count of whole cycles of its buffered clock, and turns the periods into the counts that
 gadring_ctrl's counters would give (both tring edges, floor, saturation at 4095).
 
@@ -54,6 +54,10 @@ SLOPE_BITS, SLOPE_FRAC = 16, 12
 
 class BenchError(RuntimeError):
     pass
+
+
+class NoStart(BenchError):
+    """A ring gave no edges to count in a point started from the operating point."""
 
 
 def fail(message):
@@ -105,26 +109,36 @@ def includes(env):
     ])
 
 
-def point_deck(env, temp, vdd, title, stop_ns):
-    """A deck that measures both rings' mean periods at one temperature and supply."""
+SETTLE_NS = 1000.0          # a point started from parked rings waits this long for the bias
+
+
+def point_deck(env, temp, vdd, title, stop_ns, start):
+    """A deck that measures both rings' mean periods at one temperature and supply. start "op":
+    the ZTC ring and its bias are on from the operating point (the bias settled) and the ring
+    leaves that point by itself. start "parked": both rings and the bias start off and are enabled
+    at 1 ns, as in a conversion, and counting begins after SETTLE_NS. The temperature ring is
+    enabled at 1 ns either way."""
+    td = f" td={SETTLE_NS}n" if start == "parked" else ""
+    skip_z, skip_t = (1, 1) if start == "parked" else (SKIP_Z, SKIP_T)
+    en_z = f"pwl(0 0 1n {vdd})" if start == "parked" else f"{vdd}"
     lines = [
-        f"* {title}",
+        f"* {title} (start: {start})",
         includes(env).replace("{temp_line}", f".temp {temp}"),
         TRAN_OPTIONS,
         f"vsup vdd 0 {vdd}",
-        f"ven_t en_t 0 {vdd}",
-        f"ven_z en_z 0 {vdd}",
+        f"ven_t en_t 0 pwl(0 0 1n {vdd})",
+        f"ven_z en_z 0 {en_z}",
         analog_instance(),
-        "* break the temperature ring's symmetric operating point (its tap starts low); the ZTC",
-        "* ring's tap starts high, as the ring parks it when off, which its operating point needs",
-        f".ic v(xdut.t_osc)=0 v(xdut.z_osc)={vdd}",
         ".save v(t_clk) v(z_clk) i(vsup)",
         ".control",
+        # from the operating point: no slow transient operating point (its state would not be
+        # settled); a point whose operating point fails is run again from parked
+        "optran 1 1 1 1n 1n 0" if start == "op" else "",
         f"tran 50p {stop_ns:.1f}n 0 {TRAN_TMAX}",
-        f"meas tran tz0 when v(z_clk)={vdd / 2} rise={SKIP_Z}",
-        f"meas tran tz1 when v(z_clk)={vdd / 2} rise={SKIP_Z + COUNT_Z}",
-        f"meas tran tt0 when v(t_clk)={vdd / 2} rise={SKIP_T}",
-        f"meas tran tt1 when v(t_clk)={vdd / 2} rise={SKIP_T + COUNT_T}",
+        f"meas tran tz0 when v(z_clk)={vdd / 2}{td} rise={skip_z}",
+        f"meas tran tz1 when v(z_clk)={vdd / 2}{td} rise={skip_z + COUNT_Z}",
+        f"meas tran tt0 when v(t_clk)={vdd / 2}{td} rise={skip_t}",
+        f"meas tran tt1 when v(t_clk)={vdd / 2}{td} rise={skip_t + COUNT_T}",
         "meas tran iavg avg i(vsup) from=tz0 to=tz1",
         "echo point_done",
         ".endc",
@@ -133,7 +147,7 @@ def point_deck(env, temp, vdd, title, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_text, name, folder, temp):
+def run_ngspice(deck_text, name, folder, temp, start=None):
     """Runs one deck in this run's folder; returns its measures. Any error, failed measure or wrong
     temperature stops the bench."""
     deck = folder / f"{name}.sp"
@@ -142,6 +156,8 @@ def run_ngspice(deck_text, name, folder, temp):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
+    if start == "op" and ("Transient op" in text or "operating point could not" in text or re.search(r"failed!|out of interval", text)):
+        raise NoStart(f"{deck}: no operating point with the ZTC ring on, or no edges from it")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck}")
     bad = [line for line in text.splitlines()
@@ -179,8 +195,15 @@ def measure(env, temp, vdd, p, tag, guess=None):
     name = f"pt_{tag}_{temp:g}C_{vdd:.3f}V".replace("-", "m")
     t_z = 1.25 * guess["t_z"] if guess else 1.0 / F_Z_LEAST
     t_t = 1.25 * guess["t_t"] if guess else 1.0 / F_T_LEAST
-    stop_ns = 5.0 + max((SKIP_Z + COUNT_Z + 1) * t_z, (SKIP_T + COUNT_T + 1) * t_t) * 1e9
-    values = run_ngspice(point_deck(env, temp, vdd, f"Gadring point {temp} C {vdd} V", stop_ns), name, env["dir"], temp)
+    title = f"Gadring point {temp} C {vdd} V"
+    try:
+        stop_ns = 5.0 + max((SKIP_Z + COUNT_Z + 1) * t_z, (SKIP_T + COUNT_T + 1) * t_t) * 1e9
+        values = run_ngspice(point_deck(env, temp, vdd, title, stop_ns, "op"), name, env["dir"], temp, "op")
+    except NoStart:
+        # No operating point with the ZTC ring on, or the ring stayed there: start it as a
+        # conversion does, from parked, and wait for the bias.
+        stop_ns = SETTLE_NS + max((COUNT_Z + 2) * t_z, (COUNT_T + 2) * t_t) * 1e9
+        values = run_ngspice(point_deck(env, temp, vdd, title, stop_ns, "parked"), name + "_parked", env["dir"], temp)
     t_z = (values["tz1"] - values["tz0"]) / COUNT_Z
     t_t = (values["tt1"] - values["tt0"]) / COUNT_T
     if not (t_z > 0 and t_t > 0):
@@ -260,12 +283,18 @@ def main(body):
 
 CLK_PERIOD_US = 1.0          # 1 MHz bench clock
 CLK_FIRST_EDGE_US = 0.5      # first rising edge of clk
-START_EDGE = 1               # start is sampled at this clk rising edge (counted from 0)
+START_EDGE = 3               # start is sampled at this clk rising edge (counted from 0); the
+                             # controller's reset synchroniser has released rst_n two edges before
 START_SETUP_NS = 10.0        # start rises this long before that edge, as a host register would
 RIPPLE_PP = 0.060            # 60 mV peak-to-peak square ripple
 RIPPLE_HZ = 17e6             # at 17 MHz
 RIPPLE_EDGE = 200e-12        # with 200 ps edges
 SOURCE_OHM = 1.0             # through a 1 ohm source
+
+
+def sized(value, bits):
+    """A signed Verilog literal of the pin's width."""
+    return f"{'-' if value < 0 else ''}{bits}'sd{abs(value)}"
 
 
 def cosim_wrapper(trims):
@@ -279,7 +308,7 @@ module gadring_cosim_top(input clk, input rst_n, input en, input start, input t_
   wire signed [15:0] temp;
   wire ovf, sovf;
   gadring_ctrl u_ctrl(.clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
-                      .trim_offset({trims['trim_offset']}), .trim_slope({trims['trim_slope']}),
+                      .trim_offset({sized(trims['trim_offset'], OFFSET_BITS)}), .trim_slope({sized(trims['trim_slope'], SLOPE_BITS)}),
                       .en_t(en_t), .en_z(en_z), .code_n(code_n), .code_s(code_s), .temp(temp),
                       .valid(valid), .ovf(ovf), .sovf(sovf), .timeout(timeout));
   always @(posedge start) $strobe("cosim_start t_ns=%0.4f", $realtime);
@@ -320,7 +349,9 @@ def cosim_deck(env, temp, vdd, ripple, title):
         source,
         f"rsrc vsrc vdd {SOURCE_OHM}",
         f"vclk clk_a 0 pulse(0 {vdd} {first} 1n 1n {0.5 * period - 1e-9} {period})",   # rises at first + k period
-        f"vrst rst_a 0 pwl(0 0 100n 0 101n {vdd})",
+        # power-on reset: low across the first clk edge, so that the controller's reset
+        # synchroniser and state are cleared; released 0.2 us later
+        f"vrst rst_a 0 pwl(0 0 {first + 0.2e-6} 0 {first + 0.201e-6} {vdd})",
         f"ven en_a 0 {vdd}",
         f"vstart start_a 0 pwl(0 0 {start_rise} 0 {start_rise + 1e-9} {vdd} {start_rise + 0.9 * period} {vdd} "
         f"{start_rise + 0.9 * period + 1e-9} 0)",

@@ -1,19 +1,19 @@
 Gadring power: analog blocks and buffers converting continuously
 * Both rings, the bias and both buffers run, as during a conversion (en_t and en_z high, which
-* continuous mode keeps); each counter clock pin is loaded with 20 fF. The rings start from the
-* settled bias point (operating point with both enables high; the temperature ring's tap starts low and the ZTC ring's high, where it parks), and the
-* mean supply current is taken over 20 whole ZTC-ring periods after 8 periods of start-up.
+* continuous mode keeps); each counter clock pin is loaded with 20 fF. The ZTC ring and its bias
+* start from their operating point with en_z high (the bias settled), the temperature ring is
+* enabled at 1 ns, and the mean supply current is taken over 20 whole ZTC-ring periods after 8
+* periods of start-up.
 .include spice/gadring_core.spice
 .include spice/gadring_analog.spice
 .option method=trap reltol=1e-4
 vsup vdd 0 {vdd}
-ven_t en_t 0 {vdd}
+ven_t en_t 0 pwl(0 0 1n {vdd})
 ven_z en_z 0 {vdd}
 ehalf half 0 vol='vdd/2'
 xdut vdd 0 en_t en_z t_clk z_clk gadring_analog
 cl_t t_clk 0 20f
 cl_z z_clk 0 20f
-.ic v(xdut.t_osc)=0 v(xdut.z_osc)={vdd}
 .save v(t_clk) v(z_clk) v(half) i(vsup)
 .csparam vsupply={vdd}
 .control

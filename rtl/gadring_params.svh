@@ -2,12 +2,12 @@
 // rerun the generator after a change to the analog blocks. Made by benches/fit.py on 2026-12-23
 // (typical corner without mismatch for S_NOM, Q_Q, G_Q, H_Q and the nominal trims; slow corner
 // at 1.05 V, -20 and 105 C for W_Z).
-localparam int W_Z = 564;  // window in ZTC-ring cycles: 14 us at the slowest f_Z (41.372 MHz, ss, 1.05 V) less 3 sigma
-localparam int S_NOM = 1015;  // supply code at typical, 27 C, 1.2 V
-localparam int Q_Q = -4418;  // supply curvature Q, LSB 2^-20 count per code^2
-localparam int G_Q = 85939;  // map gain G, LSB 2^-8 C
-localparam int H_Q = -5922;  // map curvature H, LSB 2^-8 C
+localparam int W_Z = 572;  // window in ZTC-ring cycles: 14 us at the slowest f_Z (41.979 MHz, ss, 1.05 V) less 3 sigma
+localparam int S_NOM = 992;  // supply code at typical, 27 C, 1.2 V
+localparam int Q_Q = -6631;  // supply curvature Q, LSB 2^-20 count per code^2
+localparam int G_Q = 91539;  // map gain G, LSB 2^-8 C
+localparam int H_Q = 1778;  // map curvature H, LSB 2^-8 C
 localparam int N_FLOOR = 256;  // a count under this ends the conversion in timeout
 localparam int S_FLOOR = 256;  // a supply code under this ends the conversion in timeout
-localparam int TRIM_OFFSET_NOM = 6854;  // typical corner's trim_offset (C27, LSB 2^-6 count): the pin's nominal value
-localparam int TRIM_SLOPE_NOM = -8854;  // typical corner's trim_slope (k, LSB 2^-12): the pin's nominal value
+localparam int TRIM_OFFSET_NOM = -13073;  // typical corner's trim_offset (C27, LSB 2^-6 count): the pin's nominal value
+localparam int TRIM_SLOPE_NOM = -10687;  // typical corner's trim_slope (k, LSB 2^-12): the pin's nominal value

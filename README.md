@@ -67,7 +67,7 @@ gadring_ctrl:
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk | in | 1 | bench clock, 1 MHz |
-| rst_n | in | 1 | low aborts at once (asynchronous), rings and bias off |
+| rst_n | in | 1 | low aborts at once (asynchronous), rings and bias off; released through a two-flop synchroniser, so at power-up hold it low across at least one clk rising edge |
 | en | in | 1 | low: stop after the current conversion; rings and bias off |
 | start | in | 1 | a level, synchronous to clk, sampled in idle and at the end of cycle 17: high begins a conversion (held high: back-to-back conversions, 18 clk apart; one-cycle pulse: one conversion, 19 clk from idle, then idle with rings off) |
 | t_clk | in | 1 | temperature-ring clock from gadring_analog (up to 250 MHz); both edges counted |

@@ -18,6 +18,62 @@ evaluating the PSP models. Fix: output step 50 ps with an explicit 20 ps step ca
 cycles measured (3 ZTC-ring cycles skipped, 5 measured): a period from interpolated crossings 75 ns
 apart is precise to about 1e-6, so long runs bought nothing.
 
+**The operating point failed with initial conditions on the rings' taps.** Holding the ZTC ring's
+tap low made the operating point fail at typical, -20 C; holding it high (where the ring parks it)
+still failed at the slow corner, -20 C, 1.2 V; ngspice then fell back to its transient operating
+point, which took minutes for one point or failed with 'timestep too small'. Fix: no initial
+conditions. The ZTC ring and its bias start from their operating point with en_z high (the bias is
+settled, and the ZTC ring leaves its DC point by itself); the temperature ring starts parked and is
+enabled at 1 ns.
+
+**The ZTC ring's period drifts for about 100 ns after it starts** (0.5 % over its first ten cycles
+at typical). Cause: its start kicks the bias and mirror nodes. Fix: the bench points skip six ZTC
+cycles before the five they measure.
+
+**The first co-simulated conversion never gave a result.** The bench clock's rising edges came at
+whole microseconds instead of 0.5 us past them, so start (set up 10 ns before the edge meant to
+sample it) was sampled a cycle late and the run ended before valid rose. Fix: the clock source's
+delay is the first edge itself.
+
+**The co-simulated controller never left its unknown state.** The bench released rst_n at 100 ns,
+before the first clk edge, and the co-simulation gave the reset synchroniser no falling edge to act
+on, so the controller's state stayed unknown and start was ignored (the same showed in a plain
+Icarus run of the bench's wrapper). Fix: the bench holds rst_n low across the first clk edge, as a
+power-on reset does, and raises start at the fourth edge, after the synchroniser has released.
+
+**The power deck did not parse.** A netlist `.meas` took `from=t_from`, a measured value, which
+ngspice reads as an undefined parameter. Fix: the measures run in the deck's control section, with
+the supply passed in by `.csparam`.
+
+## Analog blocks
+
+**A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
+C (Vtn + |Vtp|) / I, and the thresholds do not cancel. Fix: stages that ramp from a rail to the next
+gate's switching point, with both ramp polarities, so that the switching point cancels and the
+period is 2 C VDD / I.
+
+**The ZTC ring ran at 243 MHz with a 0.5 to 1.1 V swing.** Cause: too little node capacitance. Fix:
+an explicit cap_cmim load on each slow node.
+
+**Charge sharing and extreme slowing from the large starving devices.** With 40 to 120 um2 of gate,
+their drains carried the channel charge when they left saturation. Fix: the starving current is
+steered, never switched off, so the device stays saturated and its drain stays put.
+
+**Dead time at each ramp's start** (about 2 ns, temperature-dependent) with a one-type switch and an
+opposite-type dump. Fix: complementary same-type steering switches, so the drain node does not move.
+
+**The replica did not match the feet** (foot-to-diode current 15 % off, drifting with temperature).
+Cause: different finger widths (12 um against 2 um) and the model's narrow-width effect. Fix: the
+same L and finger width for the diode, the feet and the mirror NMOS, and likewise for the PMOS diode
+and heads.
+
+**The first two-stage buffer reached 0.27 ns fall slew at ss, 105 C, 1.08 V** on a starved-ring edge,
+against 0.3 ns. Cause: its small first stage passes a slow edge on, so the output stage switches
+slowly. Fix: a four-stage taper 1 : 1 : 2 : 5.3 (0.16 ns there, 1.3 uW more at typical).
+
+**Balance loads cost the temperature ring frequency** (144 to 129 MHz, about 1 uW more): kept, so that
+all five stages carry the same load as the tapped one; f_T stays inside 120 to 160 MHz.
+
 ## Control logic
 
 **The supply code read two counts low** (1017 against 1018.98 in the logic bench). Cause: the gate
