@@ -147,6 +147,20 @@ def point_deck(env, temp, vdd, title, stop_ns, start):
     return "\n".join(lines) + "\n"
 
 
+def check_log(text, returncode, deck, temp):
+    """Stops the bench on a failed run: an exit code, an error or failed measure in the log, a run
+    at another temperature than asked, or one that did not reach its end."""
+    if returncode != 0 or "point_done" not in text:
+        raise BenchError(f"{deck}: ngspice exited {returncode} before the end")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if bad:
+        raise BenchError(f"{deck}: {bad[0].strip()}")
+    seen = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
+    if not seen or any(abs(float(t) - temp) > 1e-6 for t in seen):
+        raise BenchError(f"{deck}: ran at {seen or 'no temperature'}, not {temp} C")
+
+
 def run_ngspice(deck_text, name, folder, temp, start=None):
     """Runs one deck in this run's folder; returns its measures. Any error, failed measure or wrong
     temperature stops the bench."""
@@ -158,17 +172,7 @@ def run_ngspice(deck_text, name, folder, temp, start=None):
     log.write_text(text)
     if start == "op" and ("Transient op" in text or "operating point could not" in text or re.search(r"failed!|out of interval", text)):
         raise NoStart(f"{deck}: no operating point with the ZTC ring on, or no edges from it")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|simulation\(s\) aborted|failed!", line)]
-    if bad:
-        raise BenchError(f"{deck}: {bad[0].strip()}")
-    seen = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
-    if not seen or any(abs(float(t) - temp) > 1e-6 for t in seen):
-        raise BenchError(f"{deck}: ran at {seen or 'no temperature'}, not {temp} C")
-    if "point_done" not in text:
-        raise BenchError(f"{deck}: the run did not reach its end")
+    check_log(text, result.returncode, deck, temp)
     values = {}
     for key, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
         values[key.lower()] = float(value)
@@ -385,15 +389,7 @@ def conversion(env, temp, vdd, trims, ripple, tag):
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0 or "point_done" not in text:
-        raise BenchError(f"{deck_path}: ngspice exited {result.returncode} before the end")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|simulation\(s\) aborted", line)]
-    if bad:
-        raise BenchError(f"{deck_path}: {bad[0].strip()}")
-    seen = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
-    if not seen or any(abs(float(t) - temp) > 1e-6 for t in seen):
-        raise BenchError(f"{deck_path}: ran at {seen or 'no temperature'}, not {temp} C")
+    check_log(text, result.returncode, deck_path, temp)
     if re.search(r"cosim_timeout", text):
         raise BenchError(f"{deck_path}: the conversion ended in timeout")
     start = re.search(r"cosim_start t_ns=([\d.]+)", text)
