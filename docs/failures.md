@@ -45,6 +45,12 @@ power-on reset does, and raises start at the fourth edge, after the synchroniser
 ngspice reads as an undefined parameter. Fix: the measures run in the deck's control section, with
 the supply passed in by `.csparam`.
 
+**The full run took about 70 minutes on 8 cores, over the 60-minute target.** Causes: in about 60
+of the trim bench's 96 runs a point's operating point with the ZTC ring on failed under mismatch, and
+the point reran from parked rings with a 1 us bias settle (about 75 s against 20 s); and each
+co-simulated 19 us conversion takes 25 to 35 minutes of one core. Not yet fixed: a ZTC ring whose
+operating point converges, or a start that needs none, is the next step.
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
