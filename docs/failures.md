@@ -51,6 +51,12 @@ the point reran from parked rings with a 1 us bias settle (about 75 s against 20
 co-simulated 19 us conversion takes 25 to 35 minutes of one core. Not yet fixed: a ZTC ring whose
 operating point converges, or a start that needs none, is the next step.
 
+**The slow conversion disagrees with the bench points** (open). At slow, -20 C, 1.08 V, the
+co-simulated conversion counted N = 3031 and S = 690 where the bench points' frequencies give 2983
+and 700, and it reads -39.4 C; at typical both agree exactly. Cause not yet found; the suspects are
+the bias and the ZTC ring after a single settling cycle from idle at the cold slow corner (DR9),
+against the bench points' start from the operating point. Listed in signoff/pending.
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
