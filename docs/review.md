@@ -19,7 +19,7 @@ single-bench runs are `signoff sim signoff/gadring.toml BENCH --corner C --sampl
 | DR6 resolution at slow, 105 C, and the floor's phase | both tring edges counted (logic bench normal_conversion); resolution bench takes the unfloored slope from 100 to 110 C | met: see the resolution row in README's table |
 | DR7 a dead ring leaves a stale reading | asynchronous clears, toggle acknowledgements, floors (rtl/gadring_ctrl.sv); logic bench cases tring/zring stuck high, stuck low, stopping mid-window | met (logic bench) |
 | DR8 the ZTC ring is not flat at exact ZTC | replica biased below its ZTC density (spice/gadring_zbias.spice); f_Z over temperature at typ printed by the trim bench (f_z_mhz at -20, 27, 105 C) and the fit run | met at typical: 61.84, 62.02, 61.85 MHz at -20, 27, 105 C (fit run), bowed 0.3 %, within 50 ppm/C on average; open at the corners (+780 and -270 ppm/C in the block's runs) |
-| DR9 bias filter cap and settling | 3025 um2 cmim, pole 2.5 MHz (spice/gadring_zbias.spice); conversion bench from idle at slow (conversion_time); ripple bench at typ and slow | see the conversion_time and ripple_shift rows in README's table; ripple open at slow (1.547 C) |
+| DR9 bias filter cap and settling | 3025 um2 cmim, pole 2.5 MHz (spice/gadring_zbias.spice); conversion bench from idle at slow (conversion_time); ripple bench at typ and slow | open: conversion from idle at slow takes 19.01 us, but its counts differ from the bench points' by 48 LSB (count_agreement, pending); ripple open at slow (1.547 C) |
 | DR10 matching of diode and feet | 120 um2 each for the replica and the feet (spice/gadring_zbias.spice, spice/gadring_zring.spice); 30-sample mismatch run (error_typ), untrimmed_spread reported | see the error_typ and untrimmed_spread rows in README's table |
 | Case 1: fixed G reads supply as heat at 105 C | supply bench at -20 and 105 C (supply_span_hot_cold, stretch); the suggested S and N27 terms in G are not built | open (signoff/pending: second_review_case1) |
 | Case 2: single or continuous conversion undefined | start defined as a level, sampled in idle and at the end of cycle 17 (README, Ports); logic bench cases pulsed_start and held_start | met (logic bench) |
