@@ -30,7 +30,9 @@ linear correction removes what supply dependence is left.
 
 Full run: `bash .ci/run` (signoff run signoff/gadring.toml) in a clean clone, 2026-12-23, first-cut
 schematics (no layout yet); rows marked (single) come from `signoff sim ... --samples 0` runs of the
-same day; the full run's fast co-simulated conversion had not finished when this table was written.
+same day. The full run took 72 minutes (spec check 4322 s); it ended SIGNOFF FAIL only on
+supply_change at fast and count_agreement at slow, which the pending list did not yet hold; both
+stand in signoff/pending since.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -39,14 +41,14 @@ same day; the full run's fast co-simulated conversion had not finished when this
 | untrimmed_spread (stretch) | sigma | 9.3 C | typ, 30 samples, 27 C | reported |
 | supply_change | at most 3 C | 1.84 C typ, 1.63 C slow, 4.01 C fast | 27 C | unmet at fast (pending) |
 | ripple_shift | at most 1.5 C | 0.148 C typ, 1.547 C slow (single) | corner supply and temperature | unmet at slow (pending) |
-| conversion_time | at most 20 us | 19.01 us typ, 19.01 us slow; fast still running when written | every corner | met at typ and slow |
+| conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
 | resolution | at most 0.5 C/LSB | 0.203 C/LSB | slow, 105 C | met |
 | power | at most 200 uW | 65.8 uW | typ, 27 C | met |
 | model_agreement | at most 1 C | not built | typ | pending (later issue) |
 | supply_span_27 (stretch) | at most 1 C | 1.84 typ, 2.53 slow, 4.01 fast | 27 C | unmet |
 | supply_span_hot_cold (stretch) | at most 3 C | 16.9 typ 105 C, 11.5 typ -20 C, 12.2 slow -20 C | -20, 105 C | unmet |
 | logic_bench (own) | 0 failures | 0 of 24 cases | RTL bench | met |
-| count_agreement (own) | at most 1 LSB | 0 LSB typ, 48 LSB slow (N 3031 counted against 2983); fast still running | every corner | unmet at slow (pending) |
+| count_agreement (own) | at most 1 LSB | 0 LSB typ and fast, 48 LSB slow (N 3031 counted against 2983) | every corner | unmet at slow (pending) |
 
 What is not met, or not built yet, stands in signoff/pending with its best figure and reason; CI
 prints that list before it runs the tests.
