@@ -8,13 +8,14 @@ Each failure met while designing Gadring, with its cause and its fix. Newest las
 ngspice's gear method and steps left to truncation-error control than with 2 ps steps; trapezoidal
 integration left alone was 0.3 % long. At -0.25 %/C that is one to two degrees, and it differs from
 point to point. Cause: gear's numerical damping and large steps across the ring's edges. Fix: every
-bench integrates trapezoidally with steps of at most 20 ps (4e-4 against 2 ps steps, the same at
-every point of a run); 10 ps gave 9e-5 at twice the cost. (Test ring of 11 inverters, L = 1 um,
+bench integrates trapezoidally with a step cap, first 20 ps (4e-4 against 2 ps steps on the test
+ring), now 40 ps, where the first-cut temperature ring's period is 1.7e-4 longer than at 10 ps and
+the cap is the same for every point and conversion of a run. (Test ring of 11 inverters, L = 1 um,
 and a 4-stage starved ring, typical corner, decks kept out of the tree.)
 
 **A bench point cost two minutes.** The first point deck asked for 10 ps output steps, which made
 ngspice cap its internal step at 10 ps: 30,000 time points for 300 ns, almost all of it spent
-evaluating the PSP models. Fix: output step 50 ps with an explicit 20 ps step cap, and far fewer
+evaluating the PSP models. Fix: output step 50 ps with an explicit step cap (now 40 ps), and far fewer
 cycles measured (3 ZTC-ring cycles skipped, 5 measured): a period from interpolated crossings 75 ns
 apart is precise to about 1e-6, so long runs bought nothing.
 
