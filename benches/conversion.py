@@ -1,29 +1,55 @@
 """Bench conversion: one full conversion from idle, gadring_ctrl in Icarus (ngspice d_cosim)
 against the transistor gadring_analog, at the run's corner, temperature and supply.
 
-Trims are derived in this run at 27 C, from counts formed from measured ring frequencies at 1.14,
-1.2 and 1.26 V (the conversion itself shows how counts from frequencies and from counting agree).
-Prints time_us (start's rise to valid's rise), code_n, code_s, reading_c, the counts from
-frequencies at the same point (n_freq, s_freq) and count_diff_lsb, the larger disagreement.
+The co-simulated conversion runs with the trim pins at their nominal values, side by side with the
+bench points (the three production trim points at 27 C, and one settled point at the conversion's
+own temperature and supply). The trims derived from those points are then applied to the counted
+codes by the RTL correction itself (tb/run_corr.sh); the correction is combinational in the
+codes and the pins, and the bench checks that it gives the co-simulation's own reading for the
+nominal pins. Prints time_us (start's rise to valid's rise), code_n, code_s, reading_c (trimmed),
+reading_nominal_c, the counts from frequencies at the same point (n_freq, s_freq) and
+count_diff_lsb, the larger disagreement of counting and frequencies.
 """
+from concurrent.futures import ThreadPoolExecutor
+
 import gadring_bench as gb
 
 
 def body():
     env = gb.environment()
     p = gb.params()
-    low, high, mid = gb.trim_points(env, p)
-    trims = gb.derive_trims(low, high, mid, p)
-    freq = gb.measure(env, env["temp"], env["vdd"], p, "freq", mid)
+    nominal = {"trim_offset": p["TRIM_OFFSET_NOM"], "trim_slope": p["TRIM_SLOPE_NOM"]}
+
+    def points():
+        low, high, mid = gb.trim_points(env, p)
+        same = abs(env["temp"] - gb.T_TRIM) < 1e-9 and abs(env["vdd"] - gb.V_OFFSET) < 1e-9
+        freq = mid if same else gb.measure(env, env["temp"], env["vdd"], p, "freq", mid)
+        return low, high, mid, freq
+
+    # Two single-threaded ngspice runs, each in a folder of its own.
+    with ThreadPoolExecutor(2) as pool:
+        conv_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], nominal, False, "clean")
+        point_run = pool.submit(points)
+        low, high, mid, freq = point_run.result()
+        result = conv_run.result()
     gb.check_window([low, high, mid, freq])
-    result = gb.conversion(env, env["temp"], env["vdd"], trims, ripple=False, tag="clean")
+    trims = gb.derive_trims(low, high, mid, p)
+    trimmed, again = gb.readings([
+        (result["code_n"], result["code_s"], trims["trim_offset"], trims["trim_slope"]),
+        (result["code_n"], result["code_s"], nominal["trim_offset"], nominal["trim_slope"]),
+    ], env["dir"])
+    if again != result["reading_c"]:
+        raise gb.BenchError(f"the correction harness reads {again} C where the co-simulation read {result['reading_c']} C")
     print(f"time_us = {result['time_us']:.4f}")
     print(f"code_n = {result['code_n']}")
     print(f"code_s = {result['code_s']}")
-    print(f"reading_c = {result['reading_c']:.4f}")
+    print(f"reading_c = {trimmed:.4f}")
+    print(f"reading_nominal_c = {result['reading_c']:.4f}")
+    print(f"trim_offset = {trims['trim_offset']}")
+    print(f"trim_slope = {trims['trim_slope']}")
     print(f"n_freq = {freq['n']}")
     print(f"s_freq = {freq['s']}")
-    print(f"count_diff_lsb = {max(abs(result['code_n'] - freq['n']), abs(result['code_s'] - freq['s']))}")
+    print(f"count_diff_lsb = {gb.count_diff(result, freq)}")
 
 
 gb.main(body)

@@ -1,16 +1,21 @@
 """Shared parts of Gadring's command benches.
 
 A bench point is one ngspice transient of the whole gadring_analog (both rings, the bias and both
-buffers, counter clock pins loaded with 20 fF) at one temperature and supply. The ZTC ring and its
-bias start from an operating point with en_z high, so the bias node is settled, and the ring leaves
-that point by itself; the temperature ring starts parked and is enabled at 1 ns. (Initial
-conditions on the rings' taps made the operating point fail at the slow corner, -20 C, and at some
-typical points, and ngspice's slow transient operating point took over.) The point measures each ring's mean period over a
-fixed count of whole cycles of its buffered clock, and turns the periods into the counts that
-gadring_ctrl's counters would give (both tring edges, floor, saturation at 4095).
+buffers, counter clock pins loaded with 20 fF) at one temperature and supply. It proves that it
+counts settled rings (architecture, Benches; review finding R1): each ring's period is measured in
+two successive windows (ZTC ring: KZ cycles each, after a wait that outlasts the kick that the
+ring's own start gives its bias; temperature ring: KT cycles each, from its enable), and the two
+windows must agree within SETTLE_TOL, or the point is run once more with twice the wait and then
+fails. The period is the mean of the two windows. The temperature ring runs only while it is
+measured (it is enabled at 1 ns and parked again after its windows), so the ZTC ring's wait costs
+no temperature-ring edges; both rings are fed from one ideal supply, so neither moves the other.
+The ZTC ring and its bias start from the operating point with en_z high (the bias settled); where
+that operating point fails, the point starts parked, as a conversion does, with a longer wait.
 
-Readings come from the RTL correction itself (rtl/gadring_corr.sv run in Icarus by tb/run_corr.sh);
-the trims are derived here the production way, with the RTL's own fixed-point D.
+Periods become the counts that gadring_ctrl's counters would give (N: both tring edges in W_Z
+zring cycles; S: zring edges counted as the RTL counts them in the 16 us gate; floor, saturation
+at 4095). Readings come from the RTL correction itself (rtl/gadring_corr.sv run in Icarus by
+tb/run_corr.sh); the trims are derived here the production way, with the RTL's own fixed-point D.
 
 Signoff supplies, for each corner and sample: SIGNOFF_HEADER (models, seed, .temp, .param vdd),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (this run's folder), SIGNOFF_VDD and SIGNOFF_TEMP.
@@ -27,15 +32,19 @@ PARAMS = ROOT / "rtl" / "gadring_params.svh"
 
 COUNT_MAX = 4095            # 12-bit saturating counters (DR3)
 S_GATE_S = 16e-6            # supply gate: exactly 16 bench clocks of 1 MHz
+S_EDGES = 1                 # z_clk edges counted in S per zring cycle (as rtl/gadring_ctrl.sv counts)
 WINDOW_MAX_US = 14.0        # DR1: the window may last at most 14 us anywhere
 T_TRIM = 27.0               # production trims at 27 C alone
 V_TRIM = (1.14, 1.26)       # slope trim from these two supplies
 V_OFFSET = 1.2              # offset trim at this supply
-SKIP_Z, COUNT_Z = 6, 5      # zring cycles: skipped after start (the bias and the ZTC ring's
-                            # mirror settle), then measured
-SKIP_T, COUNT_T = 6, 10     # tring cycles: skipped after start, then measured
+KZ = 32                     # zring cycles in each of the two proof windows
+KT = 40                     # tring cycles in each of the two proof windows
+SKIP_T = 2                  # tring cycles after its enable before the first window
+SETTLE_TOL = 1e-4           # the two windows' periods must agree to this (R1)
+WAIT_NS = {"op": 600.0, "parked": 1000.0}   # zring wait before its first window, by start
 F_Z_LEAST = 40e6            # the slowest rings that a first point allows for (its stop time)
 F_T_LEAST = 60e6
+
 # Integration: trapezoidal with steps of at most 40 ps. Gear's damping, and trapezoidal steps left
 # to the truncation-error control alone, lengthened a test ring's period by 0.3 to 0.6 %. With the
 # first-cut blocks at typical, 27 C, the temperature ring's period at 40 ps is 1.7e-4 longer than
@@ -109,24 +118,27 @@ def includes(env):
     ])
 
 
-SETTLE_NS = 1000.0          # a point started from parked rings waits this long for the bias
+class Unsettled(BenchError):
+    """The two proof windows of a point disagree by more than SETTLE_TOL."""
 
 
-def point_deck(env, temp, vdd, title, stop_ns, start):
-    """A deck that measures both rings' mean periods at one temperature and supply. start "op":
-    the ZTC ring and its bias are on from the operating point (the bias settled) and the ring
-    leaves that point by itself. start "parked": both rings and the bias start off and are enabled
-    at 1 ns, as in a conversion, and counting begins after SETTLE_NS. The temperature ring is
-    enabled at 1 ns either way."""
-    td = f" td={SETTLE_NS}n" if start == "parked" else ""
-    skip_z, skip_t = (1, 1) if start == "parked" else (SKIP_Z, SKIP_T)
+def point_deck(env, temp, vdd, title, start, wait_ns, t_z, t_t):
+    """A deck that measures both rings' periods in two successive windows each, at one temperature
+    and supply. start "op": the ZTC ring and its bias are on from the operating point (the bias
+    settled) and the ring leaves that point by itself. start "parked": the ZTC ring and its bias
+    are enabled at 1 ns, as in a conversion. Either way the temperature ring is enabled at 1 ns
+    and parked once its windows are over; the ZTC ring's windows start after wait_ns. t_z and t_t
+    are the longest periods expected (they set the run's end and the tring's parking time)."""
     en_z = f"pwl(0 0 1n {vdd})" if start == "parked" else f"{vdd}"
+    t_off_ns = 1.0 + (SKIP_T + 2 * KT + 2) * t_t * 1e9
+    stop_ns = max(wait_ns + (2 * KZ + 2) * t_z * 1e9, t_off_ns) + 2.0
+    half = vdd / 2
     lines = [
-        f"* {title} (start: {start})",
+        f"* {title} (start: {start}, wait {wait_ns:g} ns)",
         includes(env).replace("{temp_line}", f".temp {temp}"),
         TRAN_OPTIONS,
         f"vsup vdd 0 {vdd}",
-        f"ven_t en_t 0 pwl(0 0 1n {vdd})",
+        f"ven_t en_t 0 pwl(0 0 1n {vdd} {t_off_ns:.3f}n {vdd} {t_off_ns + 1:.3f}n 0)",
         f"ven_z en_z 0 {en_z}",
         analog_instance(),
         ".save v(t_clk) v(z_clk) i(vsup)",
@@ -135,11 +147,13 @@ def point_deck(env, temp, vdd, title, stop_ns, start):
         # settled); a point whose operating point fails is run again from parked
         "optran 1 1 1 1n 1n 0" if start == "op" else "",
         f"tran 50p {stop_ns:.1f}n 0 {TRAN_TMAX}",
-        f"meas tran tz0 when v(z_clk)={vdd / 2}{td} rise={skip_z}",
-        f"meas tran tz1 when v(z_clk)={vdd / 2}{td} rise={skip_z + COUNT_Z}",
-        f"meas tran tt0 when v(t_clk)={vdd / 2}{td} rise={skip_t}",
-        f"meas tran tt1 when v(t_clk)={vdd / 2}{td} rise={skip_t + COUNT_T}",
-        "meas tran iavg avg i(vsup) from=tz0 to=tz1",
+        f"meas tran tt0 when v(t_clk)={half} rise={SKIP_T}",
+        f"meas tran tt1 when v(t_clk)={half} rise={SKIP_T + KT}",
+        f"meas tran tt2 when v(t_clk)={half} rise={SKIP_T + 2 * KT}",
+        f"meas tran tz0 when v(z_clk)={half} td={wait_ns:g}n rise=1",
+        f"meas tran tz1 when v(z_clk)={half} td={wait_ns:g}n rise={1 + KZ}",
+        f"meas tran tz2 when v(z_clk)={half} td={wait_ns:g}n rise={1 + 2 * KZ}",
+        "meas tran iavg avg i(vsup) from=tz0 to=tz2",
         "echo point_done",
         ".endc",
         ".end",
@@ -161,9 +175,31 @@ def check_log(text, returncode, deck, temp):
         raise BenchError(f"{deck}: ran at {seen or 'no temperature'}, not {temp} C")
 
 
-def run_ngspice(deck_text, name, folder, temp, start=None):
-    """Runs one deck in this run's folder; returns its measures. Any error, failed measure or wrong
-    temperature stops the bench."""
+def parse_measures(text, names):
+    """The values that a log prints as "name = number", for the names asked; a name missing, or
+    printed with no number, stops the bench."""
+    values = {}
+    for key, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
+        values.setdefault(key.lower(), value)
+    found = {}
+    for name in names:
+        if name not in values:
+            raise BenchError(f"the log has no value for {name}")
+        try:
+            found[name] = float(values[name])
+        except ValueError:
+            raise BenchError(f"the log's value for {name} is not a number: {values[name]!r}")
+        if not math.isfinite(found[name]):
+            raise BenchError(f"the log's value for {name} is not finite: {values[name]!r}")
+    return found
+
+
+POINT_MEASURES = ("tt0", "tt1", "tt2", "tz0", "tz1", "tz2", "iavg")
+
+
+def run_ngspice(deck_text, name, folder, temp, names, start=None):
+    """Runs one deck in this run's folder; returns the measures named. Any error, failed or
+    missing measure, or wrong temperature stops the bench."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -173,17 +209,34 @@ def run_ngspice(deck_text, name, folder, temp, start=None):
     if start == "op" and ("Transient op" in text or "operating point could not" in text or re.search(r"failed!|out of interval", text)):
         raise NoStart(f"{deck}: no operating point with the ZTC ring on, or no edges from it")
     check_log(text, result.returncode, deck, temp)
-    values = {}
-    for key, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
-        values[key.lower()] = float(value)
-    return values
+    return parse_measures(text, names)
+
+
+def settled_periods(values, name="point"):
+    """The two rings' periods from the proof windows' crossing times: each ring's two windows
+    must agree within SETTLE_TOL; returns the mean periods and the larger disagreement."""
+    result = {}
+    worst = 0.0
+    for ring, cycles in (("z", KZ), ("t", KT)):
+        t0, t1, t2 = (values[f"t{ring}{i}"] for i in range(3))
+        first, second = (t1 - t0) / cycles, (t2 - t1) / cycles
+        if not (first > 0 and second > 0):
+            raise BenchError(f"{name}: no {ring}ring period measured")
+        gap = abs(second - first) / second
+        if gap > SETTLE_TOL:
+            raise Unsettled(f"{name}: the {ring}ring's two windows differ by {gap * 1e6:.1f} ppm "
+                            f"(at most {SETTLE_TOL * 1e6:.0f})")
+        result[f"t_{ring}"] = (t2 - t0) / (2 * cycles)
+        worst = max(worst, gap)
+    result["settle_ppm"] = worst * 1e6
+    return result
 
 
 def counts(t_z, t_t, p):
     """Counts as gadring_ctrl forms them: N = tring edges (both) in W_Z zring cycles, S = zring
-    cycles in the 16 us gate; unfloored values too."""
+    edges counted in the 16 us gate; unfloored values too."""
     n_real = 2.0 * p["W_Z"] * t_z / t_t
-    s_real = S_GATE_S / t_z
+    s_real = S_EDGES * S_GATE_S / t_z
     return {
         "n_real": n_real, "s_real": s_real,
         "n": min(int(math.floor(n_real)), COUNT_MAX),
@@ -193,37 +246,63 @@ def counts(t_z, t_t, p):
 
 
 def measure(env, temp, vdd, p, tag, guess=None):
-    """One bench point: periods, frequencies, counts, window and supply current. The run lasts
-    each ring's counted cycles plus one, at 1.25 times its period at a point measured before
-    (guess), or at the slowest rings allowed for."""
+    """One bench point: settled periods, frequencies, counts, window and supply current. The run
+    lasts each ring's windows at 1.25 times its period at a point measured before (guess), or at
+    the slowest rings allowed for. An unsettled point is run once more with twice the wait."""
     name = f"pt_{tag}_{temp:g}C_{vdd:.3f}V".replace("-", "m")
     t_z = 1.25 * guess["t_z"] if guess else 1.0 / F_Z_LEAST
     t_t = 1.25 * guess["t_t"] if guess else 1.0 / F_T_LEAST
     title = f"Gadring point {temp} C {vdd} V"
-    try:
-        stop_ns = 5.0 + max((SKIP_Z + COUNT_Z + 1) * t_z, (SKIP_T + COUNT_T + 1) * t_t) * 1e9
-        values = run_ngspice(point_deck(env, temp, vdd, title, stop_ns, "op"), name, env["dir"], temp, "op")
-    except NoStart:
-        # No operating point with the ZTC ring on, or the ring stayed there: start it as a
-        # conversion does, from parked, and wait for the bias.
-        stop_ns = SETTLE_NS + max((COUNT_Z + 2) * t_z, (COUNT_T + 2) * t_t) * 1e9
-        values = run_ngspice(point_deck(env, temp, vdd, title, stop_ns, "parked"), name + "_parked", env["dir"], temp)
-    t_z = (values["tz1"] - values["tz0"]) / COUNT_Z
-    t_t = (values["tt1"] - values["tt0"]) / COUNT_T
-    if not (t_z > 0 and t_t > 0):
-        raise BenchError(f"{name}: no period measured")
-    point = counts(t_z, t_t, p)
-    point.update({"temp": temp, "vdd": vdd, "f_t_mhz": 1e-6 / t_t, "f_z_mhz": 1e-6 / t_z, "t_z": t_z, "t_t": t_t,
-                  "power_uw": -values["iavg"] * vdd * 1e6})
+    start = "op"
+    wait = WAIT_NS[start]
+    for attempt in (1, 2):
+        run = f"{name}_{start}{'' if attempt == 1 else '_long'}"
+        try:
+            values = run_ngspice(point_deck(env, temp, vdd, title, start, wait, t_z, t_t), run, env["dir"],
+                                 temp, POINT_MEASURES, start)
+        except NoStart:
+            # No operating point with the ZTC ring on, or the ring stayed there: start it as a
+            # conversion does, from parked, and wait for the bias too.
+            start = "parked"
+            wait = WAIT_NS[start] * attempt
+            values = run_ngspice(point_deck(env, temp, vdd, title, start, wait, t_z, t_t), run + "_parked",
+                                 env["dir"], temp, POINT_MEASURES)
+        try:
+            periods = settled_periods(values, run)
+            break
+        except Unsettled:
+            if attempt == 2:
+                raise
+            wait *= 2
+    point = counts(periods["t_z"], periods["t_t"], p)
+    point.update({"temp": temp, "vdd": vdd, "f_t_mhz": 1e-6 / periods["t_t"], "f_z_mhz": 1e-6 / periods["t_z"],
+                  "t_z": periods["t_z"], "t_t": periods["t_t"], "settle_ppm": periods["settle_ppm"],
+                  "start": start, "wait_ns": wait, "zring_power_uw": -values["iavg"] * vdd * 1e6})
     return point
 
 
 def check_window(points):
-    """DR1: a point whose window exceeds 14 us fails the bench."""
+    """DR1: a point whose window exceeds 14 us fails the bench. Also prints the largest
+    disagreement of any point's two proof windows (R1)."""
     worst = max(point["window_us"] for point in points)
     print(f"window_us = {worst:.4f}")
+    print(f"settle_ppm = {max(point['settle_ppm'] for point in points):.2f}")
     if worst > WINDOW_MAX_US:
         raise BenchError(f"window of {worst:.3f} us exceeds {WINDOW_MAX_US} us")
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude (its sign kept); the first of equal magnitudes."""
+    if not values:
+        raise BenchError("no values to pick the largest from")
+    return max(values, key=abs)
+
+
+def spread(values):
+    """Max minus min."""
+    if not values:
+        raise BenchError("no values to take a spread of")
+    return max(values) - min(values)
 
 
 # ---- the correction's arithmetic, as the RTL does it (for the trims only) ----
@@ -390,15 +469,30 @@ def conversion(env, temp, vdd, trims, ripple, tag):
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     check_log(text, result.returncode, deck_path, temp)
+    return parse_conversion(text, deck_path)
+
+
+def parse_conversion(text, where="conversion"):
+    """The co-simulated conversion's start and result lines: time from start to valid, codes and
+    reading. A timeout, or a missing or garbled line, stops the bench."""
     if re.search(r"cosim_timeout", text):
-        raise BenchError(f"{deck_path}: the conversion ended in timeout")
-    start = re.search(r"cosim_start t_ns=([\d.]+)", text)
-    valid = re.search(r"cosim_valid t_ns=([\d.]+) code_n=(\d+) code_s=(\d+) temp=(-?\d+) ovf=(\d) sovf=(\d)", text)
+        raise BenchError(f"{where}: the conversion ended in timeout")
+    start = re.search(r"cosim_start t_ns=([\d.]+)\s*$", text, re.M)
+    valid = re.search(r"cosim_valid t_ns=([\d.]+) code_n=(\d+) code_s=(\d+) temp=(-?\d+) ovf=([01]) sovf=([01])\s*$",
+                      text, re.M)
     if not start or not valid:
-        raise BenchError(f"{deck_path}: no {'start' if not start else 'valid result'} seen")
+        raise BenchError(f"{where}: no {'start' if not start else 'valid result'} seen")
+    if len(re.findall(r"cosim_valid", text)) != 1:
+        raise BenchError(f"{where}: more than one result, or a garbled one, in one conversion")
     return {
         "time_us": (float(valid.group(1)) - float(start.group(1))) / 1000.0,
         "code_n": int(valid.group(2)), "code_s": int(valid.group(3)),
         "reading_c": int(valid.group(4)) * TEMP_LSB_C,
         "ovf": int(valid.group(5)), "sovf": int(valid.group(6)),
     }
+
+
+def count_diff(counted, freq):
+    """The larger disagreement, in LSB, of N and S counted by the RTL against those formed from
+    measured frequencies."""
+    return max(abs(counted["code_n"] - freq["n"]), abs(counted["code_s"] - freq["s"]))

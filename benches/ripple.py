@@ -1,8 +1,12 @@
-"""Bench ripple: two full conversions (gadring_ctrl in Icarus against the transistors, ngspice
-d_cosim) at the run's corner, temperature and supply: one on a clean supply, one with 60 mV
-peak-to-peak square ripple at 17 MHz with 200 ps edges; both through a 1 ohm source. Trims are
-derived in this run at 27 C from counts formed from measured ring frequencies.
-Prints shift_c = |rippled - clean|, reading_clean_c, reading_ripple_c and both conversions' codes.
+"""Bench ripple: the reading under supply ripple against a clean supply, at the run's corner,
+temperature and supply. The rippled reading comes from one full conversion (gadring_ctrl in Icarus
+against the transistors, ngspice d_cosim) with 60 mV peak-to-peak square ripple at 17 MHz, 200 ps
+edges, through a 1 ohm source. The clean reading comes from a settled bench point at the same
+temperature and supply: the conversion bench shows at every corner that a clean conversion counts
+what the bench points give, within 1 LSB (count_agreement). The conversion runs with the trim pins
+at their nominal values, side by side with the points; the trims derived from the points (at 27 C,
+the production way) are then applied to both readings by the RTL correction itself.
+Prints shift_c = |rippled - clean|, reading_clean_c, reading_ripple_c and the codes of both.
 """
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,22 +16,34 @@ import gadring_bench as gb
 def body():
     env = gb.environment()
     p = gb.params()
-    low, high, mid = gb.trim_points(env, p)
-    gb.check_window([low, high, mid])
-    trims = gb.derive_trims(low, high, mid, p)
-    # The two conversions are independent runs of one circuit: each is one single-threaded
-    # ngspice in a folder of its own, run side by side.
+    nominal = {"trim_offset": p["TRIM_OFFSET_NOM"], "trim_slope": p["TRIM_SLOPE_NOM"]}
+
+    def points():
+        low, high, mid = gb.trim_points(env, p)
+        same = abs(env["temp"] - gb.T_TRIM) < 1e-9 and abs(env["vdd"] - gb.V_OFFSET) < 1e-9
+        clean = mid if same else gb.measure(env, env["temp"], env["vdd"], p, "clean", mid)
+        return low, high, mid, clean
+
+    # Two single-threaded ngspice runs, each in a folder of its own.
     with ThreadPoolExecutor(2) as pool:
-        clean_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], trims, False, "clean")
-        ripple_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], trims, True, "ripple")
-        clean, rippled = clean_run.result(), ripple_run.result()
-    print(f"reading_clean_c = {clean['reading_c']:.4f}")
-    print(f"reading_ripple_c = {rippled['reading_c']:.4f}")
-    print(f"code_n_clean = {clean['code_n']}")
+        ripple_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], nominal, True, "ripple")
+        point_run = pool.submit(points)
+        low, high, mid, clean = point_run.result()
+        rippled = ripple_run.result()
+    gb.check_window([low, high, mid, clean])
+    trims = gb.derive_trims(low, high, mid, p)
+    r_clean, r_ripple = gb.readings([
+        (clean["n"], clean["s"], trims["trim_offset"], trims["trim_slope"]),
+        (rippled["code_n"], rippled["code_s"], trims["trim_offset"], trims["trim_slope"]),
+    ], env["dir"])
+    print(f"reading_clean_c = {r_clean:.4f}")
+    print(f"reading_ripple_c = {r_ripple:.4f}")
+    print(f"code_n_clean = {clean['n']}")
     print(f"code_n_ripple = {rippled['code_n']}")
-    print(f"code_s_clean = {clean['code_s']}")
+    print(f"code_s_clean = {clean['s']}")
     print(f"code_s_ripple = {rippled['code_s']}")
-    print(f"shift_c = {abs(rippled['reading_c'] - clean['reading_c']):.4f}")
+    print(f"time_ripple_us = {rippled['time_us']:.4f}")
+    print(f"shift_c = {abs(r_ripple - r_clean):.4f}")
 
 
 gb.main(body)

@@ -28,8 +28,8 @@ def body():
     for vdd, value in by_vdd.items():
         print(f"reading_{int(round(vdd * 100))}_c = {value:.4f}")
     three = [by_vdd[1.08], by_vdd[1.2], by_vdd[1.32]]
-    print(f"change_c = {max(three) - min(three):.4f}")
-    print(f"span_c = {max(values) - min(values):.4f}")
+    print(f"change_c = {gb.spread(three):.4f}")
+    print(f"span_c = {gb.spread(values):.4f}")
     print(f"bow_c = {(by_vdd[1.08] + by_vdd[1.32]) / 2 - by_vdd[1.2]:.4f}")
 
 
