@@ -1,21 +1,29 @@
 // Gadring conversion control: FSM, supply gate, window, counters, timeout and correction.
 //
 // Clock domains: clk (bench clock, 1 MHz), z_clk (zring, up to 120 MHz), t_clk (tring, up to
-// 250 MHz, both edges counted: a posedge and a negedge counter, each with its own synchronisers).
+// 250 MHz). Both edges of both rings are counted: N = t_clk edges in the window, S = z_clk edges
+// in the supply gate, each from a rising-edge and a falling-edge counter (gadring_edge_count, the
+// falling one on the inverted clock), each counter with its own clear and gate synchronisers.
 // Crossings:
 //   clk -> rings : clr_n, a clk register, clears every ring-domain register asynchronously (so a
 //                  dead ring is cleared too) and is released through a two-flop reset synchroniser
-//                  in each ring domain; gate and win_req are levels from clk registers, taken in
-//                  through three-flop synchronisers, one flop more than the reset synchroniser, so
-//                  the counters are out of reset before a gate or window edge can reach them.
-//   z -> t       : win_z, a z_clk register, through three-flop synchronisers (posedge, negedge).
-//   rings -> clk : done_z and the four acknowledgement flags (each set once a conversion: its one
-//                  toggle after the clear) through two-flop synchronisers; the counts are captured
-//                  in clk at the falling clk edge in the middle of cycle 17, when they have stood
-//                  still for at least 0.5 us, and are used only if every flag was seen by cycle 17.
+//                  in each ring domain (each counter and the window); gate and win_req are levels
+//                  from clk registers, taken in through three-flop synchronisers, one flop more than
+//                  the reset synchroniser, so the counters are out of reset before a gate or window
+//                  edge can reach them.
+//   z -> t       : win_z, a z_clk register, through the t_clk counters' three-flop synchronisers.
+//   rings -> clk : done_z and the t_clk counters' four acknowledgements (each set once a
+//                  conversion: its one toggle after the clear) through two-flop synchronisers, seen
+//                  by the end of cycle 17 if the window closed by about 15 us. The counts, and the
+//                  z_clk counters' gate-closing acknowledgements, are captured in clk at the falling
+//                  clk edge in the middle of cycle 17: the gate closed 0.5 us before, the counts
+//                  have stood still and the acknowledgements have been set for at least 0.4 us
+//                  (four z_clk periods after the gate closes, under 0.1 us at the slowest zring),
+//                  so a zring that stops after the window but before the gate ends is caught too.
+//                  The counts are used only if every flag was seen by cycle 17.
 //
 // Cycles (1 MHz clk): -1 rings on (from idle only); 0 trims sampled, counters cleared; 1 to 16
-// supply gate; 1 window opens in z_clk, lasts W_Z z_clk cycles; 17 counts still, flags checked,
+// supply gate (exactly 16 clk); 1 window opens in z_clk, lasts W_Z z_clk cycles; 17 counts still, flags checked,
 // correction; 18 result registered with valid (or timeout), and cycle 0 of the next conversion if
 // start and en were high at the end of cycle 17.
 `timescale 1ns/1ps
@@ -30,8 +38,8 @@ module gadring_ctrl (
     input  logic [15:0] trim_slope,   // signed, k, LSB 2^-12 count per supply-code LSB
     output logic        en_t,         // tring on
     output logic        en_z,         // zring and bias on
-    output logic [11:0] code_n,       // N, tring edges in W_Z zring cycles, saturating
-    output logic [11:0] code_s,       // S, zring cycles in 16 clk, saturating
+    output logic [11:0] code_n,       // N, tring edges (both) in W_Z zring cycles, saturating
+    output logic [11:0] code_s,       // S, zring edges (both) in 16 clk, saturating
     output logic [15:0] temp,         // signed, LSB 2^-7 C
     output logic        valid,        // one clk cycle with each new result
     output logic        ovf,          // N saturated (true count above 4095)
@@ -65,14 +73,15 @@ module gadring_ctrl (
     logic [4:0] flag_s1, flag_s2;
     logic       flags_ok;
 
-    // counts captured at the falling clk edge in cycle 17
-    logic [11:0] np_cnt, nn_cnt, s_cnt;   // ring-domain counters
-    logic        sovf_z;
-    logic [11:0] np_c, nn_c, s_c;
-    logic        sovf_c;
-    logic [12:0] n_sum;
-    logic [11:0] n_sat;
-    logic        n_ovf;
+    // counts (t_clk rising, falling; z_clk rising, falling) and the z_clk counters' gate-closing
+    // acknowledgements, captured at the falling clk edge in cycle 17
+    logic [11:0] np_cnt, nn_cnt, sp_cnt, sn_cnt;    // ring-domain counters
+    logic        sp_close, sn_close;
+    logic [11:0] np_c, nn_c, sp_c, sn_c;
+    logic        sp_close_c, sn_close_c;
+    logic [12:0] n_sum, s_sum;
+    logic [11:0] n_sat, s_sat;
+    logic        n_ovf, s_ovf;
     logic signed [15:0] temp_c;
     logic        result_ok;
 
@@ -88,24 +97,34 @@ module gadring_ctrl (
 
     always_ff @(negedge clk or negedge rst_c_n)
         if (!rst_c_n) begin
-            np_c   <= '0;
-            nn_c   <= '0;
-            s_c    <= '0;
-            sovf_c <= 1'b0;
+            np_c       <= '0;
+            nn_c       <= '0;
+            sp_c       <= '0;
+            sn_c       <= '0;
+            sp_close_c <= 1'b0;
+            sn_close_c <= 1'b0;
         end else if (state == RUN && cyc == 5'd17) begin
-            np_c   <= np_cnt;
-            nn_c   <= nn_cnt;
-            s_c    <= s_cnt;
-            sovf_c <= sovf_z;
+            np_c       <= np_cnt;
+            nn_c       <= nn_cnt;
+            sp_c       <= sp_cnt;
+            sn_c       <= sn_cnt;
+            sp_close_c <= sp_close;
+            sn_close_c <= sn_close;
         end
 
+    // N and S: sums of the two edge counts, saturating at 4095 (a counter saturates only if the
+    // sum is over 4095 anyway, so the flag is exact)
     assign n_sum = {1'b0, np_c} + {1'b0, nn_c};
     assign n_ovf = n_sum[12];
     assign n_sat = n_ovf ? 12'hfff : n_sum[11:0];
-    assign result_ok = flags_ok && (n_sat >= 12'(N_FLOOR)) && (s_c >= 12'(S_FLOOR));
+    assign s_sum = {1'b0, sp_c} + {1'b0, sn_c};
+    assign s_ovf = s_sum[12];
+    assign s_sat = s_ovf ? 12'hfff : s_sum[11:0];
+    assign result_ok = flags_ok && sp_close_c && sn_close_c &&
+                       (n_sat >= 12'(N_FLOOR)) && (s_sat >= 12'(S_FLOOR));
 
     gadring_corr corr (
-        .n(n_sat), .s(s_c), .trim_offset(off_r), .trim_slope(slope_r), .temp(temp_c));
+        .n(n_sat), .s(s_sat), .trim_offset(off_r), .trim_slope(slope_r), .temp(temp_c));
 
     always_ff @(posedge clk or negedge rst_c_n)
         if (!rst_c_n) begin
@@ -155,10 +174,10 @@ module gadring_ctrl (
                             if (result_ok) begin
                                 valid  <= 1'b1;
                                 code_n <= n_sat;
-                                code_s <= s_c;
+                                code_s <= s_sat;
                                 temp   <= temp_c;
                                 ovf    <= n_ovf;
-                                sovf   <= sovf_c;
+                                sovf   <= s_ovf;
                             end else begin
                                 timeout <= 1'b1;
                             end
@@ -180,10 +199,10 @@ module gadring_ctrl (
     assign en_t = on;
     assign en_z = on;
 
-    // ---------------------------------------------------------------- z_clk domain
+    // ---------------------------------------------------------------- z_clk domain: window
     logic [1:0]    zr_sync;
     logic          z_rst_n;
-    logic [2:0]    gate_z, win_req_z;
+    logic [2:0]    win_req_z;
     logic [WB-1:0] w_cnt;
     logic          win_z;
 
@@ -192,95 +211,48 @@ module gadring_ctrl (
         else        zr_sync <= {zr_sync[0], 1'b1};
     assign z_rst_n = zr_sync[1];
 
-    // gate and window request synchronisers: cleared by clr_n itself, not held in the
-    // domain's reset, so that their latency is three z_clk edges at both ends of the gate
+    // window request synchroniser: cleared by clr_n itself, not held in the domain's reset, as
+    // in gadring_edge_count
     always_ff @(posedge z_clk or negedge clr_n)
-        if (!clr_n) begin
-            gate_z    <= '0;
-            win_req_z <= '0;
-        end else begin
-            gate_z    <= {gate_z[1:0], gate};
-            win_req_z <= {win_req_z[1:0], win_req};
-        end
+        if (!clr_n) win_req_z <= '0;
+        else        win_req_z <= {win_req_z[1:0], win_req};
 
     always_ff @(posedge z_clk or negedge z_rst_n)
         if (!z_rst_n) begin
-            s_cnt     <= '0;
-            sovf_z    <= 1'b0;
-            w_cnt     <= '0;
-            win_z     <= 1'b0;
-            done_z    <= 1'b0;
-        end else begin
-            if (gate_z[2]) begin                    // S: z_clk cycles in the gate, saturating
-                if (s_cnt != 12'hfff) s_cnt  <= s_cnt + 12'd1;
-                else                  sovf_z <= 1'b1;
-            end
-            if (win_req_z[2] && !done_z) begin      // window: exactly W_Z z_clk cycles
-                if (!win_z) begin
-                    win_z <= 1'b1;
-                    w_cnt <= WB'(1);
-                end else if (w_cnt == WB'(W_Z)) begin
-                    win_z  <= 1'b0;
-                    done_z <= 1'b1;
-                end else begin
-                    w_cnt <= w_cnt + WB'(1);
-                end
+            w_cnt  <= '0;
+            win_z  <= 1'b0;
+            done_z <= 1'b0;
+        end else if (win_req_z[2] && !done_z) begin   // window: exactly W_Z z_clk cycles
+            if (!win_z) begin
+                win_z <= 1'b1;
+                w_cnt <= WB'(1);
+            end else if (w_cnt == WB'(W_Z)) begin
+                win_z  <= 1'b0;
+                done_z <= 1'b1;
+            end else begin
+                w_cnt <= w_cnt + WB'(1);
             end
         end
 
-    // ---------------------------------------------------------------- t_clk domain, rising edges
-    logic [1:0] tp_sync;
-    logic       tp_rst_n;
-    logic [2:0] win_tp;
+    // ---------------------------------------------------------------- edge counters
+    // S: z_clk edges, rising and falling, in the supply gate (16 clk).
+    logic z_clk_n, t_clk_n;                         // inverted ring clocks: falling-edge counters
+    logic sp_open, sn_open;                         // (the gate's opening: implied by its closing)
+    assign z_clk_n = ~z_clk;
+    assign t_clk_n = ~t_clk;
 
-    always_ff @(posedge t_clk or negedge clr_n)
-        if (!clr_n) tp_sync <= 2'b00;
-        else        tp_sync <= {tp_sync[0], 1'b1};
-    assign tp_rst_n = tp_sync[1];
+    gadring_edge_count s_rise (
+        .ck(z_clk),   .clr_n(clr_n), .gate(gate),
+        .cnt(sp_cnt), .ack_open(sp_open), .ack_close(sp_close));
+    gadring_edge_count s_fall (
+        .ck(z_clk_n), .clr_n(clr_n), .gate(gate),
+        .cnt(sn_cnt), .ack_open(sn_open), .ack_close(sn_close));
 
-    always_ff @(posedge t_clk or negedge clr_n)    // window synchroniser
-        if (!clr_n) win_tp <= '0;
-        else        win_tp <= {win_tp[1:0], win_z};
-
-    always_ff @(posedge t_clk or negedge tp_rst_n)
-        if (!tp_rst_n) begin
-            np_cnt <= '0;
-            ack_po <= 1'b0;
-            ack_pc <= 1'b0;
-        end else begin
-            if (win_tp[2]) begin
-                if (np_cnt != 12'hfff) np_cnt <= np_cnt + 12'd1;
-                ack_po <= 1'b1;                     // window opening seen
-            end else if (ack_po) begin
-                ack_pc <= 1'b1;                     // window closing seen
-            end
-        end
-
-    // ---------------------------------------------------------------- t_clk domain, falling edges
-    logic [1:0] tn_sync;
-    logic       tn_rst_n;
-    logic [2:0] win_tn;
-
-    always_ff @(negedge t_clk or negedge clr_n)
-        if (!clr_n) tn_sync <= 2'b00;
-        else        tn_sync <= {tn_sync[0], 1'b1};
-    assign tn_rst_n = tn_sync[1];
-
-    always_ff @(negedge t_clk or negedge clr_n)    // window synchroniser
-        if (!clr_n) win_tn <= '0;
-        else        win_tn <= {win_tn[1:0], win_z};
-
-    always_ff @(negedge t_clk or negedge tn_rst_n)
-        if (!tn_rst_n) begin
-            nn_cnt <= '0;
-            ack_no <= 1'b0;
-            ack_nc <= 1'b0;
-        end else begin
-            if (win_tn[2]) begin
-                if (nn_cnt != 12'hfff) nn_cnt <= nn_cnt + 12'd1;
-                ack_no <= 1'b1;
-            end else if (ack_no) begin
-                ack_nc <= 1'b1;
-            end
-        end
+    // N: t_clk edges, rising and falling, in the window (W_Z z_clk cycles).
+    gadring_edge_count n_rise (
+        .ck(t_clk),   .clr_n(clr_n), .gate(win_z),
+        .cnt(np_cnt), .ack_open(ack_po), .ack_close(ack_pc));
+    gadring_edge_count n_fall (
+        .ck(t_clk_n), .clr_n(clr_n), .gate(win_z),
+        .cnt(nn_cnt), .ack_open(ack_no), .ack_close(ack_nc));
 endmodule

@@ -8,7 +8,7 @@ root="$(dirname "$here")"
 work="$(mktemp -d -t gadring_logic.XXXXXX)"
 trap 'rm -rf "$work"' EXIT
 if ! iverilog -g2012 -I "$root/rtl" -o "$work/tb.vvp" \
-        "$root/rtl/gadring_corr_core.sv" "$root/rtl/gadring_corr.sv" "$root/rtl/gadring_ctrl.sv" \
+        "$root/rtl/gadring_corr_core.sv" "$root/rtl/gadring_corr.sv" "$root/rtl/gadring_edge_count.sv" "$root/rtl/gadring_ctrl.sv" \
         "$root/tb/gadring_ctrl_tb.sv"; then
     echo "logic bench: compile failed" >&2
     exit 2
