@@ -1,5 +1,7 @@
 // Logic bench of gadring_ctrl with behavioural rings (clock generators with set half periods that
 // can be stopped or stuck), and a check of the correction against a plain integer reference.
+// Expected counts: N = t_clk edges (both) in W_Z z_clk cycles, 2 W_Z t_z / t_t, within 2; S = z_clk
+// edges (both) in the 16 clk supply gate, 16 us / (t_z / 2), within 1.
 // Prints one line per case (PASS/FAIL and why), then "failures = M", then "N passed, M failed".
 `timescale 1ns/1ps
 module gadring_ctrl_tb;
@@ -206,11 +208,15 @@ module gadring_ctrl_tb;
         t_stop = NEVER; z_stop = NEVER;
     endtask
 
-    function automatic real n_expect();
-        return 2.0 * W_Z * z_half / t_half;
+    // The rings' half periods as the simulator runs them: delays round to the 1 ps precision.
+    function automatic real ps(input realtime half);
+        return $floor(half * 1000.0 + 0.5) / 1000.0;
     endfunction
-    function automatic real s_expect();
-        return 16000.0 / (2.0 * z_half);
+    function automatic real n_expect();
+        return 2.0 * W_Z * ps(z_half) / ps(t_half);
+    endfunction
+    function automatic real s_expect();           // z_clk edges, rising and falling, in 16 us
+        return 16000.0 / ps(z_half);
     endfunction
 
     // One pulsed conversion with the rings as set; waits 40 us.
@@ -232,6 +238,10 @@ module gadring_ctrl_tb;
     logic signed [15:0] tref;
     bit ok;
     int held_fall;
+    realtime zs_half[0:5] = '{11.905, 9.5, 6.25, 4.167, 4.0, 3.9};  // 42 to 128 MHz
+    realtime zs_stop[0:1] = '{15000.0, 17800.0};  // from the clk edge that saw start
+    string   zs_name[0:1] = '{"zring_stops_in_gate_15us", "zring_stops_in_gate_17p8us"};
+    string   why;
     string names[0:5] = '{"tring_stuck_high", "tring_stuck_low", "tring_stops_mid_window",
                           "zring_stuck_high", "zring_stuck_low", "zring_stops_mid_window"};
 
@@ -239,9 +249,10 @@ module gadring_ctrl_tb;
         // correction against the reference
         corr_check();
 
-        // realistic trims: k = -300/4096 count per S LSB, C27 a little below this D
-        trim_slope  = -16'sd300;
-        trim_offset = 20'(d_ref(2560, 1019, -300));
+        // realistic trims: k = -150/4096 count per S LSB, C27 a little below this D (S = 2038,
+        // both z_clk edges in 16 us at the typical ring)
+        trim_slope  = -16'sd150;
+        trim_offset = 20'(d_ref(2560, 2038, -150));
         en = 1'b1;
         #2300 rst_n = 1'b1;
         #5000;
@@ -349,6 +360,46 @@ module gadring_ctrl_tb;
         one_conversion();
         report(v_cnt == 0 && to_cnt == 1, "window_15p5us_timeout",
                $sformatf("valid %0d, timeout %0d", v_cnt, to_cnt));
+        restore_rings();
+
+        // 5c. supply code over the zring's range and past 4095: S = both z_clk edges in 16 us,
+        // within 1; the last two straddle saturation, where neither edge counter saturates alone
+        foreach (zs_half[i]) begin
+            restore_rings();
+            z_half = zs_half[i];
+            one_conversion();
+            ne = n_expect(); se = s_expect();
+            if (v_cnt == 1) begin
+                tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
+                                S_NOM, Q_Q, G_Q, H_Q);
+                if (se > 4095.0)
+                    ok = v_s[0] == 12'hfff && v_sovf[0];
+                else
+                    ok = real'(v_s[0]) >= se - 1.0 && real'(v_s[0]) <= se + 1.0 && !v_sovf[0];
+                ok &= to_cnt == 0 && real'(v_n[0]) >= ne - 2.0 && real'(v_n[0]) <= ne + 2.0 &&
+                      !v_ovf[0] && $signed(v_temp[0]) == tref;
+                why = (se > 4095.0) ? ", saturated" : " +-1";
+                report(ok, $sformatf("supply_code_%0dMHz", int'(500.0 / ps(z_half))),
+                       $sformatf("f_Z %.2f MHz: S=%0d (expect %.2f%s) sovf=%0b, N=%0d (expect %.2f), temp=%0d (reference %0d)",
+                                 500.0 / ps(z_half), v_s[0], se, why, v_sovf[0], v_n[0], ne,
+                                 $signed(v_temp[0]), tref));
+            end else report(1'b0, $sformatf("supply_code_%0dMHz", int'(500.0 / ps(z_half))),
+                            $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
+        end
+        restore_rings();
+
+        // 5d. zring stops after its window closed (about 11 us) but inside the supply gate (which
+        // ends 18 us after the edge that saw start): S would be short, so timeout, not valid
+        foreach (zs_stop[i]) begin
+            restore_rings();
+            one_conversion();                     // good one first
+            if (v_cnt != 1) report(1'b0, zs_name[i], "the good conversion before it failed");
+            clear_monitors();
+            pulse_start();
+            z_stop = t_go + zs_stop[i];
+            #40000;
+            dead_case(zs_name[i]);
+        end
         restore_rings();
 
         // 6. rst_n mid-conversion: aborts at once, rings off, no valid, no timeout
