@@ -102,3 +102,12 @@ synthesis (tb/run_synth.sh).
 **The t_clk acknowledgements alone did not catch a stale count.** A copy that cleared only the
 rising-edge counter through t_clk still passed, because the other polarity's flags caught it; the
 logic bench fails once both polarities lose the asynchronous clear, which is what DR7 relies on.
+
+**A zring that stopped after its window gave a short supply code marked valid.** In a logic bench
+case where the zring stops 15 us or 17.8 us after the clk edge that saw start (its window closed at
+about 11 us, the supply gate runs to 18 us), the first-cut control still raised valid with S short
+by up to a fifth, since done_z was the only zring flag and S stayed above its floor. Cause: nothing
+showed that the S counter had seen the gate close. Fix: each S edge counter (rising and falling)
+acknowledges the gate's closing, and the two acknowledgements are captured with the counts at the
+falling clk edge of cycle 17, 0.5 us after the gate closes; either missing gives timeout (logic
+bench cases zring_stops_in_gate_15us and zring_stops_in_gate_17p8us).
