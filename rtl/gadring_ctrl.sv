@@ -14,7 +14,8 @@
 //   z -> t       : win_z, a z_clk register, through the t_clk counters' three-flop synchronisers.
 //   rings -> clk : done_z and the t_clk counters' four acknowledgements (each set once a
 //                  conversion: its one toggle after the clear) through two-flop synchronisers, seen
-//                  by the end of cycle 17 if the window closed by about 15 us. The counts, and the
+//                  by the end of cycle 17 if the window lasts under about 15 us (at most 14 us by
+//                  design; the logic bench times out one of 15.5 us). The counts, and the
 //                  z_clk counters' gate-closing acknowledgements, are captured in clk at the falling
 //                  clk edge in the middle of cycle 17: the gate closed 0.5 us before, the counts
 //                  have stood still and the acknowledgements have been set for at least 0.4 us
@@ -23,9 +24,9 @@
 //                  The counts are used only if every flag was seen by cycle 17.
 //
 // Cycles (1 MHz clk): -1 rings on (from idle only); 0 trims sampled, counters cleared; 1 to 16
-// supply gate (exactly 16 clk); 1 window opens in z_clk, lasts W_Z z_clk cycles; 17 counts still, flags checked,
-// correction; 18 result registered with valid (or timeout), and cycle 0 of the next conversion if
-// start and en were high at the end of cycle 17.
+// supply gate (exactly 16 clk); 1 window opens in z_clk, lasts W_Z z_clk cycles; 17 counts still,
+// flags checked, correction; 18 result registered with valid (or timeout), and cycle 0 of the next
+// conversion if start and en were high at the end of cycle 17.
 `timescale 1ns/1ps
 module gadring_ctrl (
     input  logic        clk,          // bench clock, 1 MHz
