@@ -34,7 +34,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 CELLS = ["gadring_tring", "gadring_zring", "gadring_zbias", "gadring_buf"]
 ZRING_SIGMA = 0.0086         # relative sigma of f_Z over mismatch at typical, 27 C (ZTC ring block runs, 10 seeds)
 N_FLOOR = 256                # counts under these end a conversion in timeout (DR7)
-S_FLOOR = 256
+S_FLOOR = 512                # both z_clk edges: the same 16 MHz dead-ring threshold as 256 cycles
 TYP_TEMPS = [-20.0, 0.0, 27.0, 50.0, 80.0, 105.0]
 TYP_SUPPLIES = [1.08, 1.14, 1.2, 1.26, 1.32]
 SLOW_POINTS = [(-20.0, 1.05), (105.0, 1.05)]
@@ -138,7 +138,7 @@ def main():
     }
     notes = {
         "W_Z": f"window in ZTC-ring cycles: 14 us at the slowest f_Z ({f_z_min / 1e6:.3f} MHz, ss, 1.05 V) less 3 sigma",
-        "S_NOM": "supply code at typical, 27 C, 1.2 V",
+        "S_NOM": "supply code (both z_clk edges in 16 us) at typical, 27 C, 1.2 V",
         "Q_Q": "supply curvature Q, LSB 2^-20 count per code^2",
         "G_Q": "map gain G, LSB 2^-8 C",
         "H_Q": "map curvature H, LSB 2^-8 C",

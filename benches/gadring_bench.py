@@ -32,7 +32,7 @@ PARAMS = ROOT / "rtl" / "gadring_params.svh"
 
 COUNT_MAX = 4095            # 12-bit saturating counters (DR3)
 S_GATE_S = 16e-6            # supply gate: exactly 16 bench clocks of 1 MHz
-S_EDGES = 1                 # z_clk edges counted in S per zring cycle (as rtl/gadring_ctrl.sv counts)
+S_EDGES = 2                 # z_clk edges counted in S per zring cycle: both, as rtl/gadring_ctrl.sv counts
 WINDOW_MAX_US = 14.0        # DR1: the window may last at most 14 us anywhere
 T_TRIM = 27.0               # production trims at 27 C alone
 V_TRIM = (1.14, 1.26)       # slope trim from these two supplies
