@@ -1,0 +1,153 @@
+Gadring: the project's review table
+===================================
+
+Each finding of the design review (Design review of the Gadring plan, DR1 to DR10; Review of the
+first cut, R1 to R10; Review of the revised plan, P1 to P5) and each case of the second review of
+the plan, with the test or run that answers it and its state:
+
+- **met**: the test ran and holds;
+- **open**: the test runs and misses, or is not complete; the miss stands in signoff/pending;
+- **not built yet**: the part that would answer it does not exist yet; its key stands in
+  signoff/pending.
+
+Figures name the run that made them. "Full run" is the full ``signoff run signoff/gadring.toml``
+named in the README's results; "fit run" is ``benches/fit.py`` (the header of
+rtl/gadring_params.svh names its date); single-bench runs are ``signoff sim signoff/gadring.toml
+BENCH --corner C``; "crossings" is ``benches/crossings.py`` (doc/crossings.md); zring block decks
+are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
+
+Start-up: the design has no feedback amplifier and no self-biased block. The bias is fed from the
+supply through rppd, so it has no zero-current state; both rings start from EN alone. The run that
+shows start-up from idle at every corner is the conversion bench (one conversion from idle at typ,
+slow and fast: rows conversion_time and count_agreement), and the crossings show it at ss, 1.05 V,
+-20 C and ff, 1.08 V, 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Finding
+     - Test or run that answers it
+     - State
+   * - DR1 the window overruns the frame at slow
+     - W_Z set by benches/fit.py from the slowest ZTC ring (ss, 1.05 V, -20 and 105 C) less 3
+       sigma; every frequency bench prints window_us and fails a point past 14 us; conversion_time
+       at slow; the ripple bench at slow; logic bench cases window_14us_valid and
+       window_15p5us_timeout
+     - STATE_DR1
+   * - DR2 a single supply slope leaves a bow
+     - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.py; the supply bench prints bow_c
+       and span_c at every corner (supply_change, supply_span rows)
+     - STATE_DR2
+   * - DR3 the supply code overflows at fast
+     - N and S 12-bit saturating with ovf and sovf (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv);
+       logic bench cases zring_fast_sovf, supply_code_128MHz and tring_fast_ovf; the benches'
+       counts saturate as the RTL does (tests/bench_code.py, counts.txt)
+     - met (logic bench, 32 cases; tests/bench_code.py)
+   * - DR4 the gain normalised by a level that holds the supply term
+     - x = (C27 - D)/N divides by the live count (rtl/gadring_corr_core.sv); error_corners at slow
+       and fast
+     - STATE_DR4
+   * - DR5 a straight line through a frequency code
+     - the period mapped with the fixed quadratic H x^2 (benches/fit.py prints the map's
+       residual); the trim bench reads -20, 27 and 105 C in every run
+     - STATE_DR5
+   * - DR6 resolution at slow, 105 C, and the floor's phase
+     - both tring edges counted (logic bench normal_conversion); the resolution bench takes the
+       unfloored slope from 100 to 110 C
+     - STATE_DR6
+   * - DR7 a dead ring leaves a stale reading
+     - asynchronous clears, toggle acknowledgements, floors; the supply gate's closing
+       acknowledged by both S counters (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv); logic
+       bench cases with each ring stuck high, stuck low, stopping mid-window and stopping inside
+       the supply gate
+     - met (logic bench)
+   * - DR8 the ZTC ring is not flat at exact ZTC
+     - replica biased below its ZTC density (spice/gadring_zbias.spice); f_Z at -20, 27 and 105 C
+       printed by the trim bench (f_z_mhz_*) and by the zring block deck
+     - STATE_DR8
+   * - DR9 the bias filter cap and its settling
+     - cmim at most 6000 um2, pole at most 5 MHz (spice/gadring_zbias.spice); conversion bench
+       from idle at every corner (conversion_time, count_agreement); ripple bench at typ and slow
+     - STATE_DR9
+   * - DR10 matching of diode and feet
+     - gate areas of the replica and the feet (spice/gadring_zbias.spice, spice/gadring_zring.spice);
+       30-sample mismatch run (error_typ), untrimmed_spread reported; zring slope sigma over 10
+       seeds (zring block deck)
+     - STATE_DR10
+   * - Second review, case 1: a fixed G reads supply as heat at 105 C
+     - supply bench at -20 and 105 C at every corner (supply_span_hot_cold, stretch); first the
+       ZTC ring's supply law made to track the tring's (R3), then any fixed term of the correction
+     - STATE_C1
+   * - Second review, case 2: single or continuous conversion undefined
+     - start defined as a level, sampled in idle and at the end of cycle 17 (README, Ports); logic
+       bench cases pulsed_start and held_start
+     - met (logic bench)
+   * - Second review, case 3: temp has no defined LSB
+     - temp signed 16 bits, LSB 2^-7 C; the trim pins' formats in README, Ports; the resolution
+       bench prints the coarser of the count step and temp's LSB
+     - met (resolution bench)
+   * - R1 bench points count the ZTC ring before it settles
+     - every bench point proves itself: two successive windows of 32 zring cycles (and 40 tring
+       cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
+       (benches/gadring_bench.py, measure; tests/bench_code.py, unsettled_point.log); every bench
+       prints settle_ppm; count_agreement at every corner
+     - STATE_R1
+   * - R2 the zring's period is not 2 C VDD / I
+     - zring block deck printing f_Z's chords from 27 to 105 C and from 27 to -20 C at typ, slow and
+       fast; error_corners
+     - STATE_R2
+   * - R3 the supply code's gain moves with temperature
+     - zring block deck printing (d ln f_Z / d VDD) / (d ln f_T / d VDD) at -20, 27 and 105 C at typ;
+       supply bench at -20 and 105 C (supply_span_hot_cold)
+     - STATE_R3
+   * - R4 an ideal resistor inside the IP
+     - R_out removed from spice/gadring_zring.spice; LVS of the drawn core
+     - STATE_R4
+   * - R5 the cells' headers report figures from decks outside the project
+     - the cells state only what the netlist does, with the reason for each size; figures are in
+       the README's results, each naming its bench or deck
+     - STATE_R5
+   * - R6 the cost of a conversion
+     - the times of ``make typ``, of one bench point and of one co-simulated conversion, and of the
+       full run, recorded in doc/failures.md and the README
+     - STATE_R6
+   * - R7 the supply code's LSB is worth 0.35 C
+     - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
+       resolution bench prints s_step_c, the reading's step for one S count at the row's point
+     - STATE_R7
+   * - R8 the own measurement code has no tests
+     - tests/bench_code.py with inputs in tests/cases/bench/ (counts from known periods, trims from
+       known counts with a factor of 2 and swapped signs caught, worsts in both orders, missing,
+       garbled, cut-short, unsettled and wrong-temperature logs); ``make test`` runs it before
+       ``signoff run``
+     - met (30 passed, 0 failed)
+   * - R9 the review table is not where the specification puts it
+     - this file, doc/design_review.rst (docs/ is now doc/)
+     - met
+   * - R10 correction to DR8 and to the tool notes
+     - VBN's temperature slope printed by the zring block deck; junction areas left to the IHP
+       wrappers (no as/ad/ps/pd in the cells)
+     - STATE_R10
+   * - P1 five per cent of non-ramp share and 0.2 C per S count exclude each other
+     - the non-ramp share is a lever, not a target; one S count at most 0.3 C (R7)
+     - STATE_P1
+   * - P2 the supply target asked for flatness where tracking is needed
+     - the ratio of the two rings' supply laws within 2.5 % of its 27 C value at -20 and 105 C
+       (zring block deck, R3)
+     - STATE_P2
+   * - P3 the settling rule and the cost budget do not fit together
+     - the trim bench covers -20, 27 and 105 C in one run; the two-window proof on every point;
+       costs recorded (R6)
+     - STATE_P3
+   * - P4 a best-line slope of 50 ppm/C is several times what the corners allow
+     - chords from 27 C at slow and fast within 15 ppm/C of typical's (zring block deck, R2)
+     - STATE_P4
+   * - P5 the mismatch share was a quarter of what the matching gives
+     - zring slope sigma over 10 seeds at most 6 ppm/C (zring block deck); error_typ over 30
+       samples
+     - STATE_P5
+   * - Planted faults
+     - short_supply_gate (tests/faults/short_supply_gate.patch, caught by logic_bench); the circuit
+       and layout faults in signoff/gadring.toml
+     - STATE_FAULTS
