@@ -6,15 +6,9 @@
 * so each stage mismatches on its own.
 * OUT is node n3, the middle stage's output. It carries the buffer's input and the route to it
 * (gadring_analog adds that route, 2 fF); every other node carries an equal load (dummy gates of the
-* buffer's first stage and a 2 fF balance stub), so the five stages are alike.
-* Measured (decks in /tmp/work_tring: char_tring.py, char_mismatch.py, char_misc.py; ring with
-* gadring_buf, 2 fF at OUT and 20 fF on the buffer, as in gadring_analog):
-*   typ (tt, 27 C, 1.2 V): f_T 129.3 MHz, 19.7 uW; d ln f_T/dT -0.278 %/C at 27 C, -0.241 %/C at
-*   105 C; d ln f_T/dVDD 1.06 /V (curvature -1.76 /V2).
-*   over tt/ss/ff, -20 to 105 C, 1.08 to 1.32 V: f_T 83.4 MHz (ss, 105 C, 1.08 V) to 178.5 MHz (ff,
-*   -20 C, 1.32 V), power 9.7 to 35.5 uW; TC -0.22 to -0.25 %/C at 105 C, -0.26 to -0.29 %/C at 27 C.
-*   mismatch (10 seeds, typ): period sigma 0.30 %, TC sigma 0.07 % of itself.
-*   starts at the steady period from the first cycle after EN rises; EN low: 0.8 nA at typ.
+* buffer's first stage here, and a drawn Metal2 balance stub as long as that route in the layout),
+* so the five stages are alike. Wiring and stubs are drawn (layout/core.tcl); their capacitance
+* comes from extraction.
 .subckt gadring_tring VDD VSS EN OUT
 * stage 1, NAND2. Feedback pair is the same as every other stage (L = 1.1 um: sets f_T; Wp/Wn = 3
 * because the long PMOS is weak: trip point 0.54 V, rise and fall edges within 1.5x).
@@ -44,18 +38,4 @@ XDP4 VDD n4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XDN4 VSS n4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XDP5 VDD n5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XDN5 VSS n5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* estimated wire load, removed when drawn: stage to next stage in a folded row (stages placed
-* 1 5 2 4 3 so that no link, the feedback included, spans more than two pitches), about 8 um of
-* Metal1/Metal2 each
-cw1 n1 VSS 1f
-cw2 n2 VSS 1f
-cw3 OUT VSS 1f
-cw4 n4 VSS 1f
-cw5 n5 VSS 1f
-* estimated wire load, removed when drawn: balance stubs, drawn as dummy Metal2 stubs as long as the
-* OUT route to the buffer (the 2 fF that gadring_analog puts on T_OSC)
-cb1 n1 VSS 2f
-cb2 n2 VSS 2f
-cb4 n4 VSS 2f
-cb5 n5 VSS 2f
 .ends gadring_tring

@@ -1,0 +1,231 @@
+# Gadring core layout: gadring_tring and gadring_zbias, each its own cell (architecture, "Layout").
+# Drawn from the kit's Magic device generators, placed and wired by hand. Run in an empty folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc core.tcl
+# (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder and
+# build/gds/CELL.gds (the GDS holds the EXTBlock marker that Magic's output rules put over rppd).
+# Lengths are um. Devices keep the sizes of spice/CELL.spice; every size is a variable below.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set gdsdir [file join $root build gds]
+file mkdir $gdsdir
+
+# ---- gadring_tring sizes (spice/gadring_tring.spice) ----
+set T(wp)    0.9    ;# ring PMOS width
+set T(wn)    0.3    ;# ring NMOS width
+set T(l)     1.1    ;# ring channel length
+set T(wpen)  0.15   ;# XP1b, EN hold-high PMOS
+set T(wnen)  0.3    ;# XN1b, EN foot
+set T(len)   0.13   ;# EN devices' length
+set T(wdp)   0.3    ;# balance dummy PMOS (gadring_buf's first stage)
+set T(wdn)   0.15   ;# balance dummy NMOS
+set T(ld)    0.13   ;# balance dummies' length
+set T(stub)  26.0   ;# balance stub, Metal2, on each node but OUT (about 2 fF, as OUT's route)
+set T(order) {1 5 2 4 3}  ;# folded stage order: no link spans more than two pitches
+# ---- gadring_tring floor plan ----
+set T(pitch) 4.6    ;# stage column pitch
+set T(gsx)   1.2    ;# gate strap, right of the inverter's centre
+set T(dmx)   2.8    ;# balance dummies' column, right of the inverter's centre
+set T(enx)   -2.4   ;# EN PMOS column, left of stage 1's centre
+set T(trk)   1.0    ;# Metal2 track pitch in the channel (wide: neighbouring nodes swing apart)
+
+# ---- gadring_zbias sizes (spice/gadring_zbias.spice) ----
+set Z(wpi)   0.3    ;# XPI, EN inverter PMOS
+set Z(wni)   0.15   ;# XNI, EN inverter NMOS
+set Z(li)    0.13
+set Z(wps)   5.0    ;# XPS supply switch, width of one finger
+set Z(nps)   8      ;# XPS fingers (40 um in all)
+set Z(lps)   0.13
+set Z(rw)    0.5    ;# XR rppd width
+set Z(rl)    220.0  ;# XR rppd total length
+set Z(rnx)   10     ;# XR segments in series (meander)
+set Z(wd)    2.0    ;# XD replica, width of one finger
+set Z(nd)    6      ;# XD fingers (12 um in all)
+set Z(ld)    10.0   ;# XD length
+set Z(ndum)  1      ;# dummy replicas (shorted, same finger) at each row end
+set Z(wpd)   0.3    ;# XPD VBN pull-down
+set Z(lpd)   1.0
+set Z(cw)    55.0   ;# XC cap_cmim side
+set Z(cl)    55.0
+
+# ---------------------------------------------------------------- helpers
+# a rectangle of one layer, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# a Manhattan wire through points {x y x y ...}, width w, square ends
+proc wire {layer w pts} {
+    set h [expr {$w / 2.0}]
+    foreach {xa ya} [lrange $pts 0 end-2] {xb yb} [lrange $pts 2 end] {
+        if {$xb eq ""} break
+        rect $layer [expr {min($xa,$xb) - $h}] [expr {min($ya,$yb) - $h}] \
+                    [expr {max($xa,$xb) + $h}] [expr {max($ya,$yb) + $h}]
+    }
+}
+# Via1 (or via2) with 0.3 um pads on both metals
+proc via {n x y} {
+    set lo [lindex {- metal1 metal2} $n]
+    set hi [lindex {- metal2 metal3} $n]
+    rect $lo [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# a device from the kit's generator, centred at (x, y), turned by rot (0, 90, 270: clockwise).
+# Returns a dict of terminal name -> {x y} in the parent.
+proc dev {parent type x y rot over} {
+    set p [dict merge [sg13g2::${type}_defaults] $over]
+    set p [sg13g2::${type}_check $p]
+    set c [magic::gencell_makecell sg13g2::$type {*}$p]
+    load $c
+    set pins {}
+    set i [port first]
+    while {$i != -1} {
+        set n [port $i name]
+        findlabel $n
+        lassign [box values] bx1 by1 bx2 by2
+        set lx $bx1   ;# a point label: findlabel boxes it one grid unit up and right
+        set ly $by1
+        switch $rot {
+            0   {set px $lx;            set py $ly}
+            90  {set px $ly;            set py [expr {-$lx}]}
+            270 {set px [expr {-$ly}];  set py $lx}
+        }
+        dict set pins $n [list [expr {$x + $px}] [expr {$y + $py}]]
+        set i [port $i next]
+    }
+    load $parent
+    if {$rot == 0} {
+        getcell $c child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $c $rot child 0 0 parent ${x}um ${y}um
+    }
+    return $pins
+}
+proc px {pins n} {lindex [dict get $pins $n] 0}
+proc py {pins n} {lindex [dict get $pins $n] 1}
+# a port label on metal, in the top cell
+proc pin {name layer x y idx} {
+    box values [expr {$x-0.05}]um [expr {$y-0.05}]um [expr {$x+0.05}]um [expr {$y+0.05}]um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $idx
+}
+# substrate tie (psd with contacts) under a Metal1 strip, or an N-well tie (nsd)
+proc tie {kind x1 y1 x2 y2} {
+    set d [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $d $x1 $y1 $x2 $y2
+    rect $c [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+proc finish {cell} {
+    global gdsdir
+    select top cell
+    writeall force
+    gds write [file join $gdsdir $cell.gds]
+}
+
+set mos0 {viasrc 0 viadrn 0 viagate 0}
+
+# ================================================================ gadring_tring
+# One column a stage, in the folded order; the inverter's PMOS sits under VDD, its NMOS over VSS,
+# both turned so that the drains face the channel between them and the gate contacts face right.
+# The channel holds one Metal2 track a node; Metal1 straps (drain, gate, dummy gates) cross it
+# and meet their node's track through a Via1.
+load gadring_tring
+set yVSS 0.0
+set yN2  1.9        ;# EN foot XN1b, under stage 1's NMOS
+set yN   3.9        ;# ring NMOS
+set yT0  [expr {$yN + 1.5}]          ;# lowest track
+set nodes {n1 n2 n4 OUT n5}   ;# tracks, bottom up: left stubs (n1 n4 n5) two pitches apart
+set ntrk [llength $nodes]
+set yP   [expr {$yT0 + ($ntrk - 1) * $T(trk) + 2.3}]   ;# ring PMOS
+set yVDD [expr {$yP + 2.4}]
+set x0   3.4
+set xlast [expr {$x0 + ([llength $T(order)] - 1) * $T(pitch)}]
+set xL   [expr {$x0 + $T(enx) - 1.8}]                  ;# left edge
+set xR   [expr {$xlast + $T(dmx) + 1.6}]               ;# right edge
+set i 0
+foreach n $nodes {
+    set ytrk($n) [expr {$yT0 + $i * $T(trk)}]
+    incr i
+}
+# output node of each stage, and its input
+set outof {1 n1 2 n2 3 OUT 4 n4 5 n5}
+set into  {1 n5 2 n1 3 n2 4 OUT 5 n4}
+# rails with their ties, and the N-well
+rect nwell $xL [expr {$yP - 1.5}] $xR [expr {$yVDD + 1.0}]
+tie n [expr {$xL + 0.3}] [expr {$yVDD - 0.5}] [expr {$xR - 0.3}] [expr {$yVDD + 0.5}]
+tie p $xL [expr {$yVSS - 0.5}] $xR [expr {$yVSS + 0.5}]
+# per-node list of x where a Metal1 strap meets the track
+foreach n $nodes {set taps($n) {}}
+foreach s $T(order) {
+    set col [lsearch $T(order) $s]
+    set xc [expr {$x0 + $col * $T(pitch)}]
+    set out [dict get $outof $s]
+    set in  [dict get $into $s]
+    set gx  [expr {$xc + $T(gsx)}]
+    # inverter (stage 1: its feedback pair)
+    set P [dev gadring_tring sg13_lv_pmos $xc $yP 270 [dict merge $mos0 [list w $T(wp) l $T(l) topc 0 botc 1]]]
+    set N [dev gadring_tring sg13_lv_nmos $xc $yN 90  [dict merge $mos0 [list w $T(wn) l $T(l) topc 1 botc 0]]]
+    wire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yVDD]
+    set ych [expr {$yN + 1.0}]
+    wire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $ych [px $N D] $ych [px $N D] [py $N D]]
+    wire metal1 0.2  [list [px $P G] [py $P G] $gx [py $P G] $gx [py $N G] [px $N G] [py $N G]]
+    lappend taps($out) [px $P D]
+    lappend taps($in) $gx
+    if {$s == 1} {
+        # NAND2 with EN: foot XN1b under the feedback NMOS, hold-high XP1b left of the PMOS
+        set F [dev gadring_tring sg13_lv_nmos $xc $yN2 90 [dict merge $mos0 [list w $T(wnen) l $T(len) topc 0 botc 1]]]
+        wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] [expr {$yN2 + 1.0}] [px $F D] [expr {$yN2 + 1.0}] [px $F D] [py $F D]]
+        wire metal1 0.16 [list [px $F S] [py $F S] [px $F S] $yVSS]
+        set xe [expr {$xc + $T(enx)}]
+        set H [dev gadring_tring sg13_lv_pmos $xe $yP 270 [dict merge $mos0 [list w $T(wpen) l $T(len) topc 1 botc 0]]]
+        wire metal1 0.16 [list [px $H S] [py $H S] [px $H S] $yVDD]
+        wire metal1 0.16 [list [px $H D] [py $H D] [px $H D] [expr {$yT0 - 0.5}]]
+        lappend taps(n1) [px $H D]
+        set ex [expr {$xe - 1.0}]
+        wire metal1 0.2 [list [px $H G] [py $H G] $ex [py $H G] $ex [py $F G] [px $F G] [py $F G]]
+        set enpin [list $ex [expr {($yN2 + $yN) / 2.0}]]
+    } else {
+        wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] $yVSS]
+    }
+    if {$s != 3} {
+        # balance dummies on this stage's output: gates on the node, the rest on the rails
+        set xd [expr {$xc + $T(dmx)}]
+        set DP [dev gadring_tring sg13_lv_pmos $xd $yP 0 [dict merge $mos0 [list w $T(wdp) l $T(ld) topc 0 botc 1]]]
+        set DN [dev gadring_tring sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $T(wdn) l $T(ld) topc 1 botc 0]]]
+        foreach t {S D} {
+            wire metal1 0.16 [list [px $DP $t] [py $DP $t] [px $DP $t] $yVDD]
+            wire metal1 0.16 [list [px $DN $t] [py $DN $t] [px $DN $t] $yVSS]
+        }
+        wire metal1 0.2 [list [px $DP G] [py $DP G] [px $DN G] [py $DN G]]
+        lappend taps($out) [px $DP G]
+    }
+}
+# node tracks: Metal2 across the node's taps. Balance stubs (Metal2, T(stub) long) run on from the
+# end of each node's span that lies outside the others' (n1, n4, n5 left, n2 right), so that no
+# stub lies beside a neighbouring stage's wire; OUT runs on to the right edge, where the route to
+# the buffer starts.
+set stubdir {n1 -1 n2 1 OUT 0 n4 -1 n5 -1}
+foreach n $nodes {
+    set y $ytrk($n)
+    foreach x $taps($n) {via 1 $x $y}
+    set xa [expr {[tcl::mathfunc::min {*}$taps($n)] - 0.15}]
+    set xb [expr {[tcl::mathfunc::max {*}$taps($n)] + 0.15}]
+    switch -- [dict get $stubdir $n] {
+        -1 {set xa [expr {$xa - $T(stub)}]}
+         1 {set xb [expr {$xb + $T(stub)}]}
+         0 {set xb $xR}
+    }
+    rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+}
+pin VDD metal1 [expr {$xL + 0.6}] $yVDD 1
+pin VSS metal1 $xL $yVSS 2
+pin EN  metal1 {*}$enpin 3
+pin OUT metal2 [expr {$xR - 0.2}] $ytrk(OUT) 4
+finish gadring_tring
+
+quit -noprompt
