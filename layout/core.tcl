@@ -120,6 +120,10 @@ proc tie {kind x1 y1 x2 y2} {
     rect $c [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
     rect metal1 $x1 $y1 $x2 $y2
 }
+# a rectangle of a layer that Magic can't paint, as a mask hint of the edit cell (um)
+proc extblock {x1 y1 x2 y2} {
+    property dimension MASKHINTS_EXTBLOCK ${x1}um ${y1}um ${x2}um ${y2}um
+}
 proc finish {cell} {
     global gdsdir
     select top cell
@@ -227,5 +231,149 @@ pin VSS metal1 $xL $yVSS 2
 pin EN  metal1 {*}$enpin 3
 pin OUT metal2 [expr {$xR - 0.2}] $ytrk(OUT) 4
 finish gadring_tring
+
+# ================================================================ gadring_zbias
+# Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end,
+# then the pull-down, the EN inverter's NMOS); the zring's feet will sit along it in the core.
+# Middle left: rppd, Z(rnx) vertical segments in series. Top: XPS and the EN inverter's PMOS
+# under VDD. Right: the cap_cmim, top plate to VBN through a via tower, bottom plate to VSS.
+load gadring_zbias
+set yVSS 0.0
+set yN   2.6                    ;# replica row
+set xDL  7.0                    ;# left dummy's centre
+set fp   [expr {2 * (($Z(ld) / 2.0) + 0.19)}]   ;# replica finger pitch (10.38 um at L = 10 um)
+set gD   1.0                    ;# dummy stripe to replica stripe (diffusions apart)
+set xXD  [expr {$xDL + $fp / 2.0 + $gD + $fp * $Z(nd) / 2.0}]
+set xDR  [expr {$xXD + $fp * $Z(nd) / 2.0 + $gD + $fp / 2.0}]
+set xr   8.0                    ;# resistor centre
+set yr   17.6
+set xs   8.0                    ;# XPS centre
+set yP   33.6                   ;# PMOS row
+set yVDD [expr {$yP + 3.6}]
+set xI   [expr {$xDR + 10.0}]   ;# EN inverter column
+set xPD  [expr {$xI + 4.0}]     ;# VBN pull-down
+set xT   [expr {$xPD + 4.0}]    ;# VBN via tower
+set xC   [expr {$xT + 5.0 + $Z(cw) / 2.0 + 0.6}]   ;# cap centre
+set yC   [expr {1.5 + $Z(cl) / 2.0 + 0.6}]
+set yV   5.2                    ;# VBN, Metal3
+set yE   [expr {$yP - 2.625}]   ;# enb, Metal2 (level with XPS's gate contacts)
+set xEnd [expr {$xC + $Z(cw) / 2.0 + 1.5}]
+
+tie p 0 [expr {$yVSS - 0.5}] $xEnd [expr {$yVSS + 0.5}]
+rect nwell 1.0 [expr {$yP - 3.1}] [expr {$xPD + 1.0}] [expr {$yVDD + 1.0}]
+tie n 1.4 [expr {$yVDD - 0.5}] [expr {$xPD + 0.6}] [expr {$yVDD + 0.5}]
+
+# replica row: dummies (every terminal on VSS: one Metal1 block down to the rail)
+foreach xd [list $xDL $xDR] {
+    set D [dev gadring_zbias sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) topc 0 botc 1]]]
+    rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $Z(wd) / 2.0 - 0.1}]
+}
+set X [dev gadring_zbias sg13_lv_nmos $xXD $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) nf $Z(nd) topc 1 botc 0]]]
+# diode: gates and drains meet on a Metal1 bar above the gate contacts; sources to VSS
+set yB [expr {[py $X G0] + 0.6}]
+set xBl [expr {$xr + 4.41}]
+set xBr [expr {[px $X G[expr {$Z(nd) - 1}]] + 1.0}]
+rect metal1 $xBl [expr {$yB - 0.15}] $xBr [expr {$yB + 0.15}]
+for {set f 0} {$f <= $Z(nd)} {incr f} {
+    set xf [expr {[px $X D0] + $f * $fp}]
+    if {$f % 2 == 0} {
+        # drain: up to the bar, merged with the gate contacts beside it (same net)
+        wire metal1 0.16 [list $xf [py $X D0] $xf $yB]
+        set xa [expr {$f == 0 ? $xf - 0.08 : $xf - 1.0}]
+        set xb [expr {$f == $Z(nd) ? $xf + 0.08 : $xf + 1.0}]
+        rect metal1 $xa [expr {[py $X G0] - 0.08}] $xb $yB
+    } else {
+        wire metal1 0.16 [list $xf [py $X D0] $xf $yVSS]
+    }
+    if {$f < $Z(nd)} {wire metal1 0.16 [list [px $X G$f] [py $X G$f] [px $X G$f] $yB]}
+}
+# EN inverter, pull-down
+set PI [dev gadring_zbias sg13_lv_pmos $xI $yP 270 [dict merge $mos0 [list w $Z(wpi) l $Z(li) topc 0 botc 1]]]
+set NI [dev gadring_zbias sg13_lv_nmos $xI $yN 90  [dict merge $mos0 [list w $Z(wni) l $Z(li) topc 1 botc 0]]]
+wire metal1 0.16 [list [px $PI S] [py $PI S] [px $PI S] $yVDD]
+wire metal1 0.16 [list [px $NI S] [py $NI S] [px $NI S] $yVSS]
+wire metal1 0.16 [list [px $PI D] [py $PI D] [px $PI D] [expr {$yN + 1.2}] [px $NI D] [expr {$yN + 1.2}] [px $NI D] [py $NI D]]
+set xEN [expr {$xI + 1.3}]
+wire metal1 0.2 [list [px $PI G] [py $PI G] $xEN [py $PI G] $xEN [py $NI G] [px $NI G] [py $NI G]]
+set PD [dev gadring_zbias sg13_lv_nmos $xPD $yN 90 [dict merge $mos0 [list w $Z(wpd) l $Z(lpd) topc 1 botc 0]]]
+wire metal1 0.16 [list [px $PD S] [py $PD S] [px $PD S] $yVSS]
+set xPDg [expr {$xPD + 1.2}]
+wire metal1 0.2 [list [px $PD G] [py $PD G] $xPDg [py $PD G]]
+# supply switch: sources up to VDD, gates on a Metal1 bar (enb), drains down on Metal2 (ntop)
+set S [dev gadring_zbias sg13_lv_pmos $xs $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
+set pps [expr {[px $S S1] - [px $S D0]}]
+set yNT [expr {$yE - 0.7}]      ;# ntop, Metal2
+for {set f 0} {$f <= $Z(nps)} {incr f} {
+    set xf [expr {[px $S D0] + $f * $pps}]
+    if {$f % 2 == 0} {
+        via 1 $xf [py $S D0]
+        rect metal2 [expr {$xf - 0.15}] $yNT [expr {$xf + 0.15}] [py $S D0]
+    } else {
+        wire metal1 0.16 [list $xf [py $S D0] $xf $yVDD]
+    }
+}
+set xGr [expr {[px $S D0] + $Z(nps) * $pps + 0.8}]
+rect metal1 [expr {[px $S G0] - 0.13}] [expr {$yE - 0.08}] $xGr [expr {$yE + 0.08}]
+via 1 $xGr $yE
+# enb: Metal2 from the gate bar to the inverter's output and on to the pull-down's gate
+rect metal2 $xGr [expr {$yE - 0.15}] [expr {$xPDg + 0.15}] [expr {$yE + 0.15}]
+via 1 [px $PI D] $yE
+rect metal2 [expr {$xPDg - 0.15}] [py $PD G] [expr {$xPDg + 0.15}] $yE
+via 1 $xPDg [py $PD G]
+# resistor: segments joined end to end, alternately at the bottom and the top
+set R [dev gadring_zbias rppd $xr $yr 0 [list w $Z(rw) l [expr {$Z(rl) / $Z(rnx)}] nx $Z(rnx) bar 0 vias 0]]
+for {set i 0} {$i < $Z(rnx) - 1} {incr i} {
+    set e [expr {$i % 2 == 0 ? "R2" : "R1"}]
+    set j [expr {$i + 1}]
+    wire metal1 0.16 [list [px $R ${e}_$i] [py $R ${e}_$i] [px $R ${e}_$j] [py $R ${e}_$j]]
+}
+wire metal1 0.16 [list [px $R B] [py $R B] [px $R B] $yVSS]
+# EXTBlock (111/0) over the bodies, grown 0.18 um (Rppd.d) and one piece (EXTB.b): Magic's GDS
+# leaves it out, so it goes in as the mask hint that its output rules OR into that layer
+set hl [expr {$Z(rl) / $Z(rnx) / 2.0 + 0.18}]
+extblock [expr {[px $R R1_0] - $Z(rw) / 2.0 - 0.18}] [expr {$yr - $hl}] \
+         [expr {[px $R R1_[expr {$Z(rnx) - 1}]] + $Z(rw) / 2.0 + 0.18}] [expr {$yr + $hl}]
+set last [expr {$Z(rnx) - 1}]
+set top  [py $R R1_0]            ;# Via1 on the end contacts: the body tie's Metal1 runs just above
+# ntop: XPS drains to the resistor's first end
+via 1 [px $R R1_0] $top
+rect metal2 [expr {[px $R R1_0] - 0.15}] [expr {$yNT - 0.15}] [expr {[px $S D0] + $Z(nps) * $pps + 0.15}] [expr {$yNT + 0.15}]
+rect metal2 [expr {[px $R R1_0] - 0.15}] $top [expr {[px $R R1_0] + 0.15}] $yNT
+# VBN: the resistor's last end down to the diode's bar, and on Metal3 to the pull-down and the cap
+set xv [px $R R1_$last]
+via 1 $xv $top
+rect metal2 [expr {$xv - 0.15}] [expr {$yB - 0.15}] [expr {$xv + 0.15}] $top
+via 1 $xv $yB
+via 2 $xv $yV
+rect metal3 [expr {$xv - 0.15}] [expr {$yV - 0.15}] [expr {$xT + 0.5}] [expr {$yV + 0.15}]
+wire metal1 0.16 [list [px $PD D] [py $PD D] [px $PD D] $yV]
+via 1 [px $PD D] $yV
+via 2 [px $PD D] $yV
+rect metal2 [expr {[px $PD D] - 0.2}] [expr {$yV - 0.2}] [expr {[px $PD D] + 0.2}] [expr {$yV + 0.2}]
+# via tower Metal3 to TopMetal1 at (xT, yV), TopMetal1 strap onto the cap's top plate
+rect metal3 [expr {$xT - 0.5}] [expr {$yV - 0.5}] [expr {$xT + 0.5}] [expr {$yV + 0.5}]
+rect via3   [expr {$xT - 0.1}] [expr {$yV - 0.1}] [expr {$xT + 0.1}] [expr {$yV + 0.1}]
+rect metal4 [expr {$xT - 0.5}] [expr {$yV - 0.5}] [expr {$xT + 0.5}] [expr {$yV + 0.5}]
+rect via4   [expr {$xT - 0.1}] [expr {$yV - 0.1}] [expr {$xT + 0.1}] [expr {$yV + 0.1}]
+rect metal5 [expr {$xT - 0.6}] [expr {$yV - 0.6}] [expr {$xT + 0.6}] [expr {$yV + 0.6}]
+rect via5   [expr {$xT - 0.4}] [expr {$yV - 0.4}] [expr {$xT + 0.4}] [expr {$yV + 0.4}]
+rect metal6 [expr {$xT - 1.0}] [expr {$yV - 1.0}] [expr {$xC - 10.0}] [expr {$yV + 1.0}]
+set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax 60 lmax 60]]
+# bottom plate (Metal5) down to the VSS rail through via stacks
+set yPl [expr {$yC - $Z(cl) / 2.0 - 0.6}]
+foreach dx {-20 0 20} {
+    set x [expr {$xC + $dx}]
+    rect metal5 [expr {$x - 0.5}] [expr {$yVSS - 0.3}] [expr {$x + 0.5}] [expr {$yPl + 0.5}]
+    foreach n {1 2 3 4} lo {metal1 metal2 metal3 metal4} hi {metal2 metal3 metal4 metal5} {
+        rect $lo [expr {$x - 0.3}] [expr {$yVSS - 0.3}] [expr {$x + 0.3}] [expr {$yVSS + 0.3}]
+        rect $hi [expr {$x - 0.3}] [expr {$yVSS - 0.3}] [expr {$x + 0.3}] [expr {$yVSS + 0.3}]
+        rect via$n [expr {$x - 0.1}] [expr {$yVSS - 0.1}] [expr {$x + 0.1}] [expr {$yVSS + 0.1}]
+    }
+}
+pin VDD metal1 2.0 $yVDD 1
+pin VSS metal1 1.0 $yVSS 2
+pin EN  metal1 $xEN [expr {($yP + $yN) / 2.0}] 3
+pin VBN metal3 [expr {$xT - 1.0}] $yV 4
+finish gadring_zbias
 
 quit -noprompt
