@@ -4,6 +4,9 @@
 #   make ripple                               the ripple bench at typical
 #   make test                                 every signoff configuration; the last line is the verdict
 #   make logic-bench                          the control logic's own bench (behavioural rings)
+#   make core                                 the drawn core cells from scratch (build/gds/CELL.gds)
+#   make drc / lvs / pex                      the drawn cells' DRC, LVS, extraction through signoff
+#   make rule-tests                           the own rule script's known-answer tests
 CONFIG  := signoff/gadring.toml
 T       ?= 27
 VDD     ?= 1.2
@@ -11,7 +14,7 @@ comma   := ,
 empty   :=
 space   := $(empty) $(empty)
 
-.PHONY: typ sweep ripple test logic-bench synth core drc lvs pex model datasheet
+.PHONY: typ sweep ripple test logic-bench synth core drc lvs pex rules rule-tests layout-png model datasheet
 
 typ:
 	signoff sim $(CONFIG) conversion --corner typ --samples 0
@@ -32,6 +35,36 @@ logic-bench:
 synth:
 	bash tb/run_synth.sh
 
+# The drawn core: one cell a configuration of kind analog (signoff/CELL.toml).
+DRAWN   := gadring_tring gadring_zbias
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+core:
+	rm -rf build/core build/gds
+	mkdir -p build/core
+	cd build/core && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "make core: build/gds/$$c.gds not written" >&2; exit 1; }; done
+	@ls -l build/gds
+
+# each passes only on signoff's PASS line for that check (a partial run's verdict exits 0)
+drc lvs pex:
+	@for c in $(DRAWN); do \
+	  signoff run signoff/$$c.toml --only $@ > build/$@_$$c.log 2>&1; \
+	  grep -v '^ *note' build/$@_$$c.log; \
+	  grep -q '^PASS  $@ ' build/$@_$$c.log || { echo "make $@: $$c did not pass" >&2; exit 1; }; \
+	done
+	@if [ $@ = pex ]; then for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c || exit 1; done; fi
+
+# The own rule script (LU.b and the wide-line spacing) on the drawn cells, and its tests.
+rules:
+	@for c in $(DRAWN); do tclsh layout/rules.tcl build/core/$$c.mag || exit 1; done
+
+rule-tests:
+	tclsh tests/run_rule_tests.tcl
+
+layout-png:
+	cd build/core && $(MAGIC) ../../layout/plot.tcl > plot.log 2>&1 || { tail -20 plot.log; exit 1; }
+
 # Parts of the specification not built yet: each stands in signoff/pending under its key.
-core drc lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see the row '$@' in signoff/pending" >&2; exit 1
