@@ -6,7 +6,8 @@
 #   make logic-bench                          the control logic's own bench (behavioural rings)
 #   make core                                 the drawn core cells from scratch (build/gds/CELL.gds)
 #   make drc / lvs / pex                      the drawn cells' DRC, LVS, extraction through signoff
-#   make rule-tests                           the own rule script's known-answer tests
+#   make rules / rule-tests                   the own rule script on the drawn cells / its known-answer tests
+#   make layout-png                           doc/core_layout.png from the drawn cells
 CONFIG  := signoff/gadring.toml
 T       ?= 27
 VDD     ?= 1.2
@@ -62,8 +63,10 @@ rules:
 rule-tests:
 	tclsh tests/run_rule_tests.tcl
 
+# doc/core_layout.png from the built cells (needs ImageMagick's magick: Debian package imagemagick)
 layout-png:
-	cd build/core && $(MAGIC) ../../layout/plot.tcl > plot.log 2>&1 || { tail -20 plot.log; exit 1; }
+	mkdir -p doc
+	tclsh layout/plot.tcl doc/core_layout.png 1000 $(DRAWN:%=build/core/%.mag)
 
 # Parts of the specification not built yet: each stands in signoff/pending under its key.
 model datasheet:

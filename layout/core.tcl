@@ -20,7 +20,9 @@ set T(len)   0.13   ;# EN devices' length
 set T(wdp)   0.3    ;# balance dummy PMOS (gadring_buf's first stage)
 set T(wdn)   0.15   ;# balance dummy NMOS
 set T(ld)    0.13   ;# balance dummies' length
-set T(stub)  26.0   ;# balance stub, Metal2, on each node but OUT (about 2 fF, as OUT's route)
+# balance stubs, Metal2, one a node but OUT: each brings its node's extracted wiring to OUT's
+# plus the 2 fF route to the buffer that gadring_analog adds (5.0 fF; extraction, typ)
+set T(stub)  {n1 1.0 n2 8.0 n4 4.7 n5 15.5}
 set T(order) {1 5 2 4 3}  ;# folded stage order: no link spans more than two pitches
 # ---- gadring_tring floor plan ----
 set T(pitch) 4.6    ;# stage column pitch
@@ -209,7 +211,7 @@ foreach s $T(order) {
         lappend taps($out) [px $DP G]
     }
 }
-# node tracks: Metal2 across the node's taps. Balance stubs (Metal2, T(stub) long) run on from the
+# node tracks: Metal2 across the node's taps. Balance stubs (Metal2, T(stub)) run on from the
 # end of each node's span that lies outside the others' (n1, n4, n5 left, n2 right), so that no
 # stub lies beside a neighbouring stage's wire; OUT runs on to the right edge, where the route to
 # the buffer starts.
@@ -220,8 +222,8 @@ foreach n $nodes {
     set xa [expr {[tcl::mathfunc::min {*}$taps($n)] - 0.15}]
     set xb [expr {[tcl::mathfunc::max {*}$taps($n)] + 0.15}]
     switch -- [dict get $stubdir $n] {
-        -1 {set xa [expr {$xa - $T(stub)}]}
-         1 {set xb [expr {$xb + $T(stub)}]}
+        -1 {set xa [expr {$xa - [dict get $T(stub) $n]}]}
+         1 {set xb [expr {$xb + [dict get $T(stub) $n]}]}
          0 {set xb $xR}
     }
     rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]

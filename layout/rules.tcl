@@ -336,22 +336,25 @@ proc check_wide {} {
 }
 
 # ---------------------------------------------------------------- main
-if {$argc == 0} {
-    puts stderr "usage: tclsh layout/rules.tcl CELL.mag \[CELL.mag ...\]"
-    exit 2
+# (layout/plot.tcl sources this file for its reader, with ::rules_library set)
+if {![info exists ::rules_library]} {
+    if {$argc == 0} {
+        puts stderr "usage: tclsh layout/rules.tcl CELL.mag \[CELL.mag ...\]"
+        exit 2
+    }
+    set total 0
+    foreach path $argv {
+        array unset rects
+        readmag $path {1 0 0 0 1 0} 0
+        if {[array size rects] == 0} {fail "$path: holds no shapes"}
+        puts "== $path"
+        incr total [check_lub]
+        incr total [check_wide]
+    }
+    if {$total} {
+        puts "rules: $total violations"
+        exit 1
+    }
+    puts "rules: pass"
+    exit 0
 }
-set total 0
-foreach path $argv {
-    array unset rects
-    readmag $path {1 0 0 0 1 0} 0
-    if {[array size rects] == 0} {fail "$path: holds no shapes"}
-    puts "== $path"
-    incr total [check_lub]
-    incr total [check_wide]
-}
-if {$total} {
-    puts "rules: $total violations"
-    exit 1
-}
-puts "rules: pass"
-exit 0
