@@ -235,10 +235,11 @@ pin OUT metal2 [expr {$xR - 0.2}] $ytrk(OUT) 4
 finish gadring_tring
 
 # ================================================================ gadring_zbias
-# Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end,
-# then the pull-down, the EN inverter's NMOS); the zring's feet will sit along it in the core.
-# Middle left: rppd, Z(rnx) vertical segments in series. Top: XPS and the EN inverter's PMOS
-# under VDD. Right: the cap_cmim, top plate to VBN through a via tower, bottom plate to VSS.
+# Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end);
+# the zring's feet will sit along it in the core. Left column above it: rppd (Z(rnx) vertical
+# segments in series), XPS under VDD. Right of the column: the cap_cmim over the replica row, top
+# plate to VBN through a via tower beside the resistor, bottom plate to VSS through via stacks.
+# Right end: the EN inverter (PMOS under VDD, NMOS in the replica row) and the VBN pull-down.
 load gadring_zbias
 set yVSS 0.0
 set yN   2.6                    ;# replica row
@@ -247,23 +248,42 @@ set fp   [expr {2 * (($Z(ld) / 2.0) + 0.19)}]   ;# replica finger pitch (10.38 u
 set gD   1.0                    ;# dummy stripe to replica stripe (diffusions apart)
 set xXD  [expr {$xDL + $fp / 2.0 + $gD + $fp * $Z(nd) / 2.0}]
 set xDR  [expr {$xXD + $fp * $Z(nd) / 2.0 + $gD + $fp / 2.0}]
-set xr   8.0                    ;# resistor centre
-set yr   17.6
-set xs   8.0                    ;# XPS centre
-set yP   33.6                   ;# PMOS row
-set yVDD [expr {$yP + 3.6}]
-set xI   [expr {$xDR + 10.0}]   ;# EN inverter column
+set yV   5.2                    ;# VBN, Metal3, along the replica row
+set xr   8.0                    ;# resistor and XPS centre
+set xT   [expr {$xr + 0.49 * $Z(rnx) + 1.5}]   ;# VBN via tower, right of the resistor
+set yT   10.0
+set xC   [expr {$xT + 3.5 + $Z(cw) / 2.0 + 0.6}]   ;# cap centre: plate 3.5 um right of the tower
+set yC   [expr {$yV + 1.3 + $Z(cl) / 2.0 + 0.6}]   ;# plate just above the VBN line
+set yVDD [expr {$yC + $Z(cl) / 2.0 + 0.6 + 2.0}]   ;# VDD rail over the cap
+set yP   [expr {$yVDD - 3.6}]   ;# PMOS row
+set yE   [expr {$yP - 2.625}]   ;# XPS's gate contacts (enb)
+set yEt  [expr {$yVDD + 1.5}]   ;# enb, Metal2, over the VDD rail
+set yr   [expr {$yE - 2.2 - $Z(rl) / $Z(rnx) / 2.0}]   ;# resistor under XPS, its body tie clear of the well
+set xI   [expr {max($xDR + 10.0, $xC + $Z(cw) / 2.0 + 4.0)}]   ;# EN inverter column
 set xPD  [expr {$xI + 4.0}]     ;# VBN pull-down
-set xT   [expr {$xPD + 4.0}]    ;# VBN via tower
-set xC   [expr {$xT + 5.0 + $Z(cw) / 2.0 + 0.6}]   ;# cap centre
-set yC   [expr {1.5 + $Z(cl) / 2.0 + 0.6}]
-set yV   5.2                    ;# VBN, Metal3
-set yE   [expr {$yP - 2.625}]   ;# enb, Metal2 (level with XPS's gate contacts)
-set xEnd [expr {$xC + $Z(cw) / 2.0 + 1.5}]
+set xEnd [expr {$xPD + 2.0}]
 
 tie p 0 [expr {$yVSS - 0.5}] $xEnd [expr {$yVSS + 0.5}]
-rect nwell 1.0 [expr {$yP - 3.1}] [expr {$xPD + 1.0}] [expr {$yVDD + 1.0}]
-tie n 1.4 [expr {$yVDD - 0.5}] [expr {$xPD + 0.6}] [expr {$yVDD + 0.5}]
+rect metal1 0 [expr {$yVDD - 0.5}] $xEnd [expr {$yVDD + 0.5}]
+foreach {x1 x2} [list 1.0 [expr {$xr + 7.0}] [expr {$xI - 1.6}] [expr {$xI + 1.6}]] {
+    rect nwell $x1 [expr {$yP - 3.1}] $x2 [expr {$yVDD + 1.0}]
+    tie n [expr {$x1 + 0.4}] [expr {$yVDD - 0.5}] [expr {$x2 - 0.4}] [expr {$yVDD + 0.5}]
+}
+
+# resistor: segments joined end to end, alternately at the bottom and the top; body tie to VSS
+set R [dev gadring_zbias rppd $xr $yr 0 [list w $Z(rw) l [expr {$Z(rl) / $Z(rnx)}] nx $Z(rnx) bar 0 vias 0]]
+for {set i 0} {$i < $Z(rnx) - 1} {incr i} {
+    set e [expr {$i % 2 == 0 ? "R2" : "R1"}]
+    set j [expr {$i + 1}]
+    wire metal1 0.16 [list [px $R ${e}_$i] [py $R ${e}_$i] [px $R ${e}_$j] [py $R ${e}_$j]]
+}
+wire metal1 0.16 [list [px $R B] [py $R B] [px $R B] $yVSS]
+# EXTBlock (111/0) over the bodies, grown 0.18 um (Rppd.d) and one piece (EXTB.b): Magic's GDS
+# leaves it out, so it goes in as the mask hint that its output rules OR into that layer
+set last [expr {$Z(rnx) - 1}]
+set hl [expr {$Z(rl) / $Z(rnx) / 2.0 + 0.18}]
+extblock [expr {[px $R R1_0] - $Z(rw) / 2.0 - 0.18}] [expr {$yr - $hl}] \
+         [expr {[px $R R1_$last] + $Z(rw) / 2.0 + 0.18}] [expr {$yr + $hl}]
 
 # replica row: dummies (every terminal on VSS: one Metal1 block down to the rail)
 foreach xd [list $xDL $xDR] {
@@ -271,11 +291,12 @@ foreach xd [list $xDL $xDR] {
     rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $Z(wd) / 2.0 - 0.1}]
 }
 set X [dev gadring_zbias sg13_lv_nmos $xXD $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) nf $Z(nd) topc 1 botc 0]]]
-# diode: gates and drains meet on a Metal1 bar above the gate contacts; sources to VSS
-set yB [expr {[py $X G0] + 0.6}]
-set xBl [expr {$xr + 4.41}]
+# diode: gates and drains meet on a Metal1 bar above the gate contacts; sources to VSS. The bar
+# runs left to the resistor's last end, where VBN comes down.
+set xv  [px $R R1_$last]
+set yB  [expr {[py $X G0] + 0.6}]
 set xBr [expr {[px $X G[expr {$Z(nd) - 1}]] + 1.0}]
-rect metal1 $xBl [expr {$yB - 0.15}] $xBr [expr {$yB + 0.15}]
+rect metal1 [expr {$xv - 0.15}] [expr {$yB - 0.15}] $xBr [expr {$yB + 0.15}]
 for {set f 0} {$f <= $Z(nd)} {incr f} {
     set xf [expr {[px $X D0] + $f * $fp}]
     if {$f % 2 == 0} {
@@ -302,7 +323,7 @@ wire metal1 0.16 [list [px $PD S] [py $PD S] [px $PD S] $yVSS]
 set xPDg [expr {$xPD + 1.2}]
 wire metal1 0.2 [list [px $PD G] [py $PD G] $xPDg [py $PD G]]
 # supply switch: sources up to VDD, gates on a Metal1 bar (enb), drains down on Metal2 (ntop)
-set S [dev gadring_zbias sg13_lv_pmos $xs $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
+set S [dev gadring_zbias sg13_lv_pmos $xr $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
 set pps [expr {[px $S S1] - [px $S D0]}]
 set yNT [expr {$yE - 0.7}]      ;# ntop, Metal2
 for {set f 0} {$f <= $Z(nps)} {incr f} {
@@ -317,49 +338,39 @@ for {set f 0} {$f <= $Z(nps)} {incr f} {
 set xGr [expr {[px $S D0] + $Z(nps) * $pps + 0.8}]
 rect metal1 [expr {[px $S G0] - 0.13}] [expr {$yE - 0.08}] $xGr [expr {$yE + 0.08}]
 via 1 $xGr $yE
-# enb: Metal2 from the gate bar to the inverter's output and on to the pull-down's gate
-rect metal2 $xGr [expr {$yE - 0.15}] [expr {$xPDg + 0.15}] [expr {$yE + 0.15}]
-via 1 [px $PI D] $yE
-rect metal2 [expr {$xPDg - 0.15}] [py $PD G] [expr {$xPDg + 0.15}] $yE
+# enb: Metal2 from the gate bar up over the VDD rail, along it to the inverter's output and down
+# to the pull-down's gate
+wire metal2 0.3 [list $xGr $yE $xGr $yEt $xPDg $yEt $xPDg [py $PD G]]
+rect metal2 [expr {[px $PI D] - 0.15}] [expr {$yP - 1.5}] [expr {[px $PI D] + 0.15}] $yEt
+via 1 [px $PI D] [expr {$yP - 1.5}]
 via 1 $xPDg [py $PD G]
-# resistor: segments joined end to end, alternately at the bottom and the top
-set R [dev gadring_zbias rppd $xr $yr 0 [list w $Z(rw) l [expr {$Z(rl) / $Z(rnx)}] nx $Z(rnx) bar 0 vias 0]]
-for {set i 0} {$i < $Z(rnx) - 1} {incr i} {
-    set e [expr {$i % 2 == 0 ? "R2" : "R1"}]
-    set j [expr {$i + 1}]
-    wire metal1 0.16 [list [px $R ${e}_$i] [py $R ${e}_$i] [px $R ${e}_$j] [py $R ${e}_$j]]
-}
-wire metal1 0.16 [list [px $R B] [py $R B] [px $R B] $yVSS]
-# EXTBlock (111/0) over the bodies, grown 0.18 um (Rppd.d) and one piece (EXTB.b): Magic's GDS
-# leaves it out, so it goes in as the mask hint that its output rules OR into that layer
-set hl [expr {$Z(rl) / $Z(rnx) / 2.0 + 0.18}]
-extblock [expr {[px $R R1_0] - $Z(rw) / 2.0 - 0.18}] [expr {$yr - $hl}] \
-         [expr {[px $R R1_[expr {$Z(rnx) - 1}]] + $Z(rw) / 2.0 + 0.18}] [expr {$yr + $hl}]
-set last [expr {$Z(rnx) - 1}]
-set top  [py $R R1_0]            ;# Via1 on the end contacts: the body tie's Metal1 runs just above
-# ntop: XPS drains to the resistor's first end
+# ntop: XPS drains to the resistor's first end (Via1 on the end contacts: the body tie's Metal1
+# runs just beyond them)
+set top [py $R R1_0]
 via 1 [px $R R1_0] $top
 rect metal2 [expr {[px $R R1_0] - 0.15}] [expr {$yNT - 0.15}] [expr {[px $S D0] + $Z(nps) * $pps + 0.15}] [expr {$yNT + 0.15}]
 rect metal2 [expr {[px $R R1_0] - 0.15}] $top [expr {[px $R R1_0] + 0.15}] $yNT
-# VBN: the resistor's last end down to the diode's bar, and on Metal3 to the pull-down and the cap
-set xv [px $R R1_$last]
+# VBN: the resistor's last end down to the diode's bar; Metal3 along the row to the pull-down,
+# and to the via tower
 via 1 $xv $top
 rect metal2 [expr {$xv - 0.15}] [expr {$yB - 0.15}] [expr {$xv + 0.15}] $top
 via 1 $xv $yB
 via 2 $xv $yV
-rect metal3 [expr {$xv - 0.15}] [expr {$yV - 0.15}] [expr {$xT + 0.5}] [expr {$yV + 0.15}]
+via 2 $xv $yT
+rect metal3 [expr {$xv - 0.15}] [expr {$yV - 0.15}] [expr {[px $PD D] + 0.15}] [expr {$yV + 0.15}]
+rect metal3 [expr {$xv - 0.15}] [expr {$yT - 0.15}] $xT [expr {$yT + 0.15}]
 wire metal1 0.16 [list [px $PD D] [py $PD D] [px $PD D] $yV]
 via 1 [px $PD D] $yV
 via 2 [px $PD D] $yV
 rect metal2 [expr {[px $PD D] - 0.2}] [expr {$yV - 0.2}] [expr {[px $PD D] + 0.2}] [expr {$yV + 0.2}]
-# via tower Metal3 to TopMetal1 at (xT, yV), TopMetal1 strap onto the cap's top plate
-rect metal3 [expr {$xT - 0.5}] [expr {$yV - 0.5}] [expr {$xT + 0.5}] [expr {$yV + 0.5}]
-rect via3   [expr {$xT - 0.1}] [expr {$yV - 0.1}] [expr {$xT + 0.1}] [expr {$yV + 0.1}]
-rect metal4 [expr {$xT - 0.5}] [expr {$yV - 0.5}] [expr {$xT + 0.5}] [expr {$yV + 0.5}]
-rect via4   [expr {$xT - 0.1}] [expr {$yV - 0.1}] [expr {$xT + 0.1}] [expr {$yV + 0.1}]
-rect metal5 [expr {$xT - 0.6}] [expr {$yV - 0.6}] [expr {$xT + 0.6}] [expr {$yV + 0.6}]
-rect via5   [expr {$xT - 0.4}] [expr {$yV - 0.4}] [expr {$xT + 0.4}] [expr {$yV + 0.4}]
-rect metal6 [expr {$xT - 1.0}] [expr {$yV - 1.0}] [expr {$xC - 10.0}] [expr {$yV + 1.0}]
+# via tower Metal3 to TopMetal1 at (xT, yT), TopMetal1 strap onto the cap's top plate
+rect metal3 [expr {$xT - 0.5}] [expr {$yT - 0.5}] [expr {$xT + 0.5}] [expr {$yT + 0.5}]
+rect via3   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT + 0.1}]
+rect metal4 [expr {$xT - 0.5}] [expr {$yT - 0.5}] [expr {$xT + 0.5}] [expr {$yT + 0.5}]
+rect via4   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT + 0.1}]
+rect metal5 [expr {$xT - 0.6}] [expr {$yT - 0.6}] [expr {$xT + 0.6}] [expr {$yT + 0.6}]
+rect via5   [expr {$xT - 0.4}] [expr {$yT - 0.4}] [expr {$xT + 0.4}] [expr {$yT + 0.4}]
+rect metal6 [expr {$xT - 1.0}] [expr {$yT - 1.0}] [expr {$xC - $Z(cw) / 2.0 + 5.0}] [expr {$yT + 1.0}]
 set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax 60 lmax 60]]
 # bottom plate (Metal5) down to the VSS rail through via stacks
 set yPl [expr {$yC - $Z(cl) / 2.0 - 0.6}]
@@ -372,10 +383,10 @@ foreach dx {-20 0 20} {
         rect via$n [expr {$x - 0.1}] [expr {$yVSS - 0.1}] [expr {$x + 0.1}] [expr {$yVSS + 0.1}]
     }
 }
-pin VDD metal1 2.0 $yVDD 1
-pin VSS metal1 1.0 $yVSS 2
+pin VDD metal1 0.5 $yVDD 1
+pin VSS metal1 0.5 $yVSS 2
 pin EN  metal1 $xEN [expr {($yP + $yN) / 2.0}] 3
-pin VBN metal3 [expr {$xT - 1.0}] $yV 4
+pin VBN metal3 [expr {$xT - 1.0}] $yT 4
 finish gadring_zbias
 
 quit -noprompt

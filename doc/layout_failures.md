@@ -45,6 +45,12 @@ on the end contact itself.
 **A Via1 and Via2 stacked on one spot left a Metal2 pad of 0.09 um2 (M2.d, 0.144 um2).** Fix: a
 0.4 um Metal2 pad at the stack.
 
+**The bias first took 9,400 um2, most of it empty** (the cap beside a resistor column and a
+replica row of half its height). Fix: the cap sits over the replica row beside the resistor, VDD
+runs above it, and enb runs over the VDD rail to the EN inverter at the row's end: 6,540 um2.
+Moving the resistor up under XPS then put its body tie 0.2 um inside the N-well (NW.f): the
+resistor's place is now set from the well's edge.
+
 **The planted fault's first comment claimed that design rules still held.** The Via1 that moves past
 the end of its track leaves a lone Metal2 pad under the minimum area, which DRC reports as well as
 LVS the open. Fix: the comment says so; the fault is declared on LVS.
