@@ -249,24 +249,27 @@ set gD   1.0                    ;# dummy stripe to replica stripe (diffusions ap
 set xXD  [expr {$xDL + $fp / 2.0 + $gD + $fp * $Z(nd) / 2.0}]
 set xDR  [expr {$xXD + $fp * $Z(nd) / 2.0 + $gD + $fp / 2.0}]
 set yV   5.2                    ;# VBN, Metal3, along the replica row
-set xr   8.0                    ;# resistor and XPS centre
+set xr   [expr {0.8 + 0.49 * $Z(rnx) + 2.3}]   ;# resistor and XPS centre (8 um at 10 segments)
 set xT   [expr {$xr + 0.49 * $Z(rnx) + 1.5}]   ;# VBN via tower, right of the resistor
 set yT   10.0
 set xC   [expr {$xT + 3.5 + $Z(cw) / 2.0 + 0.6}]   ;# cap centre: plate 3.5 um right of the tower
 set yC   [expr {$yV + 1.3 + $Z(cl) / 2.0 + 0.6}]   ;# plate just above the VBN line
 set yVDD [expr {$yC + $Z(cl) / 2.0 + 0.6 + 2.0}]   ;# VDD rail over the cap
-set yP   [expr {$yVDD - 3.6}]   ;# PMOS row
-set yE   [expr {$yP - 2.625}]   ;# XPS's gate contacts (enb)
+set yP   [expr {$yVDD - 1.1 - $Z(wps) / 2.0}]   ;# PMOS row, its diffusion 0.5 um under the N-well tie
 set yEt  [expr {$yVDD + 1.5}]   ;# enb, Metal2, over the VDD rail
-set yr   [expr {$yE - 2.2 - $Z(rl) / $Z(rnx) / 2.0}]   ;# resistor under XPS, its body tie clear of the well
 set xI   [expr {max($xDR + 10.0, $xC + $Z(cw) / 2.0 + 4.0)}]   ;# EN inverter column
 set xPD  [expr {$xI + 4.0}]     ;# VBN pull-down
 set xEnd [expr {$xPD + 2.0}]
 
 tie p 0 [expr {$yVSS - 0.5}] $xEnd [expr {$yVSS + 0.5}]
 rect metal1 0 [expr {$yVDD - 0.5}] $xEnd [expr {$yVDD + 0.5}]
-foreach {x1 x2} [list 1.0 [expr {$xr + 7.0}] [expr {$xI - 1.6}] [expr {$xI + 1.6}]] {
-    rect nwell $x1 [expr {$yP - 3.1}] $x2 [expr {$yVDD + 1.0}]
+# supply switch first: its gate contacts (enb) set the well's edge and the resistor's place
+set S [dev gadring_zbias sg13_lv_pmos $xr $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
+set yE [py $S G0]               ;# XPS's gate contacts (enb)
+set yr [expr {$yE - 2.2 - $Z(rl) / $Z(rnx) / 2.0}]   ;# resistor under XPS, its body tie clear of the well
+set xW [expr {$xr + max(7.0, $Z(nps) * ($Z(lps) + 0.38) / 2.0 + 1.5)}]   ;# the well's right edge over XPS
+foreach {x1 x2} [list 1.0 $xW [expr {$xI - 1.6}] [expr {$xI + 1.6}]] {
+    rect nwell $x1 [expr {$yE - 0.475}] $x2 [expr {$yVDD + 1.0}]
     tie n [expr {$x1 + 0.4}] [expr {$yVDD - 0.5}] [expr {$x2 - 0.4}] [expr {$yVDD + 0.5}]
 }
 
@@ -323,7 +326,6 @@ wire metal1 0.16 [list [px $PD S] [py $PD S] [px $PD S] $yVSS]
 set xPDg [expr {$xPD + 1.2}]
 wire metal1 0.2 [list [px $PD G] [py $PD G] $xPDg [py $PD G]]
 # supply switch: sources up to VDD, gates on a Metal1 bar (enb), drains down on Metal2 (ntop)
-set S [dev gadring_zbias sg13_lv_pmos $xr $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
 set pps [expr {[px $S S1] - [px $S D0]}]
 set yNT [expr {$yE - 0.7}]      ;# ntop, Metal2
 for {set f 0} {$f <= $Z(nps)} {incr f} {
@@ -371,7 +373,7 @@ rect via4   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT 
 rect metal5 [expr {$xT - 0.6}] [expr {$yT - 0.6}] [expr {$xT + 0.6}] [expr {$yT + 0.6}]
 rect via5   [expr {$xT - 0.4}] [expr {$yT - 0.4}] [expr {$xT + 0.4}] [expr {$yT + 0.4}]
 rect metal6 [expr {$xT - 1.0}] [expr {$yT - 1.0}] [expr {$xC - $Z(cw) / 2.0 + 5.0}] [expr {$yT + 1.0}]
-set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax 60 lmax 60]]
+set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax $Z(cw) lmax $Z(cl)]]   ;# its check caps sides at 30 um unless told
 # bottom plate (Metal5) down to the VSS rail through via stacks
 set yPl [expr {$yC - $Z(cl) / 2.0 - 0.6}]
 foreach dx {-20 0 20} {
