@@ -44,7 +44,6 @@ set Z(rnx)   10     ;# XR segments in series (meander)
 set Z(wd)    2.0    ;# XD replica, width of one finger
 set Z(nd)    6      ;# XD fingers (12 um in all)
 set Z(ld)    10.0   ;# XD length
-set Z(ndum)  1      ;# dummy replicas (shorted, same finger) at each row end
 set Z(wpd)   0.3    ;# XPD VBN pull-down
 set Z(lpd)   1.0
 set Z(cw)    55.0   ;# XC cap_cmim side
