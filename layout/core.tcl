@@ -1,0 +1,393 @@
+# Gadring core layout: gadring_tring and gadring_zbias, each its own cell (architecture, "Layout").
+# Drawn from the kit's Magic device generators, placed and wired by hand. Run in an empty folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc core.tcl
+# (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder and
+# build/gds/CELL.gds (the GDS holds the EXTBlock marker that Magic's output rules put over rppd).
+# Lengths are um. Devices keep the sizes of spice/CELL.spice; every size is a variable below.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set gdsdir [file join $root build gds]
+file mkdir $gdsdir
+
+# ---- gadring_tring sizes (spice/gadring_tring.spice) ----
+set T(wp)    0.9    ;# ring PMOS width
+set T(wn)    0.3    ;# ring NMOS width
+set T(l)     1.1    ;# ring channel length
+set T(wpen)  0.15   ;# XP1b, EN hold-high PMOS
+set T(wnen)  0.3    ;# XN1b, EN foot
+set T(len)   0.13   ;# EN devices' length
+set T(wdp)   0.3    ;# balance dummy PMOS (gadring_buf's first stage)
+set T(wdn)   0.15   ;# balance dummy NMOS
+set T(ld)    0.13   ;# balance dummies' length
+# balance stubs, Metal2, one a node but OUT: each brings its node's extracted wiring to OUT's
+# plus the 2 fF route to the buffer that gadring_analog adds (5.0 fF; extraction, typ)
+set T(stub)  {n1 1.0 n2 8.0 n4 4.7 n5 15.5}
+set T(order) {1 5 2 4 3}  ;# folded stage order: no link spans more than two pitches
+# ---- gadring_tring floor plan ----
+set T(pitch) 4.6    ;# stage column pitch
+set T(gsx)   1.2    ;# gate strap, right of the inverter's centre
+set T(dmx)   2.8    ;# balance dummies' column, right of the inverter's centre
+set T(enx)   -2.4   ;# EN PMOS column, left of stage 1's centre
+set T(trk)   1.0    ;# Metal2 track pitch in the channel (wide: neighbouring nodes swing apart)
+
+# ---- gadring_zbias sizes (spice/gadring_zbias.spice) ----
+set Z(wpi)   0.3    ;# XPI, EN inverter PMOS
+set Z(wni)   0.15   ;# XNI, EN inverter NMOS
+set Z(li)    0.13
+set Z(wps)   5.0    ;# XPS supply switch, width of one finger
+set Z(nps)   8      ;# XPS fingers (40 um in all)
+set Z(lps)   0.13
+set Z(rw)    0.5    ;# XR rppd width
+set Z(rl)    220.0  ;# XR rppd total length
+set Z(rnx)   10     ;# XR segments in series (meander)
+set Z(wd)    2.0    ;# XD replica, width of one finger
+set Z(nd)    6      ;# XD fingers (12 um in all)
+set Z(ld)    10.0   ;# XD length
+set Z(wpd)   0.3    ;# XPD VBN pull-down
+set Z(lpd)   1.0
+set Z(cw)    55.0   ;# XC cap_cmim side
+set Z(cl)    55.0
+
+# ---------------------------------------------------------------- helpers
+# a rectangle of one layer, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# a Manhattan wire through points {x y x y ...}, width w, square ends
+proc wire {layer w pts} {
+    set h [expr {$w / 2.0}]
+    foreach {xa ya} [lrange $pts 0 end-2] {xb yb} [lrange $pts 2 end] {
+        if {$xb eq ""} break
+        rect $layer [expr {min($xa,$xb) - $h}] [expr {min($ya,$yb) - $h}] \
+                    [expr {max($xa,$xb) + $h}] [expr {max($ya,$yb) + $h}]
+    }
+}
+# Via1 (or via2) with 0.3 um pads on both metals
+proc via {n x y} {
+    set lo [lindex {- metal1 metal2} $n]
+    set hi [lindex {- metal2 metal3} $n]
+    rect $lo [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# a device from the kit's generator, centred at (x, y), turned by rot (0, 90, 270: clockwise).
+# Returns a dict of terminal name -> {x y} in the parent.
+proc dev {parent type x y rot over} {
+    set p [dict merge [sg13g2::${type}_defaults] $over]
+    set p [sg13g2::${type}_check $p]
+    set c [magic::gencell_makecell sg13g2::$type {*}$p]
+    load $c
+    set pins {}
+    set i [port first]
+    while {$i != -1} {
+        set n [port $i name]
+        findlabel $n
+        lassign [box values] bx1 by1 bx2 by2
+        set lx $bx1   ;# a point label: findlabel boxes it one grid unit up and right
+        set ly $by1
+        switch $rot {
+            0   {set px $lx;            set py $ly}
+            90  {set px $ly;            set py [expr {-$lx}]}
+            270 {set px [expr {-$ly}];  set py $lx}
+        }
+        dict set pins $n [list [expr {$x + $px}] [expr {$y + $py}]]
+        set i [port $i next]
+    }
+    load $parent
+    if {$rot == 0} {
+        getcell $c child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $c $rot child 0 0 parent ${x}um ${y}um
+    }
+    return $pins
+}
+proc px {pins n} {lindex [dict get $pins $n] 0}
+proc py {pins n} {lindex [dict get $pins $n] 1}
+# a port label on metal, in the top cell
+proc pin {name layer x y idx} {
+    box values [expr {$x-0.05}]um [expr {$y-0.05}]um [expr {$x+0.05}]um [expr {$y+0.05}]um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $idx
+}
+# substrate tie (psd with contacts) under a Metal1 strip, or an N-well tie (nsd)
+proc tie {kind x1 y1 x2 y2} {
+    set d [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $d $x1 $y1 $x2 $y2
+    rect $c [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+# a rectangle of a layer that Magic can't paint, as a mask hint of the edit cell (um)
+proc extblock {x1 y1 x2 y2} {
+    property dimension MASKHINTS_EXTBLOCK ${x1}um ${y1}um ${x2}um ${y2}um
+}
+proc finish {cell} {
+    global gdsdir
+    select top cell
+    writeall force
+    gds write [file join $gdsdir $cell.gds]
+}
+
+set mos0 {viasrc 0 viadrn 0 viagate 0}
+
+# ================================================================ gadring_tring
+# One column a stage, in the folded order; the inverter's PMOS sits under VDD, its NMOS over VSS,
+# both turned so that the drains face the channel between them and the gate contacts face right.
+# The channel holds one Metal2 track a node; Metal1 straps (drain, gate, dummy gates) cross it
+# and meet their node's track through a Via1.
+load gadring_tring
+set yVSS 0.0
+set yN2  1.9        ;# EN foot XN1b, under stage 1's NMOS
+set yN   3.9        ;# ring NMOS
+set yT0  [expr {$yN + 1.5}]          ;# lowest track
+set nodes {n1 n2 n4 OUT n5}   ;# tracks, bottom up: left stubs (n1 n4 n5) two pitches apart
+set ntrk [llength $nodes]
+set yP   [expr {$yT0 + ($ntrk - 1) * $T(trk) + 2.3}]   ;# ring PMOS
+set yVDD [expr {$yP + 2.4}]
+set x0   3.4
+set xlast [expr {$x0 + ([llength $T(order)] - 1) * $T(pitch)}]
+set xL   [expr {$x0 + $T(enx) - 1.8}]                  ;# left edge
+set xR   [expr {$xlast + $T(dmx) + 1.6}]               ;# right edge
+set i 0
+foreach n $nodes {
+    set ytrk($n) [expr {$yT0 + $i * $T(trk)}]
+    incr i
+}
+# output node of each stage, and its input
+set outof {1 n1 2 n2 3 OUT 4 n4 5 n5}
+set into  {1 n5 2 n1 3 n2 4 OUT 5 n4}
+# rails with their ties, and the N-well
+rect nwell $xL [expr {$yP - 1.5}] $xR [expr {$yVDD + 1.0}]
+tie n [expr {$xL + 0.3}] [expr {$yVDD - 0.5}] [expr {$xR - 0.3}] [expr {$yVDD + 0.5}]
+tie p $xL [expr {$yVSS - 0.5}] $xR [expr {$yVSS + 0.5}]
+# per-node list of x where a Metal1 strap meets the track
+foreach n $nodes {set taps($n) {}}
+foreach s $T(order) {
+    set col [lsearch $T(order) $s]
+    set xc [expr {$x0 + $col * $T(pitch)}]
+    set out [dict get $outof $s]
+    set in  [dict get $into $s]
+    set gx  [expr {$xc + $T(gsx)}]
+    # inverter (stage 1: its feedback pair)
+    set P [dev gadring_tring sg13_lv_pmos $xc $yP 270 [dict merge $mos0 [list w $T(wp) l $T(l) topc 0 botc 1]]]
+    set N [dev gadring_tring sg13_lv_nmos $xc $yN 90  [dict merge $mos0 [list w $T(wn) l $T(l) topc 1 botc 0]]]
+    wire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yVDD]
+    set ych [expr {$yN + 1.0}]
+    wire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $ych [px $N D] $ych [px $N D] [py $N D]]
+    wire metal1 0.2  [list [px $P G] [py $P G] $gx [py $P G] $gx [py $N G] [px $N G] [py $N G]]
+    lappend taps($out) [px $P D]
+    lappend taps($in) $gx
+    if {$s == 1} {
+        # NAND2 with EN: foot XN1b under the feedback NMOS, hold-high XP1b left of the PMOS
+        set F [dev gadring_tring sg13_lv_nmos $xc $yN2 90 [dict merge $mos0 [list w $T(wnen) l $T(len) topc 0 botc 1]]]
+        wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] [expr {$yN2 + 1.0}] [px $F D] [expr {$yN2 + 1.0}] [px $F D] [py $F D]]
+        wire metal1 0.16 [list [px $F S] [py $F S] [px $F S] $yVSS]
+        set xe [expr {$xc + $T(enx)}]
+        set H [dev gadring_tring sg13_lv_pmos $xe $yP 270 [dict merge $mos0 [list w $T(wpen) l $T(len) topc 1 botc 0]]]
+        wire metal1 0.16 [list [px $H S] [py $H S] [px $H S] $yVDD]
+        wire metal1 0.16 [list [px $H D] [py $H D] [px $H D] [expr {$yT0 - 0.5}]]
+        lappend taps(n1) [px $H D]
+        set ex [expr {$xe - 1.0}]
+        wire metal1 0.2 [list [px $H G] [py $H G] $ex [py $H G] $ex [py $F G] [px $F G] [py $F G]]
+        set enpin [list $ex [expr {($yN2 + $yN) / 2.0}]]
+    } else {
+        wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] $yVSS]
+    }
+    if {$s != 3} {
+        # balance dummies on this stage's output: gates on the node, the rest on the rails
+        set xd [expr {$xc + $T(dmx)}]
+        set DP [dev gadring_tring sg13_lv_pmos $xd $yP 0 [dict merge $mos0 [list w $T(wdp) l $T(ld) topc 0 botc 1]]]
+        set DN [dev gadring_tring sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $T(wdn) l $T(ld) topc 1 botc 0]]]
+        foreach t {S D} {
+            wire metal1 0.16 [list [px $DP $t] [py $DP $t] [px $DP $t] $yVDD]
+            wire metal1 0.16 [list [px $DN $t] [py $DN $t] [px $DN $t] $yVSS]
+        }
+        wire metal1 0.2 [list [px $DP G] [py $DP G] [px $DN G] [py $DN G]]
+        lappend taps($out) [px $DP G]
+    }
+}
+# node tracks: Metal2 across the node's taps. Balance stubs (Metal2, T(stub)) run on from the
+# end of each node's span that lies outside the others' (n1, n4, n5 left, n2 right), so that no
+# stub lies beside a neighbouring stage's wire; OUT runs on to the right edge, where the route to
+# the buffer starts.
+set stubdir {n1 -1 n2 1 OUT 0 n4 -1 n5 -1}
+foreach n $nodes {
+    set y $ytrk($n)
+    foreach x $taps($n) {via 1 $x $y}
+    set xa [expr {[tcl::mathfunc::min {*}$taps($n)] - 0.15}]
+    set xb [expr {[tcl::mathfunc::max {*}$taps($n)] + 0.15}]
+    switch -- [dict get $stubdir $n] {
+        -1 {set xa [expr {$xa - [dict get $T(stub) $n]}]}
+         1 {set xb [expr {$xb + [dict get $T(stub) $n]}]}
+         0 {set xb $xR}
+    }
+    rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+}
+pin VDD metal1 [expr {$xL + 0.6}] $yVDD 1
+pin VSS metal1 $xL $yVSS 2
+pin EN  metal1 {*}$enpin 3
+pin OUT metal2 [expr {$xR - 0.2}] $ytrk(OUT) 4
+finish gadring_tring
+
+# ================================================================ gadring_zbias
+# Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end);
+# the zring's feet will sit along it in the core. Left column above it: rppd (Z(rnx) vertical
+# segments in series), XPS under VDD. Right of the column: the cap_cmim over the replica row, top
+# plate to VBN through a via tower beside the resistor, bottom plate to VSS through via stacks.
+# Right end: the EN inverter (PMOS under VDD, NMOS in the replica row) and the VBN pull-down.
+load gadring_zbias
+set yVSS 0.0
+set yN   2.6                    ;# replica row
+set xDL  7.0                    ;# left dummy's centre
+set fp   [expr {2 * (($Z(ld) / 2.0) + 0.19)}]   ;# replica finger pitch (10.38 um at L = 10 um)
+set gD   1.0                    ;# dummy stripe to replica stripe (diffusions apart)
+set xXD  [expr {$xDL + $fp / 2.0 + $gD + $fp * $Z(nd) / 2.0}]
+set xDR  [expr {$xXD + $fp * $Z(nd) / 2.0 + $gD + $fp / 2.0}]
+set yV   5.2                    ;# VBN, Metal3, along the replica row
+set xr   [expr {0.8 + 0.49 * $Z(rnx) + 2.3}]   ;# resistor and XPS centre (8 um at 10 segments)
+set xT   [expr {$xr + 0.49 * $Z(rnx) + 1.5}]   ;# VBN via tower, right of the resistor
+set yT   10.0
+set xC   [expr {$xT + 3.5 + $Z(cw) / 2.0 + 0.6}]   ;# cap centre: plate 3.5 um right of the tower
+set yC   [expr {$yV + 1.3 + $Z(cl) / 2.0 + 0.6}]   ;# plate just above the VBN line
+set yVDD [expr {$yC + $Z(cl) / 2.0 + 0.6 + 2.0}]   ;# VDD rail over the cap
+set yP   [expr {$yVDD - 1.1 - $Z(wps) / 2.0}]   ;# PMOS row, its diffusion 0.5 um under the N-well tie
+set yEt  [expr {$yVDD + 1.5}]   ;# enb, Metal2, over the VDD rail
+set xI   [expr {max($xDR + 10.0, $xC + $Z(cw) / 2.0 + 4.0)}]   ;# EN inverter column
+set xPD  [expr {$xI + 4.0}]     ;# VBN pull-down
+set xEnd [expr {$xPD + 2.0}]
+
+tie p 0 [expr {$yVSS - 0.5}] $xEnd [expr {$yVSS + 0.5}]
+rect metal1 0 [expr {$yVDD - 0.5}] $xEnd [expr {$yVDD + 0.5}]
+# supply switch first: its gate contacts (enb) set the well's edge and the resistor's place
+set S [dev gadring_zbias sg13_lv_pmos $xr $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
+set yE [py $S G0]               ;# XPS's gate contacts (enb)
+set yr [expr {$yE - 2.2 - $Z(rl) / $Z(rnx) / 2.0}]   ;# resistor under XPS, its body tie clear of the well
+set xW [expr {$xr + max(7.0, $Z(nps) * ($Z(lps) + 0.38) / 2.0 + 1.5)}]   ;# the well's right edge over XPS
+foreach {x1 x2} [list 1.0 $xW [expr {$xI - 1.6}] [expr {$xI + 1.6}]] {
+    rect nwell $x1 [expr {$yE - 0.475}] $x2 [expr {$yVDD + 1.0}]
+    tie n [expr {$x1 + 0.4}] [expr {$yVDD - 0.5}] [expr {$x2 - 0.4}] [expr {$yVDD + 0.5}]
+}
+
+# resistor: segments joined end to end, alternately at the bottom and the top; body tie to VSS
+set R [dev gadring_zbias rppd $xr $yr 0 [list w $Z(rw) l [expr {$Z(rl) / $Z(rnx)}] nx $Z(rnx) bar 0 vias 0]]
+for {set i 0} {$i < $Z(rnx) - 1} {incr i} {
+    set e [expr {$i % 2 == 0 ? "R2" : "R1"}]
+    set j [expr {$i + 1}]
+    wire metal1 0.16 [list [px $R ${e}_$i] [py $R ${e}_$i] [px $R ${e}_$j] [py $R ${e}_$j]]
+}
+wire metal1 0.16 [list [px $R B] [py $R B] [px $R B] $yVSS]
+# EXTBlock (111/0) over the bodies, grown 0.18 um (Rppd.d) and one piece (EXTB.b): Magic's GDS
+# leaves it out, so it goes in as the mask hint that its output rules OR into that layer
+set last [expr {$Z(rnx) - 1}]
+set hl [expr {$Z(rl) / $Z(rnx) / 2.0 + 0.18}]
+extblock [expr {[px $R R1_0] - $Z(rw) / 2.0 - 0.18}] [expr {$yr - $hl}] \
+         [expr {[px $R R1_$last] + $Z(rw) / 2.0 + 0.18}] [expr {$yr + $hl}]
+
+# replica row: dummies (every terminal on VSS: one Metal1 block down to the rail)
+foreach xd [list $xDL $xDR] {
+    set D [dev gadring_zbias sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) topc 0 botc 1]]]
+    rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $Z(wd) / 2.0 - 0.1}]
+}
+set X [dev gadring_zbias sg13_lv_nmos $xXD $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) nf $Z(nd) topc 1 botc 0]]]
+# diode: gates and drains meet on a Metal1 bar above the gate contacts; sources to VSS. The bar
+# runs left to the resistor's last end, where VBN comes down.
+set xv  [px $R R1_$last]
+set yB  [expr {[py $X G0] + 0.6}]
+set xBr [expr {[px $X G[expr {$Z(nd) - 1}]] + 1.0}]
+rect metal1 [expr {$xv - 0.15}] [expr {$yB - 0.15}] $xBr [expr {$yB + 0.15}]
+for {set f 0} {$f <= $Z(nd)} {incr f} {
+    set xf [expr {[px $X D0] + $f * $fp}]
+    if {$f % 2 == 0} {
+        # drain: up to the bar, merged with the gate contacts beside it (same net)
+        wire metal1 0.16 [list $xf [py $X D0] $xf $yB]
+        set xa [expr {$f == 0 ? $xf - 0.08 : $xf - 1.0}]
+        set xb [expr {$f == $Z(nd) ? $xf + 0.08 : $xf + 1.0}]
+        rect metal1 $xa [expr {[py $X G0] - 0.08}] $xb $yB
+    } else {
+        wire metal1 0.16 [list $xf [py $X D0] $xf $yVSS]
+    }
+    if {$f < $Z(nd)} {wire metal1 0.16 [list [px $X G$f] [py $X G$f] [px $X G$f] $yB]}
+}
+# EN inverter, pull-down
+set PI [dev gadring_zbias sg13_lv_pmos $xI $yP 270 [dict merge $mos0 [list w $Z(wpi) l $Z(li) topc 0 botc 1]]]
+set NI [dev gadring_zbias sg13_lv_nmos $xI $yN 90  [dict merge $mos0 [list w $Z(wni) l $Z(li) topc 1 botc 0]]]
+wire metal1 0.16 [list [px $PI S] [py $PI S] [px $PI S] $yVDD]
+wire metal1 0.16 [list [px $NI S] [py $NI S] [px $NI S] $yVSS]
+wire metal1 0.16 [list [px $PI D] [py $PI D] [px $PI D] [expr {$yN + 1.2}] [px $NI D] [expr {$yN + 1.2}] [px $NI D] [py $NI D]]
+set xEN [expr {$xI + 1.3}]
+wire metal1 0.2 [list [px $PI G] [py $PI G] $xEN [py $PI G] $xEN [py $NI G] [px $NI G] [py $NI G]]
+set PD [dev gadring_zbias sg13_lv_nmos $xPD $yN 90 [dict merge $mos0 [list w $Z(wpd) l $Z(lpd) topc 1 botc 0]]]
+wire metal1 0.16 [list [px $PD S] [py $PD S] [px $PD S] $yVSS]
+set xPDg [expr {$xPD + 1.2}]
+wire metal1 0.2 [list [px $PD G] [py $PD G] $xPDg [py $PD G]]
+# supply switch: sources up to VDD, gates on a Metal1 bar (enb), drains down on Metal2 (ntop)
+set pps [expr {[px $S S1] - [px $S D0]}]
+set yNT [expr {$yE - 0.7}]      ;# ntop, Metal2
+for {set f 0} {$f <= $Z(nps)} {incr f} {
+    set xf [expr {[px $S D0] + $f * $pps}]
+    if {$f % 2 == 0} {
+        via 1 $xf [py $S D0]
+        rect metal2 [expr {$xf - 0.15}] $yNT [expr {$xf + 0.15}] [py $S D0]
+    } else {
+        wire metal1 0.16 [list $xf [py $S D0] $xf $yVDD]
+    }
+}
+set xGr [expr {[px $S D0] + $Z(nps) * $pps + 0.8}]
+rect metal1 [expr {[px $S G0] - 0.13}] [expr {$yE - 0.08}] $xGr [expr {$yE + 0.08}]
+via 1 $xGr $yE
+# enb: Metal2 from the gate bar up over the VDD rail, along it to the inverter's output and down
+# to the pull-down's gate
+wire metal2 0.3 [list $xGr $yE $xGr $yEt $xPDg $yEt $xPDg [py $PD G]]
+rect metal2 [expr {[px $PI D] - 0.15}] [expr {$yP - 1.5}] [expr {[px $PI D] + 0.15}] $yEt
+via 1 [px $PI D] [expr {$yP - 1.5}]
+via 1 $xPDg [py $PD G]
+# ntop: XPS drains to the resistor's first end (Via1 on the end contacts: the body tie's Metal1
+# runs just beyond them)
+set top [py $R R1_0]
+via 1 [px $R R1_0] $top
+rect metal2 [expr {[px $R R1_0] - 0.15}] [expr {$yNT - 0.15}] [expr {[px $S D0] + $Z(nps) * $pps + 0.15}] [expr {$yNT + 0.15}]
+rect metal2 [expr {[px $R R1_0] - 0.15}] $top [expr {[px $R R1_0] + 0.15}] $yNT
+# VBN: the resistor's last end down to the diode's bar; Metal3 along the row to the pull-down,
+# and to the via tower
+via 1 $xv $top
+rect metal2 [expr {$xv - 0.15}] [expr {$yB - 0.15}] [expr {$xv + 0.15}] $top
+via 1 $xv $yB
+via 2 $xv $yV
+via 2 $xv $yT
+rect metal3 [expr {$xv - 0.15}] [expr {$yV - 0.15}] [expr {[px $PD D] + 0.15}] [expr {$yV + 0.15}]
+rect metal3 [expr {$xv - 0.15}] [expr {$yT - 0.15}] $xT [expr {$yT + 0.15}]
+wire metal1 0.16 [list [px $PD D] [py $PD D] [px $PD D] $yV]
+via 1 [px $PD D] $yV
+via 2 [px $PD D] $yV
+rect metal2 [expr {[px $PD D] - 0.2}] [expr {$yV - 0.2}] [expr {[px $PD D] + 0.2}] [expr {$yV + 0.2}]
+# via tower Metal3 to TopMetal1 at (xT, yT), TopMetal1 strap onto the cap's top plate
+rect metal3 [expr {$xT - 0.5}] [expr {$yT - 0.5}] [expr {$xT + 0.5}] [expr {$yT + 0.5}]
+rect via3   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT + 0.1}]
+rect metal4 [expr {$xT - 0.5}] [expr {$yT - 0.5}] [expr {$xT + 0.5}] [expr {$yT + 0.5}]
+rect via4   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT + 0.1}]
+rect metal5 [expr {$xT - 0.6}] [expr {$yT - 0.6}] [expr {$xT + 0.6}] [expr {$yT + 0.6}]
+rect via5   [expr {$xT - 0.4}] [expr {$yT - 0.4}] [expr {$xT + 0.4}] [expr {$yT + 0.4}]
+rect metal6 [expr {$xT - 1.0}] [expr {$yT - 1.0}] [expr {$xC - $Z(cw) / 2.0 + 5.0}] [expr {$yT + 1.0}]
+set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax $Z(cw) lmax $Z(cl)]]   ;# its check caps sides at 30 um unless told
+# bottom plate (Metal5) down to the VSS rail through via stacks
+set yPl [expr {$yC - $Z(cl) / 2.0 - 0.6}]
+foreach dx {-20 0 20} {
+    set x [expr {$xC + $dx}]
+    rect metal5 [expr {$x - 0.5}] [expr {$yVSS - 0.3}] [expr {$x + 0.5}] [expr {$yPl + 0.5}]
+    foreach n {1 2 3 4} lo {metal1 metal2 metal3 metal4} hi {metal2 metal3 metal4 metal5} {
+        rect $lo [expr {$x - 0.3}] [expr {$yVSS - 0.3}] [expr {$x + 0.3}] [expr {$yVSS + 0.3}]
+        rect $hi [expr {$x - 0.3}] [expr {$yVSS - 0.3}] [expr {$x + 0.3}] [expr {$yVSS + 0.3}]
+        rect via$n [expr {$x - 0.1}] [expr {$yVSS - 0.1}] [expr {$x + 0.1}] [expr {$yVSS + 0.1}]
+    }
+}
+pin VDD metal1 0.5 $yVDD 1
+pin VSS metal1 0.5 $yVSS 2
+pin EN  metal1 $xEN [expr {($yP + $yN) / 2.0}] 3
+pin VBN metal3 [expr {$xT - 1.0}] $yT 4
+finish gadring_zbias
+
+quit -noprompt
