@@ -4,7 +4,8 @@ the corners' usual pairings, run once outside signoff (not in CI).
     python3 benches/crossings.py [--jobs 3]
 
 The shortest bench of the rings, their bias and the buffers is one settled bench point of the
-whole gadring_analog (benches/gadring_bench.py, measure): both rings must start from idle or from
+whole gadring_analog (benches/gadring_bench.py, measure), with the drawn cells extracted as in
+benches/fit.py: both rings must start from idle or from
 their operating point, settle within the two-window proof, and drive full-swing clocks through
 the buffers. Crossings: slow and cold (ss devices with res and cap wcs, 1.05 V, -20 C); fast and
 hot at low supply (ff with res and cap bcs, 1.08 V, 105 C); and passives against transistors (tt
@@ -46,6 +47,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
+    fit.DRAWN[:] = fit.drawn_cells()     # the drawn cells' extraction, as the signoff benches use
     with cf.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for name, text in pool.map(run, CROSSINGS):
             sections, temp, vdd = CROSSINGS[name]
