@@ -37,12 +37,15 @@ WINDOW_MAX_US = 14.0        # DR1: the window may last at most 14 us anywhere
 T_TRIM = 27.0               # production trims at 27 C alone
 V_TRIM = (1.14, 1.26)       # slope trim from these two supplies
 V_OFFSET = 1.2              # offset trim at this supply
-KZ = 32                     # zring cycles in each of the two proof windows
+KZ = 24                     # zring cycles in each of the two proof windows
 KT = 40                     # tring cycles in each of the two proof windows
 SKIP_T = 2                  # tring cycles after its enable before the first window
 SETTLE_TOL = 1e-4           # the two windows' periods must agree to this (R1)
 WAIT_NS = {"op": 600.0, "parked": 1000.0}   # zring wait before its first window, by start
 F_Z_LEAST = 40e6            # the slowest rings that a first point allows for (its stop time)
+GUESS_Z = 1.08              # later points: the ZTC ring's period at most this much longer than the
+                            # first point's (it moves under 1 % with temperature, a few % with supply)
+GUESS_T = 1.35              # and the temperature ring's (its period is 1.23 times longer at 105 C)
 F_T_LEAST = 60e6
 
 # Integration: trapezoidal with steps of at most 40 ps. Gear's damping, and trapezoidal steps left
@@ -247,11 +250,11 @@ def counts(t_z, t_t, p):
 
 def measure(env, temp, vdd, p, tag, guess=None):
     """One bench point: settled periods, frequencies, counts, window and supply current. The run
-    lasts each ring's windows at 1.25 times its period at a point measured before (guess), or at
-    the slowest rings allowed for. An unsettled point is run once more with twice the wait."""
+    lasts each ring's windows at GUESS_Z (GUESS_T) times its period at a point of the same run
+    measured before (guess), or at the slowest rings allowed for. An unsettled point is run once more with twice the wait."""
     name = f"pt_{tag}_{temp:g}C_{vdd:.3f}V".replace("-", "m")
-    t_z = 1.25 * guess["t_z"] if guess else 1.0 / F_Z_LEAST
-    t_t = 1.25 * guess["t_t"] if guess else 1.0 / F_T_LEAST
+    t_z = GUESS_Z * guess["t_z"] if guess else 1.0 / F_Z_LEAST
+    t_t = GUESS_T * guess["t_t"] if guess else 1.0 / F_T_LEAST
     title = f"Gadring point {temp} C {vdd} V"
     start = "op"
     wait = WAIT_NS[start]
