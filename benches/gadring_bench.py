@@ -41,7 +41,9 @@ KZ = 24                     # zring cycles in each of the two proof windows
 KT = 40                     # tring cycles in each of the two proof windows
 SKIP_T = 2                  # tring cycles after its enable before the first window
 SETTLE_TOL = 1e-4           # the two windows' periods must agree to this (R1)
-WAIT_NS = {"op": 600.0, "parked": 1000.0}   # zring wait before its first window, by start
+WAIT_NS = {"op": 600.0, "parked": 1300.0}   # zring wait before its first window, by start: the
+                            # redesigned ring settles to about 40 ppm in 435 ns from its operating
+                            # point at typical, and in about 1100 ns from parked at slow, cold
 F_Z_LEAST = 40e6            # the slowest rings that a first point allows for (its stop time)
 GUESS_Z = 1.08              # later points: the ZTC ring's period at most this much longer than the
                             # first point's (it moves under 1 % with temperature, a few % with supply)

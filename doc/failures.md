@@ -58,6 +58,26 @@ and 700, and it reads -39.4 C; at typical both agree exactly. Cause not yet foun
 the bias and the ZTC ring after a single settling cycle from idle at the cold slow corner (DR9),
 against the bench points' start from the operating point. Listed in signoff/pending.
 
+**Bench points counted the ZTC ring before it settled** (design review R1). A point started from
+the operating point counted zring cycles 6 to 11, while the ring's start still moved its bias; at
+slow, -20 C, 1.08 V that read f_Z 1.6 % fast and gave the 48-LSB count disagreement. Fix: every
+point measures each ring in two successive windows (24 ZTC-ring cycles, after a wait, and 40
+temperature-ring cycles) that must agree within 1e-4, or the point is run once more with twice the
+wait and then fails; the period is the mean of the two windows. The first-cut zring did not pass at
+typical with a 600 ns wait (two 32-cycle windows 149 ppm apart; 60 ppm at 1200 ns) nor at slow,
+105 C, 1.05 V with 1200 ns (134 ppm): its redesign settles within 600 ns (windows 4 to 7 ppm apart at
+typical). Runs: `signoff sim signoff/gadring.toml trim --corner typ --samples 0` and
+`python3 benches/fit.py`, 2026-12-24.
+
+**A larger step cap would have cut a point's cost but biases the ZTC ring's period.** Every point
+and conversion runs at the 40 ps step cap, and the cap binds: a point of 2.12 us had 55,285 time
+points (38 ps on average) and took 108 s of one core, about 2 ms a time point for the whole
+gadring_analog (89 devices). With the cap at 80 and 120 ps the same point took 69 and 56 s, but the
+zring's period moved by -783 and -2041 ppm and N's ratio by -0.12 and -0.30 %, and the two proof
+windows disagreed by 67 ppm at 80 ps against 4 ppm at 40 ps: the latch's fast edges are under-
+sampled. Kept at 40 ps. (Decks: a bench point of benches/gadring_bench.py at typical, 27 C, 1.14 V,
+run by hand with the cap changed, 2026-12-24.)
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
