@@ -1,4 +1,4 @@
-Gadring ZTC ring: f_Z against temperature at the corner's supply
+Gadring ZTC ring: f_Z against temperature at 1.2 V, the trim bench's supply, at the corner's process
 * gadring_zbias and gadring_zring as gadring_core joins them (6 fF on VBN, estimated wire load),
 * the ring's tap through 2 fF of estimated wire to gadring_buf, whose output carries a 20 fF counter
 * clock load, as gadring_analog has them. Separate supplies measure the bias, the ring and the
@@ -10,9 +10,11 @@ Gadring ZTC ring: f_Z against temperature at the corner's supply
 * slope through the three points, the ring's start kick on VBN, and the powers at 27 C.
 * Integration as the project's benches: trapezoidal, reltol 1e-4, steps of at most 40 ps.
 .option method=trap reltol=1e-4
-vsb vddb 0 {vdd}
-vsz vddz 0 {vdd}
-vsf vddf 0 {vdd}
+* 1.2 V at every corner, as the trim bench reads -20, 27 and 105 C (the corner sets process only)
+.param vz=1.2
+vsb vddb 0 {vz}
+vsz vddz 0 {vz}
+vsf vddf 0 {vz}
 vstep step 0 pwl(0 0 1n 1)
 ez enz 0 vol='v(vddz)*v(step)'
 xb vddb 0 vddb vbn gadring_zbias
@@ -23,8 +25,8 @@ cwz zosc 0 2f
 xbuf vddf 0 zosc zclk gadring_buf
 cl zclk 0 20f
 .save v(zclk) v(vbn) i(vsb) i(vsz) i(vsf)
-.csparam vh={vdd/2}
-.csparam vsup={vdd}
+.csparam vh={vz/2}
+.csparam vsup={vz}
 .control
 option temp=-20
 tran 50p 1100n 0 40p

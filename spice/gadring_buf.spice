@@ -4,12 +4,6 @@
 * (by NMOS width). The small first stage keeps the load on the ring low and sits at mid-rail; the
 * second, same size, gives gain on a slow input edge before the larger stages; the last two drive
 * the counter's clock pin (20 fF at least) with a short edge.
-* Measured (decks in /tmp/work_tring: char_tring.py on the tring output, char_misc.py on a
-* trapezoid of 60 to 150 MHz with 0.8 to 2.5 ns edges, full or 0.15 to VDD-0.15 V), into 20 fF:
-*   10-90 % slew at most 0.16 ns at ss, 1.08 V, -20 and 105 C (limit 0.3 ns); 0.10 ns at typ;
-*   power 6.4 uW at typ on the 129 MHz tring, 7.4 uW at 150 MHz in (limit 15 uW);
-*   duty cycle 48.9 to 51.1 % (from the tring's 49.0 to 49.5 %); delay 0.29 ns typ, 0.53 to
-*   0.81 ns at ss, 1.08 V; input capacitance 0.84 to 0.94 fF (charge over VDD, Miller included).
 .subckt gadring_buf VDD VSS IN OUT
 * stage 1: the smallest practical pair (0.15 um NMOS is the kit's minimum width); PMOS 2x so the
 * trip point sits near mid-rail (0.58 V at typ), for duty cycle near 50 % on a partial swing; short

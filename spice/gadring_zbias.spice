@@ -1,18 +1,10 @@
 * gadring_zbias: bias of the ZTC reference ring (zring).
 * A diode-connected lv NMOS (replica of the zring feet) fed from VDD through rppd sets VBN; the
 * bias current is (VDD - VBN)/R. The replica sits just below its ZTC point (L = 10 um, 2 um
-* fingers: ZTC near 0.40 V and 9 uA per square, found by simulation; here 0.383 V and 6.1 uA per
-* square at typ), so VBN falls about 150 uV/C and cancels rppd's +170 ppm/C: the bias current is
-* flat within 0.1 % from -20 to 105 C (DR8). cap_cmim filters VBN (DR9). EN low opens the supply
-* switch (the resistor's current is cut) and pulls VBN to VSS.
-* Measured with the zring it drives (decks in the zring run folder: ch_<corner>_<T>_<V>.sp made by
-* run.py, zbias_pole.sp, zbias_settle.sp, off_state.sp; ZTC search ztc.sp):
-*   bias current at typ 7.30 uA, 8.8 uW; 7.292 / 7.299 / 7.299 / 7.296 uA at -20 / 27 / 60 / 105 C
-*   VBN at typ 0.3830 V; 0.3896 / 0.3782 / 0.3707 V at -20 / 60 / 105 C (about -150 uV/C)
-*   VBN pole 2.5 MHz (R || 1/gm = 12.3 kohm, 4.5 pF); EN switch drop 0.6 mV
-*   from idle at slow (ss, wcs, -20 C, 1.08 V): VBN within 1 % 507 ns and 0.1 % 610 ns after EN,
-*   ring period 1 us after EN within 112 ppm of its final value (zbias_settle.sp)
-*   EN low: VBN 2 uV, zbias + zring 2.7 nA (off_state.sp)
+* fingers), so that VBN falls with temperature and cancels rppd's +170 ppm/C: what must be flat is
+* the current (DR8). cap_cmim filters VBN (DR9). EN low opens the supply switch (the resistor's
+* current is cut) and pulls VBN to VSS. Its figures are in the README's results, each with the
+* deck that made it.
 .subckt gadring_zbias VDD VSS EN VBN
 * EN inverter: enb drives the supply switch and the VBN pull-down
 XPI enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
