@@ -38,7 +38,8 @@ import gadring_bench as gb  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ["gadring_tring", "gadring_zring", "gadring_zbias", "gadring_buf"]
-ZRING_SIGMA = 0.0086         # relative sigma of f_Z over mismatch at typical, 27 C (ZTC ring block runs, 10 seeds)
+ZRING_SIGMA = 0.0086         # relative sigma of f_Z over mismatch at typical, 27 C: the first cut's 10 seeds; the
+                             # present ring gives 0.0079 (zring_temp, 10 seeds, README), and the larger is kept
 N_FLOOR = 256                # counts under these end a conversion in timeout (DR7)
 S_FLOOR = 512                # both z_clk edges: the same 16 MHz dead-ring threshold as 256 cycles
 TYP_TEMPS = [-20.0, 0.0, 27.0, 50.0, 80.0, 105.0]
