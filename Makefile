@@ -45,7 +45,7 @@ synth:
 	bash tb/run_synth.sh
 
 # The drawn core: one cell a configuration of kind analog (signoff/CELL.toml).
-DRAWN   := gadring_tring gadring_zbias
+DRAWN   := gadring_tring gadring_zbias gadring_zring
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 core:

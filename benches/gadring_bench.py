@@ -44,7 +44,8 @@ SETTLE_TOL = 1e-4           # the two windows' periods must agree to this (R1)
 WAIT_NS = {"op": 600.0, "parked": 1300.0}   # zring wait before its first window, by start: the
                             # redesigned ring settles to about 40 ppm in 435 ns from its operating
                             # point at typical, and in about 1100 ns from parked at slow, cold
-F_Z_LEAST = 32e6            # the slowest rings that a first point allows for (its stop time)
+F_Z_LEAST = 28e6            # the slowest rings that a first point allows for (its stop time): the
+                            # drawn ZTC ring runs at about 31 MHz at ss, 1.05 V, -20 C
 GUESS_Z = 1.08              # later points: the ZTC ring's period at most this much longer than the
                             # first point's (it moves under 1 % with temperature, a few % with supply)
 GUESS_T = 1.35              # and the temperature ring's (its period is 1.23 times longer at 105 C)

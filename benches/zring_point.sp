@@ -23,7 +23,7 @@ cl zclk 0 20f
 .csparam vh={vdd/2}
 .csparam vsup={vdd}
 .control
-tran 50p 1400n 0 40p
+tran 50p 1600n 0 40p
 rusage totcputime
 meas tran a0 when v(zclk)=vh rise=3
 meas tran a1 when v(zclk)=vh rise=23

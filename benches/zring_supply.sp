@@ -28,7 +28,7 @@ clt tclk 0 20f
 .control
 option temp=-20
 alter vs dc=1.14
-tran 50p 900n 0 40p
+tran 50p 1200n 0 40p
 meas tran za_m20lo when v(zclk)=0.57 rise=23
 meas tran zb_m20lo when v(zclk)=0.57 rise=43
 meas tran ta_m20lo when v(tclk)=0.57 rise=20
@@ -38,7 +38,7 @@ let ft_m20lo = 60/(tb_m20lo-ta_m20lo)
 set fz_m20lo = "$&fz_m20lo"
 set ft_m20lo = "$&ft_m20lo"
 alter vs dc=1.26
-tran 50p 900n 0 40p
+tran 50p 1200n 0 40p
 meas tran za_m20hi when v(zclk)=0.63 rise=23
 meas tran zb_m20hi when v(zclk)=0.63 rise=43
 meas tran ta_m20hi when v(tclk)=0.63 rise=20
@@ -49,7 +49,7 @@ set fz_m20hi = "$&fz_m20hi"
 set ft_m20hi = "$&ft_m20hi"
 option temp=27
 alter vs dc=1.14
-tran 50p 900n 0 40p
+tran 50p 1200n 0 40p
 meas tran za_27lo when v(zclk)=0.57 rise=23
 meas tran zb_27lo when v(zclk)=0.57 rise=43
 meas tran ta_27lo when v(tclk)=0.57 rise=20
@@ -59,7 +59,7 @@ let ft_27lo = 60/(tb_27lo-ta_27lo)
 set fz_27lo = "$&fz_27lo"
 set ft_27lo = "$&ft_27lo"
 alter vs dc=1.26
-tran 50p 900n 0 40p
+tran 50p 1200n 0 40p
 meas tran za_27hi when v(zclk)=0.63 rise=23
 meas tran zb_27hi when v(zclk)=0.63 rise=43
 meas tran ta_27hi when v(tclk)=0.63 rise=20
@@ -70,7 +70,7 @@ set fz_27hi = "$&fz_27hi"
 set ft_27hi = "$&ft_27hi"
 option temp=105
 alter vs dc=1.14
-tran 50p 900n 0 40p
+tran 50p 1200n 0 40p
 meas tran za_105lo when v(zclk)=0.57 rise=23
 meas tran zb_105lo when v(zclk)=0.57 rise=43
 meas tran ta_105lo when v(tclk)=0.57 rise=20
@@ -80,7 +80,7 @@ let ft_105lo = 60/(tb_105lo-ta_105lo)
 set fz_105lo = "$&fz_105lo"
 set ft_105lo = "$&ft_105lo"
 alter vs dc=1.26
-tran 50p 900n 0 40p
+tran 50p 1200n 0 40p
 meas tran za_105hi when v(zclk)=0.63 rise=23
 meas tran zb_105hi when v(zclk)=0.63 rise=43
 meas tran ta_105hi when v(tclk)=0.63 rise=20

@@ -29,7 +29,7 @@ cl zclk 0 20f
 .csparam vsup={vz}
 .control
 option temp=-20
-tran 50p 1100n 0 40p
+tran 50p 1500n 0 40p
 meas tran a0_m20 when v(zclk)=vh rise=3
 meas tran a1_m20 when v(zclk)=vh rise=23
 meas tran a2_m20 when v(zclk)=vh rise=43
@@ -52,7 +52,7 @@ set k_m20 = "$&k_m20"
 set ib_m20 = "$&ib_m20"
 set iz_m20 = "$&iz_m20"
 option temp=27
-tran 50p 1100n 0 40p
+tran 50p 1500n 0 40p
 meas tran a0_27 when v(zclk)=vh rise=3
 meas tran a1_27 when v(zclk)=vh rise=23
 meas tran a2_27 when v(zclk)=vh rise=43
@@ -75,7 +75,7 @@ set k_27 = "$&k_27"
 set ib_27 = "$&ib_27"
 set iz_27 = "$&iz_27"
 option temp=105
-tran 50p 1100n 0 40p
+tran 50p 1500n 0 40p
 meas tran a0_105 when v(zclk)=vh rise=3
 meas tran a1_105 when v(zclk)=vh rise=23
 meas tran a2_105 when v(zclk)=vh rise=43

@@ -88,7 +88,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        bench prints the coarser of the count step and temp's LSB
      - met (resolution bench)
    * - R1 bench points count the ZTC ring before it settles
-     - every bench point proves itself: two successive windows of 32 zring cycles (and 40 tring
+     - every bench point proves itself: two successive windows of 24 zring cycles (and 40 tring
        cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
        (benches/gadring_bench.py, measure; tests/bench_code.py, unsettled_point.log); every bench
        prints settle_ppm; count_agreement at every corner
@@ -114,7 +114,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - STATE_R6
    * - R7 the supply code's LSB is worth 0.35 C
      - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
-       resolution bench prints s_step_c, the reading's step for one S count at the row's point
+       supply bench prints s_step_c, the reading's step for one S count at 27 C, 1.2 V (own row
+       supply_code_step, at most 0.3 C)
      - STATE_R7
    * - R8 the own measurement code has no tests
      - tests/bench_code.py with inputs in tests/cases/bench/ (counts from known periods, trims from

@@ -1,4 +1,5 @@
-# Gadring core layout: gadring_tring and gadring_zbias, each its own cell (architecture, "Layout").
+# Gadring core layout: gadring_tring, gadring_zbias and gadring_zring, each its own cell (architecture,
+# "Layout").
 # Drawn from the kit's Magic device generators, placed and wired by hand. Run in an empty folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc core.tcl
 # (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder and
@@ -48,6 +49,16 @@ set Z(wpd)   0.3    ;# XPD VBN pull-down
 set Z(lpd)   1.0
 set Z(cw)    55.0   ;# XC cap_cmim side
 set Z(cl)    55.0
+
+# ---- gadring_zring sizes (spice/gadring_zring.spice) ----
+set ZR(wf)   2.0    ;# XFa, XMN: width of one finger (the zbias replica's)
+set ZR(nf)   6      ;# XFa, XMN fingers (12 um in all)
+set ZR(lf)   10.0   ;# XFa, XMN length (the zbias replica's)
+set ZR(wp)   4.0    ;# XMP, XHb: width of one finger
+set ZR(np)   4      ;# XMP, XHb fingers (16 um in all)
+set ZR(lp)   7.0    ;# XMP, XHb length
+set ZR(cw)   8.0    ;# XCa, XCb cap_cmim side
+set ZR(trk)  0.8    ;# Metal3 track pitch in the channel
 
 # ---------------------------------------------------------------- helpers
 # a rectangle of one layer, corners in um
@@ -389,5 +400,248 @@ pin VSS metal1 0.5 $yVSS 2
 pin EN  metal1 $xEN [expr {($yP + $yN) / 2.0}] 3
 pin VBN metal3 [expr {$xT - 1.0}] $yT 4
 finish gadring_zbias
+
+# ================================================================ gadring_zring
+# Bottom: VSS rail; the current row (XFa and XMN, L = 10 um, between shorted dummies of the same
+# finger, as the zbias replica row), gates on a Metal1 bar (VBN); right of it the small NMOS row.
+# Top: VDD rail over the N-well; the PMOS current row (XMP, XHb; gates on a bar, vbp) and, right
+# of it, the small PMOS row. Between them a channel of Metal3 tracks, one a net; every terminal
+# that is not on a rail meets its track through a Metal2 strap and a Via2. Small devices take
+# their own columns (NMOS turned so the drain faces the channel, PMOS likewise, gate contacts
+# to the right); a source that is a signal leaves sideways to a strap of its own. The ramp caps
+# (cap_cmim) sit over the channel, top plates down to the sa and sb tracks through via towers,
+# bottom plates to the VSS rail. Small NMOS and PMOS columns lie in separate x ranges, so that no
+# two straps share an x.
+load gadring_zring
+set yVSS 0.0
+set yN   2.6                    ;# current row
+set xDL  7.0
+set fp   [expr {2 * (($ZR(lf) / 2.0) + 0.19)}]   ;# finger pitch, L = 10 um
+set gD   1.0
+set xFa  [expr {$xDL + $fp / 2.0 + $gD + $fp * $ZR(nf) / 2.0}]
+set xMN  [expr {$xFa + $fp * $ZR(nf) + $gD}]
+set xDR  [expr {$xMN + $fp * $ZR(nf) / 2.0 + $gD + $fp / 2.0}]
+set yT0  6.4                    ;# lowest track
+# tracks bottom up: the current rows' nets lowest (xa, vbp, yb: the NMOS row's straps end below
+# the PMOS row's, so no two meet at one x); the ramp nodes sa and sb short (their caps sit over the
+# small rows) and one extra pitch from their neighbours, so that wiring adds little to the ramp caps
+set tracks {xa vbp yb EN VSSt sa VDDt g1 l1 l2 c ob pn OUT ra rb sb}
+set gapbefore {sa 1 VDDt 1 sb 1}
+set y $yT0
+foreach n $tracks {
+    if {[dict exists $gapbefore $n]} {set y [expr {$y + [dict get $gapbefore $n] * $ZR(trk)}]}
+    set ytk($n) $y
+    set span($n) {}
+    set y [expr {$y + $ZR(trk)}]
+}
+set yTop [expr {$y - $ZR(trk)}]
+set yn   2.4                    ;# small NMOS row
+set yp   [expr {$yTop + 2.6}]   ;# small PMOS row
+set yBP  [expr {$yTop + 1.0}]   ;# PMOS current row's gate bar (vbp)
+set xSN  [expr {$xDR + 9.0}]    ;# small NMOS columns start
+set xVt  [expr {$xDR + 5.0}]    ;# VDDt up to the rail
+set xSt  [expr {$xDR + 6.5}]    ;# VSSt down to the rail
+
+# a strap: Metal2 from (x, y) to net's track, Via2 there
+proc strap {x y net} {
+    global ytk span
+    set yt $ytk($net)
+    rect metal2 [expr {$x - 0.15}] [expr {min($y, $yt) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $yt) + 0.15}]
+    via 2 $x $yt
+    lappend span($net) $x
+}
+# a small device in its column from x0 (left edge): D faces the channel, G right; returns the
+# next column's left edge. rail: the net that its source takes straight to the rail, or "".
+proc smalldev {type w dn gn sn x0} {
+    global yn yp mos0 yVSS yVDD
+    set x [expr {$x0 + $w / 2.0 + 0.4}]
+    if {$type eq "n"} {
+        set y $yn
+        set P [dev gadring_zring sg13_lv_nmos $x $y 90 [dict merge $mos0 [list w $w l 0.13 topc 1 botc 0]]]
+        set dir -1                 ;# away from the channel
+    } else {
+        set y $yp
+        set P [dev gadring_zring sg13_lv_pmos $x $y 270 [dict merge $mos0 [list w $w l 0.13 topc 0 botc 1]]]
+        set dir 1
+    }
+    set gx [expr {[px $P G] + 0.35}]
+    set xs [expr {$gx + 0.7}]
+    # drain: a Metal1 stub toward the channel (its Via1 pad clear of the gate contact), strap
+    set yd [expr {[py $P D] - $dir * 0.5}]
+    wire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $yd]
+    via 1 [px $P D] $yd
+    strap [px $P D] $yd $dn
+    # gate: Metal1 out to the right from the contact's centre, as tall as the Via1 pad (no notch)
+    rect metal1 [px $P G] [expr {[py $P G] - 0.15}] $gx [expr {[py $P G] + 0.15}]
+    via 1 $gx [py $P G]
+    strap $gx [py $P G] $gn
+    # source: to its rail, or sideways to a strap of its own
+    if {$sn eq "VSS" || $sn eq "VDD"} {
+        set yr [expr {$sn eq "VSS" ? $yVSS : $yVDD}]
+        wire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yr]
+        return [expr {$gx + 0.6}]
+    }
+    set yj [expr {$y + $dir * 0.9}]
+    wire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yj $xs $yj]
+    via 1 $xs $yj
+    strap $xs $yj $sn
+    return [expr {$xs + 0.6}]
+}
+
+# rails, well and ties
+set yVDD [expr {$yp + 5.2}]
+set xEnd [expr {$xSN + 75.0}]
+tie p 0 [expr {$yVSS - 0.5}] $xEnd [expr {$yVSS + 0.5}]
+rect nwell 0 [expr {$yBP - 0.8}] $xEnd [expr {$yVDD + 1.0}]
+tie n 0.4 [expr {$yVDD - 0.5}] [expr {$xEnd - 0.4}] [expr {$yVDD + 0.5}]
+
+# current row: dummies, XFa (drains xa), XMN (drains vbp); sources down to VSS, gates to the bar
+foreach xd [list $xDL $xDR] {
+    set D [dev gadring_zring sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) topc 0 botc 1]]]
+    rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $ZR(wf) / 2.0 - 0.1}]
+}
+set yB 0
+foreach {xc dnet} [list $xFa xa $xMN vbp] {
+    set X [dev gadring_zring sg13_lv_nmos $xc $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) nf $ZR(nf) topc 1 botc 0]]]
+    set yB [expr {[py $X G0] + 0.6}]
+    for {set f 0} {$f <= $ZR(nf)} {incr f} {
+        set xf [expr {[px $X D0] + $f * $fp}]
+        if {$f % 2 == 0} {
+            via 1 $xf $yN
+            strap $xf $yN $dnet
+        } else {
+            wire metal1 0.16 [list $xf [py $X D0] $xf $yVSS]
+        }
+        if {$f < $ZR(nf)} {wire metal1 0.16 [list [px $X G$f] [py $X G$f] [px $X G$f] $yB]}
+    }
+    set zGl($dnet) [px $X G0]
+    set zGr($dnet) [px $X G[expr {$ZR(nf) - 1}]]
+}
+rect metal1 [expr {$zGl(xa) - 0.15}] [expr {$yB - 0.15}] [expr {$zGr(vbp) + 0.15}] [expr {$yB + 0.15}]
+set vbnpin [list [expr {$zGl(xa) + 0.2}] $yB]
+
+# PMOS current row: XMP (diode: drains down to the bar), XHb (drains yb); sources up to VDD
+set fpp  [expr {2 * (($ZR(lp) / 2.0) + 0.19)}]   ;# PMOS finger pitch for placing (wiring reads the pins)
+set xPc  4.0
+set wPr [expr {$fpp * $ZR(np)}]
+set xMP [expr {$xPc + $wPr / 2.0 + 1.0}]
+set xHb [expr {$xMP + $wPr + 1.5}]
+set yPC [expr {$yBP + 0.6 + 0.3 + $ZR(wp) / 2.0 + 0.2}]
+foreach {xc dnet} [list $xMP vbp $xHb yb] {
+    set P [dev gadring_zring sg13_lv_pmos $xc $yPC 0 [dict merge $mos0 [list w $ZR(wp) l $ZR(lp) nf $ZR(np) topc 0 botc 1]]]
+    set yBP [expr {[py $P G0] - 0.6}]
+    set pp  [expr {[px $P S1] - [px $P D0]}]
+    for {set f 0} {$f <= $ZR(np)} {incr f} {
+        set xf [expr {[px $P D0] + $f * $pp}]
+        if {$f % 2 == 0} {
+            if {$dnet eq "vbp"} {
+                # diode: down to the bar, merged with the gate contacts beside it (same net)
+                wire metal1 0.16 [list $xf [py $P D0] $xf $yBP]
+                set xa [expr {$f == 0 ? $xf - 0.08 : $xf - 1.0}]
+                set xb [expr {$f == $ZR(np) ? $xf + 0.08 : $xf + 1.0}]
+                rect metal1 $xa $yBP $xb [expr {[py $P G0] + 0.08}]
+            } else {
+                via 1 $xf $yPC
+                strap $xf $yPC $dnet
+            }
+        } else {
+            wire metal1 0.16 [list $xf [py $P D0] $xf $yVDD]
+        }
+        if {$f < $ZR(np)} {wire metal1 0.16 [list [px $P G$f] [py $P G$f] [px $P G$f] $yBP]}
+    }
+    if {$dnet eq "vbp"} {set xBl [expr {[px $P D0] - 0.6}]}
+    set xBr [px $P G[expr {$ZR(np) - 1}]]
+}
+rect metal1 [expr {$xBl - 0.15}] [expr {$yBP - 0.15}] [expr {$xBr + 0.15}] [expr {$yBP + 0.15}]
+via 1 $xBl $yBP
+strap $xBl $yBP vbp
+
+# small devices, one column each, NMOS under the channel and PMOS over it, in the order of the
+# signal's path (stage a, its reading inverter, the latch, ob, the NAND, stage b), so that each
+# net's track stays short: {name type w D G S}
+set x $xSN
+foreach {nm t w d g s} {
+    XSa  n 0.5 sa  ob  xa
+    XDa  n 0.5 VDDt OUT xa
+    XRa  p 1.0 sa  ob  VDD
+    XPa  p 0.3 sa  EN  VDD
+    XIaN n 1.0 ra  sa  VSS
+    XIaP p 2.0 ra  sa  VDD
+    XL1N1 n 0.3 pn ra  VSS
+    XL1P1 p 1.0 l1 ra  VDD
+    XL1P2 p 1.0 pn OUT l1
+    XL1N2 n 0.3 pn OUT VSS
+    XL2N2 n 0.3 OUT pn VSS
+    XL2P2 p 1.0 OUT pn l2
+    XL2P1 p 1.0 l2 c   VDD
+    XL2N1 n 0.3 OUT c  VSS
+    XON  n 0.3 ob  OUT VSS
+    XOP  p 0.6 ob  OUT VDD
+    XCP2 p 0.3 c   EN  VDD
+    XCN2 n 0.5 g1  EN  VSS
+    XCN1 n 0.5 c   rb  g1
+    XCP1 p 0.3 c   rb  VDD
+    XIbP p 2.0 rb  sb  VDD
+    XIbN n 1.0 rb  sb  VSS
+    XRb  n 0.5 sb  ob  VSS
+    XSb  p 1.0 sb  ob  yb
+    XDb  p 1.0 VSSt OUT yb
+} {
+    set x [smalldev $t $w $d $g $s $x]
+}
+set xR [expr {$x + 1.5}]
+
+# VDDt and VSSt: the drains of XDa and XDb, to their rails
+via 1 $xVt $yVDD
+strap $xVt $yVDD VDDt
+via 1 $xSt $yVSS
+strap $xSt $yVSS VSSt
+
+# ramp caps over the channel at the two ends of the small columns, beside the devices that they
+# meet (stage a's at the start, stage b's at the end): top
+# plate (TopMetal1) to its track through a via tower left of it, bottom plate (Metal5) down to the
+# VSS rail through via stacks
+set yC [expr {($yT0 + $yTop) / 2.0}]
+set xCa [expr {$xSN + $ZR(cw) / 2.0 + 4.0}]
+foreach {nm net xC} [list XCa sa $xCa XCb sb [expr {$xR - $ZR(cw) / 2.0 - 1.0}]] {
+    set xT [expr {$xC - $ZR(cw) / 2.0 - 3.5}]
+    set yt $ytk($net)
+    rect metal3 [expr {$xT - 0.2}] [expr {$yt - 0.15}] [expr {$xT + 0.2}] [expr {$yt + 0.15}]
+    rect via3   [expr {$xT - 0.1}] [expr {$yt - 0.1}] [expr {$xT + 0.1}] [expr {$yt + 0.1}]
+    rect metal4 [expr {$xT - 0.5}] [expr {$yt - 0.5}] [expr {$xT + 0.5}] [expr {$yt + 0.5}]
+    rect via4   [expr {$xT - 0.1}] [expr {$yt - 0.1}] [expr {$xT + 0.1}] [expr {$yt + 0.1}]
+    rect metal5 [expr {$xT - 0.6}] [expr {$yt - 0.6}] [expr {$xT + 0.6}] [expr {$yt + 0.6}]
+    rect via5   [expr {$xT - 0.4}] [expr {$yt - 0.4}] [expr {$xT + 0.4}] [expr {$yt + 0.4}]
+    # TopMetal1 strap: along the track to the cap's centre line, then onto the plate's centre
+    rect metal6 [expr {$xT - 1.0}] [expr {$yt - 1.0}] [expr {$xC + 1.0}] [expr {$yt + 1.0}]
+    rect metal6 [expr {$xC - 1.0}] [expr {min($yt, $yC) - 1.0}] [expr {$xC + 1.0}] [expr {max($yt, $yC) + 1.0}]
+    lappend span($net) $xT
+    set Cp [dev gadring_zring cap_cmim $xC $yC 0 [list w $ZR(cw) l $ZR(cw) wmax $ZR(cw) lmax $ZR(cw)]]
+    set yPl [expr {$yC - $ZR(cw) / 2.0 - 0.6}]
+    foreach dx {-2.5 2.5} {
+        set xs [expr {$xC + $dx}]
+        rect metal5 [expr {$xs - 0.5}] [expr {$yVSS - 0.3}] [expr {$xs + 0.5}] [expr {$yPl + 0.5}]
+        foreach n {1 2 3 4} lo {metal1 metal2 metal3 metal4} hi {metal2 metal3 metal4 metal5} {
+            rect $lo [expr {$xs - 0.3}] [expr {$yVSS - 0.3}] [expr {$xs + 0.3}] [expr {$yVSS + 0.3}]
+            rect $hi [expr {$xs - 0.3}] [expr {$yVSS - 0.3}] [expr {$xs + 0.3}] [expr {$yVSS + 0.3}]
+            rect via$n [expr {$xs - 0.1}] [expr {$yVSS - 0.1}] [expr {$xs + 0.1}] [expr {$yVSS + 0.1}]
+        }
+    }
+}
+
+# tracks: Metal3 across each net's taps
+foreach n $tracks {
+    set y $ytk($n)
+    if {$n eq "EN" || $n eq "OUT"} {lappend span($n) $xR}
+    set xa [expr {[tcl::mathfunc::min {*}$span($n)] - 0.15}]
+    set xb [expr {[tcl::mathfunc::max {*}$span($n)] + 0.15}]
+    rect metal3 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+}
+pin VDD metal1 0.6 $yVDD 1
+pin VSS metal1 0.6 $yVSS 2
+pin EN  metal3 [expr {$xR - 0.1}] $ytk(EN) 3
+pin VBN metal1 {*}$vbnpin 4
+pin OUT metal3 [expr {$xR - 0.1}] $ytk(OUT) 5
+finish gadring_zring
 
 quit -noprompt

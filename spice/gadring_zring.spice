@@ -71,11 +71,4 @@ XCN2 g1 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * VM before OUT held pn). Twice the minimum, it drives four small gates
 XOP ob OUT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XON ob OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* estimated wire load, removed when drawn: ramp nodes about 10 um of Metal1/Metal2 each, latch
-* nodes about 5 um
-Cwsa sa VSS 1f
-Cwsb sb VSS 1f
-Cwpn pn VSS 0.5f
-Cwob ob VSS 0.5f
-Cwout OUT VSS 0.5f
 .ends gadring_zring

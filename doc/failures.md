@@ -78,6 +78,11 @@ windows disagreed by 67 ppm at 80 ps against 4 ppm at 40 ps: the latch's fast ed
 sampled. Kept at 40 ps. (Decks: a bench point of benches/gadring_bench.py at typical, 27 C, 1.14 V,
 run by hand with the cap changed, 2026-12-24.)
 
+**A trim run at one corner took over 17 minutes and did not finish.** `signoff sim ... trim
+--corner slow` ran mismatch samples by default (8 at slow and fast, 30 at typical, each a full trim
+and three temperatures), 25 ngspice runs at once on 8 cores. Fix: single-bench runs while working
+pass --samples 0; only the full run simulates the samples that the rows ask for.
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
@@ -106,6 +111,19 @@ slowly. Fix: a four-stage taper 1 : 1 : 2 : 5.3 (0.16 ns there, 1.3 uW more at t
 
 **Balance loads cost the temperature ring frequency** (144 to 129 MHz, about 1 uW more): kept, so that
 all five stages carry the same load as the tapped one; f_T stays inside 120 to 160 MHz.
+
+**The latch ring's temperature coefficient still moves with process: about +120 ppm/C at slow and
+-114 ppm/C at fast against typical** (f_Z chords from 27 C at 1.2 V; benches/zring_temp.sp through
+signoff/zring_decks.toml, schematics, 2026-12-24). Cause: the bias current's own drift (the
+replica's distance from its ZTC density moves with Vth and rppd's corner: +45 ppm/C at slow, -36
+ppm/C at fast) and the ring's non-ramp share (the reading inverter's overdrive past its switching
+point, threshold-like). Cascoded feet with four times the gate area moved it by 12 %, gates twice
+as fast by 5 %; neither was kept. Not fixed: doc/attempts/error_corners.md holds the three
+attempts and the analysis.
+
+**The first zring deck ran at the corner's supply** (1.08 V at slow, 1.32 V at fast), so its
+chords mixed supply into temperature (+412 ppm/C at slow). Fix: the deck runs at 1.2 V at every
+corner, as the trim bench reads.
 
 ## Control logic
 
@@ -189,3 +207,19 @@ LVS the open. Fix: the comment says so; the fault is declared on LVS.
 **Magic's `plot pnm` drew a blank picture.** Under `-dnull` no display styles are loaded, and the
 kit's pnm plot style takes its colours from them. Fix: layout/plot.tcl paints the flattened cells
 itself (the rule script's reader) and ImageMagick writes the PNG.
+
+**The drawn ZTC ring's ramp-cap strap missed its plate (LVS: 19 nets against 18).** The tower's
+TopMetal1 strap ran along its track, and with the sb track moved above the cap it ended beside the
+plate. Fix: the strap turns onto the plate's centre line wherever the track runs.
+
+**Gate straps 0.16 um tall between 0.3 um Via1 pads left notches of 0.12 um (M1.b).** Fix: the
+gate's Metal1 jog is as tall as the Via1 pad.
+
+**The first drawn ZTC ring ran 20 % slower than its schematic** (43.8 against 54.9 MHz at typical;
+signoff/gadring_zring.toml). Cause: small NMOS and PMOS in two separate column ranges made every
+latch net's track 40 to 70 um long: 10 to 27 fF on the latch nodes and 15 fF on the ramp nodes,
+against 0.5 and 1 fF estimated. Fix: one column a device in the order of the signal's path, NMOS
+under the channel and PMOS over it, the ramp caps over the two ends, sa and sb one pitch from their
+neighbours: 46.4 MHz at typical (12 and 8 fF on sa and sb, 8 to 23 fF on the latch nodes). The ring
+keeps its 8 x 8 um caps: a lower f_Z keeps the non-ramp share of the period smaller, and the bench
+points' first run allows for 28 MHz.
