@@ -10,30 +10,13 @@ nominal pins. Prints time_us (start's rise to valid's rise), code_n, code_s, rea
 reading_nominal_c, the counts from frequencies at the same point (n_freq, s_freq) and
 count_diff_lsb, the larger disagreement of counting and frequencies.
 """
-from concurrent.futures import ThreadPoolExecutor
-
 import gadring_bench as gb
 
 
 def body():
     env = gb.environment()
     p = gb.params()
-    nominal = {"trim_offset": p["TRIM_OFFSET_NOM"], "trim_slope": p["TRIM_SLOPE_NOM"]}
-
-    def points():
-        low, high, mid = gb.trim_points(env, p)
-        same = abs(env["temp"] - gb.T_TRIM) < 1e-9 and abs(env["vdd"] - gb.V_OFFSET) < 1e-9
-        freq = mid if same else gb.measure(env, env["temp"], env["vdd"], p, "freq", mid)
-        return low, high, mid, freq
-
-    # Two single-threaded ngspice runs, each in a folder of its own.
-    with ThreadPoolExecutor(2) as pool:
-        conv_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], nominal, False, "clean")
-        point_run = pool.submit(points)
-        low, high, mid, freq = point_run.result()
-        result = conv_run.result()
-    gb.check_window([low, high, mid, freq])
-    trims = gb.derive_trims(low, high, mid, p)
+    nominal, trims, freq, result = gb.conversion_beside_points(env, p, False, "clean", "freq")
     trimmed, again = gb.readings([
         (result["code_n"], result["code_s"], trims["trim_offset"], trims["trim_slope"]),
         (result["code_n"], result["code_s"], nominal["trim_offset"], nominal["trim_slope"]),

@@ -25,6 +25,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,9 +47,11 @@ WAIT_NS = {"op": 600.0, "parked": 1300.0}   # zring wait before its first window
                             # point at typical, and in about 1100 ns from parked at slow, cold
 F_Z_LEAST = 28e6            # the slowest rings that a first point allows for (its stop time): the
                             # drawn ZTC ring runs at about 31 MHz at ss, 1.05 V, -20 C
-GUESS_Z = 1.08              # later points: the ZTC ring's period at most this much longer than the
-                            # first point's (it moves under 1 % with temperature, a few % with supply)
-GUESS_T = 1.35              # and the temperature ring's (its period is 1.23 times longer at 105 C)
+GUESS_Z = 1.20              # later points: the ZTC ring's period at most this much longer than the
+                            # first point's (the drawn ring's is 1.13 times longer at slow, 1.08 V,
+                            # -20 C than at 1.2 V, 27 C)
+GUESS_T = 1.50              # and the temperature ring's (1.23 times longer at 105 C, and about 1.4
+                            # times at slow, 1.08 V, 100 C)
 F_T_LEAST = 60e6
 
 # Integration: trapezoidal with steps of at most 40 ps. Gear's damping, and trapezoidal steps left
@@ -502,3 +505,26 @@ def count_diff(counted, freq):
     """The larger disagreement, in LSB, of N and S counted by the RTL against those formed from
     measured frequencies."""
     return max(abs(counted["code_n"] - freq["n"]), abs(counted["code_s"] - freq["s"]))
+
+
+def conversion_beside_points(env, p, ripple, tag, point_tag):
+    """One co-simulated conversion at the run's temperature and supply with the trim pins at their
+    nominal values, run beside the trim points and a settled point at the same temperature and
+    supply (the mid trim point where they coincide): two single-threaded ngspice runs, each in a
+    folder of its own. Returns the nominal pins, the trims derived from the points (at 27 C, the
+    production way), the settled point and the conversion's result."""
+    nominal = {"trim_offset": p["TRIM_OFFSET_NOM"], "trim_slope": p["TRIM_SLOPE_NOM"]}
+
+    def points():
+        low, high, mid = trim_points(env, p)
+        same = abs(env["temp"] - T_TRIM) < 1e-9 and abs(env["vdd"] - V_OFFSET) < 1e-9
+        here = mid if same else measure(env, env["temp"], env["vdd"], p, point_tag, mid)
+        return low, high, mid, here
+
+    with ThreadPoolExecutor(2) as pool:
+        conv_run = pool.submit(conversion, env, env["temp"], env["vdd"], nominal, ripple, tag)
+        point_run = pool.submit(points)
+        low, high, mid, here = point_run.result()
+        result = conv_run.result()
+    check_window([low, high, mid, here])
+    return nominal, derive_trims(low, high, mid, p), here, result

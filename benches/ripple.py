@@ -8,30 +8,13 @@ at their nominal values, side by side with the points; the trims derived from th
 the production way) are then applied to both readings by the RTL correction itself.
 Prints shift_c = |rippled - clean|, reading_clean_c, reading_ripple_c and the codes of both.
 """
-from concurrent.futures import ThreadPoolExecutor
-
 import gadring_bench as gb
 
 
 def body():
     env = gb.environment()
     p = gb.params()
-    nominal = {"trim_offset": p["TRIM_OFFSET_NOM"], "trim_slope": p["TRIM_SLOPE_NOM"]}
-
-    def points():
-        low, high, mid = gb.trim_points(env, p)
-        same = abs(env["temp"] - gb.T_TRIM) < 1e-9 and abs(env["vdd"] - gb.V_OFFSET) < 1e-9
-        clean = mid if same else gb.measure(env, env["temp"], env["vdd"], p, "clean", mid)
-        return low, high, mid, clean
-
-    # Two single-threaded ngspice runs, each in a folder of its own.
-    with ThreadPoolExecutor(2) as pool:
-        ripple_run = pool.submit(gb.conversion, env, env["temp"], env["vdd"], nominal, True, "ripple")
-        point_run = pool.submit(points)
-        low, high, mid, clean = point_run.result()
-        rippled = ripple_run.result()
-    gb.check_window([low, high, mid, clean])
-    trims = gb.derive_trims(low, high, mid, p)
+    _, trims, clean, rippled = gb.conversion_beside_points(env, p, True, "ripple", "clean")
     r_clean, r_ripple = gb.readings([
         (clean["n"], clean["s"], trims["trim_offset"], trims["trim_slope"]),
         (rippled["code_n"], rippled["code_s"], trims["trim_offset"], trims["trim_slope"]),

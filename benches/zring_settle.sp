@@ -3,7 +3,7 @@ Gadring ZTC ring: start-up from idle
 * the ring's tap through 2 fF of estimated wire to gadring_buf with a 20 fF counter clock load, as
 * gadring_analog has them. Everything starts off (EN low: VBN at VSS, the ring parked); EN rises
 * at 1 ns for both, as en_z does. f_final is the mean over the last 20 ZTC-ring cycles of a
-* 3 us run (after 2.4 us). The period over 5 cycles is taken after every 200 ns from 0.2 to
+* 3.2 us run (after 2.4 us). The period over 5 cycles is taken after every 200 ns from 0.2 to
 * 2.2 us; settle_us is the end of the last such window more than 0.1 % off the final period (the
 * budget is 2 us); dev_1us_ppm and dev_2us_ppm are the windows' differences at 1 and 2 us. Trapezoidal, reltol 1e-4, steps of at most 40 ps.
 .option method=trap reltol=1e-4
@@ -20,7 +20,7 @@ cl zclk 0 20f
 .save v(zclk) v(vbn)
 .csparam vh={vdd/2}
 .control
-tran 50p 3000n 0 40p
+tran 50p 3200n 0 40p
 meas tran tf0 when v(zclk)=vh rise=1 td=2400n
 meas tran tf1 when v(zclk)=vh rise=21 td=2400n
 let pfin = (tf1-tf0)/20

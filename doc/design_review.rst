@@ -34,11 +34,14 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        sigma; every frequency bench prints window_us and fails a point past 14 us; conversion_time
        at slow; the ripple bench at slow; logic bench cases window_14us_valid and
        window_15p5us_timeout
-     - STATE_DR1
+     - met: W_Z = 430 (fit run, 2026-12-24); conversion_time 19.01 us at typ, slow and fast
+       (full run; slow single); window 13.63 us at ss, 1.05 V, -20 C (crossings, schematic
+       ZTC ring)
    * - DR2 a single supply slope leaves a bow
      - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.py; the supply bench prints bow_c
        and span_c at every corner (supply_change, supply_span rows)
-     - STATE_DR2
+     - met on supply_change: 0.37 / 1.34 / 0.95 C at typ / slow / fast (full run); bow up to
+       1.15 C at slow; supply_span_27 (stretch) unmet at slow and fast (pending)
    * - DR3 the supply code overflows at fast
      - N and S 12-bit saturating with ovf and sovf (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv);
        logic bench cases zring_fast_sovf, supply_code_128MHz and tring_fast_ovf; the benches'
@@ -47,15 +50,17 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR4 the gain normalised by a level that holds the supply term
      - x = (C27 - D)/N divides by the live count (rtl/gadring_corr_core.sv); error_corners at slow
        and fast
-     - STATE_DR4
+     - open: error_corners +10.05 / -11.03 C at slow / fast (full run, pending; the ZTC ring's
+       process-dependent temperature coefficient, doc/attempts/error_corners.md)
    * - DR5 a straight line through a frequency code
      - the period mapped with the fixed quadratic H x^2 (benches/fit.py prints the map's
        residual); the trim bench reads -20, 27 and 105 C in every run
-     - STATE_DR5
+     - met at typ: map residual 0.24 C (fit run); error_typ -2.84 to +2.85 C over 30
+       samples (full run)
    * - DR6 resolution at slow, 105 C, and the floor's phase
      - both tring edges counted (logic bench normal_conversion); the resolution bench takes the
        unfloored slope from 100 to 110 C
-     - STATE_DR6
+     - met: 0.210 C/LSB at slow, 105 C (resolution, single, 2026-12-24)
    * - DR7 a dead ring leaves a stale reading
      - asynchronous clears, toggle acknowledgements, floors; the supply gate's closing
        acknowledged by both S counters (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv); logic
@@ -65,20 +70,27 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR8 the ZTC ring is not flat at exact ZTC
      - replica biased below its ZTC density (spice/gadring_zbias.spice); f_Z at -20, 27 and 105 C
        printed by the trim bench (f_z_mhz_*) and by the zring block deck
-     - STATE_DR8
+     - met at typ: on the drawn core the bias current moves +0.22 % from -20 to 105 C and f_Z's
+       best-line slope is +20 ppm/C (zring_temp, signoff/zring_decks.toml, extracted,
+       2026-12-24); at slow and fast open (R2)
    * - DR9 the bias filter cap and its settling
      - cmim at most 6000 um2, pole at most 5 MHz (spice/gadring_zbias.spice); conversion bench
        from idle at every corner (conversion_time, count_agreement); ripple bench at typ and slow
-     - STATE_DR9
+     - met: 3025 um2 of cmim; from idle the drawn ZTC ring and its bias settle to 0.1 % in
+       0.71 / 0.98 / 0.69 us at typ / slow / fast (zring_settle, extracted, 2026-12-24);
+       conversion from idle at every corner counts what the points give (count_agreement)
    * - DR10 matching of diode and feet
      - gate areas of the replica and the feet (spice/gadring_zbias.spice, spice/gadring_zring.spice);
        30-sample mismatch run (error_typ), untrimmed_spread reported; zring slope sigma over 10
        seeds (zring block deck)
-     - STATE_DR10
+     - open: replica, feet and mirror NMOS 120 um2 each; f_Z's slope sigma 12.3 ppm/C over 10
+       seeds (zring_temp --samples 10, schematics, 2026-12-24) against the 6 ppm/C target; four
+       times the area (doc/attempts/error_corners.md, attempt 2) was not kept
    * - Second review, case 1: a fixed G reads supply as heat at 105 C
      - supply bench at -20 and 105 C at every corner (supply_span_hot_cold, stretch); first the
        ZTC ring's supply law made to track the tring's (R3), then any fixed term of the correction
-     - STATE_C1
+     - open: supply_span_hot_cold 17.9 C at 105 C and 8.6 C at -20 C at typ (supply bench,
+       2026-12-24; pending, second_review_case1); R3 is not met yet
    * - Second review, case 2: single or continuous conversion undefined
      - start defined as a level, sampled in idle and at the end of cycle 17 (README, Ports); logic
        bench cases pulsed_start and held_start
@@ -92,31 +104,41 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
        (benches/gadring_bench.py, measure; tests/bench_code.py, unsettled_point.log); every bench
        prints settle_ppm; count_agreement at every corner
-     - STATE_R1
+     - met: count_agreement 0 / 1 / 1 LSB at typ / fast / slow (full run; slow single after the
+       bench points' run-length fix); every bench prints settle_ppm
    * - R2 the zring's period is not 2 C VDD / I
      - zring block deck printing f_Z's chords from 27 to 105 C and from 27 to -20 C at typ, slow and
        fast; error_corners
-     - STATE_R2
+     - open: f_Z's chords against typical's, drawn ring, +164 / +162 ppm/C at slow and -152 /
+       -150 ppm/C at fast (zring_temp, extracted, 2026-12-24); three attempts and three trials
+       in doc/attempts/error_corners.md
    * - R3 the supply code's gain moves with temperature
      - zring block deck printing (d ln f_Z / d VDD) / (d ln f_T / d VDD) at -20, 27 and 105 C at typ;
        supply bench at -20 and 105 C (supply_span_hot_cold)
-     - STATE_R3
+     - open: the ratio of supply laws moves +11.8 % at -20 C and -17.3 % at 105 C against 27 C
+       on the drawn ring (zring_supply, extracted, typ, 2026-12-24; schematic +10.7 / -15.6 %),
+       against 2.5 %
    * - R4 an ideal resistor inside the IP
      - R_out removed from spice/gadring_zring.spice; LVS of the drawn core
-     - STATE_R4
+     - met: no ideal resistor in spice/gadring_zring.spice; LVS of the drawn ring matches
+       (signoff/gadring_zring.toml)
    * - R5 the cells' headers report figures from decks outside the project
      - the cells state only what the netlist does, with the reason for each size; figures are in
        the README's results, each naming its bench or deck
-     - STATE_R5
+     - met: no cell cites a deck or carries measured figures; the cells' figures are in the
+       README's results with the bench or deck that made them
    * - R6 the cost of a conversion
      - the times of ``make typ``, of one bench point and of one co-simulated conversion, and of the
        full run, recorded in doc/failures.md and the README
-     - STATE_R6
+     - open: recorded in the README and doc/failures.md: a bench point about 50 s of one core
+       per simulated microsecond, a conversion 27.5 min of one core, make typ about 28 min, the
+       full run 84 min and 592 core-minutes (pending, cost)
    * - R7 the supply code's LSB is worth 0.35 C
      - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
        supply bench prints s_step_c, the reading's step for one S count at 27 C, 1.2 V (own row
        supply_code_step, at most 0.3 C)
-     - STATE_R7
+     - met: s_step_c 0.273 / 0.266 / 0.266 C at typ / slow / fast (full run; own row
+       supply_code_step)
    * - R8 the own measurement code has no tests
      - tests/bench_code.py with inputs in tests/cases/bench/ (counts from known periods, trims from
        known counts with a factor of 2 and swapped signs caught, worsts in both orders, missing,
@@ -129,26 +151,33 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R10 correction to DR8 and to the tool notes
      - VBN's temperature slope printed by the zring block deck; junction areas left to the IHP
        wrappers (no as/ad/ps/pd in the cells)
-     - STATE_R10
+     - met: zring_temp prints VBN at -20, 27 and 105 C (v0_*: 0.3896, 0.3831, 0.3708 V at typ,
+       schematics, about -150 uV/C); no as/ad/ps/pd in the cells
    * - P1 five per cent of non-ramp share and 0.2 C per S count exclude each other
      - the non-ramp share is a lever, not a target; one S count at most 0.3 C (R7)
-     - STATE_P1
+     - open as R2: the non-ramp share is about 7 % on the schematic and more on the drawn ring;
+       one S count is worth 0.27 C (R7)
    * - P2 the supply target asked for flatness where tracking is needed
      - the ratio of the two rings' supply laws within 2.5 % of its 27 C value at -20 and 105 C
        (zring block deck, R3)
-     - STATE_P2
+     - open (R3)
    * - P3 the settling rule and the cost budget do not fit together
      - the trim bench covers -20, 27 and 105 C in one run; the two-window proof on every point;
        costs recorded (R6)
-     - STATE_P3
+     - open: the trim bench covers -20, 27 and 105 C in one run and every point proves itself,
+       but the cost budgets are missed (R6)
    * - P4 a best-line slope of 50 ppm/C is several times what the corners allow
      - chords from 27 C at slow and fast within 15 ppm/C of typical's (zring block deck, R2)
-     - STATE_P4
+     - open (R2)
    * - P5 the mismatch share was a quarter of what the matching gives
      - zring slope sigma over 10 seeds at most 6 ppm/C (zring block deck); error_typ over 30
        samples
-     - STATE_P5
+     - open (DR10)
    * - Planted faults
-     - short_supply_gate (tests/faults/short_supply_gate.patch, caught by logic_bench); the circuit
-       and layout faults in signoff/gadring.toml
-     - STATE_FAULTS
+     - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
+       zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
+       signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in signoff/gadring_tring.toml
+     - met in the full run for replica_length_slip (circuit: the zbias replica drawn at
+       L = 12 um, caught by zring_frequency, f_Z 52.0 MHz) and tring_via_shifted (layout, caught by
+       LVS); short_supply_gate (logic) was not judged in that run, whose logic bench failed without
+       it; on a copy with its patch the fixed logic bench reports 9 failures

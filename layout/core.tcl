@@ -132,6 +132,26 @@ proc tie {kind x1 y1 x2 y2} {
     rect $c [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
     rect metal1 $x1 $y1 $x2 $y2
 }
+# a via tower from a Metal3 pad (half sizes hx, hy) up to TopMetal1 at (x, y); the TopMetal1 strap
+# that leaves it is the caller's
+proc tower {x y hx hy} {
+    rect metal3 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect via3   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via4   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect via5   [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+# a cap's bottom plate (Metal5) down to the VSS rail at x: a Metal5 strip from the rail at yr to
+# the plate's edge at yp, and a via stack Metal1 to Metal5 on the rail
+proc platetie {x yr yp} {
+    rect metal5 [expr {$x - 0.5}] [expr {$yr - 0.3}] [expr {$x + 0.5}] [expr {$yp + 0.5}]
+    foreach n {1 2 3 4} lo {metal1 metal2 metal3 metal4} hi {metal2 metal3 metal4 metal5} {
+        rect $lo [expr {$x - 0.3}] [expr {$yr - 0.3}] [expr {$x + 0.3}] [expr {$yr + 0.3}]
+        rect $hi [expr {$x - 0.3}] [expr {$yr - 0.3}] [expr {$x + 0.3}] [expr {$yr + 0.3}]
+        rect via$n [expr {$x - 0.1}] [expr {$yr - 0.1}] [expr {$x + 0.1}] [expr {$yr + 0.1}]
+    }
+}
 # a rectangle of a layer that Magic can't paint, as a mask hint of the edit cell (um)
 proc extblock {x1 y1 x2 y2} {
     property dimension MASKHINTS_EXTBLOCK ${x1}um ${y1}um ${x2}um ${y2}um
@@ -376,25 +396,12 @@ via 1 [px $PD D] $yV
 via 2 [px $PD D] $yV
 rect metal2 [expr {[px $PD D] - 0.2}] [expr {$yV - 0.2}] [expr {[px $PD D] + 0.2}] [expr {$yV + 0.2}]
 # via tower Metal3 to TopMetal1 at (xT, yT), TopMetal1 strap onto the cap's top plate
-rect metal3 [expr {$xT - 0.5}] [expr {$yT - 0.5}] [expr {$xT + 0.5}] [expr {$yT + 0.5}]
-rect via3   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT + 0.1}]
-rect metal4 [expr {$xT - 0.5}] [expr {$yT - 0.5}] [expr {$xT + 0.5}] [expr {$yT + 0.5}]
-rect via4   [expr {$xT - 0.1}] [expr {$yT - 0.1}] [expr {$xT + 0.1}] [expr {$yT + 0.1}]
-rect metal5 [expr {$xT - 0.6}] [expr {$yT - 0.6}] [expr {$xT + 0.6}] [expr {$yT + 0.6}]
-rect via5   [expr {$xT - 0.4}] [expr {$yT - 0.4}] [expr {$xT + 0.4}] [expr {$yT + 0.4}]
+tower $xT $yT 0.5 0.5
 rect metal6 [expr {$xT - 1.0}] [expr {$yT - 1.0}] [expr {$xC - $Z(cw) / 2.0 + 5.0}] [expr {$yT + 1.0}]
 set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax $Z(cw) lmax $Z(cl)]]   ;# its check caps sides at 30 um unless told
 # bottom plate (Metal5) down to the VSS rail through via stacks
 set yPl [expr {$yC - $Z(cl) / 2.0 - 0.6}]
-foreach dx {-20 0 20} {
-    set x [expr {$xC + $dx}]
-    rect metal5 [expr {$x - 0.5}] [expr {$yVSS - 0.3}] [expr {$x + 0.5}] [expr {$yPl + 0.5}]
-    foreach n {1 2 3 4} lo {metal1 metal2 metal3 metal4} hi {metal2 metal3 metal4 metal5} {
-        rect $lo [expr {$x - 0.3}] [expr {$yVSS - 0.3}] [expr {$x + 0.3}] [expr {$yVSS + 0.3}]
-        rect $hi [expr {$x - 0.3}] [expr {$yVSS - 0.3}] [expr {$x + 0.3}] [expr {$yVSS + 0.3}]
-        rect via$n [expr {$x - 0.1}] [expr {$yVSS - 0.1}] [expr {$x + 0.1}] [expr {$yVSS + 0.1}]
-    }
-}
+foreach dx {-20 0 20} {platetie [expr {$xC + $dx}] $yVSS $yPl}
 pin VDD metal1 0.5 $yVDD 1
 pin VSS metal1 0.5 $yVSS 2
 pin EN  metal1 $xEN [expr {($yP + $yN) / 2.0}] 3
@@ -606,27 +613,14 @@ set xCa [expr {$xSN + $ZR(cw) / 2.0 + 4.0}]
 foreach {nm net xC} [list XCa sa $xCa XCb sb [expr {$xR - $ZR(cw) / 2.0 - 1.0}]] {
     set xT [expr {$xC - $ZR(cw) / 2.0 - 3.5}]
     set yt $ytk($net)
-    rect metal3 [expr {$xT - 0.2}] [expr {$yt - 0.15}] [expr {$xT + 0.2}] [expr {$yt + 0.15}]
-    rect via3   [expr {$xT - 0.1}] [expr {$yt - 0.1}] [expr {$xT + 0.1}] [expr {$yt + 0.1}]
-    rect metal4 [expr {$xT - 0.5}] [expr {$yt - 0.5}] [expr {$xT + 0.5}] [expr {$yt + 0.5}]
-    rect via4   [expr {$xT - 0.1}] [expr {$yt - 0.1}] [expr {$xT + 0.1}] [expr {$yt + 0.1}]
-    rect metal5 [expr {$xT - 0.6}] [expr {$yt - 0.6}] [expr {$xT + 0.6}] [expr {$yt + 0.6}]
-    rect via5   [expr {$xT - 0.4}] [expr {$yt - 0.4}] [expr {$xT + 0.4}] [expr {$yt + 0.4}]
+    tower $xT $yt 0.2 0.15   ;# its Metal3 pad no taller than the track
     # TopMetal1 strap: along the track to the cap's centre line, then onto the plate's centre
     rect metal6 [expr {$xT - 1.0}] [expr {$yt - 1.0}] [expr {$xC + 1.0}] [expr {$yt + 1.0}]
     rect metal6 [expr {$xC - 1.0}] [expr {min($yt, $yC) - 1.0}] [expr {$xC + 1.0}] [expr {max($yt, $yC) + 1.0}]
     lappend span($net) $xT
     set Cp [dev gadring_zring cap_cmim $xC $yC 0 [list w $ZR(cw) l $ZR(cw) wmax $ZR(cw) lmax $ZR(cw)]]
     set yPl [expr {$yC - $ZR(cw) / 2.0 - 0.6}]
-    foreach dx {-2.5 2.5} {
-        set xs [expr {$xC + $dx}]
-        rect metal5 [expr {$xs - 0.5}] [expr {$yVSS - 0.3}] [expr {$xs + 0.5}] [expr {$yPl + 0.5}]
-        foreach n {1 2 3 4} lo {metal1 metal2 metal3 metal4} hi {metal2 metal3 metal4 metal5} {
-            rect $lo [expr {$xs - 0.3}] [expr {$yVSS - 0.3}] [expr {$xs + 0.3}] [expr {$yVSS + 0.3}]
-            rect $hi [expr {$xs - 0.3}] [expr {$yVSS - 0.3}] [expr {$xs + 0.3}] [expr {$yVSS + 0.3}]
-            rect via$n [expr {$xs - 0.1}] [expr {$yVSS - 0.1}] [expr {$xs + 0.1}] [expr {$yVSS + 0.1}]
-        }
-    }
+    foreach dx {-2.5 2.5} {platetie [expr {$xC + $dx}] $yVSS $yPl}
 }
 
 # tracks: Metal3 across each net's taps

@@ -336,8 +336,10 @@ module gadring_ctrl_tb;
         end else report(1'b0, "zring_fast_sovf", $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
         restore_rings();
 
-        // 5. fast tring: N saturates with ovf
-        t_half = 2.0;                             // 250 MHz: true N about 4710
+        // 5. fast tring: N saturates with ovf. A 12 us window (inside the 14 us budget) whatever
+        // W_Z is, so that the 250 MHz tring overflows at any fitted window: true N 6000
+        t_half = 2.0;                             // 250 MHz
+        z_half = 12000.0 / (2.0 * W_Z);
         one_conversion();
         if (v_cnt == 1) begin
             tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),

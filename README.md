@@ -28,27 +28,59 @@ linear correction removes what supply dependence is left.
 
 ## Results
 
-Full run: `bash .ci/run` (signoff run signoff/gadring.toml) in a clean clone, 2026-12-23, first-cut
-schematics (no layout yet); rows marked (single) come from `signoff sim ... --samples 0` runs of the
-same day. The full run took 72 minutes (spec check 4322 s); it ended SIGNOFF FAIL only on
-supply_change at fast and count_agreement at slow, which the pending list did not yet hold; both
-stand in signoff/pending since.
+Full run: `bash .ci/run` (`make test`: the drawn cells' configurations, then `signoff run
+signoff/gadring.toml`) in a clean clone, 2026-12-24, 84 min and 592 core-minutes on 8 cores. It
+simulated the drawn gadring_tring, gadring_zbias and gadring_zring from their extracted layout
+(parasitic capacitance) and gadring_buf from its schematic; signoff names such figures "on the
+schematic" because one cell (the buffer) is not drawn. That run ended SIGNOFF FAIL: its bench points
+at slow, 1.08 V ran too short for the drawn ZTC ring (fixed since, doc/failures.md), and one logic
+bench case lost its overflow with the refitted window (fixed since). Rows marked (single) come from
+`signoff sim signoff/gadring.toml BENCH --corner C --samples 0` with the fix, the same day. The
+verdict of the final CI run is in the closing note of this work.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| error_typ | -4 to 4 C | -2.55 to +2.59 C | typ, 30 mismatch samples, -20, 27, 105 C | met |
-| error_corners | -6 to 6 C | slow +8.4 / -5.2 C, fast -10.3 / +5.2 C | 105 C / -20 C | unmet (pending) |
-| untrimmed_spread (stretch) | sigma | 9.3 C | typ, 30 samples, 27 C | reported |
-| supply_change | at most 3 C | 1.84 C typ, 1.63 C slow, 4.01 C fast | 27 C | unmet at fast (pending) |
-| ripple_shift | at most 1.5 C | 0.148 C typ, 1.547 C slow (single) | corner supply and temperature | unmet at slow (pending) |
-| conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
-| resolution | at most 0.5 C/LSB | 0.203 C/LSB | slow, 105 C | met |
-| power | at most 200 uW | 65.8 uW | typ, 27 C | met |
-| model_agreement | at most 1 C | not built | typ | pending (later issue) |
-| supply_span_27 (stretch) | at most 1 C | 1.84 typ, 2.53 slow, 4.01 fast | 27 C | unmet |
-| supply_span_hot_cold (stretch) | at most 3 C | 16.9 typ 105 C, 11.5 typ -20 C, 12.2 slow -20 C | -20, 105 C | unmet |
-| logic_bench (own) | 0 failures | 0 of 24 cases | RTL bench | met |
-| count_agreement (own) | at most 1 LSB | 0 LSB typ and fast, 48 LSB slow (N 3031 counted against 2983) | every corner | unmet at slow (pending) |
+| error_typ | -4 to 4 C | -2.84 to +2.85 C | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
+| error_corners | -6 to 6 C | slow +10.05 / -4.16 C, fast -11.03 / +5.16 C | 105 C / -20 C | unmet (pending, three attempts) |
+| untrimmed_spread (stretch) | sigma | 7.66 C | typ, 30 samples, 27 C | reported |
+| supply_change | at most 3 C | 0.37 C typ, 1.34 C slow, 0.95 C fast | 27 C | met |
+| ripple_shift | at most 1.5 C | 0.875 C typ; 1.094 C slow (single) | corner supply and temperature | met |
+| conversion_time | at most 20 us | 19.01 us typ and fast; 19.01 us slow (single) | every corner | met |
+| resolution | at most 0.5 C/LSB | 0.210 C/LSB (single) | slow, 105 C | met |
+| power | at most 200 uW | 79.2 uW | typ, 27 C | met |
+| model_agreement | at most 1 C | not built | typ | pending |
+| supply_span_27 (stretch) | at most 1 C | 0.43 typ, 1.38 slow, 1.12 fast | 27 C | unmet |
+| supply_span_hot_cold (stretch) | at most 3 C | 8.6 typ -20 C, 17.9 typ 105 C (single), 9.5 fast -20 C, 17.9 fast 105 C | -20, 105 C | unmet |
+| logic_bench (own) | 0 failures | 0 of 32 cases (`make logic-bench` after the fix) | RTL bench | met |
+| count_agreement (own) | at most 1 LSB | 0 typ, 1 fast; 1 slow (single) | every corner | met |
+| zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
+| supply_code_step (own) | at most 0.3 C | 0.273 typ, 0.266 slow, 0.266 fast | 27 C, 1.2 V | met |
+
+The drawn cells (each `signoff run signoff/CELL.toml` in the same full run, SIGNOFF PASS each):
+
+| Cell | Area | DRC, LVS, extraction | Own row on the extracted cell |
+|---|---|---|---|
+| gadring_tring | 659.6 um2 | pass | f_T 120.8 / 105.3 / 118.8 MHz at typ / slow / fast (80 to 200) |
+| gadring_zbias | 6535.5 um2 | pass | bias 7.23 / 5.50 / 9.22 uA (5 to 10) |
+| gadring_zring | 7083 um2 | pass | f_Z 46.4 / 33.0 / 59.0 MHz (28 to 118), with the schematic bias and buffer |
+
+The ZTC ring against its budgets (benches/zring_*.sp through signoff/zring_decks.toml, drawn cells
+extracted, 2026-12-24, unless marked schematic):
+
+| Figure | Budget | Typ | Slow | Fast |
+|---|---|---|---|---|
+| f_Z at 27 C, 1.2 V | | 46.02 MHz | 37.02 MHz | 57.37 MHz |
+| chord 27 to 105 C / 27 to -20 C | slow and fast within 15 ppm/C of typ | -6.5 / +72.2 ppm/C | +157.8 / +234.1 | -158.6 / -77.8 |
+| best-line slope over mismatch | sigma at most 6 ppm/C | 12.3 ppm/C (10 seeds, schematic) | | |
+| supply-law ratio at -20 / 105 C against 27 C | within 2.5 % | +11.8 / -17.3 % | | |
+| settled (0.1 %) from idle, zring_settle | 2 us | 0.71 us | 0.98 us | 0.69 us |
+| zring, zbias and buffer power (zring deck, gadring.toml) | | 42.5, 8.7, 2.2 uW | | |
+
+Costs: one bench point costs about 50 s of one core per simulated microsecond (a 2388 ns point at
+typ, 118.6 s); one co-simulated conversion took 27.5 min of one core at typ in the full run, so
+`make typ` takes about 28 min against its 10 min budget; the full run's 84 min and 592 core-minutes
+miss the 30 min and 200 core-minute budgets (the 30-sample trim row is about half of it). The
+crossings (doc/crossings.md) took 14 min 43 s. `python3 benches/fit.py --jobs 3` took 12 min 17 s.
 
 What is not met, or not built yet, stands in signoff/pending with its best figure and reason; CI
 prints that list before it runs the tests.
@@ -76,9 +108,11 @@ signoff/pending lists it. `bash .ci/run` is what CI runs.
 
 - **signoff** (the project's sign-off, on PATH): `signoff run signoff/gadring.toml` judges every
   row of the specification's locked limits (signoff/gadring.limits.toml) and the project's own
-  rows; `signoff run signoff/gadring_tring.toml` and `signoff/gadring_zbias.toml` judge each drawn
-  cell's DRC, LVS, extraction and one row on the cell alone. Its last line is the verdict, and only
-  SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+  rows; `signoff run signoff/gadring_tring.toml`, `signoff/gadring_zbias.toml` and
+  `signoff/gadring_zring.toml` judge each drawn cell's DRC, LVS, extraction and one row on the cell
+  alone. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+  all that failed is listed in signoff/pending. signoff/zring_decks.toml serves `signoff sim` alone:
+  the ZTC ring's design decks (benches/zring_*.sp) with the kit's corners and mismatch seeds.
 - **ngspice** 45 with XSPICE d_cosim and its Icarus bridge (ivlng), and the IHP SG13G2 kit under
   `$PDK_ROOT` (sg13_lv devices, rppd, cap_cmim; PSP and r3_cmc OSDI models).
 - **Magic** with the kit's device generators (layout/core.tcl), **netgen** and **KLayout** (used by
@@ -107,7 +141,7 @@ gadring_ctrl:
 | trim_slope | in | 16 | signed, k: LSB 2^-12 count per supply-code LSB (plus or minus 8); sampled at cycle 0 |
 | en_t, en_z | out | 1 | ring enables (en_z also runs the bias) |
 | code_n | out | 12 | unsigned: t_clk edges (both polarities) in W_Z z_clk cycles; saturates at 4095 with ovf |
-| code_s | out | 12 | unsigned supply code: z_clk edges (both polarities) in 16 clk, about 2000 at typical; saturates at 4095 with sovf |
+| code_s | out | 12 | unsigned supply code: z_clk edges (both polarities) in 16 clk, about 1470 at typical (S_NOM); saturates at 4095 with sovf |
 | temp | out | 16 | signed reading, LSB 2^-7 C (0.0078125 C), -256 to +255.99 C, saturating |
 | valid | out | 1 | high for one clk with a new result (code_n, code_s, temp, ovf, sovf held until the next) |
 | ovf, sovf | out | 1 | code_n, code_s saturated (true count above 4095) |

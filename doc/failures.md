@@ -83,6 +83,14 @@ run by hand with the cap changed, 2026-12-24.)
 and three temperatures), 25 ngspice runs at once on 8 cores. Fix: single-bench runs while working
 pass --samples 0; only the full run simulates the samples that the rows ask for.
 
+**Bench points at slow, 1.08 V failed to measure after the ZTC ring was drawn** (conversion, ripple
+and resolution at slow in the full run of 2026-12-24: "meas tran tz2 ... rise=49 failed"). Cause:
+a later point's run lasts its rings' windows at GUESS_Z (GUESS_T) times the periods of the run's
+first point (27 C, 1.2 V); the drawn ring's period is 1.13 times longer at slow, 1.08 V, -20 C
+(its supply law rose to 0.49 /V with the drawn latch), against the 1.08 allowed, and the
+temperature ring's about 1.4 times at slow, 1.08 V, 100 C, against 1.35. Fix: GUESS_Z 1.20,
+GUESS_T 1.50.
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
@@ -149,6 +157,11 @@ showed that the S counter had seen the gate close. Fix: each S edge counter (ris
 acknowledges the gate's closing, and the two acknowledgements are captured with the counts at the
 falling clk edge of cycle 17, 0.5 us after the gate closes; either missing gives timeout (logic
 bench cases zring_stops_in_gate_15us and zring_stops_in_gate_17p8us).
+
+**The logic bench's case tring_fast_ovf stopped overflowing after the refit** (full run of
+2026-12-24: N 3376, no ovf). Cause: the case's window was the typical one, W_Z cycles of the bench's
+behavioural zring, and W_Z fell from 522 to 430 with the drawn ring, so 250 MHz no longer filled
+4095 counts. Fix: the case sets a 12 us window from W_Z itself (true N 6000 at any W_Z).
 
 ## Layout
 

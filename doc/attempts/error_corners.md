@@ -69,17 +69,52 @@ twice the width, to halve the gate delays in the period.
 
 Half the gate delay moved the spread by about 5 %: the gates are not where it sits. Not kept.
 
+## Further trials on attempt 1 (schematics, same deck)
+
+| trial | changed | slow against typ (hot, cold) | fast against typ (hot, cold) |
+|---|---|---|---|
+| 4 | two more inverters after each reading inverter (gain: the overdrive past VM falls to millivolts) | +120.1, +132.5 | -112.6, -111.6 |
+| 5 | the PMOS mirror and head at twice the width (overdrive 0.3 to 0.21 V: more headroom at the ramp's end) | +130.8, +131.0 | -120.1, -120.3 |
+| 6 | stage a steered by PMOS and stage b by NMOS (dump node at the ramp's start voltage) | broke the ring: +896 ppm/C at typ (a PMOS switch cannot pass the ramp down to VM) | |
+
+A phase decomposition of attempt 1 (a scratch deck, not kept in the tree, with 0 V sources in
+series with the foot and the head: each stage's phase time, its swing from the latch's flip to the
+next flip, and the head's current, at -20 and 105 C) gave, from -20 to 105 C: the head current
+-0.18 % at typ, +0.69 % at slow, -1.09 % at fast, against the bias current's +0.04, +0.56 and
+-0.45 %; the two stages' swings summed (VDD plus both overshoots past VM) -0.59 %, -0.97 % and
+-0.18 %. Against typical that is about +70 / -73 ppm/C from the head current (half of it the bias
+current's own drift), about +30 / -33 ppm/C from the overshoots past VM, and the rest (about
+20 ppm/C) from the gates.
+
 ## Analysis
 
 The spread is a slope offset of about +115 ppm/C at slow and -110 ppm/C at fast, the same on both
-chords, so it is a process-dependent temperature coefficient, not curvature. Two parts are named
-by the runs: the bias current's (about 40 %, the replica's distance from its ZTC density moves
-with Vth and rppd's corner) and the ring's non-ramp share (the reading inverter's overdrive past
-its switching point on the ramp, which is threshold-like: its temperature law turns sign between
-ss and ff, as the temperature ring's own does). Neither gate speed nor cascodes reach it. Levers
-left for a later design: a bias whose current does not pass through a Vgs (which needs a feedback
-amplifier, excluded by the architecture's no-amplifier principle), a reading stage whose overdrive
-is removed from the period (a charge-balanced ramp, not a reset to the rail), or a process-dependent
-correction term, which the architecture excludes while S is the only process signal.
+chords, so it is a process-dependent temperature coefficient, not curvature. The trials place it:
+most of it is in the ramp currents (the bias current's drift, the replica's distance from its ZTC
+density moving with Vth and rppd's corner, and the PMOS copy adding as much again), a quarter in
+the overshoots past VM, little in the gates; gain, gate speed, headroom and cascodes each move it
+by 5 to 12 % at most. Levers left for a later design: a bias current set without a Vgs in series
+with the resistor (which needs a feedback amplifier, excluded by the architecture's no-amplifier
+principle), the head current taken from the NMOS replica without a second mirror, or a
+process-dependent correction term, which the architecture excludes while S is the only process
+signal.
 
-Trim bench with attempt 1, the committed ring: RESULT_ERROR_CORNERS
+## The kept ring, drawn
+
+Attempt 1's ring drawn (layout/core.tcl) and extracted, with the extracted bias and temperature
+ring (signoff/zring_decks.toml, make core first), same deck:
+
+| corner | f_Z at 27 C | chord hot | chord cold | hot against typ | cold against typ |
+|---|---|---|---|---|---|
+| typ | 46.02 MHz | -6.5 | +72.2 | | |
+| slow | 37.02 MHz | +157.8 | +234.1 | +164.3 | +161.9 |
+| fast | 57.37 MHz | -158.6 | -77.8 | -152.1 | -150.0 |
+
+The drawn latch nodes carry 8 to 23 fF of wiring against 0.5 fF estimated, which lengthens the
+gate delays in the period, and the spread grows by about a third against the schematic: the
+drawn ring confirms that the spread rides on the non-ramp share.
+
+Trim bench on the drawn core (full signoff run, bash .ci/run in a clean clone, 2026-12-24): slow
+reads -4.16 C at -20 C and +10.05 C at 105 C, fast +5.16 C at -20 C and -11.03 C at 105 C; typical
+over 30 mismatch samples stays within -2.84 to +2.85 C. The row stays unmet in signoff/pending with
+this figure.
