@@ -11,7 +11,8 @@ the plan, with the test or run that answers it and its state:
   signoff/pending.
 
 Figures name the run that made them. "Full run" is the full ``signoff run signoff/gadring.toml``
-named in the README's results; "fit run" is ``benches/fit.py`` (the header of
+of commit 05bc17a (bash .ci/run in a clean clone, 2026-12-24, SIGNOFF OPEN) named in the README's
+results; "fit run" is ``benches/fit.py`` (the header of
 rtl/gadring_params.svh names its date); single-bench runs are ``signoff sim signoff/gadring.toml
 BENCH --corner C``; "crossings" is ``benches/crossings.py`` (doc/crossings.md); zring block decks
 are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
@@ -35,7 +36,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        at slow; the ripple bench at slow; logic bench cases window_14us_valid and
        window_15p5us_timeout
      - met: W_Z = 430 (fit run, 2026-12-24); conversion_time 19.01 us at typ, slow and fast
-       (full run; slow single); window 13.63 us at ss, 1.05 V, -20 C (crossings, schematic
+       (full run); window 13.63 us at ss, 1.05 V, -20 C (crossings, schematic
        ZTC ring)
    * - DR2 a single supply slope leaves a bow
      - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.py; the supply bench prints bow_c
@@ -60,7 +61,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR6 resolution at slow, 105 C, and the floor's phase
      - both tring edges counted (logic bench normal_conversion); the resolution bench takes the
        unfloored slope from 100 to 110 C
-     - met: 0.210 C/LSB at slow, 105 C (resolution, single, 2026-12-24)
+     - met: 0.210 C/LSB at slow, 105 C (full run)
    * - DR7 a dead ring leaves a stale reading
      - asynchronous clears, toggle acknowledgements, floors; the supply gate's closing
        acknowledged by both S counters (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv); logic
@@ -89,8 +90,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - Second review, case 1: a fixed G reads supply as heat at 105 C
      - supply bench at -20 and 105 C at every corner (supply_span_hot_cold, stretch); first the
        ZTC ring's supply law made to track the tring's (R3), then any fixed term of the correction
-     - open: supply_span_hot_cold 17.9 C at 105 C and 8.6 C at -20 C at typ (supply bench,
-       2026-12-24; pending, second_review_case1); R3 is not met yet
+     - open: supply_span_hot_cold 17.9 / 18.7 / 17.9 C at 105 C and 8.6 / 11.3 / 9.5 C at
+       -20 C at typ / slow / fast (full run; pending, second_review_case1); R3 is not met yet
    * - Second review, case 2: single or continuous conversion undefined
      - start defined as a level, sampled in idle and at the end of cycle 17 (README, Ports); logic
        bench cases pulsed_start and held_start
@@ -104,8 +105,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
        (benches/gadring_bench.py, measure; tests/bench_code.py, unsettled_point.log); every bench
        prints settle_ppm; count_agreement at every corner
-     - met: count_agreement 0 / 1 / 1 LSB at typ / fast / slow (full run; slow single after the
-       bench points' run-length fix); every bench prints settle_ppm
+     - met: count_agreement 0 / 1 / 1 LSB at typ / fast / slow (full run); every bench prints settle_ppm
    * - R2 the zring's period is not 2 C VDD / I
      - zring block deck printing f_Z's chords from 27 to 105 C and from 27 to -20 C at typ, slow and
        fast; error_corners
@@ -131,8 +131,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - the times of ``make typ``, of one bench point and of one co-simulated conversion, and of the
        full run, recorded in doc/failures.md and the README
      - open: recorded in the README and doc/failures.md: a bench point about 50 s of one core
-       per simulated microsecond, a conversion 27.5 min of one core, make typ about 28 min, the
-       full run 84 min and 592 core-minutes (pending, cost)
+       per simulated microsecond, a conversion 21.9 min of one core, make typ over 20 min, the
+       full run 80 min and 527 core-minutes (pending, cost)
    * - R7 the supply code's LSB is worth 0.35 C
      - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
        supply bench prints s_step_c, the reading's step for one S count at 27 C, 1.2 V (own row
@@ -177,7 +177,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
        zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
        signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in signoff/gadring_tring.toml
-     - met in the full run for replica_length_slip (circuit: the zbias replica drawn at
-       L = 12 um, caught by zring_frequency, f_Z 52.0 MHz) and tring_via_shifted (layout, caught by
-       LVS); short_supply_gate (logic) was not judged in that run, whose logic bench failed without
-       it; on a copy with its patch the fixed logic bench reports 9 failures
+     - met in the full run: replica_length_slip (circuit: the zbias replica drawn at L = 12 um,
+       caught by zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
+       signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in
+       signoff/gadring_tring.toml

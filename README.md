@@ -29,14 +29,15 @@ linear correction removes what supply dependence is left.
 ## Results
 
 Full run: `bash .ci/run` (`make test`: the drawn cells' configurations, then `signoff run
-signoff/gadring.toml`) in a clean clone, 2026-12-24, 84 min and 592 core-minutes on 8 cores. It
-simulated the drawn gadring_tring, gadring_zbias and gadring_zring from their extracted layout
-(parasitic capacitance) and gadring_buf from its schematic; signoff names such figures "on the
-schematic" because one cell (the buffer) is not drawn. That run ended SIGNOFF FAIL: its bench points
-at slow, 1.08 V ran too short for the drawn ZTC ring (fixed since, doc/failures.md), and one logic
-bench case lost its overflow with the refitted window (fixed since). Rows marked (single) come from
-`signoff sim signoff/gadring.toml BENCH --corner C --samples 0` with the fix, the same day. The
-verdict of the final CI run is in the closing note of this work.
+signoff/gadring.toml`) in a clean clone of commit 05bc17a, 2026-12-24: 80 min and 527 core-minutes
+on 8 cores, exit 0, last line SIGNOFF OPEN (every failure is on the pending list: error_corners and
+model_agreement; both planted faults of signoff/gadring.toml caught; the three drawn cells' own
+configurations SIGNOFF PASS). It simulated the drawn gadring_tring, gadring_zbias and gadring_zring
+from their extracted layout (parasitic capacitance) and gadring_buf from its schematic; signoff names
+such figures "on the schematic" because one cell (the buffer) is not drawn. An earlier full run the
+same day (84 min, 592 core-minutes) ended SIGNOFF FAIL on bench points that ran too short at slow,
+1.08 V for the drawn ZTC ring and on one logic bench case; both are fixed in 05bc17a
+(doc/failures.md).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -44,19 +45,20 @@ verdict of the final CI run is in the closing note of this work.
 | error_corners | -6 to 6 C | slow +10.05 / -4.16 C, fast -11.03 / +5.16 C | 105 C / -20 C | unmet (pending, three attempts) |
 | untrimmed_spread (stretch) | sigma | 7.66 C | typ, 30 samples, 27 C | reported |
 | supply_change | at most 3 C | 0.37 C typ, 1.34 C slow, 0.95 C fast | 27 C | met |
-| ripple_shift | at most 1.5 C | 0.875 C typ; 1.094 C slow (single) | corner supply and temperature | met |
-| conversion_time | at most 20 us | 19.01 us typ and fast; 19.01 us slow (single) | every corner | met |
-| resolution | at most 0.5 C/LSB | 0.210 C/LSB (single) | slow, 105 C | met |
+| ripple_shift | at most 1.5 C | 0.875 C typ, 1.094 C slow | corner supply and temperature | met |
+| conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
+| resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
 | power | at most 200 uW | 79.2 uW | typ, 27 C | met |
 | model_agreement | at most 1 C | not built | typ | pending |
 | supply_span_27 (stretch) | at most 1 C | 0.43 typ, 1.38 slow, 1.12 fast | 27 C | unmet |
-| supply_span_hot_cold (stretch) | at most 3 C | 8.6 typ -20 C, 17.9 typ 105 C (single), 9.5 fast -20 C, 17.9 fast 105 C | -20, 105 C | unmet |
-| logic_bench (own) | 0 failures | 0 of 32 cases (`make logic-bench` after the fix) | RTL bench | met |
-| count_agreement (own) | at most 1 LSB | 0 typ, 1 fast; 1 slow (single) | every corner | met |
+| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.6 typ, 11.3 slow, 9.5 fast; 105 C: 17.9 typ, 18.7 slow, 17.9 fast | -20, 105 C | unmet |
+| logic_bench (own) | 0 failures | 0 of 32 cases | RTL bench | met |
+| count_agreement (own) | at most 1 LSB | 0 typ, 1 slow, 1 fast | every corner | met |
 | zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
 | supply_code_step (own) | at most 0.3 C | 0.273 typ, 0.266 slow, 0.266 fast | 27 C, 1.2 V | met |
 
-The drawn cells (each `signoff run signoff/CELL.toml` in the same full run, SIGNOFF PASS each):
+The drawn cells (each `signoff run signoff/CELL.toml` in the same full run, SIGNOFF PASS each; the
+figures are the same in both full runs of the day):
 
 | Cell | Area | DRC, LVS, extraction | Own row on the extracted cell |
 |---|---|---|---|
@@ -77,10 +79,11 @@ extracted, 2026-12-24, unless marked schematic):
 | zring, zbias and buffer power (zring deck, gadring.toml) | | 42.5, 8.7, 2.2 uW | | |
 
 Costs: one bench point costs about 50 s of one core per simulated microsecond (a 2388 ns point at
-typ, 118.6 s); one co-simulated conversion took 27.5 min of one core at typ in the full run, so
-`make typ` takes about 28 min against its 10 min budget; the full run's 84 min and 592 core-minutes
-miss the 30 min and 200 core-minute budgets (the 30-sample trim row is about half of it). The
-crossings (doc/crossings.md) took 14 min 43 s. `python3 benches/fit.py --jobs 3` took 12 min 17 s.
+typ, 118.6 s); one co-simulated conversion took 21.9 min of one core at typ in the final full run
+(27.5 min in the earlier one), so `make typ` takes over 20 min against its 10 min budget; the full
+run's 80 min and 527 core-minutes miss the 30 min and 200 core-minute budgets (the trim bench's 32
+runs, 30 of them mismatch samples, took about 260 core-minutes of it: their summed run times). The
+crossings (doc/crossings.md) took 14 min 43 s; `python3 benches/fit.py --jobs 3` 12 min 17 s.
 
 What is not met, or not built yet, stands in signoff/pending with its best figure and reason; CI
 prints that list before it runs the tests.

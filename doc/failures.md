@@ -91,6 +91,13 @@ first point (27 C, 1.2 V); the drawn ring's period is 1.13 times longer at slow,
 temperature ring's about 1.4 times at slow, 1.08 V, 100 C, against 1.35. Fix: GUESS_Z 1.20,
 GUESS_T 1.50.
 
+**The full run costs 80 min and 527 core-minutes against 30 min and 200** (bash .ci/run in a clean
+clone of commit 05bc17a, 2026-12-24; the run before it 84 min and 592 core-minutes). Cause: every
+trim run simulates six settled points (three trims at 27 C, then -20 and 105 C), 32 such runs (30
+mismatch samples at typical) took about 260 core-minutes, a co-simulated conversion takes 21.9 min
+of one core at typical, and a point about 50 s of one core per simulated microsecond with the
+40 ps step cap. Not fixed: it stands in signoff/pending under cost.
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is

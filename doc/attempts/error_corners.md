@@ -114,7 +114,8 @@ The drawn latch nodes carry 8 to 23 fF of wiring against 0.5 fF estimated, which
 gate delays in the period, and the spread grows by about a third against the schematic: the
 drawn ring confirms that the spread rides on the non-ramp share.
 
-Trim bench on the drawn core (full signoff run, bash .ci/run in a clean clone, 2026-12-24): slow
+Trim bench on the drawn core (full signoff runs, bash .ci/run in clean clones, 2026-12-24, the last of
+commit 05bc17a; both gave the same figures): slow
 reads -4.16 C at -20 C and +10.05 C at 105 C, fast +5.16 C at -20 C and -11.03 C at 105 C; typical
 over 30 mismatch samples stays within -2.84 to +2.85 C. The row stays unmet in signoff/pending with
 this figure.
