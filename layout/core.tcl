@@ -457,8 +457,9 @@ proc strap {x y net} {
     via 2 $x $yt
     lappend span($net) $x
 }
-# a small device in its column from x0 (left edge): D faces the channel, G right; returns the
-# next column's left edge. rail: the net that its source takes straight to the rail, or "".
+# a small device in its column from x0 (left edge): D faces the channel, G right; a source on VSS
+# or VDD goes straight to its rail, any other source to a strap of its own. Returns the next
+# column's left edge.
 proc smalldev {type w dn gn sn x0} {
     global yn yp mos0 yVSS yVDD
     set x [expr {$x0 + $w / 2.0 + 0.4}]
@@ -507,7 +508,6 @@ foreach xd [list $xDL $xDR] {
     set D [dev gadring_zring sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) topc 0 botc 1]]]
     rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $ZR(wf) / 2.0 - 0.1}]
 }
-set yB 0
 foreach {xc dnet} [list $xFa xa $xMN vbp] {
     set X [dev gadring_zring sg13_lv_nmos $xc $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) nf $ZR(nf) topc 1 botc 0]]]
     set yB [expr {[py $X G0] + 0.6}]
