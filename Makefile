@@ -6,10 +6,10 @@
 #                                             the last line is the verdict
 #   make bench-tests                          known-answer tests of the benches' measurement code
 #   make logic-bench                          the control logic's own bench (behavioural rings)
-#   make core                                 the drawn core cells from scratch (build/gds/CELL.gds)
+#   make core                                 the drawn core and its cells from scratch (build/gds/CELL.gds)
 #   make drc / lvs / pex                      the drawn cells' DRC, LVS, extraction through signoff
 #   make rules / rule-tests                   the own rule script on the drawn cells / its known-answer tests
-#   make layout-png                           doc/core_layout.png from the drawn cells
+#   make layout-png                           doc/core_layout.png from the drawn core
 CONFIG  := signoff/gadring.toml
 T       ?= 27
 VDD     ?= 1.2
@@ -44,15 +44,20 @@ logic-bench:
 synth:
 	bash tb/run_synth.sh
 
-# The drawn core: one cell a configuration of kind analog (signoff/CELL.toml).
-DRAWN   := gadring_tring gadring_zbias gadring_zring
+# The drawn core: the leaf cells and gadring_core, which places and wires them; one configuration
+# of kind analog each (signoff/CELL.toml).
+DRAWN   := gadring_tring gadring_zbias gadring_zring gadring_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 core:
 	rm -rf build/core build/gds
 	mkdir -p build/core
 	cd build/core && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "make core: build/gds/$$c.gds not written" >&2; exit 1; }; done
+	mkdir -p build/gds
+	@for c in $(DRAWN); do \
+	  (cd build/core && CELL=$$c $(MAGIC) ../../layout/gds.tcl > gds_$$c.log 2>&1) || { tail -20 build/core/gds_$$c.log; exit 1; }; \
+	  test -s build/gds/$$c.gds || { echo "make core: build/gds/$$c.gds not written" >&2; exit 1; }; \
+	done
 	@ls -l build/gds
 
 # each passes only on signoff's PASS line for that check (a partial run's verdict exits 0)
@@ -74,7 +79,7 @@ rule-tests:
 # doc/core_layout.png from the built cells (needs ImageMagick's magick: Debian package imagemagick)
 layout-png:
 	mkdir -p doc
-	tclsh layout/plot.tcl doc/core_layout.png 1000 $(DRAWN:%=build/core/%.mag)
+	tclsh layout/plot.tcl doc/core_layout.png 1000 build/core/gadring_core.mag
 
 # Parts of the specification not built yet: each stands in signoff/pending under its key.
 model datasheet:

@@ -1,15 +1,10 @@
-# Gadring core layout: gadring_tring, gadring_zbias and gadring_zring, each its own cell (architecture,
-# "Layout").
+# Gadring core layout: gadring_tring, gadring_zbias and gadring_zring, each its own cell, and
+# gadring_core, which places and wires them (architecture, "Layout").
 # Drawn from the kit's Magic device generators, placed and wired by hand. Run in an empty folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc core.tcl
-# (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder and
-# build/gds/CELL.gds (the GDS holds the EXTBlock marker that Magic's output rules put over rppd).
+# (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder;
+# layout/gds.tcl then writes build/gds/CELL.gds from them, one Magic a cell.
 # Lengths are um. Devices keep the sizes of spice/CELL.spice; every size is a variable below.
-
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-set gdsdir [file join $root build gds]
-file mkdir $gdsdir
 
 # ---- gadring_tring sizes (spice/gadring_tring.spice) ----
 set T(wp)    0.9    ;# ring PMOS width
@@ -156,11 +151,11 @@ proc platetie {x yr yp} {
 proc extblock {x1 y1 x2 y2} {
     property dimension MASKHINTS_EXTBLOCK ${x1}um ${y1}um ${x2}um ${y2}um
 }
+# each cell's .mag; its GDS is written by layout/gds.tcl in a Magic of its own (a second
+# `gds write` in one Magic session wrote the rppd's pSD as a frame round its body)
 proc finish {cell} {
-    global gdsdir
     select top cell
     writeall force
-    gds write [file join $gdsdir $cell.gds]
 }
 
 set mos0 {viasrc 0 viadrn 0 viagate 0}
@@ -263,6 +258,9 @@ pin VSS metal1 $xL $yVSS 2
 pin EN  metal1 {*}$enpin 3
 pin OUT metal2 [expr {$xR - 0.2}] $ytrk(OUT) 4
 finish gadring_tring
+# what the core's placement needs of this cell
+set TRpins [dict create EN $enpin OUT [list [expr {$xR - 0.2}] $ytrk(OUT)]]
+array set TR [list xc [expr {($x0 + $xlast) / 2.0}] xL $xL xR $xR yVDD $yVDD ytop [expr {$yVDD + 1.0}]]
 
 # ================================================================ gadring_zbias
 # Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end);
@@ -407,6 +405,8 @@ pin VSS metal1 0.5 $yVSS 2
 pin EN  metal1 $xEN [expr {($yP + $yN) / 2.0}] 3
 pin VBN metal3 [expr {$xT - 1.0}] $yT 4
 finish gadring_zbias
+array set ZB [list xXD $xXD fp $fp nd $Z(nd) yV $yV xEN $xEN yEN [expr {($yP + $yN) / 2.0}] \
+    yVDD $yVDD xEnd $xEnd]
 
 # ================================================================ gadring_zring
 # Bottom: VSS rail; the current row (XFa and XMN, L = 10 um, between shorted dummies of the same
@@ -637,5 +637,79 @@ pin EN  metal3 [expr {$xR - 0.1}] $ytk(EN) 3
 pin VBN metal1 {*}$vbnpin 4
 pin OUT metal3 [expr {$xR - 0.1}] $ytk(OUT) 5
 finish gadring_zring
+
+# ================================================================ gadring_core
+# The three cells about one vertical axis, the centre of the ZTC ring's current row (XFa left,
+# XMN right): the zbias replica sits on it, mirrored across the shared VSS rail from the feet, so
+# that XFa and XMN lie either side of it at equal distance; the temperature ring's five stages are
+# centred on it too, under the ZTC ring. Top down: gadring_zbias, its VSS rail abutting the
+# ZTC ring's (flipped upside down); gadring_zring, its VDD rail over the temperature ring's;
+# gadring_tring. VDD comes down a Metal1 strap left of the cells, VSS up one on the right; the
+# enable of the ZTC ring and its bias runs on Metal4 from the bias's inverter to the ring's EN
+# track; VBN runs on Metal2 from the bias's VBN line across the two VSS rails to the feet's gate
+# bar, beside a source finger of XFa, clear of every drain strap.
+set zrtop [expr {$yVDD + 1.0}]              ;# gadring_zring's top edge (its N-well), own y
+set xax   [expr {($xFa + $xMN) / 2.0}]      ;# the axis
+set dxB   [expr {$xax - $ZB(xXD)}]          ;# gadring_zbias at (dxB, 0.5): y -> y + 0.5
+set dxT   [expr {$xax - $TR(xc)}]           ;# gadring_tring at (dxT, dyT)
+set dyT   [expr {-0.5 - $zrtop - $TR(ytop)}]
+proc zry {y} {expr {-0.5 - $y}}             ;# gadring_zring, flipped at y = -0.5: y -> -0.5 - y
+load gadring_core
+getcell gadring_zbias child 0 0 parent ${dxB}um 0.5um
+getcell gadring_zring v child 0 0 parent 0um -0.5um
+getcell gadring_tring child 0 0 parent ${dxT}um ${dyT}um
+# Via1 to Via3 on one point, Metal2 and Metal3 pads of 0.4 um (their minimum area, 0.144 um2)
+proc stack3 {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    foreach n {1 2 3} {rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
+    foreach m {metal2 metal3} {rect $m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
+}
+# VDD: the bias's rail (top) and the ZTC ring's (its bottom) joined by a strap left of the cells;
+# the temperature ring's rail, 1 um under the ZTC ring's, joined along its length
+set yBV [expr {$ZB(yVDD) + 0.5}]
+set yRV [zry $yVDD]
+set yTV [expr {$TR(yVDD) + $dyT}]
+set xs  -2.5
+wire metal1 1.0 [list [expr {$dxB + 0.5}] $yBV $xs $yBV $xs $yRV 0.5 $yRV]
+rect metal1 [expr {$dxT + $TR(xL) + 0.3}] [expr {$yTV + 0.5}] [expr {$dxT + $TR(xR) - 0.3}] [expr {$yRV - 0.5}]
+# VSS: the temperature ring's rail (bottom) along to a strap right of the cells, up to the shared rail
+set yTS $dyT
+set yRS [zry 0.0]
+set xq  [expr {$xEnd + 2.0}]
+wire metal1 1.0 [list [expr {$dxT + $TR(xR) - 0.5}] $yTS $xq $yTS $xq $yRS [expr {$xEnd - 0.5}] $yRS]
+# EN_Z: from the bias's EN (Metal1, its inverter's gate strap) up to Metal4, along over the empty
+# space right of the bias, and down over the ZTC ring's right end onto its EN track
+set xe  [expr {$dxB + $ZB(xEN)}]
+set ye  [expr {$ZB(yEN) + 0.5}]
+set x4  [expr {$xR - 0.4}]
+set y4  [zry $ytk(EN)]
+stack3 $xe $ye
+wire metal4 0.3 [list $xe $ye $x4 $ye $x4 $y4]
+rect via3 [expr {$x4 - 0.1}] [expr {$y4 - 0.1}] [expr {$x4 + 0.1}] [expr {$y4 + 0.1}]
+# VBN: Metal2 from the bias's VBN line (Metal3, over its replica row) down to the feet's gate bar,
+# at XFa's fifth finger (a source: its strap runs down to VSS, on Metal1)
+set xv  [expr {$xFa + 2 * $fp}]
+set yvb [zry $yB]
+set yvt [expr {$ZB(yV) + 0.5}]
+via 1 $xv $yvb
+via 2 $xv $yvt
+rect metal2 [expr {$xv - 0.15}] [expr {$yvb - 0.15}] [expr {$xv + 0.15}] [expr {$yvt + 0.15}]
+# ports, labelled on short stubs of the cells' own metal
+set en [dict get $TRpins EN]
+rect metal1 [expr {[lindex $en 0] + $dxT - 0.1}] [expr {[lindex $en 1] + $dyT - 0.1}] \
+            [expr {[lindex $en 0] + $dxT + 0.1}] [expr {[lindex $en 1] + $dyT + 0.1}]
+set to [dict get $TRpins OUT]
+rect metal2 [expr {[lindex $to 0] + $dxT - 0.15}] [expr {[lindex $to 1] + $dyT - 0.15}] \
+            [expr {[lindex $to 0] + $dxT + 0.15}] [expr {[lindex $to 1] + $dyT + 0.15}]
+set yzo [zry $ytk(OUT)]
+rect metal3 [expr {$xR - 0.25}] [expr {$yzo - 0.15}] [expr {$xR + 0.05}] [expr {$yzo + 0.15}]
+pin VDD   metal1 $xs 0.0 1
+pin VSS   metal1 $xq [expr {($yTS + $yRS) / 2.0}] 2
+pin EN_T  metal1 [expr {[lindex $en 0] + $dxT}] [expr {[lindex $en 1] + $dyT}] 3
+pin EN_Z  metal4 [expr {$xe + 1.0}] $ye 4
+pin T_OSC metal2 [expr {[lindex $to 0] + $dxT}] [expr {[lindex $to 1] + $dyT}] 5
+pin Z_OSC metal3 [expr {$xR - 0.1}] $yzo 6
+pin VBN   metal2 $xv 0.0 7
+finish gadring_core
 
 quit -noprompt
