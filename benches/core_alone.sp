@@ -2,8 +2,9 @@ Gadring core on its own configuration: both rings running together, f_T and f_Z 
 * For signoff/gadring_core.toml, whose library holds the drawn core (its extracted layout, the
 * three leaf cells with the core's routes): gadring_analog brings the buffers' schematics and the
 * 2 fF estimated routes to them; each clock drives a 20 fF counter clock load. Both enables rise
-* at 1 ns from the parked state; each frequency over 20 cycles after the first 22. Trapezoidal,
-* reltol 1e-4, steps of at most 40 ps, as the project's benches.
+* at 1 ns from the parked state; f_T over 20 cycles after the first 22, f_Z over 20 cycles after
+* the first 42, once the bias has settled (about 1 us from idle at slow). Trapezoidal, reltol 1e-4,
+* steps of at most 40 ps, as the project's benches.
 .include spice/gadring_buf.spice
 .include spice/gadring_analog.spice
 .option method=trap reltol=1e-4
@@ -16,11 +17,11 @@ clz zclk 0 20f
 .save v(tclk) v(zclk)
 .csparam vh={vdd/2}
 .control
-tran 50p 1600n 0 40p
+tran 50p 3300n 0 40p
 meas tran t1 when v(tclk)=vh rise=23
 meas tran t2 when v(tclk)=vh rise=43
-meas tran z1 when v(zclk)=vh rise=23
-meas tran z2 when v(zclk)=vh rise=43
+meas tran z1 when v(zclk)=vh rise=43
+meas tran z2 when v(zclk)=vh rise=63
 let f_t_mhz = 20/(t2-t1)/1e6
 let f_z_mhz = 20/(z2-z1)/1e6
 print f_t_mhz
