@@ -176,8 +176,11 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - Planted faults
      - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
        zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
-       signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in signoff/gadring_tring.toml
+       signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in signoff/gadring_tring.toml;
+       core_vbn_open (layout, caught by LVS) in signoff/gadring_core.toml
      - met in the full run: replica_length_slip (circuit: the zbias replica drawn at L = 12 um,
        caught by zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
        signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in
-       signoff/gadring_tring.toml
+       signoff/gadring_tring.toml; core_vbn_open (layout: the core's VBN link without its Via1,
+       caught by LVS) in signoff/gadring_core.toml, caught in that configuration's own run on
+       commit 57b52cf

@@ -243,3 +243,17 @@ under the channel and PMOS over it, the ramp caps over the two ends, sa and sb o
 neighbours: 46.4 MHz at typical (12 and 8 fF on sa and sb, 8 to 23 fF on the latch nodes). The ring
 keeps its 8 x 8 um caps: a lower f_Z keeps the non-ramp share of the period smaller, and the bench
 points' first run allows for 28 MHz.
+
+**The assembled core failed DRC on the bias's resistor (EXTB.c, EXTBlock 0.2 um from pSD), where the
+bias alone passed.** Cause: layout/core.tcl wrote every cell's GDS in one Magic session, and the
+second `gds write` that held the rppd (the core's, after the bias's own) wrote its pSD as a frame
+round the body instead of one rectangle over it; a fresh Magic that loads the saved .mag writes it
+whole. Fix: core.tcl writes the .mag files only, and layout/gds.tcl writes each cell's GDS in a
+Magic of its own (`make core`).
+
+**The core's own bench gave no f_Z at slow, and the full run of commit a86a691 stopped there
+(SIGNOFF FAIL).** Cause: benches/core_alone.sp took f_Z over rises 23 to 43 of a 1.6 us run, as the
+ZTC ring's own deck does, but with the drawn bias the ring starts slower while VBN settles (about
+1 us from idle at slow): the 23rd rise came at 1.10 us and the 43rd not within the run. The bench
+was run at one corner only before the full run. Fix: f_Z over rises 43 to 63 of a 3.3 us run
+(commit 57b52cf; 32.74 MHz at slow).
