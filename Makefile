@@ -69,9 +69,10 @@ drc lvs pex:
 	done
 	@if [ $@ = pex ]; then for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c || exit 1; done; fi
 
-# The own rule script (LU.b and the wide-line spacing) on the drawn cells, and its tests.
+# The own rule script (LU.b and the wide-line spacing) on the drawn core (its leaf cells flattened
+# into it), and its tests.
 rules:
-	@for c in $(DRAWN); do tclsh layout/rules.tcl build/core/$$c.mag || exit 1; done
+	tclsh layout/rules.tcl build/core/gadring_core.mag
 
 rule-tests:
 	tclsh tests/run_rule_tests.tcl
