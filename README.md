@@ -127,7 +127,7 @@ Also: `make sweep T="-20 27 105" VDD="1.08 1.2 1.32"` (the same conversion at ea
 sg13g2_stdcell with yosys), `make core` (the drawn cells from layout/core.tcl, into build/gds),
 `make drc`, `make lvs`, `make pex` (the drawn cells' checks and extraction through signoff),
 `make rules` and `make rule-tests` (the own rule script, LU.b and wide-line spacing, on the drawn
-cells and on its known-answer layouts), `make bench-tests` (known-answer tests of the benches'
+core, its leaf cells flattened into it, and on its known-answer layouts), `make bench-tests` (known-answer tests of the benches'
 measurement code), `make layout-png` (doc/core_layout.png). `python3 benches/fit.py` regenerates
 rtl/gadring_params.svh; `python3 benches/crossings.py` runs the crossings (doc/crossings.md).
 `make model` and `make datasheet` are not built yet: each stops with the key under which
