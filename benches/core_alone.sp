@@ -3,11 +3,11 @@ Gadring core on its own configuration: both rings running together, f_T and f_Z 
 * three leaf cells with the core's routes): gadring_analog brings the buffers' schematics and the
 * 2 fF estimated routes to them; each clock drives a 20 fF counter clock load. Both enables rise
 * at 1 ns from the parked state; f_T over 20 cycles after the first 22, f_Z over 20 cycles after
-* the first 42, once the bias has settled (about 1 us from idle at slow). Trapezoidal, reltol 1e-4,
-* steps of at most 40 ps, as the project's benches.
+* the first 42, once the bias has settled (about 1 us from idle at slow). Trapezoidal, default tolerances,
+* steps of at most 50 ps, as the project's benches.
 .include spice/gadring_buf.spice
 .include spice/gadring_analog.spice
-.option method=trap reltol=1e-4
+.option method=trap
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
 ee en 0 vol='v(vdd)*v(step)'
@@ -17,7 +17,7 @@ clz zclk 0 20f
 .save v(tclk) v(zclk)
 .csparam vh={vdd/2}
 .control
-tran 50p 3300n 0 40p
+tran 50p 3300n 0 50p
 meas tran t1 when v(tclk)=vh rise=23
 meas tran t2 when v(tclk)=vh rise=43
 meas tran z1 when v(zclk)=vh rise=43

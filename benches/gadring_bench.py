@@ -3,15 +3,18 @@
 A bench point is one ngspice transient of the whole gadring_analog (both rings, the bias and both
 buffers, counter clock pins loaded with 20 fF) at one temperature and supply. It proves that it
 counts settled rings (architecture, Benches; review finding R1): each ring's period is measured in
-two successive windows (ZTC ring: KZ cycles each, after a wait that outlasts the kick that the
-ring's own start gives its bias; temperature ring: KT cycles each, from its enable), and the two
-windows must agree within SETTLE_TOL, or the point is run once more with twice the wait and then
-fails. The period is the mean of the two windows. The temperature ring runs only while it is
-measured (it is enabled at 1 ns and parked again after its windows), so the ZTC ring's wait costs
-no temperature-ring edges; both rings are fed from one ideal supply, so neither moves the other.
-The ZTC ring and its bias start from the operating point with en_z high (the bias settled); where
-that operating point fails, the point starts parked, as a conversion does, with a longer wait.
-
+two successive windows (ZTC ring: KZ cycles each, after a wait; temperature ring: KT cycles each,
+from its enable), and the two windows must agree within SETTLE_TOL, or the point is run once more
+with twice the wait and then fails. The period is the mean of the two windows. The temperature
+ring runs only while it is measured (it is enabled at 1 ns and parked again after its windows);
+both rings are fed from one ideal supply, so neither moves the other.
+The ZTC ring starts as it does when EN rises on a settled bias: en_z is high from the operating
+point, whose ring nodes are held by .ic at the parked state (ramp a at VDD, ramp b and OUT at VSS,
+pn high: what EN low forces), so that the bias settles there with both ramp currents in their
+running paths; released at t = 0, the ring starts without kicking its bias (a 0.01 % settle within
+about 200 ns, against 2 % and 500 ns from the ring's own metastable operating point). Where that
+start fails, the point starts parked, as a conversion does (bias and ring enabled at 1 ns), with
+the bias's longer wait.
 Periods become the counts that gadring_ctrl's counters would give (N: both tring edges in W_Z
 zring cycles; S: zring edges counted as the RTL counts them in the 16 us gate; floor, saturation
 at 4095). Readings come from the RTL correction itself (rtl/gadring_corr.sv run in Icarus by
@@ -38,30 +41,40 @@ WINDOW_MAX_US = 14.0        # DR1: the window may last at most 14 us anywhere
 T_TRIM = 27.0               # production trims at 27 C alone
 V_TRIM = (1.14, 1.26)       # slope trim from these two supplies
 V_OFFSET = 1.2              # offset trim at this supply
-KZ = 24                     # zring cycles in each of the two proof windows
+KZ = 20                     # zring cycles in each of the two proof windows (the least allowed)
 KT = 40                     # tring cycles in each of the two proof windows
 SKIP_T = 2                  # tring cycles after its enable before the first window
 SETTLE_TOL = 1e-4           # the two windows' periods must agree to this (R1)
-WAIT_NS = {"op": 600.0, "parked": 1300.0}   # zring wait before its first window, by start: the
-                            # redesigned ring settles to about 40 ppm in 435 ns from its operating
-                            # point at typical, and in about 1100 ns from parked at slow, cold
-F_Z_LEAST = 28e6            # the slowest rings that a first point allows for (its stop time): the
-                            # drawn ZTC ring runs at about 31 MHz at ss, 1.05 V, -20 C
-GUESS_Z = 1.20              # later points: the ZTC ring's period at most this much longer than the
-                            # first point's (the drawn ring's is 1.13 times longer at slow, 1.08 V,
-                            # -20 C than at 1.2 V, 27 C)
+WAIT_NS = {"ic": 300.0, "parked": 1300.0}   # zring wait before its first window, by start: from
+                            # the .ic start it settles to about 0.01 % within 200 ns; from parked,
+                            # in about 1100 ns at slow, cold (the bias charges its cap)
+F_Z_FIRST = {"typ": 43e6, "slow": 35e6, "fast": 53e6}   # a run's first point (27 C, 1.2 V)
+F_T_FIRST = 90e6            # lasts for rings this slow, by corner (the drawn ZTC ring runs at 46,
+                            # 37 and 57 MHz there; 5 % more for mismatch); a run that proves too
+F_Z_LEAST = 28e6            # short is run again for the slowest rings allowed for: the drawn ZTC
+                            # ring runs at about 31 MHz at ss, 1.05 V, -20 C
+
+
+def guess_z(vdd):
+    """Later points: the ZTC ring's period at most this many times the first point's (1.2 V, 27 C):
+    5 % for temperature, and 1 more for each volt below 1.2 V (the drawn ring's period is 1.13
+    times longer at slow, 1.08 V, -20 C)."""
+    return 1.05 + max(0.0, V_OFFSET - vdd)
+
+
 GUESS_T = 1.50              # and the temperature ring's (1.23 times longer at 105 C, and about 1.4
                             # times at slow, 1.08 V, 100 C)
-F_T_LEAST = 60e6
+F_T_LEAST = 60e6            # and the slowest temperature ring
 
-# Integration: trapezoidal with steps of at most 40 ps. Gear's damping, and trapezoidal steps left
-# to the truncation-error control alone, lengthened a test ring's period by 0.3 to 0.6 %. With the
-# first-cut blocks at typical, 27 C, the temperature ring's period at 40 ps is 1.7e-4 longer than
-# at 10 ps, and five-cycle ZTC-ring periods scatter by about 2e-4 (0.1 C) from window to window
-# after the first 100 ns; 20 ps costs twice as much for no less scatter. Every bench point and
-# co-simulated conversion uses the same settings, so the step's bias is common to trims and rows.
-TRAN_OPTIONS = ".option method=trap reltol=1e-4"
-TRAN_TMAX = "40p"
+# Integration: trapezoidal, ngspice's default tolerances, steps of at most 50 ps. On one typical
+# mismatch sample's points (-20, 27 and 105 C) this reads N 0.6 to 1.3 counts below steps of at most
+# 10 ps with reltol 1e-4, a bias that moves 0.7 count from -20 to 105 C (0.1 C), at 40 % of the
+# cost; 20-cycle ZTC windows scatter by at most 40 ppm between neighbours. Steps of up to 70 ps
+# doubled both (0.13 C, 78 ppm); left to the truncation-error control alone, the rings' periods
+# moved by 1 to 2 %. Every bench point and co-simulated conversion uses these settings, so the
+# step's bias is common to trims, rows and counting.
+TRAN_OPTIONS = ".option method=trap"
+TRAN_TMAX = "50p"
 CLOCK_LOAD = "20f"          # counter clock pin load (architecture: at least 20 fF)
 # Temperature code: signed 16 bits, LSB 2^-7 C. Trim pins: trim_offset signed 20 bits, LSB 2^-6 count;
 # trim_slope signed 16 bits, LSB 2^-12 count per supply-code LSB.
@@ -75,7 +88,7 @@ class BenchError(RuntimeError):
 
 
 class NoStart(BenchError):
-    """A ring gave no edges to count in a point started from the operating point."""
+    """No operating point with the ZTC ring held parked (an "ic" start)."""
 
 
 def fail(message):
@@ -131,10 +144,16 @@ class Unsettled(BenchError):
     """The two proof windows of a point disagree by more than SETTLE_TOL."""
 
 
+# The ZTC ring's parked state (EN low), held by .ic for the operating point of an "ic" start: ramp
+# a waits at VDD, ramp b and the latch output at VSS, the latch's other node high.
+ZRING = "xdut.xcore.xz"
+PARKED_IC = {f"{ZRING}.sa": 1.0, f"{ZRING}.sb": 0.0, "xdut.z_osc": 0.0, f"{ZRING}.pn": 1.0}
+
+
 def point_deck(env, temp, vdd, title, start, wait_ns, t_z, t_t):
     """A deck that measures both rings' periods in two successive windows each, at one temperature
-    and supply. start "op": the ZTC ring and its bias are on from the operating point (the bias
-    settled) and the ring leaves that point by itself. start "parked": the ZTC ring and its bias
+    and supply. start "ic": en_z is high throughout and the operating point holds the ZTC ring
+    parked (PARKED_IC), which the transient releases. start "parked": the ZTC ring and its bias
     are enabled at 1 ns, as in a conversion. Either way the temperature ring is enabled at 1 ns
     and parked once its windows are over; the ZTC ring's windows start after wait_ns. t_z and t_t
     are the longest periods expected (they set the run's end and the tring's parking time)."""
@@ -142,6 +161,7 @@ def point_deck(env, temp, vdd, title, start, wait_ns, t_z, t_t):
     t_off_ns = 1.0 + (SKIP_T + 2 * KT + 2) * t_t * 1e9
     stop_ns = max(wait_ns + (2 * KZ + 2) * t_z * 1e9, t_off_ns) + 2.0
     half = vdd / 2
+    held = " ".join(f"v({node})={level * vdd:g}" for node, level in PARKED_IC.items())
     lines = [
         f"* {title} (start: {start}, wait {wait_ns:g} ns)",
         includes(env).replace("{temp_line}", f".temp {temp}"),
@@ -150,12 +170,12 @@ def point_deck(env, temp, vdd, title, start, wait_ns, t_z, t_t):
         f"ven_t en_t 0 pwl(0 0 1n {vdd} {t_off_ns:.3f}n {vdd} {t_off_ns + 1:.3f}n 0)",
         f"ven_z en_z 0 {en_z}",
         analog_instance(),
-        ".save v(t_clk) v(z_clk) i(vsup)",
+        f".ic {held}" if start == "ic" else "",
+        f".save v(t_clk) v(z_clk) i(vsup) v({ZRING}.sa)",
         ".control",
-        # from the operating point: no slow transient operating point (its state would not be
-        # settled); a point whose operating point fails is run again from parked
-        "optran 1 1 1 1n 1n 0" if start == "op" else "",
         f"tran 50p {stop_ns:.1f}n 0 {TRAN_TMAX}",
+        # the parked state really held at the operating point (an .ic on a missing node is silent)
+        f"meas tran sa_start find v({ZRING}.sa) at=0",
         f"meas tran tt0 when v(t_clk)={half} rise={SKIP_T}",
         f"meas tran tt1 when v(t_clk)={half} rise={SKIP_T + KT}",
         f"meas tran tt2 when v(t_clk)={half} rise={SKIP_T + 2 * KT}",
@@ -206,17 +226,27 @@ def parse_measures(text, names):
 POINT_MEASURES = ("tt0", "tt1", "tt2", "tz0", "tz1", "tz2", "iavg")
 
 
-def run_ngspice(deck_text, name, folder, temp, names, start=None):
+class ShortRun(BenchError):
+    """A point's run ended before its last window: its rings were slower than guessed."""
+
+
+def run_ngspice(deck_text, name, folder, temp, names, start=None, last=()):
     """Runs one deck in this run's folder; returns the measures named. Any error, failed or
-    missing measure, or wrong temperature stops the bench."""
+    missing measure, or wrong temperature stops the bench; but an "ic" start whose operating point
+    failed raises NoStart, and a run that printed everything except its last measures (last)
+    raises ShortRun, so that the point can be run again."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
-    if start == "op" and ("Transient op" in text or "operating point could not" in text or re.search(r"failed!|out of interval", text)):
-        raise NoStart(f"{deck}: no operating point with the ZTC ring on, or no edges from it")
+    if start == "ic" and re.search(r"Transient op|operating point could not|DC solution failed", text):
+        raise NoStart(f"{deck}: no operating point with the ZTC ring held parked")
+    failed = set(re.findall(r"^\s*meas\w*\s+tran\s+(\w+)\s.*failed!", text, re.M | re.I))
+    failed |= set(re.findall(r"measure\s+(\w+)\s.*out of interval", text, re.I))
+    if result.returncode == 0 and "point_done" in text and failed and failed <= set(last):
+        raise ShortRun(f"{deck}: {', '.join(sorted(failed))} not reached before the run's end")
     check_log(text, result.returncode, deck, temp)
     return parse_measures(text, names)
 
@@ -256,33 +286,45 @@ def counts(t_z, t_t, p):
 
 def measure(env, temp, vdd, p, tag, guess=None):
     """One bench point: settled periods, frequencies, counts, window and supply current. The run
-    lasts each ring's windows at GUESS_Z (GUESS_T) times its period at a point of the same run
-    measured before (guess), or at the slowest rings allowed for. An unsettled point is run once more with twice the wait."""
+    lasts each ring's windows at guess_z (GUESS_T) times its period at a point of the same run
+    measured before (guess), or for F_Z_FIRST (F_T_FIRST) rings at a run's first point; a run that
+    proves too short is run again for the slowest rings allowed for. An unsettled point is run once
+    more with twice the wait."""
     name = f"pt_{tag}_{temp:g}C_{vdd:.3f}V".replace("-", "m")
-    t_z = GUESS_Z * guess["t_z"] if guess else 1.0 / F_Z_LEAST
-    t_t = GUESS_T * guess["t_t"] if guess else 1.0 / F_T_LEAST
+    t_z = guess_z(vdd) * guess["t_z"] if guess else 1.0 / F_Z_FIRST.get(env["corner"], F_Z_LEAST)
+    t_t = GUESS_T * guess["t_t"] if guess else 1.0 / F_T_FIRST
     title = f"Gadring point {temp} C {vdd} V"
-    start = "op"
+    start = "ic"
     wait = WAIT_NS[start]
+    suffix = ""
+    last = ("tt1", "tt2", "tz1", "tz2", "iavg")
     for attempt in (1, 2):
-        run = f"{name}_{start}{'' if attempt == 1 else '_long'}"
+        def run():
+            return run_ngspice(point_deck(env, temp, vdd, title, start, wait, t_z, t_t), f"{name}_{start}{suffix}",
+                               env["dir"], temp, POINT_MEASURES + (("sa_start",) if start == "ic" else ()), start, last)
         try:
-            values = run_ngspice(point_deck(env, temp, vdd, title, start, wait, t_z, t_t), run, env["dir"],
-                                 temp, POINT_MEASURES, start)
-        except NoStart:
-            # No operating point with the ZTC ring on, or the ring stayed there: start it as a
-            # conversion does, from parked, and wait for the bias too.
-            start = "parked"
-            wait = WAIT_NS[start] * attempt
-            values = run_ngspice(point_deck(env, temp, vdd, title, start, wait, t_z, t_t), run + "_parked",
-                                 env["dir"], temp, POINT_MEASURES)
+            try:
+                values = run()
+            except NoStart:
+                # no operating point with the ring held: start it as a conversion does, from
+                # parked, and wait for the bias too
+                start, wait = "parked", WAIT_NS["parked"] * attempt
+                values = run()
+        except ShortRun:
+            t_z, t_t = max(t_z, 1.0 / F_Z_LEAST), max(t_t, 1.0 / F_T_LEAST)
+            suffix += "_slow"
+            values = run()
+        if start == "ic" and not values["sa_start"] > 0.9 * vdd:
+            raise BenchError(f"{name}: the ZTC ring's parked state did not hold at the operating point "
+                             f"(ramp a at {values['sa_start']:.3f} V)")
         try:
-            periods = settled_periods(values, run)
+            periods = settled_periods(values, f"{name}_{start}{suffix}")
             break
         except Unsettled:
             if attempt == 2:
                 raise
             wait *= 2
+            suffix += "_long"
     point = counts(periods["t_z"], periods["t_t"], p)
     point.update({"temp": temp, "vdd": vdd, "f_t_mhz": 1e-6 / periods["t_t"], "f_z_mhz": 1e-6 / periods["t_z"],
                   "t_z": periods["t_z"], "t_t": periods["t_t"], "settle_ppm": periods["settle_ppm"],

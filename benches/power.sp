@@ -6,7 +6,7 @@ Gadring power: analog blocks and buffers converting continuously
 * periods of start-up.
 .include spice/gadring_core.spice
 .include spice/gadring_analog.spice
-.option method=trap reltol=1e-4
+.option method=trap
 vsup vdd 0 {vdd}
 ven_t en_t 0 pwl(0 0 1n {vdd})
 ven_z en_z 0 {vdd}
@@ -17,7 +17,7 @@ cl_z z_clk 0 20f
 .save v(t_clk) v(z_clk) v(half) i(vsup)
 .csparam vsupply={vdd}
 .control
-tran 50p 900n 0 40p
+tran 50p 900n 0 50p
 meas tran t_from when v(z_clk)=v(half) rise=8
 meas tran t_to when v(z_clk)=v(half) rise=28
 meas tran iavg avg i(vsup) from=t_from to=t_to

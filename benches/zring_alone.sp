@@ -3,11 +3,11 @@ Gadring ZTC ring on its own configuration: f_Z at the corner
 * the bias and the buffer come in here as their schematics. gadring_zbias feeds VBN (6 fF of
 * estimated wire, as gadring_core has it); the ring's tap goes through 2 fF of estimated wire to
 * gadring_buf with a 20 fF counter clock load, as gadring_analog has them. The ring is enabled at
-* 1 ns from its parked state; f_Z over 20 cycles after the first 22. Trapezoidal, reltol 1e-4,
-* steps of at most 40 ps, as the project's benches.
+* 1 ns from its parked state; f_Z over 20 cycles after the first 10. Trapezoidal, default tolerances,
+* steps of at most 50 ps, as the project's benches.
 .include spice/gadring_zbias.spice
 .include spice/gadring_buf.spice
-.option method=trap reltol=1e-4
+.option method=trap
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
 ez en 0 vol='v(vdd)*v(step)'
@@ -20,9 +20,9 @@ cl zclk 0 20f
 .save v(zclk)
 .csparam vh={vdd/2}
 .control
-tran 50p 1600n 0 40p
-meas tran a1 when v(zclk)=vh rise=23
-meas tran a2 when v(zclk)=vh rise=43
+tran 50p 1100n 0 50p
+meas tran a1 when v(zclk)=vh rise=11
+meas tran a2 when v(zclk)=vh rise=31
 let f_z_mhz = 20/(a2-a1)/1e6
 print f_z_mhz
 .endc

@@ -5,8 +5,8 @@ Gadring ZTC ring: f_Z and power at the corner's temperature and supply
 * buffer. The bias is on from the operating point; the ring is enabled at 1 ns from its parked
 * state. Two successive windows of 20 ZTC-ring cycles after the first two: f_Z from the second,
 * settle_ppm their difference (at most 100 for a settled point). kick_mv: the largest
-* move of VBN after the ring starts. Trapezoidal, reltol 1e-4, steps of at most 40 ps.
-.option method=trap reltol=1e-4
+* move of VBN after the ring starts. Trapezoidal, default tolerances, steps of at most 50 ps.
+.option method=trap
 vsb vddb 0 {vdd}
 vsz vddz 0 {vdd}
 vsf vddf 0 {vdd}
@@ -23,7 +23,7 @@ cl zclk 0 20f
 .csparam vh={vdd/2}
 .csparam vsup={vdd}
 .control
-tran 50p 1600n 0 40p
+tran 50p 1200n 0 50p
 rusage totcputime
 meas tran a0 when v(zclk)=vh rise=3
 meas tran a1 when v(zclk)=vh rise=23

@@ -101,7 +101,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        bench prints the coarser of the count step and temp's LSB
      - met (resolution bench)
    * - R1 bench points count the ZTC ring before it settles
-     - every bench point proves itself: two successive windows of 24 zring cycles (and 40 tring
+     - every bench point proves itself: two successive windows of 20 zring cycles (and 40 tring
        cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
        (benches/gadring_bench.py, measure; tests/bench_code.py, unsettled_point.log); every bench
        prints settle_ppm; count_agreement at every corner

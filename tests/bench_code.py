@@ -131,7 +131,7 @@ try:
     gb.check_log(good, 0, "good_point.log", 27.0)
     periods = gb.settled_periods(gb.parse_measures(good, gb.POINT_MEASURES))
     ok = abs(periods["t_z"] - 21.5e-9) < 1e-15 and abs(periods["t_t"] - 7.7277625e-9) < 1e-15
-    check("a good point log gives its periods (21.5 ns, 7.7277625 ns, with 24 and 40 cycles a window)", ok, str(periods))
+    check("a good point log gives its periods (21.5 ns, 7.7277625 ns, with 20 and 40 cycles a window)", ok, str(periods))
 except gb.BenchError as error:
     check("a good point log gives its periods", False, str(error))
 

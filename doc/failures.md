@@ -98,6 +98,34 @@ mismatch samples at typical) took about 260 core-minutes, a co-simulated convers
 of one core at typical, and a point about 50 s of one core per simulated microsecond with the
 40 ps step cap. Not fixed: it stands in signoff/pending under cost.
 
+**Bench points ran nearly twice as long as their windows, and twice over at slow.** A point's run
+lasted for the slowest rings allowed for (its first point 2.39 us where 1.64 us was used), and the
+ZTC ring started from its own operating point, the metastable middle of the ring, which kicked its
+bias by 2 % and took a 600 ns wait. At slow that operating point failed outright (every node NaN
+through gmin and source stepping), ngspice fell back to a transient operating point, the bench ran
+the whole point, threw it away and ran it again from parked with a 1300 ns wait: in the full run of
+the last submitted commit (e02016c), run by the project's CI, a slow supply run (ten points) passed
+signoff's 30 minute time-out and the run ended SIGNOFF FAIL. Fix (benches/gadring_bench.py): the
+operating point holds the ZTC ring in its parked state by .ic with the bias on, and the transient
+releases it, which is how the ring starts when EN rises on a settled bias (its park keeps both ramp
+currents in their running paths): the operating point converges at once at every corner, and the
+20-cycle windows agree within 0.01 % from about 100 ns (300 ns wait). Runs last for the expected
+rings (by corner for a run's first point, by supply for the later ones), and one that proves too
+short runs again for the slowest rings. Two windows of 20 ZTC-ring cycles, the least allowed.
+Integration at ngspice's default tolerances with steps of at most 50 ps (the bench's comment: a third
+cheaper than 40 ps at reltol 1e-4, N 0.6 to 1.3 counts below steps of 10 ps at -20 to 105 C). A
+typical point now lasts about 1.2 to 1.5 us and takes 37 to 48 s of one core (`signoff sim
+signoff/gadring.toml conversion --corner typ --samples 0`, 2026-12-24). Runs that showed it: single
+points of a typical mismatch sample and of slow, 27 C, rerun by hand from the full run's decks with
+the start and the step changed.
+
+**A co-simulated conversion costs 16 minutes, so `make typ` misses its 10.** The conversion bench at
+typ took 16 min 9 s (`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`,
+2026-12-24, after the change above): 22.8 us of gadring_analog with gadring_ctrl in Icarus, 490,400
+time points at the 50 ps cap, about 2 ms each (the extracted cells keep every finger a device of its
+own). Left to the truncation-error control the rings' periods move by 1 to 2 %; a cap of 70 ps
+doubles the bias that the step leaves in N. Not fixed: it stands in signoff/pending under cost.
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
