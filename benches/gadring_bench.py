@@ -68,8 +68,9 @@ F_T_LEAST = 60e6            # and the slowest temperature ring
 
 # Integration: trapezoidal, ngspice's default tolerances, steps of at most 50 ps. On one typical
 # mismatch sample's points (-20, 27 and 105 C) this reads N 0.6 to 1.3 counts below steps of at most
-# 10 ps with reltol 1e-4, a bias that moves 0.7 count from -20 to 105 C (0.1 C), at 40 % of the
-# cost; 20-cycle ZTC windows scatter by at most 40 ppm between neighbours. Steps of up to 70 ps
+# 10 ps with reltol 1e-4, a bias that moves 0.7 count from -20 to 105 C (0.1 C), at a quarter of
+# that cost and two thirds of the cost of 40 ps steps at reltol 1e-4; 20-cycle ZTC windows scatter
+# by at most 40 ppm between neighbours. Steps of up to 70 ps
 # doubled both (0.13 C, 78 ppm); left to the truncation-error control alone, the rings' periods
 # moved by 1 to 2 %. Every bench point and co-simulated conversion uses these settings, so the
 # step's bias is common to trims, rows and counting.
