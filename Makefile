@@ -10,6 +10,7 @@
 #   make drc / lvs / pex                      the drawn cells' DRC, LVS, extraction through signoff
 #   make rules / rule-tests                   the own rule script on the drawn cells / its known-answer tests
 #   make layout-png                           doc/core_layout.png from the drawn core
+#   make model                                the ring model against the transistors at typical
 CONFIG  := signoff/gadring.toml
 T       ?= 27
 VDD     ?= 1.2
@@ -82,6 +83,11 @@ layout-png:
 	mkdir -p doc
 	tclsh layout/plot.tcl doc/core_layout.png 1000 build/core/gadring_core.mag
 
+# The real-number ring model against the transistors at typical (benches/model.py): fits the
+# model on a grid of bench points, runs it with gadring_ctrl in Icarus, prints max_diff_c.
+model: core
+	signoff sim $(CONFIG) model --corner typ --samples 0
+
 # Parts of the specification not built yet: each stands in signoff/pending under its key.
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet; see the row '$@' in signoff/pending" >&2; exit 1

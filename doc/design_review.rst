@@ -175,6 +175,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - open (DR10)
    * - Planted faults
      - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
+       zring_frequency), bias_rppd_length (circuit, tests/faults/bias_rppd_length.patch, caught by
        zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
        signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in signoff/gadring_tring.toml;
        core_vbn_open (layout, caught by LVS) in signoff/gadring_core.toml
@@ -183,4 +184,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in
        signoff/gadring_tring.toml; core_vbn_open (layout: the core's VBN link without its Via1,
        caught by LVS) in signoff/gadring_core.toml, caught in that configuration's own run on
-       commit 57b52cf
+       commit 57b52cf and in the full run of 442ec56; bias_rppd_length (circuit: the zbias rppd
+       drawn 264 um long, which moves the ring model's f_Z law; caught by zring_frequency,
+       39.84 MHz, in a patched copy run by `signoff sim ... zring`, 2026-12-24) in
+       signoff/gadring.toml, not yet in a full run

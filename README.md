@@ -29,39 +29,38 @@ linear correction removes what supply dependence is left.
 ## Results
 
 Full run: `bash .ci/run` (`make test`: the drawn cells' configurations, then `signoff run
-signoff/gadring.toml`) in a clean clone of commit 05bc17a, 2026-12-24: 80 min and 527 core-minutes
-on 8 cores, exit 0, last line SIGNOFF OPEN (every failure is on the pending list: error_corners and
-model_agreement; both planted faults of signoff/gadring.toml caught; the three drawn cells' own
-configurations SIGNOFF PASS). It simulated the drawn gadring_tring, gadring_zbias and gadring_zring
-from their extracted layout (parasitic capacitance) and gadring_buf from its schematic; signoff names
-such figures "on the schematic" because one cell (the buffer) is not drawn. An earlier full run the
-same day (84 min, 592 core-minutes) ended SIGNOFF FAIL on bench points that ran too short at slow,
-1.08 V for the drawn ZTC ring and on one logic bench case; both are fixed in 05bc17a
-(doc/failures.md). The full run of commit a86a691 (the core drawn as one cell) stopped at the core's
-own configuration, SIGNOFF FAIL: its bench measured f_Z at slow before the bias had settled
-(doc/failures.md); the full run of the fix, commit 57b52cf, was started at 14:37 and had not ended
-when this was written (its record is in the closing note of the issue).
+signoff/gadring.toml`) in a clean clone of commit 442ec56, 2026-12-24, with an empty HOME: 39 min
+41 s and 269 core-minutes (user plus system time) on 8 cores, exit 0, last line SIGNOFF OPEN (every
+failure is on the pending list: error_corners and model_agreement; both planted faults of
+signoff/gadring.toml caught; the four drawn cells' own configurations SIGNOFF PASS). It simulated
+the drawn gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic
+capacitance) and gadring_buf from its schematic; signoff names such figures "on the schematic"
+because one cell (the buffer) is not drawn. Earlier full runs of the day: commit 05bc17a, 80 min and
+527 core-minutes, SIGNOFF OPEN; commit a86a691 stopped at the core's own configuration (its bench
+took f_Z at slow before the bias had settled); the last submitted commit, e02016c, failed in the
+project's CI when a slow supply run passed signoff's 30 minute time-out (doc/failures.md: bench
+points that ran twice at slow and too long everywhere, fixed in cc8ad93).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
 | error_typ | -4 to 4 C | -2.84 to +2.85 C | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
-| error_corners | -6 to 6 C | slow +10.05 / -4.16 C, fast -11.03 / +5.16 C | 105 C / -20 C | unmet (pending, three attempts) |
-| untrimmed_spread (stretch) | sigma | 7.66 C | typ, 30 samples, 27 C | reported |
-| supply_change | at most 3 C | 0.37 C typ, 1.34 C slow, 0.95 C fast | 27 C | met |
+| error_corners | -6 to 6 C | slow +9.88 / -4.28 C, fast -11.18 / +4.99 C | 105 C / -20 C | unmet (pending, three attempts) |
+| untrimmed_spread (stretch) | sigma | 7.63 C | typ, 30 samples, 27 C | reported |
+| supply_change | at most 3 C | 0.37 C typ, 1.48 C slow, 0.98 C fast | 27 C | met |
 | ripple_shift | at most 1.5 C | 0.875 C typ, 1.094 C slow | corner supply and temperature | met |
 | conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
 | resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
-| power | at most 200 uW | 79.2 uW | typ, 27 C | met |
-| model_agreement | at most 1 C | not built | typ | pending |
-| supply_span_27 (stretch) | at most 1 C | 0.43 typ, 1.38 slow, 1.12 fast | 27 C | unmet |
-| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.6 typ, 11.3 slow, 9.5 fast; 105 C: 17.9 typ, 18.7 slow, 17.9 fast | -20, 105 C | unmet |
-| logic_bench (own) | 0 failures | 0 of 32 cases | RTL bench | met |
-| count_agreement (own) | at most 1 LSB | 0 typ, 1 slow, 1 fast | every corner | met |
+| power | at most 200 uW | 79.1 uW | typ, 27 C | met |
+| model_agreement | at most 1 C | not in this run | typ | pending |
+| supply_span_27 (stretch) | at most 1 C | 0.43 typ, 1.48 slow, 0.98 fast | 27 C | unmet at slow |
+| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.75 typ, 11.2 slow, 9.09 fast; 105 C: 17.9 typ, 18.7 slow, 18.2 fast | -20, 105 C | unmet |
+| logic_bench (own) | 0 failures | 0 of 32 cases (41 since the model's bench was added) | RTL benches | met |
+| count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 1 fast | every corner | met |
 | zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
 | supply_code_step (own) | at most 0.3 C | 0.273 typ, 0.266 slow, 0.266 fast | 27 C, 1.2 V | met |
 
-The drawn cells (each `signoff run signoff/CELL.toml` in the same full run, SIGNOFF PASS each; the
-figures are the same in both full runs of the day):
+The drawn cells (each `signoff run signoff/CELL.toml` in the full run of 05bc17a, SIGNOFF PASS
+each; the run of 442ec56 passed them again with the same figures to 0.1 %):
 
 | Cell | Area | DRC, LVS, extraction | Own row on the extracted cell |
 |---|---|---|---|
@@ -71,8 +70,8 @@ figures are the same in both full runs of the day):
 
 The drawn core, gadring_core (layout/core.tcl: the three cells above placed and wired), through its
 own configuration signoff/gadring_core.toml (`signoff run signoff/gadring_core.toml` on commit
-57b52cf, 2026-12-24, SIGNOFF PASS; the full run of that commit was started but its end was not
-seen in the session, see below): 26,581 um2 (the leaf cells fill 14,278 um2 of it; the rest is the
+57b52cf, 2026-12-24, SIGNOFF PASS; again in the full run of 442ec56, with the benches' present
+integration settings, f_T 105.35 to 120.77 MHz and f_Z 32.75 to 58.46 MHz over the corners): 26,581 um2 (the leaf cells fill 14,278 um2 of it; the rest is the
 space beside the bias and under the ZTC ring, where the buffers are meant to go), DRC, LVS and
 extraction pass (395.8 fF of wiring), the planted layout fault core_vbn_open caught by LVS. The
 zbias replica, the ZTC ring's current row (XFa left, XMN right, mirrored across the shared VSS rail)
@@ -104,12 +103,16 @@ extracted, 2026-12-24, unless marked schematic):
 | settled (0.1 %) from idle, zring_settle | 2 us | 0.71 us | 0.98 us | 0.69 us |
 | zring, zbias and buffer power (zring deck, gadring.toml) | | 42.5, 8.7, 2.2 uW | | |
 
-Costs: one bench point costs about 50 s of one core per simulated microsecond (a 2388 ns point at
-typ, 118.6 s); one co-simulated conversion took 21.9 min of one core at typ in the final full run
-(27.5 min in the earlier one), so `make typ` takes over 20 min against its 10 min budget; the full
-run's 80 min and 527 core-minutes miss the 30 min and 200 core-minute budgets (the trim bench's 32
-runs, 30 of them mismatch samples, took about 260 core-minutes of it: their summed run times). The
-crossings (doc/crossings.md) took 14 min 43 s; `python3 benches/fit.py --jobs 3` 12 min 17 s.
+Costs (full run of 442ec56 unless named): a bench point of the whole gadring_analog lasts 1.2 to
+1.6 us of simulated time and takes 37 to 60 s of one core; a trim run (five points) took 3.8 to 4.3
+min, a supply run (nine or ten points) 6 to 9 min, and a run with a co-simulated conversion 14 to
+16 min (the conversion alone, 22.8 us at 50 ps steps, 16 min 9 s of one core at typ in
+`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`). The full run's 39 min 41 s
+and 269 core-minutes miss the budgets of 30 min and 200 core-minutes (a 2-core machine would need
+about 135 min against CI's 120), and `make typ`, one co-simulated conversion, takes about 16 min
+against 10: both stand in signoff/pending under cost. The run before the change (05bc17a) took 80
+min and 527 core-minutes. The crossings (doc/crossings.md) took 14 min 43 s; `python3
+benches/fit.py --jobs 3` 12 min 17 s (both before the change, with 40 ps steps at reltol 1e-4).
 
 What is not met, or not built yet, stands in signoff/pending with its best figure and reason; CI
 prints that list before it runs the tests.
@@ -123,15 +126,16 @@ prints that list before it runs the tests.
 
 Also: `make sweep T="-20 27 105" VDD="1.08 1.2 1.32"` (the same conversion at each listed point),
 `make ripple` (60 mV peak-to-peak, 17 MHz square ripple with 200 ps edges through 1 ohm),
-`make logic-bench` (the control logic with behavioural rings), `make synth` (gadring_ctrl in
+`make logic-bench` (the control logic with behavioural rings and with the ring model), `make model`
+(the ring model fitted on a grid of bench points at typical and compared with the transistors'
+readings at six other temperatures; about 13 min of one core), `make synth` (gadring_ctrl in
 sg13g2_stdcell with yosys), `make core` (the drawn cells from layout/core.tcl, into build/gds),
 `make drc`, `make lvs`, `make pex` (the drawn cells' checks and extraction through signoff),
 `make rules` and `make rule-tests` (the own rule script, LU.b and wide-line spacing, on the drawn
-core, its leaf cells flattened into it, and on its known-answer layouts), `make bench-tests` (known-answer tests of the benches'
-measurement code), `make layout-png` (doc/core_layout.png). `python3 benches/fit.py` regenerates
+core, its leaf cells flattened into it, and on its known-answer layouts), `make bench-tests`
+(known-answer tests of the benches' measurement code), `make layout-png` (doc/core_layout.png). `python3 benches/fit.py` regenerates
 rtl/gadring_params.svh; `python3 benches/crossings.py` runs the crossings (doc/crossings.md).
-`make model` and `make datasheet` are not built yet: each stops with the key under which
-signoff/pending lists it. `bash .ci/run` is what CI runs.
+`make datasheet` is not built yet: it stops with the key under which signoff/pending lists it. `bash .ci/run` is what CI runs.
 
 ## Tools
 
@@ -185,8 +189,11 @@ rtl/gadring_params.svh, generated by benches/fit.py.
 
     spice/    one cell a file (leaf cells, gadring_core, gadring_analog)
     rtl/      gadring_ctrl, its edge counter, the correction, the generated design constants
-    tb/       the logic bench, the correction harness for the benches, synthesis
-    benches/  command benches (trim, supply, resolution, conversion, ripple), the power deck, the
+    model/    gadring_rings.sv, the real-number model of both rings (ln f quadratic in supply, its
+              coefficients quadratic in temperature)
+    tb/       the logic benches (behavioural rings; the ring model: reset test and readings), the
+              model bench's harness, the correction harness for the benches, synthesis
+    benches/  command benches (trim, supply, resolution, conversion, ripple, model), the power deck, the
               block decks (tring_freq, zbias_op, zring_*), fit.py, crossings.py
     layout/   core.tcl (the drawn cells and the core in Magic Tcl), gds.tcl (each GDS in a Magic of its
               own), rules.tcl (LU.b, wide-line spacing), plot.tcl
