@@ -36,33 +36,32 @@ module gadring_rings #(
     endfunction
 
     // half periods in ns, from f in MHz
-    function automatic real t_half();
-        return 500.0 / law(T_A0, T_A1, T_A2, T_B0, T_B1, T_B2, T_C0, T_C1, T_C2, temp_c, vdd);
+    function automatic real t_half(input real t, v);
+        return 500.0 / law(T_A0, T_A1, T_A2, T_B0, T_B1, T_B2, T_C0, T_C1, T_C2, t, v);
     endfunction
-    function automatic real z_half();
-        return 500.0 / law(Z_A0, Z_A1, Z_A2, Z_B0, Z_B1, Z_B2, Z_C0, Z_C1, Z_C2, temp_c, vdd);
+    function automatic real z_half(input real t, v);
+        return 500.0 / law(Z_A0, Z_A1, Z_A2, Z_B0, Z_B1, Z_B2, Z_C0, Z_C1, Z_C2, t, v);
     endfunction
 
-    initial begin
-        t_clk = 1'b0;
-        z_clk = 1'b0;
-    end
+    gadring_ring_clock t_ring (.en(en_t), .half_ns(t_half(temp_c, vdd)), .clk(t_clk));
+    gadring_ring_clock z_ring (.en(en_z), .half_ns(z_half(temp_c, vdd)), .clk(z_clk));
+endmodule
+
+// One ring's clock: low while parked; from the enable's rise it toggles every half_ns, the half
+// period taken afresh at each edge (so temperature and supply may move while it runs).
+module gadring_ring_clock (
+    input  logic en,
+    input  real  half_ns,
+    output logic clk
+);
+    initial clk = 1'b0;
 
     always begin
-        wait (en_t === 1'b1);
-        while (en_t === 1'b1) begin
-            #(t_half());
-            if (en_t === 1'b1) t_clk = ~t_clk;
+        wait (en === 1'b1);
+        while (en === 1'b1) begin
+            #(half_ns);
+            if (en === 1'b1) clk = ~clk;
         end
-        t_clk = 1'b0;
-    end
-
-    always begin
-        wait (en_z === 1'b1);
-        while (en_z === 1'b1) begin
-            #(z_half());
-            if (en_z === 1'b1) z_clk = ~z_clk;
-        end
-        z_clk = 1'b0;
+        clk = 1'b0;
     end
 endmodule

@@ -126,6 +126,16 @@ time points at the 50 ps cap, about 2 ms each (the extracted cells keep every fi
 own). Left to the truncation-error control the rings' periods move by 1 to 2 %; a cap of 70 ps
 doubles the bias that the step leaves in N. Not fixed: it stands in signoff/pending under cost.
 
+**A six-term ring model read 0.77 C off the transistors.** The first model law, ln f = a0 + a1 dT
++ a2 dT^2 + b1 dV + b2 dV^2 + c dT dV, fitted by least squares on nine bench points (-20, 27 and
+105 C by 1.08, 1.2 and 1.32 V) at typical, left residuals of 1348 ppm (f_T) and 1658 ppm (f_Z),
+and the model's readings at -10 to 90 C differed from the transistors' by -0.59 to +0.77 C (`make
+model`, 2026-12-24; the row's limit is 1 C, its budget 0.5 C). Cause: both rings' supply laws
+change with temperature by more than one cross term holds (the ZTC ring's by 10 to 30 % over the
+range, second_review_case1). Fix: ln f quadratic in supply with each coefficient quadratic in
+temperature, nine terms through the nine points; on the same run's points, the readings then
+differ by at most 0.20 C (benches/model.py rerun on that run's saved point logs).
+
 ## Analog blocks
 
 **A classic starved-inverter ZTC ring drifted +1230 ppm/C with a flat bias current.** Its delay is
