@@ -186,5 +186,4 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        caught by LVS) in signoff/gadring_core.toml, caught in that configuration's own run on
        commit 57b52cf and in the full run of 442ec56; bias_rppd_length (circuit: the zbias rppd
        drawn 264 um long, which moves the ring model's f_Z law; caught by zring_frequency,
-       39.84 MHz, in a patched copy run by `signoff sim ... zring`, 2026-12-24) in
-       signoff/gadring.toml, not yet in a full run
+       39.84 MHz) in signoff/gadring.toml, caught in the full run of 02cebf6

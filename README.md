@@ -29,16 +29,17 @@ linear correction removes what supply dependence is left.
 ## Results
 
 Full run: `bash .ci/run` (`make test`: the drawn cells' configurations, then `signoff run
-signoff/gadring.toml`) in a clean clone of commit 442ec56, 2026-12-24, with an empty HOME: 39 min
-41 s and 269 core-minutes (user plus system time) on 8 cores, exit 0, last line SIGNOFF OPEN (every
-failure is on the pending list: error_corners and model_agreement; both planted faults of
+signoff/gadring.toml`) in a clean clone of commit 02cebf6, 2026-12-24, with an empty HOME: 39 min
+28 s and 281 core-minutes (user plus system time) on 8 cores, exit 0, last line SIGNOFF OPEN (the
+one failure, error_corners, is on the pending list; the three planted faults of
 signoff/gadring.toml caught; the four drawn cells' own configurations SIGNOFF PASS). It simulated
 the drawn gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic
 capacitance) and gadring_buf from its schematic; signoff names such figures "on the schematic"
-because one cell (the buffer) is not drawn. Earlier full runs of the day: commit 05bc17a, 80 min and
-527 core-minutes, SIGNOFF OPEN; commit a86a691 stopped at the core's own configuration (its bench
-took f_Z at slow before the bias had settled); the last submitted commit, e02016c, failed in the
-project's CI when a slow supply run passed signoff's 30 minute time-out (doc/failures.md: bench
+because one cell (the buffer) is not drawn. The run of 442ec56 (before the ring model) gave the
+same figures in 39 min 41 s and 269 core-minutes. Earlier full runs of the day: commit 05bc17a, 80
+min and 527 core-minutes, SIGNOFF OPEN; commit a86a691 stopped at the core's own configuration
+(its bench took f_Z at slow before the bias had settled); the submitted commit e02016c failed in
+the project's CI when a slow supply run passed signoff's 30 minute time-out (doc/failures.md: bench
 points that ran twice at slow and too long everywhere, fixed in cc8ad93).
 
 | Row | Limit | Figure | Where | State |
@@ -51,10 +52,10 @@ points that ran twice at slow and too long everywhere, fixed in cc8ad93).
 | conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
 | resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
 | power | at most 200 uW | 79.1 uW | typ, 27 C | met |
-| model_agreement | at most 1 C | not in this run | typ | pending |
+| model_agreement | at most 1 C | 0.20 C (largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
 | supply_span_27 (stretch) | at most 1 C | 0.43 typ, 1.48 slow, 0.98 fast | 27 C | unmet at slow |
 | supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.75 typ, 11.2 slow, 9.09 fast; 105 C: 17.9 typ, 18.7 slow, 18.2 fast | -20, 105 C | unmet |
-| logic_bench (own) | 0 failures | 0 of 32 cases (41 since the model's bench was added) | RTL benches | met |
+| logic_bench (own) | 0 failures | 0 of 41 cases | RTL benches (behavioural rings; ring model) | met |
 | count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 1 fast | every corner | met |
 | zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
 | supply_code_step (own) | at most 0.3 C | 0.273 typ, 0.266 slow, 0.266 fast | 27 C, 1.2 V | met |
@@ -103,13 +104,14 @@ extracted, 2026-12-24, unless marked schematic):
 | settled (0.1 %) from idle, zring_settle | 2 us | 0.71 us | 0.98 us | 0.69 us |
 | zring, zbias and buffer power (zring deck, gadring.toml) | | 42.5, 8.7, 2.2 uW | | |
 
-Costs (full run of 442ec56 unless named): a bench point of the whole gadring_analog lasts 1.2 to
+Costs (full run of 442ec56 unless named; the run of 02cebf6 adds the model bench, 13 min of one
+core): a bench point of the whole gadring_analog lasts 1.2 to
 1.6 us of simulated time and takes 37 to 60 s of one core; a trim run (five points) took 3.8 to 4.3
 min, a supply run (nine or ten points) 6 to 9 min, and a run with a co-simulated conversion 14 to
 16 min (the conversion alone, 22.8 us at 50 ps steps, 16 min 9 s of one core at typ in
-`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`). The full run's 39 min 41 s
-and 269 core-minutes miss the budgets of 30 min and 200 core-minutes (a 2-core machine would need
-about 135 min against CI's 120), and `make typ`, one co-simulated conversion, takes about 16 min
+`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`). The full run's 39 min 28 s
+and 281 core-minutes (02cebf6) miss the budgets of 30 min and 200 core-minutes (a 2-core machine
+would need about 140 min against CI's 120), and `make typ`, one co-simulated conversion, takes about 16 min
 against 10: both stand in signoff/pending under cost. The run before the change (05bc17a) took 80
 min and 527 core-minutes. The crossings (doc/crossings.md) took 14 min 43 s; `python3
 benches/fit.py --jobs 3` 12 min 17 s (both before the change, with 40 ps steps at reltol 1e-4).

@@ -133,8 +133,8 @@ and the model's readings at -10 to 90 C differed from the transistors' by -0.59 
 model`, 2026-12-24; the row's limit is 1 C, its budget 0.5 C). Cause: both rings' supply laws
 change with temperature by more than one cross term holds (the ZTC ring's by 10 to 30 % over the
 range, second_review_case1). Fix: ln f quadratic in supply with each coefficient quadratic in
-temperature, nine terms through the nine points; on the same run's points, the readings then
-differ by at most 0.20 C (benches/model.py rerun on that run's saved point logs).
+temperature, nine terms through the nine points: the readings then differ by at most 0.20 C
+(full run of commit 02cebf6, 2026-12-24).
 
 ## Analog blocks
 
