@@ -70,9 +70,8 @@ F_T_LEAST = 60e6            # and the slowest temperature ring
 # mismatch sample's points (-20, 27 and 105 C) this reads N 0.6 to 1.3 counts below steps of at most
 # 10 ps with reltol 1e-4, a bias that moves 0.7 count from -20 to 105 C (0.1 C), at a quarter of
 # that cost and two thirds of the cost of 40 ps steps at reltol 1e-4; 20-cycle ZTC windows scatter
-# by at most 40 ppm between neighbours. Steps of up to 70 ps
-# doubled both (0.13 C, 78 ppm); left to the truncation-error control alone, the rings' periods
-# moved by 1 to 2 %. Every bench point and co-simulated conversion uses these settings, so the
+# by at most 40 ppm between neighbours. Steps of up to 70 ps doubled both (0.13 C, 78 ppm); left to
+# the truncation-error control alone, the rings' periods moved by 1 to 2 %. Every bench point and co-simulated conversion uses these settings, so the
 # step's bias is common to trims, rows and counting.
 TRAN_OPTIONS = ".option method=trap"
 TRAN_TMAX = "50p"
@@ -343,6 +342,16 @@ def check_window(points):
         raise BenchError(f"window of {worst:.3f} us exceeds {WINDOW_MAX_US} us")
 
 
+def temp_tag(temp):
+    """A temperature as the benches name their figures: m20 for -20 C, 105 for 105 C."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def rtl_sources():
+    """gadring_ctrl and its parts, as every Icarus run of the benches compiles them."""
+    return sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+
+
 def largest_magnitude(values):
     """The value of largest magnitude (its sign kept); the first of equal magnitudes."""
     if not values:
@@ -456,7 +465,7 @@ endmodule
 def compile_cosim(folder, trims):
     top = folder / "gadring_cosim_top.sv"
     top.write_text(cosim_wrapper(trims))
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = rtl_sources()
     result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "gadring_cosim_top",
                              "-o", "gadring_cosim.vvp", top.name, *sources],
                             cwd=folder, capture_output=True, text=True)

@@ -27,10 +27,6 @@ COMPARE_T = (-10.0, 5.0, 15.0, 45.0, 70.0, 90.0)     # never a fit point
 TERMS = ("A0", "A1", "A2", "B0", "B1", "B2", "C0", "C1", "C2")
 
 
-def tag(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-
-
 def fit_law(points, key):
     """Least squares of ln f (MHz) over the grid; returns the nine parameters and the largest
     residual in ppm."""
@@ -59,11 +55,9 @@ def model_conversions(folder, conditions, p):
     the counts of each conversion, in order."""
     (folder / "model_in.txt").write_text(
         "".join(f"{t} {v} {p['TRIM_OFFSET_NOM']} {p['TRIM_SLOPE_NOM']}\n" for t, v in conditions))
-    rtl = gb.ROOT / "rtl"
-    sources = [rtl / "gadring_corr_core.sv", rtl / "gadring_corr.sv", rtl / "gadring_edge_count.sv",
-               rtl / "gadring_ctrl.sv", gb.ROOT / "model" / "gadring_rings.sv", gb.ROOT / "tb" / "gadring_model_tb.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(rtl), "-I", str(folder), "-s", "gadring_model_tb",
-                            "-o", "model.vvp", *map(str, sources)], cwd=folder, capture_output=True, text=True)
+    sources = gb.rtl_sources() + [str(gb.ROOT / "model" / "gadring_rings.sv"), str(gb.ROOT / "tb" / "gadring_model_tb.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(gb.ROOT / "rtl"), "-I", str(folder), "-s", "gadring_model_tb",
+                            "-o", "model.vvp", *sources], cwd=folder, capture_output=True, text=True)
     if build.returncode != 0:
         raise gb.BenchError(f"iverilog failed: {build.stderr[-600:]}")
     run = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, capture_output=True, text=True)
@@ -90,11 +84,9 @@ def body():
     if abs(env["temp"] - gb.T_TRIM) > 1e-9 or abs(env["vdd"] - gb.V_OFFSET) > 1e-9:
         raise gb.BenchError(f"the model bench runs at 27 C, 1.2 V (asked: {env['temp']} C, {env['vdd']} V)")
     p = gb.params()
-    mid = gb.measure(env, gb.T_TRIM, gb.V_OFFSET, p, "grid")
+    low, high, mid = gb.trim_points(env, p)
     grid = [mid] + [gb.measure(env, t, v, p, "grid", mid)
                     for t in GRID_T for v in GRID_V if (t, v) != (gb.T_TRIM, gb.V_OFFSET)]
-    low = gb.measure(env, gb.T_TRIM, gb.V_TRIM[0], p, "trim", mid)
-    high = gb.measure(env, gb.T_TRIM, gb.V_TRIM[1], p, "trim", mid)
     compare = [gb.measure(env, t, gb.V_OFFSET, p, "compare", mid) for t in COMPARE_T]
     gb.check_window(grid + [low, high] + compare)
 
@@ -113,9 +105,9 @@ def body():
     transistor, model = values[:len(COMPARE_T)], values[len(COMPARE_T):]
     diffs = [m - t for m, t in zip(model, transistor)]
     for t, tr, mo, d in zip(COMPARE_T, transistor, model, diffs):
-        print(f"reading_{tag(t)}_c = {tr:.4f}")
-        print(f"model_reading_{tag(t)}_c = {mo:.4f}")
-        print(f"diff_{tag(t)}_c = {d:.4f}")
+        print(f"reading_{gb.temp_tag(t)}_c = {tr:.4f}")
+        print(f"model_reading_{gb.temp_tag(t)}_c = {mo:.4f}")
+        print(f"diff_{gb.temp_tag(t)}_c = {d:.4f}")
     for ring, coef, res in (("t", t_coef, t_res), ("z", z_coef, z_res)):
         for name, value in zip(TERMS, coef):
             print(f"{ring}_{name.lower()} = {value:.6e}")

@@ -13,10 +13,6 @@ import gadring_bench as gb
 TEMPS = (-20.0, 27.0, 105.0)
 
 
-def tag(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-
-
 def body():
     env = gb.environment()
     if abs(env["temp"] - gb.T_TRIM) > 1e-9 or abs(env["vdd"] - gb.V_OFFSET) > 1e-9:
@@ -31,10 +27,10 @@ def body():
     values = gb.readings(vectors, env["dir"])
     errors = {t: value - t for t, value in zip(TEMPS, values)}
     for t in TEMPS:
-        print(f"f_t_mhz_{tag(t)} = {rows[t]['f_t_mhz']:.4f}")
-        print(f"f_z_mhz_{tag(t)} = {rows[t]['f_z_mhz']:.5f}")
-        print(f"reading_{tag(t)}_c = {values[TEMPS.index(t)]:.4f}")
-        print(f"error_{tag(t)}_c = {errors[t]:.4f}")
+        print(f"f_t_mhz_{gb.temp_tag(t)} = {rows[t]['f_t_mhz']:.4f}")
+        print(f"f_z_mhz_{gb.temp_tag(t)} = {rows[t]['f_z_mhz']:.5f}")
+        print(f"reading_{gb.temp_tag(t)}_c = {values[TEMPS.index(t)]:.4f}")
+        print(f"error_{gb.temp_tag(t)}_c = {errors[t]:.4f}")
     print(f"f_t_mhz = {mid['f_t_mhz']:.4f}")
     print(f"code_n = {mid['n']}")
     print(f"code_s = {mid['s']}")
