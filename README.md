@@ -29,14 +29,14 @@ linear correction removes what supply dependence is left.
 ## Results
 
 Full run: `bash .ci/run` (`make test`: the drawn cells' configurations, then `signoff run
-signoff/gadring.toml`) in a clean clone of commit 02cebf6, 2026-12-24, with an empty HOME: 39 min
-28 s and 281 core-minutes (user plus system time) on 8 cores, exit 0, last line SIGNOFF OPEN (the
+signoff/gadring.toml`) in a clean clone of commit c3455a2, 2026-12-24, with an empty HOME: 39 min
+27 s and 281 core-minutes (user plus system time) on 8 cores, exit 0, last line SIGNOFF OPEN (the
 one failure, error_corners, is on the pending list; the three planted faults of
 signoff/gadring.toml caught; the four drawn cells' own configurations SIGNOFF PASS). It simulated
 the drawn gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic
 capacitance) and gadring_buf from its schematic; signoff names such figures "on the schematic"
-because one cell (the buffer) is not drawn. The run of 442ec56 (before the ring model) gave the
-same figures in 39 min 41 s and 269 core-minutes. Earlier full runs of the day: commit 05bc17a, 80
+because one cell (the buffer) is not drawn. The runs of 02cebf6 (39 min 28 s, 281 core-minutes)
+and 442ec56 (before the ring model: 39 min 41 s, 269 core-minutes) gave the same figures. Earlier full runs of the day: commit 05bc17a, 80
 min and 527 core-minutes, SIGNOFF OPEN; commit a86a691 stopped at the core's own configuration
 (its bench took f_Z at slow before the bias had settled); the submitted commit e02016c failed in
 the project's CI when a slow supply run passed signoff's 30 minute time-out (doc/failures.md: bench
@@ -109,8 +109,8 @@ core): a bench point of the whole gadring_analog lasts 1.2 to
 1.6 us of simulated time and takes 37 to 60 s of one core; a trim run (five points) took 3.8 to 4.3
 min, a supply run (nine or ten points) 6 to 9 min, and a run with a co-simulated conversion 14 to
 16 min (the conversion alone, 22.8 us at 50 ps steps, 16 min 9 s of one core at typ in
-`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`). The full run's 39 min 28 s
-and 281 core-minutes (02cebf6) miss the budgets of 30 min and 200 core-minutes (a 2-core machine
+`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`). The full run's 39 min 27 s
+and 281 core-minutes (c3455a2) miss the budgets of 30 min and 200 core-minutes (a 2-core machine
 would need about 140 min against CI's 120), and `make typ`, one co-simulated conversion, takes about 16 min
 against 10: both stand in signoff/pending under cost. The run before the change (05bc17a) took 80
 min and 527 core-minutes. The crossings (doc/crossings.md) took 14 min 43 s; `python3
