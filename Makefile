@@ -11,6 +11,10 @@
 #   make rules / rule-tests                   the own rule script on the drawn cells / its known-answer tests
 #   make layout-png                           doc/core_layout.png from the drawn core
 #   make model                                the ring model against the transistors at typical
+#   make flow                                 gadring_ctrl through the stock OpenROAD flow, judged at slow and fast
+#   make curves                               the datasheet's curves at typ, slow and fast (doc/data/curves.csv)
+#   make run-data RUN=DIR                     a full run's figures into doc/data/, for the datasheet
+#   make datasheet                            doc/datasheet.md and its plots from doc/data/
 CONFIG  := signoff/gadring.toml
 T       ?= 27
 VDD     ?= 1.2
@@ -18,7 +22,7 @@ comma   := ,
 empty   :=
 space   := $(empty) $(empty)
 
-.PHONY: typ sweep ripple test bench-tests logic-bench synth core drc lvs pex rules rule-tests layout-png model datasheet
+.PHONY: typ sweep ripple test bench-tests logic-bench synth core drc lvs pex rules rule-tests layout-png model flow curves run-data datasheet datasheet-check
 
 typ: core
 	signoff sim $(CONFIG) conversion --corner typ --samples 0
@@ -32,12 +36,12 @@ ripple: core
 
 # The measurement code's and the rule script's tests, the drawn cells built, each drawn cell's own
 # configuration, then the whole specification last: its last line is the verdict.
-test: bench-tests rule-tests core
+test: bench-tests rule-tests datasheet-check core
 	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
 	signoff run $(CONFIG)
 
 bench-tests:
-	python3 tests/bench_code.py
+	tclsh tests/bench_code.tcl
 
 logic-bench:
 	bash tb/run_logic.sh
@@ -83,11 +87,38 @@ layout-png:
 	mkdir -p doc
 	tclsh layout/plot.tcl doc/core_layout.png 1000 build/core/gadring_core.mag
 
-# The real-number ring model against the transistors at typical (benches/model.py): fits the
+# The real-number ring model against the transistors at typical (benches/model.tcl): fits the
 # model on a grid of bench points, runs it with gadring_ctrl in Icarus, prints max_diff_c.
 model: core
 	signoff sim $(CONFIG) model --corner typ --samples 0
 
-# Parts of the specification not built yet: each stands in signoff/pending under its key.
+# gadring_ctrl through the kit's stock OpenROAD flow (flow/config.mk) into build/flow, judged at
+# the slow and fast corners (flow/report.tcl); prints failures, slacks and violation counts.
+flow:
+	tclsh flow/run.tcl
+
+# The datasheet's curves: benches/curves.tcl at typ, slow and fast (signoff/curves.toml), three runs
+# at once of about 10 min each, collected into doc/data/curves.csv.
+CORNERS := typ slow fast
+curves: core
+	@for c in $(CORNERS); do printf 'name = "curves_%s"\ninclude = "signoff/curves.toml"\n' $$c > build/curves_$$c.toml; done
+	@pids=""; for c in $(CORNERS); do \
+	  signoff sim build/curves_$$c.toml curves --corner $$c --samples 0 > build/curves_$$c.out 2>&1 & pids="$$pids $$!"; \
+	done; for p in $$pids; do wait $$p || { tail -5 build/curves_*.out; exit 1; }; done
+	tclsh datasheet/collect.tcl curves
+
+# The full run's figures (a clean clone where `bash .ci/run` finished: make run-data RUN=/tmp/ci)
+# into doc/data/, for the datasheet.
+run-data:
+	tclsh datasheet/collect.tcl run $(RUN)
+
+# doc/datasheet.md and its plots from doc/data/ (gnuplot: Debian package gnuplot-nox).
 datasheet:
-	@echo "make $@: not built yet; see the row '$@' in signoff/pending" >&2; exit 1
+	tclsh datasheet/make.tcl
+
+# The datasheet made again into build/datasheet_check: doc/datasheet.md must be what the generator
+# makes from the committed figures.
+datasheet-check:
+	rm -rf build/datasheet_check
+	DATASHEET_OUT=build/datasheet_check tclsh datasheet/make.tcl
+	diff -u doc/datasheet.md build/datasheet_check/datasheet.md

@@ -12,7 +12,7 @@ the plan, with the test or run that answers it and its state:
 
 Figures name the run that made them. "Full run" is the full ``signoff run signoff/gadring.toml``
 of commit 05bc17a (bash .ci/run in a clean clone, 2026-12-24, SIGNOFF OPEN) named in the README's
-results; "fit run" is ``benches/fit.py`` (the header of
+results; "fit run" is ``benches/fit.tcl`` (the header of
 rtl/gadring_params.svh names its date); single-bench runs are ``signoff sim signoff/gadring.toml
 BENCH --corner C``; "crossings" is ``benches/crossings.py`` (doc/crossings.md); zring block decks
 are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
@@ -31,7 +31,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - Test or run that answers it
      - State
    * - DR1 the window overruns the frame at slow
-     - W_Z set by benches/fit.py from the slowest ZTC ring (ss, 1.05 V, -20 and 105 C) less 3
+     - W_Z set by benches/fit.tcl from the slowest ZTC ring (ss, 1.05 V, -20 and 105 C) less 3
        sigma; every frequency bench prints window_us and fails a point past 14 us; conversion_time
        at slow; the ripple bench at slow; logic bench cases window_14us_valid and
        window_15p5us_timeout
@@ -39,22 +39,22 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        (full run); window 13.63 us at ss, 1.05 V, -20 C (crossings, schematic
        ZTC ring)
    * - DR2 a single supply slope leaves a bow
-     - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.py; the supply bench prints bow_c
+     - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.tcl; the supply bench prints bow_c
        and span_c at every corner (supply_change, supply_span rows)
      - met on supply_change: 0.37 / 1.34 / 0.95 C at typ / slow / fast (full run); bow up to
        1.15 C at slow; supply_span_27 (stretch) unmet at slow and fast (pending)
    * - DR3 the supply code overflows at fast
      - N and S 12-bit saturating with ovf and sovf (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv);
        logic bench cases zring_fast_sovf, supply_code_128MHz and tring_fast_ovf; the benches'
-       counts saturate as the RTL does (tests/bench_code.py, counts.txt)
-     - met (logic bench, 32 cases; tests/bench_code.py)
+       counts saturate as the RTL does (tests/bench_code.tcl, counts.txt)
+     - met (logic bench, 32 cases; tests/bench_code.tcl)
    * - DR4 the gain normalised by a level that holds the supply term
      - x = (C27 - D)/N divides by the live count (rtl/gadring_corr_core.sv); error_corners at slow
        and fast
      - open: error_corners +10.05 / -11.03 C at slow / fast (full run, pending; the ZTC ring's
        process-dependent temperature coefficient, doc/attempts/error_corners.md)
    * - DR5 a straight line through a frequency code
-     - the period mapped with the fixed quadratic H x^2 (benches/fit.py prints the map's
+     - the period mapped with the fixed quadratic H x^2 (benches/fit.tcl prints the map's
        residual); the trim bench reads -20, 27 and 105 C in every run
      - met at typ: map residual 0.24 C (fit run); error_typ -2.84 to +2.85 C over 30
        samples (full run)
@@ -103,7 +103,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R1 bench points count the ZTC ring before it settles
      - every bench point proves itself: two successive windows of 20 zring cycles (and 40 tring
        cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
-       (benches/gadring_bench.py, measure; tests/bench_code.py, unsettled_point.log); every bench
+       (benches/bench.tcl, gb::measure; tests/bench_code.tcl, unsettled_point.log); every bench
        prints settle_ppm; count_agreement at every corner
      - met: count_agreement 0 / 1 / 1 LSB at typ / fast / slow (full run); every bench prints settle_ppm
    * - R2 the zring's period is not 2 C VDD / I
@@ -140,11 +140,11 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - met: s_step_c 0.273 / 0.266 / 0.266 C at typ / slow / fast (full run; own row
        supply_code_step)
    * - R8 the own measurement code has no tests
-     - tests/bench_code.py with inputs in tests/cases/bench/ (counts from known periods, trims from
+     - tests/bench_code.tcl with inputs in tests/cases/bench/ (counts from known periods, trims from
        known counts with a factor of 2 and swapped signs caught, worsts in both orders, missing,
        garbled, cut-short, unsettled and wrong-temperature logs); ``make test`` runs it before
        ``signoff run``
-     - met (30 passed, 0 failed)
+     - met (33 passed, 0 failed)
    * - R9 the review table is not where the specification puts it
      - this file, doc/design_review.rst (docs/ is now doc/)
      - met

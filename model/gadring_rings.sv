@@ -5,7 +5,7 @@
 // temperature (the rings' supply laws change with temperature, by 10 to 30 % over the range):
 //     ln f = A(dT) + B(dT) dV + C(dT) dV^2                                 (f in MHz)
 //     A = a0 + a1 dT + a2 dT^2,  B = b0 + b1 dT + b2 dT^2,  C = c0 + c1 dT + c2 dT^2
-// The parameters come from transistor runs at one corner (benches/model.py fits them on a grid of
+// The parameters come from transistor runs at one corner (benches/model.tcl fits them on a grid of
 // three temperatures and three supplies). A ring runs while its enable is high, toggling its clock
 // every half period from the enable's rise, and holds its clock low while parked.
 `timescale 1ns/1fs

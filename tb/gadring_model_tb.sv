@@ -1,5 +1,5 @@
 // Model bench harness: gadring_ctrl against the real-number ring model, one conversion from idle
-// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope"). benches/model.py writes
+// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope"). benches/model.tcl writes
 // that file and gadring_model_fit.svh (the ring model with its fitted parameters) in its run
 // folder, compiles this with both and reads the "model_result" lines.
 `timescale 1ns/1fs

@@ -1,0 +1,35 @@
+# Bench conversion: one full conversion from idle, gadring_ctrl in Icarus (ngspice d_cosim) against
+# the transistor gadring_analog, at the run's corner, temperature and supply (benches/conversion.sp).
+# The co-simulated conversion runs with the trim pins at their nominal values, side by side with the
+# bench points (the three production trim points at 27 C, and one settled point at the conversion's
+# own temperature and supply). The trims derived from those points are then applied to the counted
+# codes by the RTL correction itself; the correction is combinational in the codes and the pins, and
+# the bench checks that it gives the co-simulation's own reading for the nominal pins. Prints time_us
+# (start's rise to valid's rise), code_n, code_s, reading_c (trimmed), reading_nominal_c, the counts
+# from frequencies at the same point (n_freq, s_freq) and count_diff_lsb, the larger disagreement of
+# counting and frequencies.
+source [file join [file dirname [info script]] bench.tcl]
+
+gb::main {
+    set run [gb::environment]
+    set p [gb::params]
+    lassign [gb::conversion_beside_points $run $p 0 clean freq] nominal trims freq result
+    set n [dict get $result code_n]
+    set s [dict get $result code_s]
+    lassign [gb::readings [list [list $n $s [dict get $trims trim_offset] [dict get $trims trim_slope]] \
+                                [list $n $s [dict get $nominal trim_offset] [dict get $nominal trim_slope]]] \
+                 [dict get $run dir]] trimmed again
+    if {$again != [dict get $result reading_c]} {
+        gb::fail "the correction harness reads $again C where the co-simulation read [dict get $result reading_c] C"
+    }
+    puts [format "time_us = %.4f" [dict get $result time_us]]
+    puts "code_n = $n"
+    puts "code_s = $s"
+    puts [format "reading_c = %.4f" $trimmed]
+    puts [format "reading_nominal_c = %.4f" [dict get $result reading_c]]
+    puts "trim_offset = [dict get $trims trim_offset]"
+    puts "trim_slope = [dict get $trims trim_slope]"
+    puts "n_freq = [dict get $freq n]"
+    puts "s_freq = [dict get $freq s]"
+    puts "count_diff_lsb = [gb::count_diff $result $freq]"
+}

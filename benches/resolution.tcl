@@ -1,0 +1,31 @@
+# Bench resolution: degrees per count LSB at the row's temperature (105 C at the slow corner).
+# The slope of the unfloored count N from 5 C below to 5 C above (DR6: floored counts 1 C apart
+# measure the floor's phase, not the slope) gives count_c_per_lsb = 1 / |dN/dT|. The temperature
+# output's own LSB is 2^-7 C; c_per_lsb is the coarser of the two (the user sees whichever step is
+# larger). Also prints reading_step_c: how far the RTL's reading moves for one count there, from the
+# correction itself with trims derived in this run.
+source [file join [file dirname [info script]] bench.tcl]
+
+gb::main {
+    set run [gb::environment]
+    set p [gb::params]
+    set t_mid [dict get $run temp]
+    lassign [gb::trim_points $run $p] low high mid
+    set cold [gb::measure $run [expr {$t_mid - 5.0}] [dict get $run vdd] $p res $mid]
+    set hot [gb::measure $run [expr {$t_mid + 5.0}] [dict get $run vdd] $p res $mid]
+    gb::check_window [list $cold $hot $low $high $mid]
+    set slope [expr {([dict get $hot n_real] - [dict get $cold n_real]) / 10.0}]
+    if {$slope == 0} { gb::fail "the count did not move with temperature" }
+    set count_step [expr {1.0 / abs($slope)}]
+    set trims [gb::derive_trims $low $high $mid $p]
+    set n_mid [expr {int(([dict get $hot n_real] + [dict get $cold n_real]) / 2)}]
+    set s_mid [expr {int(([dict get $hot s_real] + [dict get $cold s_real]) / 2)}]
+    set off [dict get $trims trim_offset]
+    set sl [dict get $trims trim_slope]
+    lassign [gb::readings [list [list $n_mid $s_mid $off $sl] [list [expr {$n_mid - 1}] $s_mid $off $sl]] [dict get $run dir]] r0 r1
+    puts [format "count_slope_lsb_per_c = %.4f" $slope]
+    puts [format "count_c_per_lsb = %.4f" $count_step]
+    puts [format "temp_lsb_c = %.6f" $gb::TEMP_LSB_C]
+    puts [format "reading_step_c = %.4f" [expr {abs($r1 - $r0)}]]
+    puts [format "c_per_lsb = %.4f" [expr {max($count_step, $gb::TEMP_LSB_C)}]]
+}

@@ -1,0 +1,30 @@
+# Bench ripple: the reading under supply ripple against a clean supply, at the run's corner,
+# temperature and supply. The rippled reading comes from one full conversion (benches/conversion.sp:
+# gadring_ctrl in Icarus against the transistors, ngspice d_cosim) with 60 mV peak-to-peak square
+# ripple at 17 MHz, 200 ps edges, through a 1 ohm source. The clean reading comes from a settled
+# bench point at the same temperature and supply: the conversion bench shows at every corner that a
+# clean conversion counts what the bench points give, within 1 LSB (count_agreement). The
+# conversion runs with the trim pins at their nominal values, side by side with the points; the
+# trims derived from the points (at 27 C, the production way) are then applied to both readings by
+# the RTL correction itself. Prints shift_c = |rippled - clean|, reading_clean_c, reading_ripple_c
+# and the codes of both.
+source [file join [file dirname [info script]] bench.tcl]
+
+gb::main {
+    set run [gb::environment]
+    set p [gb::params]
+    lassign [gb::conversion_beside_points $run $p 1 ripple clean] - trims clean rippled
+    set off [dict get $trims trim_offset]
+    set sl [dict get $trims trim_slope]
+    lassign [gb::readings [list [list [dict get $clean n] [dict get $clean s] $off $sl] \
+                                [list [dict get $rippled code_n] [dict get $rippled code_s] $off $sl]] \
+                 [dict get $run dir]] r_clean r_ripple
+    puts [format "reading_clean_c = %.4f" $r_clean]
+    puts [format "reading_ripple_c = %.4f" $r_ripple]
+    puts "code_n_clean = [dict get $clean n]"
+    puts "code_n_ripple = [dict get $rippled code_n]"
+    puts "code_s_clean = [dict get $clean s]"
+    puts "code_s_ripple = [dict get $rippled code_s]"
+    puts [format "time_ripple_us = %.4f" [dict get $rippled time_us]]
+    puts [format "shift_c = %.4f" [expr {abs($r_ripple - $r_clean)}]]
+}

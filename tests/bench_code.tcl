@@ -1,0 +1,160 @@
+# Known-answer tests of the benches' own measurement code (benches/bench.tcl).
+#     tclsh tests/bench_code.tcl
+# Counts from known periods, trims from known counts, the worst picked from unequal values in both
+# orders, and logs that are missing, garbled, cut short, at the wrong temperature or unsettled, which
+# must fail. The trim and count answers must also be sharp enough that a factor of 2 or a swapped
+# sign in the code under test fails them: each such variant is run against the same answers and must
+# be caught. Inputs are in tests/cases/bench/. Prints a line a test and "N passed, M failed"; exits
+# non-zero on any failure.
+set ROOT [file dirname [file dirname [file normalize [info script]]]]
+set CASES [file join $ROOT tests cases bench]
+source [file join $ROOT benches bench.tcl]
+
+set passed 0
+set failed 0
+proc check {name ok {detail ""}} {
+    if {$ok} { incr ::passed } else { incr ::failed }
+    puts "[expr {$ok ? {pass} : {FAIL}}]: $name[expr {$ok || $detail eq {} ? {} : " ($detail)"}]"
+}
+
+# The whitespace-separated number rows of a case file (comments start with #).
+proc rows {name} {
+    set out {}
+    foreach line [split [gb::slurp [file join $::CASES $name]] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend out $line
+    }
+    if {$out eq ""} { puts stderr "bench_code: $name holds no cases"; exit 1 }
+    return $out
+}
+
+# True when script, run with the variables of a case, raises a bench error.
+proc raises {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [expr {[lindex [dict get $options -errorcode] 0] eq "GB"}]
+    }
+    return 0
+}
+
+# ---- counts from known periods
+# {ok detail}: counts_fn gives every answer of counts.txt
+proc counts_ok {counts_fn} {
+    foreach row [rows counts.txt] {
+        lassign $row t_z t_t w_z n s window
+        set got [{*}$counts_fn [expr {$t_z * 1e-9}] [expr {$t_t * 1e-9}] [dict create W_Z [expr {int($w_z)}]]]
+        if {[dict get $got n] != int($n) || [dict get $got s] != int($s) || abs([dict get $got window_us] - $window) > 1e-9} {
+            return [list 0 [format "t_z %s ns, t_t %s ns: got N %s S %s window %.4f" $t_z $t_t [dict get $got n] [dict get $got s] [dict get $got window_us]]]
+        }
+    }
+    return {1 {}}
+}
+check "counts from known periods (counts.txt)" {*}[counts_ok gb::counts]
+check "S counts both z_clk edges, as the RTL does" [expr {$gb::S_EDGES == 2}] "S_EDGES = $gb::S_EDGES"
+
+proc counts_half_n {t_z t_t p} {
+    set got [gb::counts $t_z $t_t $p]
+    dict set got n [expr {min(int([dict get $got n_real] / 2), $gb::COUNT_MAX)}]
+    return $got
+}
+proc counts_double_s {t_z t_t p} {
+    set got [gb::counts $t_z $t_t $p]
+    dict set got s [expr {min(int(2 * [dict get $got s_real]), $gb::COUNT_MAX)}]
+    return $got
+}
+proc counts_no_saturation {t_z t_t p} {
+    set got [gb::counts $t_z $t_t $p]
+    dict set got n [expr {int([dict get $got n_real])}]
+    dict set got s [expr {int([dict get $got s_real])}]
+    return $got
+}
+foreach {label variant} {"N halved" counts_half_n "S doubled" counts_double_s "no saturation" counts_no_saturation} {
+    check "counts.txt catches a count with $label" [expr {![lindex [counts_ok $variant] 0]}]
+}
+
+# ---- trims from known counts
+proc trims_ok {derive} {
+    foreach row [rows trims.txt] {
+        lassign $row n_lo s_lo n_hi s_hi n_mid s_mid s_nom q_q slope offset
+        set p [dict create S_NOM [expr {int($s_nom)}] Q_Q [expr {int($q_q)}]]
+        set got [{*}$derive [dict create n [expr {int($n_lo)}] s [expr {int($s_lo)}]] \
+                     [dict create n [expr {int($n_hi)}] s [expr {int($s_hi)}]] \
+                     [dict create n [expr {int($n_mid)}] s [expr {int($s_mid)}]] $p]
+        if {[dict get $got trim_slope] != int($slope) || [dict get $got trim_offset] != int($offset)} {
+            return [list 0 "got slope [dict get $got trim_slope] offset [dict get $got trim_offset], want [expr {int($slope)}] [expr {int($offset)}]"]
+        }
+    }
+    return {1 {}}
+}
+check "trims from known counts (trims.txt)" {*}[trims_ok gb::derive_trims]
+
+# derive_trims with its slope scaled (2: a factor of 2; -1: a swapped sign)
+proc with_k {scale low high mid p} {
+    set k [expr {[dict get [gb::derive_trims $low $high $mid $p] k] * $scale}]
+    set slope [gb::clamp_signed [gb::round_even [expr {$k * 2 ** $gb::SLOPE_FRAC}]] $gb::SLOPE_BITS]
+    return [dict create trim_slope $slope trim_offset [gb::clamp_signed [gb::d_code [dict get $mid n] [dict get $mid s] $slope $p] $gb::OFFSET_BITS]]
+}
+# derive_trims with the Q term's sign swapped
+proc swapped_q {low high mid p} {
+    dict set p Q_Q [expr {-[dict get $p Q_Q]}]
+    return [gb::derive_trims $low $high $mid $p]
+}
+foreach {label variant} {"slope doubled" {with_k 2} "slope sign swapped" {with_k -1} "Q term's sign swapped" swapped_q} {
+    check "trims.txt catches a trim with its $label" [expr {![lindex [trims_ok $variant] 0]}]
+}
+check "rounding of the slope: half to even (2.5 gives 2, 3.5 gives 4, -2.5 gives -2)" \
+    [expr {[gb::round_even 2.5] == 2 && [gb::round_even 3.5] == 4 && [gb::round_even -2.5] == -2 && [gb::round_even 2.51] == 3}]
+
+# ---- worsts picked from unequal values, in both orders
+check "largest magnitude: {1.5 -3.25} gives -3.25" [expr {[gb::largest_magnitude {1.5 -3.25}] == -3.25}]
+check "largest magnitude: {-3.25 1.5} gives -3.25" [expr {[gb::largest_magnitude {-3.25 1.5}] == -3.25}]
+check "largest magnitude: {-0.5 2.0 -1.0} gives 2.0" [expr {[gb::largest_magnitude {-0.5 2.0 -1.0}] == 2.0}]
+check "largest magnitude of nothing fails" [raises { gb::largest_magnitude {} }]
+check "spread: {27.4 26.1 28.0} gives 1.9" [expr {abs([gb::spread {27.4 26.1 28.0}] - 1.9) < 1e-12}]
+check "spread: {28.0 26.1 27.4} gives 1.9" [expr {abs([gb::spread {28.0 26.1 27.4}] - 1.9) < 1e-12}]
+check "count_diff: N off by 3, S by 1 gives 3" \
+    [expr {[gb::count_diff {code_n 2715 code_s 1983} {n 2712 s 1984}] == 3}]
+check "count_diff: N off by 1, S by 3 gives 3" \
+    [expr {[gb::count_diff {code_n 2711 code_s 1987} {n 2712 s 1984}] == 3}]
+
+# ---- logs
+set good [gb::slurp [file join $CASES good_point.log]]
+if {[catch {
+    gb::check_log $good 0 good_point.log 27.0
+    set periods [gb::settled_periods [gb::parse_measures $good $gb::POINT_MEASURES]]
+} message]} {
+    check "a good point log gives its periods" 0 $message
+} else {
+    check "a good point log gives its periods (21.5 ns, 7.7277625 ns, with 20 and 40 cycles a window)" \
+        [expr {abs([dict get $periods t_z] - 21.5e-9) < 1e-15 && abs([dict get $periods t_t] - 7.7277625e-9) < 1e-15}] $periods
+}
+proc point_fails {name {temp 27.0} {code 0}} {
+    set path [file join $::CASES $name]
+    return [raises {
+        set text [gb::slurp $path]
+        gb::check_log $text $code $name $temp
+        gb::settled_periods [gb::parse_measures $text $gb::POINT_MEASURES]
+    }]
+}
+foreach name {missing_measure.log garbled_measure.log wrong_temperature.log cut_short.log unsettled_point.log ngspice_error.log} {
+    check "$name fails" [point_fails $name]
+}
+check "a point log at the right temperature fails with a non-zero exit" [point_fails good_point.log 27.0 1]
+check "a missing log fails" [point_fails no_such.log]
+check "an empty log fails" [raises { gb::check_log "" 0 empty 27.0 }]
+set conv [gb::parse_conversion [gb::slurp [file join $CASES good_conversion.log]]]
+check "a good conversion log gives its result (19.01 us, N 2712, S 1984, 27.0 C)" \
+    [expr {abs([dict get $conv time_us] - 19.01) < 1e-9 && [dict get $conv code_n] == 2712 && [dict get $conv code_s] == 1984 \
+           && [dict get $conv reading_c] == 27.0}] $conv
+foreach name {garbled_conversion.log timeout_conversion.log} {
+    check "$name fails" [raises { gb::parse_conversion [gb::slurp [file join $CASES $name]] }]
+}
+
+# ---- a deck's parameters
+set d [gb::deck point.sp {pt_temp -20 pt_vdd 1.08 ic_start 0 t_off 12.5 stop 99.0 wait 600}]
+check "a point deck takes the run's values on its .param line" \
+    [regexp -line {^\.param pt_temp=-20 pt_vdd=1.08 ic_start=0 t_off=12.5 stop=99.0 wait=600$} $d]
+check "a deck asked for a parameter that it lacks fails" [raises { gb::deck point.sp {no_such 1} }]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -295,3 +295,11 @@ ZTC ring's own deck does, but with the drawn bias the ring starts slower while V
 1 us from idle at slow): the 23rd rise came at 1.10 us and the 43rd not within the run. The bench
 was run at one corner only before the full run. Fix: f_Z over rises 43 to 63 of a 3.3 us run
 (commit 57b52cf; 32.74 MHz at slow).
+
+**The stock flow's synthesis of gadring_ctrl ran past 10 min in ABC.** Cause: the sg13g2
+platform maps adders to Kogge-Stone carry trees (lcu_kogge_stone.v), and yosys' generic ABC pass
+(fraig, scorr, dc2, dch) on the correction's divider and multipliers built from them did not end
+within 5 min; ABC's speed script with t_clk's 4 ns as its target ran over 11 min. Skipping the
+generic pass gave 16,528 cells in 25 s. Fix (flow/config.mk): yosys' own adders
+(SYNTH_OPERATIONS_ARGS set, which drops the platform's map), ABC's area script against clk's
+1000 ns: 11,427 cells in 52 s of synthesis (`make flow`, 2026-12-24).
