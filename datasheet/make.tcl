@@ -9,6 +9,8 @@ set work [file join $root build datasheet]
 set outdir [file join $root [expr {[info exists ::env(DATASHEET_OUT)] ? $::env(DATASHEET_OUT) : "doc"}]]
 file mkdir $work $outdir
 
+package require csv
+
 proc fail {what} {
     puts stderr "datasheet: $what"
     exit 1
@@ -28,7 +30,7 @@ proc table {name sep} {
     set rows {}
     foreach line [split [string trim [slurp [file join $::data $name]]] \n] {
         if {[string index $line 0] eq "#"} { lappend head [string trim [string range $line 1 end]]; continue }
-        lappend rows [split $line $sep]
+        lappend rows [expr {$sep eq "," ? [csv::split $line] : [split $line $sep]}]
     }
     if {[llength $rows] < 2} { fail "doc/data/$name holds no rows" }
     return [list $head $rows]
@@ -87,7 +89,9 @@ if {[llength $specs] < 10 || [llength $corners] != 3} { fail "the limits hold [l
 set by [dict create]
 foreach r [lrange $values 1 end] {
     lassign $r row where value unit
-    dict lappend by $row [lindex $where 0] $value
+    set corner [lindex [split $where] 0]
+    set list [expr {[dict exists $by $row $corner] ? [dict get $by $row $corner] : {}}]
+    dict set by $row $corner [linsert $list end $value]
 }
 proc vals {row {corner *}} {
     global by
