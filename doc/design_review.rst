@@ -11,10 +11,10 @@ the plan, with the test or run that answers it and its state:
   signoff/pending.
 
 Figures name the run that made them. "Full run" is the full ``signoff run signoff/gadring.toml``
-of commit 05bc17a (bash .ci/run in a clean clone, 2026-12-24, SIGNOFF OPEN) named in the README's
+of commit 079f48d (make test in a clean clone, 2026-12-25, SIGNOFF OPEN) named in the README's
 results; "fit run" is ``benches/fit.tcl`` (the header of
 rtl/gadring_params.svh names its date); single-bench runs are ``signoff sim signoff/gadring.toml
-BENCH --corner C``; "crossings" is ``benches/crossings.py`` (doc/crossings.md); zring block decks
+BENCH --corner C``; "crossings" is ``benches/crossings.tcl`` (doc/crossings.md, 2026-12-25); zring block decks
 are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
 
 Start-up: the design has no feedback amplifier and no self-biased block. The bias is fed from the
@@ -36,13 +36,12 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        at slow; the ripple bench at slow; logic bench cases window_14us_valid and
        window_15p5us_timeout
      - met: W_Z = 430 (fit run, 2026-12-24); conversion_time 19.01 us at typ, slow and fast
-       (full run); window 13.63 us at ss, 1.05 V, -20 C (crossings, schematic
-       ZTC ring)
+       (full run); window 13.62 us at ss, 1.05 V, -20 C (crossings, extracted ZTC ring)
    * - DR2 a single supply slope leaves a bow
      - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.tcl; the supply bench prints bow_c
        and span_c at every corner (supply_change, supply_span rows)
-     - met on supply_change: 0.37 / 1.34 / 0.95 C at typ / slow / fast (full run); bow up to
-       1.15 C at slow; supply_span_27 (stretch) unmet at slow and fast (pending)
+     - met on supply_change: 0.37 / 1.50 / 0.97 C at typ / slow / fast (full run); bow at 27 C
+       0.07 / -1.24 / 0.75 C; supply_span_27 (stretch) unmet at slow (pending)
    * - DR3 the supply code overflows at fast
      - N and S 12-bit saturating with ovf and sovf (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv);
        logic bench cases zring_fast_sovf, supply_code_128MHz and tring_fast_ovf; the benches'
@@ -51,12 +50,12 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR4 the gain normalised by a level that holds the supply term
      - x = (C27 - D)/N divides by the live count (rtl/gadring_corr_core.sv); error_corners at slow
        and fast
-     - open: error_corners +10.05 / -11.03 C at slow / fast (full run, pending; the ZTC ring's
+     - open: error_corners +9.77 / -11.24 C at slow / fast (full run, pending; the ZTC ring's
        process-dependent temperature coefficient, doc/attempts/error_corners.md)
    * - DR5 a straight line through a frequency code
      - the period mapped with the fixed quadratic H x^2 (benches/fit.tcl prints the map's
        residual); the trim bench reads -20, 27 and 105 C in every run
-     - met at typ: map residual 0.24 C (fit run); error_typ -2.84 to +2.85 C over 30
+     - met at typ: map residual 0.287 C (fit run); error_typ -2.93 to +2.75 C over 30
        samples (full run)
    * - DR6 resolution at slow, 105 C, and the floor's phase
      - both tring edges counted (logic bench normal_conversion); the resolution bench takes the
@@ -90,7 +89,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - Second review, case 1: a fixed G reads supply as heat at 105 C
      - supply bench at -20 and 105 C at every corner (supply_span_hot_cold, stretch); first the
        ZTC ring's supply law made to track the tring's (R3), then any fixed term of the correction
-     - open: supply_span_hot_cold 17.9 / 18.7 / 17.9 C at 105 C and 8.6 / 11.3 / 9.5 C at
+     - open: supply_span_hot_cold 17.8 / 18.6 / 18.1 C at 105 C and 8.8 / 11.3 / 9.1 C at
        -20 C at typ / slow / fast (full run; pending, second_review_case1); R3 is not met yet
    * - Second review, case 2: single or continuous conversion undefined
      - start defined as a level, sampled in idle and at the end of cycle 17 (README, Ports); logic
@@ -105,7 +104,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        cycles) agree within 1e-4, or the point runs once more with twice the wait and then fails
        (benches/bench.tcl, gb::measure; tests/bench_code.tcl, unsettled_point.log); every bench
        prints settle_ppm; count_agreement at every corner
-     - met: count_agreement 0 / 1 / 1 LSB at typ / fast / slow (full run); every bench prints settle_ppm
+     - met: count_agreement 1 / 1 / 1 LSB at typ / slow / fast (full run); every bench prints settle_ppm
    * - R2 the zring's period is not 2 C VDD / I
      - zring block deck printing f_Z's chords from 27 to 105 C and from 27 to -20 C at typ, slow and
        fast; error_corners
@@ -130,9 +129,9 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R6 the cost of a conversion
      - the times of ``make typ``, of one bench point and of one co-simulated conversion, and of the
        full run, recorded in doc/failures.md and the README
-     - open: recorded in the README and doc/failures.md: a bench point about 50 s of one core
-       per simulated microsecond, a conversion 21.9 min of one core, make typ over 20 min, the
-       full run 80 min and 527 core-minutes (pending, cost)
+     - open: recorded in the README and doc/failures.md: a bench point 37 to 60 s of one core,
+       a conversion about 16 min of one core, make typ about 16 min, the full run 88 min and 586
+       core-minutes (pending, cost)
    * - R7 the supply code's LSB is worth 0.35 C
      - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
        supply bench prints s_step_c, the reading's step for one S count at 27 C, 1.2 V (own row

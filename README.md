@@ -28,37 +28,62 @@ linear correction removes what supply dependence is left.
 
 ## Results
 
-Full run: `bash .ci/run` (`make test`: the drawn cells' configurations, then `signoff run
-signoff/gadring.toml`) in a clean clone of commit c3455a2, 2026-12-24, with an empty HOME: 39 min
-27 s and 281 core-minutes (user plus system time) on 8 cores, exit 0, last line SIGNOFF OPEN (the
-one failure, error_corners, is on the pending list; the three planted faults of
-signoff/gadring.toml caught; the four drawn cells' own configurations SIGNOFF PASS). It simulated
-the drawn gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic
-capacitance) and gadring_buf from its schematic; signoff names such figures "on the schematic"
-because one cell (the buffer) is not drawn. The runs of 02cebf6 (39 min 28 s, 281 core-minutes)
-and 442ec56 (before the ring model: 39 min 41 s, 269 core-minutes) gave the same figures. Earlier full runs of the day: commit 05bc17a, 80
-min and 527 core-minutes, SIGNOFF OPEN; commit a86a691 stopped at the core's own configuration
-(its bench took f_Z at slow before the bias had settled); the submitted commit e02016c failed in
-the project's CI when a slow supply run passed signoff's 30 minute time-out (doc/failures.md: bench
-points that ran twice at slow and too long everywhere, fixed in cc8ad93).
+The datasheet, doc/datasheet.md (`make datasheet`), gathers the figures below with the curves,
+the error budget and the logic's flow figures.
+
+Full run of record: `make test` (the drawn cells' configurations, then `signoff run
+signoff/gadring.toml`) in a clean clone of commit 079f48d, 2026-12-25, with an empty HOME: 88 min
+31 s and 586 core-minutes (user plus system time) on 8 cores, beside `make curves` on three cores
+for its first 20 min; last line SIGNOFF OPEN (the one failure, error_corners, is on the pending
+list; the three planted faults of signoff/gadring.toml caught; the four drawn cells' own
+configurations SIGNOFF PASS). `make datasheet-check` was left out of that run (`make -o
+datasheet-check test`), since the datasheet is made from its figures. It simulated the drawn
+gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic capacitance)
+and gadring_buf from its schematic; signoff names such figures "on the schematic" because one cell
+(the buffer) is not drawn. The CI run of the commit after it is in the closing lines below. Earlier
+full runs, with the constants of the earlier fit and the Python benches: c3455a2 (39 min 27 s, 281
+core-minutes), 02cebf6 and 442ec56 gave the figures in parentheses below.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| error_typ | -4 to 4 C | -2.84 to +2.85 C | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
-| error_corners | -6 to 6 C | slow +9.88 / -4.28 C, fast -11.18 / +4.99 C | 105 C / -20 C | unmet (pending, three attempts) |
-| untrimmed_spread (stretch) | sigma | 7.63 C | typ, 30 samples, 27 C | reported |
-| supply_change | at most 3 C | 0.37 C typ, 1.48 C slow, 0.98 C fast | 27 C | met |
-| ripple_shift | at most 1.5 C | 0.875 C typ, 1.094 C slow | corner supply and temperature | met |
+| error_typ | -4 to 4 C | -2.93 to +2.75 C (-2.84 to +2.85) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
+| error_corners | -6 to 6 C | slow +9.77 C, fast -11.24 C (+9.88, -11.18); at -20 C -4.37 and +4.94 C (make curves) | 105 C / -20 C | unmet (pending, three attempts) |
+| untrimmed_spread (stretch) | sigma | 7.64 C | typ, 30 samples, 27 C | reported |
+| supply_change | at most 3 C | 0.37 C typ, 1.50 C slow, 0.97 C fast | 27 C | met |
+| ripple_shift | at most 1.5 C | 0.875 C typ, 1.102 C slow | corner supply and temperature | met |
 | conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
 | resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
 | power | at most 200 uW | 79.1 uW | typ, 27 C | met |
 | model_agreement | at most 1 C | 0.20 C (largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
-| supply_span_27 (stretch) | at most 1 C | 0.43 typ, 1.48 slow, 0.98 fast | 27 C | unmet at slow |
-| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.75 typ, 11.2 slow, 9.09 fast; 105 C: 17.9 typ, 18.7 slow, 18.2 fast | -20, 105 C | unmet |
+| supply_span_27 (stretch) | at most 1 C | 0.41 typ, 1.50 slow, 0.97 fast | 27 C | unmet at slow |
+| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.77 typ, 11.3 slow, 9.11 fast; 105 C: 17.8 typ, 18.6 slow, 18.1 fast | -20, 105 C | unmet |
 | logic_bench (own) | 0 failures | 0 of 41 cases | RTL benches (behavioural rings; ring model) | met |
 | count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 1 fast | every corner | met |
 | zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
 | supply_code_step (own) | at most 0.3 C | 0.273 typ, 0.266 slow, 0.266 fast | 27 C, 1.2 V | met |
+| flow_setup (own) | at least 0 ns | 1.045 ns (slow 1.045, fast 2.719) | stock flow, slow and fast libraries | met |
+| flow_hold (own) | at least 0 ns | 0.096 ns (slow 0.370, fast 0.096) | the same | met |
+| flow_drc, flow_antenna (own) | 0 | 0 and 0 | routed gadring_ctrl | met |
+
+The logic through the kit's stock OpenROAD flow (flow bench of the same run, `make flow`):
+gadring_ctrl in sg13g2_stdcell, 12,558 cells (fillers aside), 134,725 um2 of cells on a die of
+359,364 um2, routed with no DRC violation and no antenna violation, positive setup and hold slack at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate, judged one corner at a
+time on the routed parasitics; 21 min of the run (12 min of it detailed routing on four threads).
+The correction stays combinational (a divider and multipliers): it has one clk cycle, and a
+sequential divider does not fit the 18-cycle frame. The flow's own `make lvs` is not used (it
+fails as installed); no LVS of the routed logic is run.
+
+The Tcl benches against the Python ones they replace: each command bench ran once through `signoff
+sim signoff/gadring.toml BENCH --corner C --samples 0` with the Python benches of commit 61baa0c and
+once with the Tcl benches of commit 079f48d before its refit (trim, supply at 27, -20 and 105 C,
+conversion, ripple and model at typ; resolution at slow, 105 C), 2026-12-24 and 25: every
+command.log is byte for byte the same. benches/fit.py and benches/fit.tcl, one run each, wrote the
+same constants (W_Z 430, S_NOM 1473, Q_Q -2422, G_Q 90303, H_Q -1687, nominal trims -29313 and
+-7552): these differ from the constants committed before (an earlier fit, with other integration
+settings: doc/failures.md), so rtl/gadring_params.svh was regenerated by fit.tcl, and the full run
+above is on the new constants. `tclsh benches/fit.tcl --jobs 3` took 15 min 43 s on a loaded
+machine, `tclsh benches/crossings.tcl --jobs 2` 5 min 22 s (doc/crossings.md).
 
 The drawn cells (each `signoff run signoff/CELL.toml` in the full run of 05bc17a, SIGNOFF PASS
 each; the run of 442ec56 passed them again with the same figures to 0.1 %):
@@ -105,16 +130,16 @@ extracted, 2026-12-24, unless marked schematic):
 | zring, zbias and buffer power (zring deck, gadring.toml) | | 42.5, 8.7, 2.2 uW | | |
 
 Costs (full run of 442ec56 unless named; the run of 02cebf6 adds the model bench, 13 min of one
-core): a bench point of the whole gadring_analog lasts 1.2 to
-1.6 us of simulated time and takes 37 to 60 s of one core; a trim run (five points) took 3.8 to 4.3
-min, a supply run (nine or ten points) 6 to 9 min, and a run with a co-simulated conversion 14 to
-16 min (the conversion alone, 22.8 us at 50 ps steps, 16 min 9 s of one core at typ in
-`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`). The full run's 39 min 27 s
-and 281 core-minutes (c3455a2) miss the budgets of 30 min and 200 core-minutes (a 2-core machine
-would need about 140 min against CI's 120), and `make typ`, one co-simulated conversion, takes about 16 min
-against 10: both stand in signoff/pending under cost. The run before the change (05bc17a) took 80
-min and 527 core-minutes. The crossings (doc/crossings.md) took 14 min 43 s; `python3
-benches/fit.py --jobs 3` 12 min 17 s (both before the change, with 40 ps steps at reltol 1e-4).
+core): a bench point of the whole gadring_analog lasts 1.2 to 1.6 us of simulated time and takes
+37 to 60 s of one core; a trim run (five points) took 3.8 to 4.3 min, a supply run (nine or ten
+points) 6 to 9 min, and a run with a co-simulated conversion 14 to 16 min (the conversion alone,
+22.8 us at 50 ps steps, 16 min 9 s of one core at typ in `signoff sim signoff/gadring.toml
+conversion --corner typ --samples 0`). In the run of 079f48d the trim runs took 5 to 14 min each
+on the fuller machine (the flow bench's four threads and `make curves` beside them), and the flow
+bench 21 min. That run's 88 min 31 s and 586 core-minutes, like c3455a2's 39 min 27 s and 281
+core-minutes before the flow, miss the budgets of 30 min and 200 core-minutes (a 2-core machine
+would need over 120 min), and `make typ`, one co-simulated conversion, takes about 16 min against
+10: both stand in signoff/pending under cost. `make curves` took 19 min 50 s (43.7 core-minutes).
 
 What is not met, or not built yet, stands in signoff/pending with its best figure and reason; CI
 prints that list before it runs the tests.
