@@ -40,7 +40,7 @@ configurations SIGNOFF PASS). `make datasheet-check` was left out of that run (`
 datasheet-check test`), since the datasheet is made from its figures. It simulated the drawn
 gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic capacitance)
 and gadring_buf from its schematic; signoff names such figures "on the schematic" because one cell
-(the buffer) is not drawn. The CI run of the commit after it is in the closing lines below. Earlier
+(the buffer) is not drawn. CI run: `bash .ci/run` in a clean clone of commit 0eda9b7 (the datasheet added), 2026-12-25, empty HOME: exit 0, 98 min 52 s and 699 core-minutes on 8 cores, SIGNOFF OPEN with the same figures (error_corners the one failure; faults caught; the drawn cells' configurations SIGNOFF PASS; `make datasheet-check` passed; the flow bench 19.7 min). Earlier
 full runs, with the constants of the earlier fit and the Python benches: c3455a2 (39 min 27 s, 281
 core-minutes), 02cebf6 and 442ec56 gave the figures in parentheses below.
 
@@ -136,7 +136,7 @@ points) 6 to 9 min, and a run with a co-simulated conversion 14 to 16 min (the c
 22.8 us at 50 ps steps, 16 min 9 s of one core at typ in `signoff sim signoff/gadring.toml
 conversion --corner typ --samples 0`). In the run of 079f48d the trim runs took 5 to 14 min each
 on the fuller machine (the flow bench's four threads and `make curves` beside them), and the flow
-bench 21 min. That run's 88 min 31 s and 586 core-minutes, like c3455a2's 39 min 27 s and 281
+bench 21 min. That run's 88 min 31 s and 586 core-minutes (the CI run of 0eda9b7: 98 min 52 s, 699 core-minutes), like c3455a2's 39 min 27 s and 281
 core-minutes before the flow, miss the budgets of 30 min and 200 core-minutes (a 2-core machine
 would need over 120 min), and `make typ`, one co-simulated conversion, takes about 16 min against
 10: both stand in signoff/pending under cost. `make curves` took 19 min 50 s (43.7 core-minutes).
