@@ -16,7 +16,7 @@ puts "setup_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd 
 puts "hold_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 
 if {$corner eq "slow"} {
-    # logic cells (fillers and tie-offs aside) and their area
+    # cells (fillers aside) and their area
     set block [ord::get_db_block]
     set dbu   [$block getDbUnitsPerMicron]
     set cells 0
