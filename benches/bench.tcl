@@ -92,7 +92,7 @@ proc gb::spit {path text} {
     close $f
 }
 
-# Python's round(): half to even, as the trims were quantised
+# Rounds half to even, as the trims have always been quantised (the Python benches' round())
 proc gb::round_even {x} {
     set f [expr {floor($x)}]
     set d [expr {$x - $f}]
