@@ -55,15 +55,14 @@ DRAWN   := gadring_tring gadring_zbias gadring_zring gadring_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 core:
-	rm -rf build/core build/gds
-	mkdir -p build/core
-	cd build/core && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	mkdir -p build/gds
+	@rm -rf build/core build/gds
+	@mkdir -p build/core
+	@cd build/core && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@mkdir -p build/gds
 	@for c in $(DRAWN); do \
 	  (cd build/core && CELL=$$c $(MAGIC) ../../layout/gds.tcl > gds_$$c.log 2>&1) || { tail -20 build/core/gds_$$c.log; exit 1; }; \
 	  test -s build/gds/$$c.gds || { echo "make core: build/gds/$$c.gds not written" >&2; exit 1; }; \
 	done
-	@ls -l build/gds
 
 # each passes only on signoff's PASS line for that check (a partial run's verdict exits 0)
 drc lvs pex:

@@ -15,8 +15,9 @@
 # ring enabled at 1 ns), with the bias's longer wait.
 # Periods become the counts that gadring_ctrl's counters would give (N: both tring edges in W_Z
 # zring cycles; S: zring edges counted as the RTL counts them in the 16 us gate; floor, saturation
-# at 4095). Readings come from the RTL correction itself (rtl/gadring_corr.sv in Icarus); the trims
-# are derived here the production way, with the RTL's own fixed-point D.
+# at 4095). Readings come from the RTL correction itself (rtl/gadring_proc.sv's process gain and
+# rtl/gadring_corr_core.sv, in Icarus); the trims are derived here the production way, with the
+# RTL's own fixed-point D, and the process register takes the 1.2 V trim point's supply code.
 #
 # Signoff supplies, for each corner and sample: SIGNOFF_HEADER (models, seed, .temp, .param vdd),
 # SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (this run's folder), SIGNOFF_VDD and SIGNOFF_TEMP.
@@ -109,7 +110,7 @@ proc gb::params {} {
     }
     set p [dict create]
     set missing {}
-    foreach name {W_Z S_NOM Q_Q G_Q H_Q N_FLOOR S_FLOOR TRIM_OFFSET_NOM TRIM_SLOPE_NOM} {
+    foreach name {W_Z S_NOM Q_Q G_Q H_Q N_FLOOR S_FLOOR N_NOM A_T_Q A_TT_Q A_Z_Q TRIM_OFFSET_NOM TRIM_SLOPE_NOM TRIM_CODE_S_NOM} {
         if {[dict exists $found $name]} { dict set p $name [dict get $found $name] } else { lappend missing $name }
     }
     if {$missing ne ""} { gb::fail "$PARAMS lacks [join $missing {, }]" }
@@ -418,7 +419,8 @@ proc gb::clamp_signed {value bits} {
 }
 
 # Production trims at 27 C: the slope so that D(1.14 V) = D(1.26 V), the Q term included; then the
-# offset C27 = D at 1.2 V with that quantised slope. low, high, mid: points (dicts with n, s).
+# offset C27 = D at 1.2 V with that quantised slope, and the process register S27, the supply code
+# at 1.2 V. low, high, mid: points (dicts with n, s).
 proc gb::derive_trims {low high mid p} {
     variable SLOPE_FRAC
     variable SLOPE_BITS
@@ -431,12 +433,64 @@ proc gb::derive_trims {low high mid p} {
     set k [expr {-(([dict get $high n] - [dict get $low n]) + ($q_high - $q_low)) / double($hs - $ls)}]
     set slope [gb::clamp_signed [gb::round_even [expr {$k * 2 ** $SLOPE_FRAC}]] $SLOPE_BITS]
     set offset [gb::clamp_signed [gb::d_code [dict get $mid n] [dict get $mid s] $slope $p] $OFFSET_BITS]
-    return [dict create trim_offset $offset trim_slope $slope k $k]
+    return [dict create trim_offset $offset trim_slope $slope trim_code_s [dict get $mid s] k $k]
 }
 
-# Runs the RTL correction (gadring_corr in Icarus, tb/corr_file_tb.sv) on vectors {n s offset
-# slope}; returns the readings in C.
-proc gb::readings {vectors folder {tag corr}} {
+# The three pins at their nominal, typical-corner values.
+proc gb::nominal_trims {p} {
+    return [dict create trim_offset [dict get $p TRIM_OFFSET_NOM] trim_slope [dict get $p TRIM_SLOPE_NOM] \
+                trim_code_s [dict get $p TRIM_CODE_S_NOM]]
+}
+
+# One input of the RTL correction: counts n and s (a point's, or a conversion's code_n and code_s
+# as n and s) and the three pins.
+proc gb::vector {n s trims} {
+    return [list $n $s [dict get $trims trim_offset] [dict get $trims trim_slope] [dict get $trims trim_code_s]]
+}
+
+# The process codes of the pins, as rtl/gadring_proc.sv defines them but unquantised: p_t =
+# N27 S27 / (N_NOM S_NOM) - 1 with N27 from D's inverse at the trim, p_z = S27 / S_NOM - 1.
+proc gb::process_codes {trims p} {
+    set s27 [dict get $trims trim_code_s]
+    set k [expr {[dict get $trims trim_slope] / 2.0 ** 12}]
+    set q [expr {[dict get $p Q_Q] / 2.0 ** 20}]
+    set n27 [expr {[dict get $trims trim_offset] / 64.0 - $k * $s27 - $q * ($s27 - [dict get $p S_NOM]) ** 2}]
+    return [dict create n27 $n27 \
+                p_t [expr {$n27 * $s27 / (double([dict get $p N_NOM]) * [dict get $p S_NOM]) - 1.0}] \
+                p_z [expr {double($s27) / [dict get $p S_NOM] - 1.0}]]
+}
+
+# The gain of x that reads temps best with the map T = 27 + G x + H x^2 (G, H in C): least
+# squares over the points, x at each (a few Newton steps from 1).
+proc gb::gain_needed {xs temps g h} {
+    set gain 1.0
+    for {set i 0} {$i < 8} {incr i} {
+        set num 0.0
+        set den 0.0
+        foreach x $xs t $temps {
+            set e [expr {$g * $gain * $x + $h * ($gain * $x) ** 2 - ($t - 27.0)}]
+            set d [expr {$g * $x + 2.0 * $h * $gain * $x * $x}]
+            set num [expr {$num + $e * $d}]
+            set den [expr {$den + $d * $d}]
+        }
+        if {$den == 0} { gb::fail "no point away from 27 C to take a gain from" }
+        set gain [expr {$gain - $num / $den}]
+    }
+    return $gain
+}
+
+# x = (C27 - D) / N on unfloored counts with the continuous D and the quantised trims.
+proc gb::x_real {n s trims p} {
+    set k [expr {[dict get $trims trim_slope] / 2.0 ** 12}]
+    set c27 [expr {[dict get $trims trim_offset] / 64.0}]
+    set d [expr {$n + $k * $s + [dict get $p Q_Q] / 2.0 ** 20 * ($s - [dict get $p S_NOM]) ** 2}]
+    return [expr {($c27 - $d) / $n}]
+}
+
+# Runs the RTL correction (gadring_proc and gadring_corr_core in Icarus, tb/corr_file_tb.sv) on
+# vectors {n s offset slope code_s} (gb::vector); returns a list of {reading_c gain}: the reading
+# in C and the process gain.
+proc gb::correct {vectors folder {tag corr}} {
     variable ROOT
     variable TEMP_LSB_C
     set in [file join $folder ${tag}_in.txt]
@@ -445,21 +499,27 @@ proc gb::readings {vectors folder {tag corr}} {
     gb::spit $in [join [lmap v $vectors { join $v " " }] \n]\n
     file delete $out
     if {[catch {exec iverilog -g2012 -I [file join $ROOT rtl] -o $vvp [file join $ROOT rtl gadring_corr_core.sv] \
-                    [file join $ROOT rtl gadring_corr.sv] [file join $ROOT tb corr_file_tb.sv] 2>@1} message]} {
+                    [file join $ROOT rtl gadring_proc.sv] [file join $ROOT tb corr_file_tb.sv] 2>@1} message]} {
         gb::fail "the RTL correction did not compile: $message"
     }
     if {[catch {exec vvp -n $vvp +in=$in +out=$out 2>@1} log] || ![regexp -line {^corr_file_tb: [0-9]+ lines} $log]} {
         gb::fail "the RTL correction did not run: [string range $log end-400 end]"
     }
-    set codes {}
+    set results {}
     foreach line [split [slurp $out] \n] {
         if {[string trim $line] eq ""} continue
-        lappend codes [lindex $line 0]
+        if {![regexp {^(-?\d+) (\d+)$} [string trim $line] - temp gain]} { gb::fail "the RTL correction wrote '$line'" }
+        lappend results [list [expr {$temp * $TEMP_LSB_C}] [expr {$gain / 2.0 ** 14}]]
     }
-    if {[llength $codes] != [llength $vectors]} {
-        gb::fail "the RTL correction gave [llength $codes] readings for [llength $vectors] vectors"
+    if {[llength $results] != [llength $vectors]} {
+        gb::fail "the RTL correction gave [llength $results] readings for [llength $vectors] vectors"
     }
-    return [lmap c $codes { expr {$c * $TEMP_LSB_C} }]
+    return $results
+}
+
+# The readings alone (gb::correct), in C.
+proc gb::readings {vectors folder {tag corr}} {
+    return [lmap r [gb::correct $vectors $folder $tag] { lindex $r 0 }]
 }
 
 # The three production trim conversions at 27 C, as bench points: {low high mid}.
@@ -481,6 +541,7 @@ proc gb::compile_cosim {folder trims} {
     if {[catch {exec iverilog -g2012 -I [file join $ROOT rtl] -s gadring_cosim_top \
                     -P gadring_cosim_top.TRIM_OFFSET=[dict get $trims trim_offset] \
                     -P gadring_cosim_top.TRIM_SLOPE=[dict get $trims trim_slope] \
+                    -P gadring_cosim_top.TRIM_CODE_S=[dict get $trims trim_code_s] \
                     -o [file join $folder gadring_cosim.vvp] [file join $ROOT tb gadring_cosim_top.sv] \
                     {*}[gb::rtl_sources] 2>@1} message]} {
         gb::fail "iverilog failed: [string range $message end-600 end]"
@@ -544,7 +605,7 @@ proc gb::count_diff {counted freq} {
 proc gb::conversion_beside_points {env p ripple tag point_tag} {
     variable T_TRIM
     variable V_OFFSET
-    set nominal [dict create trim_offset [dict get $p TRIM_OFFSET_NOM] trim_slope [dict get $p TRIM_SLOPE_NOM]]
+    set nominal [gb::nominal_trims $p]
     set handle [gb::conversion_start $env [dict get $env temp] [dict get $env vdd] $nominal $ripple $tag]
     if {[catch {
         lassign [gb::trim_points $env $p] low high mid

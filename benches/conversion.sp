@@ -29,7 +29,7 @@ vrst rst_a 0 pwl(0 0 {first+0.2u} 0 {first+0.201u} {cv_vdd})
 ven en_a 0 {cv_vdd}
 vstart start_a 0 pwl(0 0 {start_rise} 0 {start_rise+1n} {cv_vdd} {start_rise+0.9*period} {cv_vdd} {start_rise+0.9*period+1n} 0)
 xdut vdd 0 en_t en_z t_clk z_clk gadring_analog
-* counter clock pin loads (architecture: at least 20 fF)
+* counter clock pin loads: at least 20 fF each, as the synthesised counters load them
 cl_t t_clk 0 20f
 cl_z z_clk 0 20f
 

@@ -16,9 +16,7 @@ gb::main {
     lassign [gb::conversion_beside_points $run $p 0 clean freq] nominal trims freq result
     set n [dict get $result code_n]
     set s [dict get $result code_s]
-    lassign [gb::readings [list [list $n $s [dict get $trims trim_offset] [dict get $trims trim_slope]] \
-                                [list $n $s [dict get $nominal trim_offset] [dict get $nominal trim_slope]]] \
-                 [dict get $run dir]] trimmed again
+    lassign [gb::readings [list [gb::vector $n $s $trims] [gb::vector $n $s $nominal]] [dict get $run dir]] trimmed again
     if {$again != [dict get $result reading_c]} {
         gb::fail "the correction harness reads $again C where the co-simulation read [dict get $result reading_c] C"
     }
@@ -29,6 +27,7 @@ gb::main {
     puts [format "reading_nominal_c = %.4f" [dict get $result reading_c]]
     puts "trim_offset = [dict get $trims trim_offset]"
     puts "trim_slope = [dict get $trims trim_slope]"
+    puts "trim_code_s = [dict get $trims trim_code_s]"
     puts "n_freq = [dict get $freq n]"
     puts "s_freq = [dict get $freq s]"
     puts "count_diff_lsb = [gb::count_diff $result $freq]"

@@ -17,7 +17,7 @@ gb::main {
     }
     gb::check_window [list $low $high {*}[dict values $rows]]
     set trims [gb::derive_trims $low $high $mid $p]
-    set vectors [lmap t $TEMPS { list [dict get $rows $t n] [dict get $rows $t s] [dict get $trims trim_offset] [dict get $trims trim_slope] }]
+    set vectors [lmap t $TEMPS { gb::vector [dict get $rows $t n] [dict get $rows $t s] $trims }]
     set values [gb::readings $vectors [dict get $run dir]]
     foreach t $TEMPS value $values {
         set tag [gb::temp_tag $t]

@@ -13,7 +13,14 @@
 #            readings at 1.08 to 1.32 V, 27 C, fitted together with the slope.
 #   G_Q, H_Q the map T = 27 + G x + H x^2, x = (C27 - D)/N, least squares over -20 to 105 C at
 #            typical, 1.2 V, on unfloored counts (DR4, DR5).
-#   TRIM_OFFSET_NOM, TRIM_SLOPE_NOM   the typical corner's own trims: the pins' nominal values.
+#   N_NOM    with S_NOM, the process register's reference: the typical corner's N27 S27 / S_NOM.
+#   A_T_Q, A_TT_Q, A_Z_Q   the process gain 1 + A_T p_t + A_TT p_t^2 + A_Z p_z (rtl/gadring_proc.sv),
+#            least squares over the one-factor process points alone (PROCESS_POINTS: tt, ss and ff
+#            with typical passives, and tt with rppd and cap_cmim at wcs and at bcs; 27 C trims, then
+#            -20 and 105 C at 1.2 V): each point's gain is the one that reads its -20 and 105 C best
+#            with G and H fixed (doc/process.md). The rows' slow and fast corners are never fitted.
+#   TRIM_OFFSET_NOM, TRIM_SLOPE_NOM, TRIM_CODE_S_NOM   the typical corner's own trims: the pins'
+#            nominal values.
 # It writes the file with a header naming this generator and the run; the file is committed.
 # benches/crossings.tcl uses its corner set-up (fit::setup, fit::points).
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
@@ -36,6 +43,16 @@ namespace eval fit {
         slow {mos mos_ss res res_wcs cap cap_wcs hbt hbt_wcs}
         fast {mos mos_ff res res_bcs cap cap_bcs hbt hbt_bcs}
     }
+    # the one-factor process points of the process gain's fit (typ is the first), as in
+    # signoff/process.toml
+    variable PROCESS_POINTS {
+        tt              {mos mos_tt res res_typ cap cap_typ hbt hbt_typ}
+        ss              {mos mos_ss res res_typ cap cap_typ hbt hbt_typ}
+        ff              {mos mos_ff res res_typ cap cap_typ hbt hbt_typ}
+        tt_passives_wcs {mos mos_tt res res_wcs cap cap_wcs hbt hbt_typ}
+        tt_passives_bcs {mos mos_tt res res_bcs cap cap_bcs hbt hbt_typ}
+    }
+    variable PROCESS_TEMPS {-20.0 105.0}
     variable DRAWN {}
 }
 
@@ -141,7 +158,44 @@ if {[lindex $argv 0] eq "--point"} {
 
 # Least squares: the coefficients of the columns of rows against values.
 proc fit::lstsq {rows values} {
+    if {[llength [lindex $rows 0]] == 1} {
+        # one column: math::linearalgebra takes a one-column matrix for a vector
+        set num 0.0
+        set den 0.0
+        foreach r $rows v $values { set num [expr {$num + $r * $v}]; set den [expr {$den + $r * $r}] }
+        return [list [expr {$num / $den}]]
+    }
     return [math::linearalgebra::leastSquaresSVD $rows $values]
+}
+
+# The candidate laws of the process gain on the study's points {name p_t p_z needed}, each fitted by
+# least squares on them, with its largest residual (given / needed - 1): for doc/process.md.
+proc fit::candidates {study} {
+    set laws {
+        "1 + a p_t"                       {{pt pz} {list $pt}}
+        "1 + a p_z"                       {{pt pz} {list $pz}}
+        "1 + a p_t + b p_t^2"             {{pt pz} {list $pt [expr {$pt * $pt}]}}
+        "1 + a p_t + b p_z"               {{pt pz} {list $pt $pz}}
+        "1 / (1 + c p_t + d p_z)"         {{pt pz} {list $pt $pz}}
+        "1 + a p_t + b p_t^2 + c p_z"     {{pt pz} {list $pt [expr {$pt * $pt}] $pz}}
+    }
+    foreach {law terms} $laws {
+        set inverse [string match "1 / *" $law]
+        set rows [lmap r $study { apply $terms [lindex $r 1] [lindex $r 2] }]
+        set rhs [lmap r $study { expr {$inverse ? 1.0 / [lindex $r 3] - 1.0 : [lindex $r 3] - 1.0} }]
+        set coef [fit::lstsq $rows $rhs]
+        set worst 0.0
+        set each {}
+        foreach r $study row $rows {
+            set v [math::linearalgebra::dotproduct $row $coef]
+            set given [expr {$inverse ? 1.0 / (1.0 + $v) : 1.0 + $v}]
+            set res [expr {100.0 * ($given / [lindex $r 3] - 1.0)}]
+            lappend each [format "%s %+.2f" [lindex $r 0] $res]
+            set worst [expr {max($worst, abs($res))}]
+        }
+        puts [format "  candidate %-28s coefficients %-32s largest residual %.2f %% (%s)" $law \
+                  [join [lmap c $coef { format %.4f $c }] " "] $worst [join $each ", "]]
+    }
 }
 
 proc fit::main {jobs} {
@@ -151,6 +205,8 @@ proc fit::main {jobs} {
     variable TYP_SUPPLIES
     variable TYP_TEMPS
     variable ZRING_SIGMA
+    variable PROCESS_POINTS
+    variable PROCESS_TEMPS
     file delete -force [file join $gb::ROOT build fit]
     set DRAWN [fit::drawn_cells]
     set run_name "benches/fit.tcl on [clock format [clock seconds] -format %Y-%m-%d]"
@@ -161,6 +217,10 @@ proc fit::main {jobs} {
     puts [format "slowest f_Z = %.3f MHz -> W_Z = %d" [expr {$f_z_min / 1e6}] $w_z]
     set list [lmap v $TYP_SUPPLIES { list typ [dict get $CORNERS typ] 27.0 $v $w_z }]
     foreach t $TYP_TEMPS { if {$t != 27.0} { lappend list [list typ [dict get $CORNERS typ] $t 1.2 $w_z] } }
+    dict for {name sections} [dict remove $PROCESS_POINTS tt] {
+        foreach v [concat $gb::V_TRIM $gb::V_OFFSET] { lappend list [list $name $sections 27.0 $v $w_z] }
+        foreach t $PROCESS_TEMPS { lappend list [list $name $sections $t 1.2 $w_z] }
+    }
     set typ [fit::points fit $list $jobs]
     set at27 [dict create]
     foreach v $TYP_SUPPLIES { dict set at27 $v [dict get $typ "typ 27.0 $v"] }
@@ -180,17 +240,12 @@ proc fit::main {jobs} {
     # unfloored counts with the continuous D.
     set p [dict create W_Z $w_z S_NOM $s_nom Q_Q $q_q]
     set trims [gb::derive_trims [dict get $at27 1.14] [dict get $at27 1.26] [dict get $at27 1.2] $p]
-    set k [expr {[dict get $trims trim_slope] / 2.0 ** $gb::SLOPE_FRAC}]
-    set c27 [expr {[dict get $trims trim_offset] / 2.0 ** $gb::OFFSET_FRAC}]
     set xs {}
     set rows {}
     set rhs {}
     foreach t $TYP_TEMPS {
         set point [dict get $typ "typ $t 1.2"]
-        set n [dict get $point n_real]
-        set s [dict get $point s_real]
-        set d [expr {$n + $k * $s + $q_q / 2.0 ** 20 * ($s - $s_nom) ** 2}]
-        set x [expr {($c27 - $d) / $n}]
+        set x [gb::x_real [dict get $point n_real] [dict get $point s_real] $trims $p]
         lappend xs $x
         lappend rows [list $x [expr {$x * $x}]]
         lappend rhs [expr {$t - 27.0}]
@@ -203,9 +258,51 @@ proc fit::main {jobs} {
         puts [format "  %6.1f C: N = %8.2f  S = %8.2f  x = %+.5f  residual %+.3f C  f_T = %.3f MHz  f_Z = %.4f MHz" \
                   $t [dict get $point n_real] [dict get $point s_real] $x $r [dict get $point f_t_mhz] [dict get $point f_z_mhz]]
     }
+    # The process register's reference (typical's N27 S27) and the process gain's law, on the
+    # one-factor points alone, with G and H as quantised.
+    set g [expr {[gb::round_even [expr {$g * 256}]] / 256.0}]
+    set h [expr {[gb::round_even [expr {$h * 256}]] / 256.0}]
+    set tt_codes [gb::process_codes $trims [dict merge $p {N_NOM 1}]]
+    set n_nom [gb::round_even [expr {[dict get $tt_codes n27] * [dict get $trims trim_code_s] / double($s_nom)}]]
+    dict set p N_NOM $n_nom
+    puts [format "N_NOM = %d (typical N27 %.3f, S27 %d)" $n_nom [dict get $tt_codes n27] [dict get $trims trim_code_s]]
+    set rows {}
+    set rhs {}
+    set study {}
+    dict for {name sections} $PROCESS_POINTS {
+        set key [expr {$name eq "tt" ? "typ" : $name}]
+        set at [dict create]
+        foreach v [concat $gb::V_TRIM $gb::V_OFFSET] { dict set at $v [dict get $typ "$key 27.0 $v"] }
+        set pt_trims [gb::derive_trims [dict get $at 1.14] [dict get $at 1.26] [dict get $at 1.2] $p]
+        set codes [gb::process_codes $pt_trims $p]
+        set pxs [lmap t $PROCESS_TEMPS {
+            set point [dict get $typ "$key $t 1.2"]
+            gb::x_real [dict get $point n_real] [dict get $point s_real] $pt_trims $p
+        }]
+        set need [gb::gain_needed $pxs $PROCESS_TEMPS $g $h]
+        set p_t [dict get $codes p_t]
+        set p_z [dict get $codes p_z]
+        lappend rows [list $p_t [expr {$p_t * $p_t}] $p_z]
+        lappend rhs [expr {$need - 1.0}]
+        lappend study [list $name $p_t $p_z $need]
+    }
+    fit::candidates $study
+    lassign [fit::lstsq $rows $rhs] a_t a_tt a_z
+    set a_t_q [gb::round_even [expr {$a_t * 4096}]]
+    set a_tt_q [gb::round_even [expr {$a_tt * 4096}]]
+    set a_z_q [gb::round_even [expr {$a_z * 4096}]]
+    puts [format "process gain 1 + %.4f p_t + %.4f p_t^2 + %.4f p_z -> A_T_Q %d, A_TT_Q %d, A_Z_Q %d" \
+              $a_t $a_tt $a_z $a_t_q $a_tt_q $a_z_q]
+    foreach row $study {
+        lassign $row name p_t p_z need
+        set given [expr {1.0 + $a_t_q / 4096.0 * $p_t + $a_tt_q / 4096.0 * $p_t * $p_t + $a_z_q / 4096.0 * $p_z}]
+        puts [format "  %-16s p_t %+.5f  p_z %+.5f  gain needed %.5f  given %.5f  residual %+.3f %%" \
+                  $name $p_t $p_z $need $given [expr {100.0 * ($given / $need - 1.0)}]]
+    }
     set values [list W_Z $w_z S_NOM $s_nom Q_Q $q_q G_Q [gb::round_even [expr {$g * 256}]] H_Q [gb::round_even [expr {$h * 256}]] \
-                    N_FLOOR $fit::N_FLOOR S_FLOOR $fit::S_FLOOR \
-                    TRIM_OFFSET_NOM [dict get $trims trim_offset] TRIM_SLOPE_NOM [dict get $trims trim_slope]]
+                    N_FLOOR $fit::N_FLOOR S_FLOOR $fit::S_FLOOR N_NOM $n_nom A_T_Q $a_t_q A_TT_Q $a_tt_q A_Z_Q $a_z_q \
+                    TRIM_OFFSET_NOM [dict get $trims trim_offset] TRIM_SLOPE_NOM [dict get $trims trim_slope] \
+                    TRIM_CODE_S_NOM [dict get $trims trim_code_s]]
     set notes [dict create \
         W_Z [format "window in ZTC-ring cycles: 14 us at the slowest f_Z (%.3f MHz, ss, 1.05 V) less 3 sigma" [expr {$f_z_min / 1e6}]] \
         S_NOM "supply code (both z_clk edges in 16 us) at typical, 27 C, 1.2 V" \
@@ -215,12 +312,19 @@ proc fit::main {jobs} {
         N_FLOOR "a count under this ends the conversion in timeout" \
         S_FLOOR "a supply code under this ends the conversion in timeout" \
         TRIM_OFFSET_NOM "typical corner's trim_offset (C27, LSB 2^-6 count): the pin's nominal value" \
-        TRIM_SLOPE_NOM "typical corner's trim_slope (k, LSB 2^-12): the pin's nominal value"]
+        TRIM_SLOPE_NOM "typical corner's trim_slope (k, LSB 2^-12): the pin's nominal value" \
+        N_NOM "with S_NOM, the process register's reference: typical N27 S27 = N_NOM S_NOM" \
+        A_T_Q "process gain per unit p_t, LSB 2^-12" \
+        A_TT_Q "process gain per unit p_t^2, LSB 2^-12" \
+        A_Z_Q "process gain per unit p_z, LSB 2^-12" \
+        TRIM_CODE_S_NOM "typical corner's trim_code_s (S27): the pin's nominal value"]
     set lines [list \
         "// Gadring's fixed design constants. GENERATED by benches/fit.tcl: do not edit by hand;" \
         "// rerun the generator after a change to the analog blocks. Made by $run_name" \
-        "// (typical corner without mismatch for S_NOM, Q_Q, G_Q, H_Q and the nominal trims; slow corner" \
-        "// at 1.05 V, -20 and 105 C for W_Z), on the extracted layout of [expr {$DRAWN eq {} ? {no cell} : [join $DRAWN {, }]}] and the schematic of the rest."]
+        "// (typical corner without mismatch for S_NOM, Q_Q, G_Q, H_Q, N_NOM and the nominal trims; slow" \
+        "// corner at 1.05 V, -20 and 105 C for W_Z; the one-factor process points tt, ss, ff, and tt" \
+        "// with passives at wcs and bcs for A_T_Q, A_TT_Q, A_Z_Q), on the extracted layout of" \
+        "// [expr {$DRAWN eq {} ? {no cell} : [join $DRAWN {, }]}] and the schematic of the rest."]
     foreach {name value} $values { lappend lines "localparam int $name = $value;  // [dict get $notes $name]" }
     gb::spit $gb::PARAMS [join $lines \n]\n
     puts "wrote $gb::PARAMS"

@@ -51,7 +51,7 @@ proc fit_include {t_coef z_coef} {
 # Runs gadring_ctrl against the ring model for each {temp vdd} at the nominal pins; returns the
 # counts of each conversion, in order.
 proc model_conversions {folder conditions p} {
-    set lines [lmap c $conditions { format "%s %s %s %s" {*}$c [dict get $p TRIM_OFFSET_NOM] [dict get $p TRIM_SLOPE_NOM] }]
+    set lines [lmap c $conditions { format "%s %s %s %s %s" {*}$c [dict get $p TRIM_OFFSET_NOM] [dict get $p TRIM_SLOPE_NOM] [dict get $p TRIM_CODE_S_NOM] }]
     gb::spit [file join $folder model_in.txt] [join $lines \n]\n
     set sources [concat [gb::rtl_sources] [list [file join $gb::ROOT model gadring_rings.sv] [file join $gb::ROOT tb gadring_model_tb.sv]]]
     set here [pwd]
@@ -103,8 +103,8 @@ gb::main {
     set counted [model_conversions [dict get $run dir] $conditions $p]
     set m_trims [gb::derive_trims {*}[lrange $counted 0 2] $p]
     set vectors {}
-    foreach pt $compare { lappend vectors [list [dict get $pt n] [dict get $pt s] [dict get $trims trim_offset] [dict get $trims trim_slope]] }
-    foreach c [lrange $counted 3 end] { lappend vectors [list [dict get $c n] [dict get $c s] [dict get $m_trims trim_offset] [dict get $m_trims trim_slope]] }
+    foreach pt $compare { lappend vectors [gb::vector [dict get $pt n] [dict get $pt s] $trims] }
+    foreach c [lrange $counted 3 end] { lappend vectors [gb::vector [dict get $c n] [dict get $c s] $m_trims] }
     set values [gb::readings $vectors [dict get $run dir]]
     set k [llength $COMPARE_T]
     set diffs {}
@@ -123,5 +123,7 @@ gb::main {
     puts "trim_slope = [dict get $trims trim_slope]"
     puts "model_trim_offset = [dict get $m_trims trim_offset]"
     puts "model_trim_slope = [dict get $m_trims trim_slope]"
+    puts "trim_code_s = [dict get $trims trim_code_s]"
+    puts "model_trim_code_s = [dict get $m_trims trim_code_s]"
     puts [format "max_diff_c = %.4f" [tcl::mathfunc::max {*}$diffs]]
 }

@@ -28,7 +28,7 @@ ven_z en_z 0 {pt_vdd}
 ven_z en_z 0 pwl(0 0 1n {pt_vdd})
 .endif
 xdut vdd 0 en_t en_z t_clk z_clk gadring_analog
-* counter clock pin loads (architecture: at least 20 fF)
+* counter clock pin loads: at least 20 fF each, as the synthesised counters load them
 cl_t t_clk 0 20f
 cl_z z_clk 0 20f
 .save v(t_clk) v(z_clk) i(vsup) v(xdut.xcore.xz.sa)

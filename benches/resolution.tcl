@@ -20,9 +20,7 @@ gb::main {
     set trims [gb::derive_trims $low $high $mid $p]
     set n_mid [expr {int(([dict get $hot n_real] + [dict get $cold n_real]) / 2)}]
     set s_mid [expr {int(([dict get $hot s_real] + [dict get $cold s_real]) / 2)}]
-    set off [dict get $trims trim_offset]
-    set sl [dict get $trims trim_slope]
-    lassign [gb::readings [list [list $n_mid $s_mid $off $sl] [list [expr {$n_mid - 1}] $s_mid $off $sl]] [dict get $run dir]] r0 r1
+    lassign [gb::readings [list [gb::vector $n_mid $s_mid $trims] [gb::vector [expr {$n_mid - 1}] $s_mid $trims]] [dict get $run dir]] r0 r1
     puts [format "count_slope_lsb_per_c = %.4f" $slope]
     puts [format "count_c_per_lsb = %.4f" $count_step]
     puts [format "temp_lsb_c = %.6f" $gb::TEMP_LSB_C]

@@ -14,10 +14,8 @@ gb::main {
     set run [gb::environment]
     set p [gb::params]
     lassign [gb::conversion_beside_points $run $p 1 ripple clean] - trims clean rippled
-    set off [dict get $trims trim_offset]
-    set sl [dict get $trims trim_slope]
-    lassign [gb::readings [list [list [dict get $clean n] [dict get $clean s] $off $sl] \
-                                [list [dict get $rippled code_n] [dict get $rippled code_s] $off $sl]] \
+    lassign [gb::readings [list [gb::vector [dict get $clean n] [dict get $clean s] $trims] \
+                                [gb::vector [dict get $rippled code_n] [dict get $rippled code_s] $trims]] \
                  [dict get $run dir]] r_clean r_ripple
     puts [format "reading_clean_c = %.4f" $r_clean]
     puts [format "reading_ripple_c = %.4f" $r_ripple]

@@ -4,8 +4,7 @@ export DESIGN_NICKNAME = gadring_ctrl
 export PLATFORM        = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND   = slang
-export VERILOG_FILES        = $(GADRING_ROOT)/rtl/gadring_corr_core.sv $(GADRING_ROOT)/rtl/gadring_corr.sv \
-                              $(GADRING_ROOT)/rtl/gadring_edge_count.sv $(GADRING_ROOT)/rtl/gadring_ctrl.sv
+export VERILOG_FILES        = $(sort $(wildcard $(GADRING_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(GADRING_ROOT)/rtl
 export SDC_FILE             = $(GADRING_ROOT)/flow/constraint.sdc
 # ABC maps for area against clk's period: with t_clk's 4 ns it sized the correction, a 1000 ns

@@ -1,5 +1,5 @@
 # Gadring core layout: gadring_tring, gadring_zbias and gadring_zring, each its own cell, and
-# gadring_core, which places and wires them (architecture, "Layout").
+# gadring_core, which places and wires them.
 # Drawn from the kit's Magic device generators, placed and wired by hand. Run in an empty folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc core.tcl
 # (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder;

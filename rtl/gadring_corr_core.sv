@@ -1,17 +1,21 @@
 // Gadring correction arithmetic, combinational, with its constants as parameters.
-// gadring_corr wraps it with the constants of gadring_params.svh; the logic bench also builds it
-// with other constants to test every branch. Fixed point (all shifts arithmetic, i.e. floor):
+// gadring_corr wraps it, with gadring_proc's gain, with the constants of gadring_params.svh; the
+// logic bench also builds it with other constants to test every branch. Fixed point (all shifts
+// arithmetic, i.e. floor):
 //
 //   d    = (n << 6) + ((trim_slope * s) >>> 6) + ((Q_Q * (s - S_NOM)^2) >>> 14)   LSB 2^-6 count
 //   num  = trim_offset - d                                                         LSB 2^-6 count
 //   x    = (num << 10) / n, truncated toward zero                                  LSB 2^-16
-//   t    = 27*128 + ((G_Q * x) >>> 17) + ((H_Q * x * x) >>> 33)                    LSB 2^-7 C
+//   xg   = x * gain >> 14 in magnitude, x's sign (gain: gadring_proc, LSB 2^-14)   LSB 2^-16
+//   t    = 27*128 + ((G_Q * xg) >>> 17) + ((H_Q * xg * xg) >>> 33)                 LSB 2^-7 C
 //   temp = t saturated to signed 16 bits; n == 0 gives +32767 if num > 0, -32768 if num < 0
 //          and 27 C (3456) if num == 0.
 //
-// Exact for every 12-bit n, s and every pin value. To keep the divider and the squarer small,
-// |x| is clamped to 2^KC, where KC (from G_Q and H_Q at elaboration) is the least power of two
-// beyond which t saturates on the same side for every larger |x|: the clamp never changes temp.
+// Exact for every 12-bit n, s, every pin value and every gain from 0.5 to 2 (2^13 to 2^15 - 1).
+// To keep the divider and the squarer small, |x| is clamped to 2^(KC+1), where KC (from G_Q and
+// H_Q at elaboration) is the least power of two beyond which t saturates on the same side for
+// every larger |xg|: a clamped |x| still gives |xg| >= 2^KC at the least gain, so the clamp never
+// changes temp.
 `timescale 1ns/1ps
 module gadring_corr_core #(
     parameter int S_NOM = 1000,    // supply code where the Q term is zero
@@ -23,6 +27,7 @@ module gadring_corr_core #(
     input  logic        [11:0] s,            // supply code, unsigned
     input  logic signed [19:0] trim_offset,  // C27, LSB 2^-6 count
     input  logic signed [15:0] trim_slope,   // k, LSB 2^-12 count per S LSB
+    input  logic        [14:0] gain,         // process gain, LSB 2^-14 (gadring_proc: 0.5 to 2)
     output logic signed [15:0] temp          // LSB 2^-7 C
 );
     // |num| < 2^19 + 2^18 + 2^21 + 2^25 < 2^26 for any pins and |Q_Q| <= 2^15.
@@ -54,13 +59,15 @@ module gadring_corr_core #(
         return found;
     endfunction
 
-    localparam int KC = clamp_bits(G_Q, H_Q, AB);  // |x| <= 2^KC
-    localparam int XB = KC + 2;                    // signed bits of x
-    localparam int TW = 2 * XB + 28;               // polynomial width: 24-bit constant times x^2
+    localparam int KC = clamp_bits(G_Q, H_Q, AB);  // |xg| >= 2^KC saturates
+    localparam int KQ = (KC < AB) ? KC + 1 : AB;   // |x| <= 2^KQ (|x| < 2^AB always)
+    localparam int XB = KQ + 3;                    // signed bits of xg (gain under 2)
+    localparam int TW = 2 * XB + 28;               // polynomial width: 24-bit constant times xg^2
 
     function automatic logic signed [15:0] correct(
             input logic [11:0] n, input logic [11:0] s,
-            input logic signed [19:0] trim_offset, input logic signed [15:0] trim_slope);
+            input logic signed [19:0] trim_offset, input logic signed [15:0] trim_slope,
+            input logic [14:0] gain);
         logic signed [28:0]   sl;      // trim_slope * s, LSB 2^-12 count
         logic signed [13:0]   ds;      // s - S_NOM
         logic signed [27:0]   sq;      // (s - S_NOM)^2
@@ -69,13 +76,15 @@ module gadring_corr_core #(
         logic                 neg;
         logic        [MB-1:0] mag;     // |num|
         logic        [AB-1:0] a;       // |num| << 10
-        logic        [AB:0]   hi;      // a >> KC: the quotient reaches 2^KC iff hi >= n
+        logic        [AB:0]   hi;      // a >> KQ: the quotient reaches 2^KQ iff hi >= n
         logic                 big;
         logic        [11:0]   rem;
         logic        [12:0]   r;
-        logic        [KC:0]   q;       // |x|, LSB 2^-16
+        logic        [KQ:0]   q;       // |x|, LSB 2^-16
+        logic        [KQ+15:0] qg;     // |x| * gain, LSB 2^-30
+        logic        [XB-2:0] m;       // |xg|, LSB 2^-16
         logic signed [TW-1:0] gq, hq, gx, t;
-        logic        [2*KC+1:0] qq;    // |x|^2
+        logic        [2*XB-3:0] mm;    // |xg|^2
 
         logic signed [15:0] temp;
         // D and the numerator
@@ -91,12 +100,12 @@ module gadring_corr_core #(
         mag = MB'(neg ? -num : num);
         a   = {mag, 10'd0};
 
-        // |x| = a / n, restoring division with KC quotient bits; clamped at 2^KC
-        hi  = (AB + 1)'(a) >> KC;
+        // |x| = a / n, restoring division with KQ quotient bits; clamped at 2^KQ
+        hi  = (AB + 1)'(a) >> KQ;
         big = (hi >= (AB + 1)'(n));
         rem = hi[11:0];
         q   = '0;
-        for (int i = KC - 1; i >= 0; i--) begin
+        for (int i = KQ - 1; i >= 0; i--) begin
             r = {rem, a[i]};
             if (r >= {1'b0, n}) begin
                 r    = r - {1'b0, n};
@@ -104,14 +113,18 @@ module gadring_corr_core #(
             end
             rem = r[11:0];
         end
-        if (big) q = (KC + 1)'(1) << KC;
+        if (big) q = (KQ + 1)'(1) << KQ;
 
-        // t = 27 C + G x + H x^2, with x = +-q
-        qq = q * q;
+        // the process gain, on the magnitude
+        qg = q * gain;
+        m  = qg[KQ+15:14];
+
+        // t = 27 C + G xg + H xg^2, with xg = +-m
+        mm = m * m;
         gq = TW'(G_Q);
-        gq = gq * $signed({1'b0, q});
+        gq = gq * $signed({1'b0, m});
         hq = TW'(H_Q);
-        hq = hq * $signed({1'b0, qq});
+        hq = hq * $signed({1'b0, mm});
         gx = neg ? -gq : gq;
         t  = TW'(27 * 128) + (gx >>> 17) + (hq >>> 33);
 
@@ -126,5 +139,5 @@ module gadring_corr_core #(
         return temp;
     endfunction
 
-    assign temp = correct(n, s, trim_offset, trim_slope);
+    assign temp = correct(n, s, trim_offset, trim_slope, gain);
 endmodule

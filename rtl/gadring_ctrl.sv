@@ -24,9 +24,10 @@
 //                  The counts are used only if every flag was seen by cycle 17.
 //
 // Cycles (1 MHz clk): -1 rings on (from idle only); 0 trims sampled, counters cleared; 1 to 16
-// supply gate (exactly 16 clk); 1 window opens in z_clk, lasts W_Z z_clk cycles; 17 counts still,
-// flags checked, correction; 18 result registered with valid (or timeout), and cycle 0 of the next
-// conversion if start and en were high at the end of cycle 17.
+// supply gate (exactly 16 clk); 1 window opens in z_clk, lasts W_Z z_clk cycles; 2 to 11 the
+// process gain from the three pins alone (gadring_proc, one product a cycle); 17 counts still,
+// flags checked, correction (gadring_corr_core, one divider); 18 result registered with valid (or
+// timeout), and cycle 0 of the next conversion if start and en were high at the end of cycle 17.
 `timescale 1ns/1ps
 module gadring_ctrl (
     input  logic        clk,          // bench clock, 1 MHz
@@ -37,6 +38,7 @@ module gadring_ctrl (
     input  logic        z_clk,        // zring clock (buffered)
     input  logic [19:0] trim_offset,  // signed, C27, LSB 2^-6 count
     input  logic [15:0] trim_slope,   // signed, k, LSB 2^-12 count per supply-code LSB
+    input  logic [11:0] trim_code_s,  // S27: the supply code of the production conversion (27 C, 1.2 V)
     output logic        en_t,         // tring on
     output logic        en_z,         // zring and bias on
     output logic [11:0] code_n,       // N, tring edges (both) in W_Z zring cycles, saturating
@@ -68,6 +70,9 @@ module gadring_ctrl (
     logic        win_req;                 // window request, cycles 1 to 17
     logic signed [19:0] off_r;            // trims sampled at cycle 0
     logic signed [15:0] slope_r;
+    logic        [11:0] scode_r;
+    logic        [14:0] gain;             // process gain, LSB 2^-14, from the pins alone
+    logic                gain_done;
 
     // flags from the ring domains, two-flop synchronisers
     logic       done_z, ack_po, ack_pc, ack_no, ack_nc;
@@ -121,11 +126,16 @@ module gadring_ctrl (
     assign s_sum = {1'b0, sp_c} + {1'b0, sn_c};
     assign s_ovf = s_sum[12];
     assign s_sat = s_ovf ? 12'hfff : s_sum[11:0];
-    assign result_ok = flags_ok && sp_close_c && sn_close_c &&
+    assign result_ok = flags_ok && sp_close_c && sn_close_c && gain_done &&
                        (n_sat >= 12'(N_FLOOR)) && (s_sat >= 12'(S_FLOOR));
 
-    gadring_corr corr (
-        .n(n_sat), .s(s_sat), .trim_offset(off_r), .trim_slope(slope_r), .temp(temp_c));
+    gadring_proc #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .S_FLOOR(S_FLOOR),
+                   .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) proc (
+        .clk(clk), .rst_n(rst_c_n), .load(state == RUN && cyc == 5'd1),
+        .trim_offset(off_r), .trim_slope(slope_r), .trim_code_s(scode_r),
+        .done(gain_done), .gain(gain));
+    gadring_corr_core #(.S_NOM(S_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q)) corr (
+        .n(n_sat), .s(s_sat), .trim_offset(off_r), .trim_slope(slope_r), .gain(gain), .temp(temp_c));
 
     always_ff @(posedge clk or negedge rst_c_n)
         if (!rst_c_n) begin
@@ -137,6 +147,7 @@ module gadring_ctrl (
             win_req <= 1'b0;
             off_r   <= '0;
             slope_r <= '0;
+            scode_r <= '0;
             valid   <= 1'b0;
             timeout <= 1'b0;
             code_n  <= '0;
@@ -162,6 +173,7 @@ module gadring_ctrl (
                         5'd0: begin                 // end of cycle 0
                             off_r   <= trim_offset;
                             slope_r <= trim_slope;
+                            scode_r <= trim_code_s;
                             clr_n   <= 1'b1;
                             gate    <= 1'b1;
                             win_req <= 1'b1;

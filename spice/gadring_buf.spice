@@ -1,4 +1,4 @@
-* gadring_buf: level-restoring clock buffer (architecture, "Blocks and ports"). Turns a ring's
+* gadring_buf: level-restoring clock buffer. Turns a ring's
 * slow or partial-swing edge (the temperature ring's tap, or the starved ZTC ring's 1-2 ns edges)
 * into a full-swing clock for a counter. Four inverters, non-inverting, tapered 1 : 1 : 2 : 5.3
 * (by NMOS width). The small first stage keeps the load on the ring low and sits at mid-rail; the

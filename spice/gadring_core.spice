@@ -1,4 +1,4 @@
-* gadring_core: the drawn core of Gadring (architecture, "Blocks and ports"): the temperature ring,
+* gadring_core: the drawn core of Gadring: the temperature ring,
 * the ZTC ring and the ZTC ring's bias. EN_T runs the temperature ring; EN_Z runs the ZTC ring and
 * its bias together. T_OSC and Z_OSC are the rings' taps (slow edges on Z_OSC); VBN is the bias
 * node, brought out for probing and for the layout's label.

@@ -1,4 +1,4 @@
-* gadring_tring: the temperature ring (architecture, "Principle" and "Blocks and ports").
+* gadring_tring: the temperature ring, whose frequency falls with temperature.
 * Five stages of long-channel sg13_lv inverters; stage 1 is a NAND2 with EN. Long channels make the
 * drive current mobility-dominated (f_T falls with temperature) and cut mismatch; the ring swings
 * rail to rail. EN low: n1 is held high by XP1b and the foot XN1b is off, so the ring stops with

@@ -1,19 +1,33 @@
-// Harness for the benches: runs gadring_corr on each line of +in=FILE ("n s trim_offset trim_slope",
-// decimal pin codes) and writes one line per input to +out=FILE: the signed integer on temp
-// (LSB 2^-7 C). Stops with an error message, and no $finish, on a missing file or a bad line.
+// Harness for the benches: runs the correction of gadring_ctrl (gadring_proc's process gain, then
+// gadring_corr_core) with the design constants on each line of +in=FILE ("n s trim_offset
+// trim_slope trim_code_s", decimal pin codes) and writes one line per input to +out=FILE: the
+// signed integer on temp (LSB 2^-7 C) and the process gain (LSB 2^-14). Stops with an error
+// message, and no $finish, on a missing file, a bad line or a process stage that does not finish.
 `timescale 1ns/1ps
 module corr_file_tb;
+`include "gadring_params.svh"
     logic        [11:0] n, s;
     logic signed [19:0] trim_offset;
     logic signed [15:0] trim_slope;
+    logic        [11:0] trim_code_s;
     wire  signed [15:0] temp;
+    wire         [14:0] gain;
+    wire                done;
+    logic               clk = 1'b0, rst_n = 1'b0, load = 1'b0;
 
-    gadring_corr dut (.n(n), .s(s), .trim_offset(trim_offset), .trim_slope(trim_slope), .temp(temp));
+    always #5 clk = ~clk;
+
+    gadring_proc #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .S_FLOOR(S_FLOOR),
+                   .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) proc (
+        .clk(clk), .rst_n(rst_n), .load(load), .trim_offset(trim_offset), .trim_slope(trim_slope),
+        .trim_code_s(trim_code_s), .done(done), .gain(gain));
+    gadring_corr_core #(.S_NOM(S_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q)) core (
+        .n(n), .s(s), .trim_offset(trim_offset), .trim_slope(trim_slope), .gain(gain), .temp(temp));
 
     initial begin : run
         string inname, outname, line;
         int fin, fout, got, count;
-        longint vn, vs, voff, vslope;
+        longint vn, vs, voff, vslope, vcode;
         if (!$value$plusargs("in=%s", inname) || !$value$plusargs("out=%s", outname)) begin
             $display("corr_file_tb: needs +in=FILE and +out=FILE");
             $fatal(1);
@@ -23,19 +37,23 @@ module corr_file_tb;
         fout = $fopen(outname, "w");
         if (fout == 0) begin $display("corr_file_tb: cannot write %s", outname); $fatal(1); end
         count = 0;
+        #12 rst_n = 1'b1;
         while (!$feof(fin)) begin
             line = "";
             if ($fgets(line, fin) == 0) break;
             if (line.len() == 0 || line == "\n") continue;
-            got = $sscanf(line, "%d %d %d %d", vn, vs, voff, vslope);
-            if (got != 4 || vn < 0 || vn > 4095 || vs < 0 || vs > 4095 ||
+            got = $sscanf(line, "%d %d %d %d %d", vn, vs, voff, vslope, vcode);
+            if (got != 5 || vn < 0 || vn > 4095 || vs < 0 || vs > 4095 || vcode < 0 || vcode > 4095 ||
                 voff < -524288 || voff > 524287 || vslope < -32768 || vslope > 32767) begin
                 $display("corr_file_tb: bad line %0d: %s", count + 1, line);
                 $fatal(1);
             end
-            n = vn; s = vs; trim_offset = voff; trim_slope = vslope;
-            #1;
-            $fdisplay(fout, "%0d", temp);
+            n = vn; s = vs; trim_offset = voff; trim_slope = vslope; trim_code_s = vcode;
+            @(negedge clk) load = 1'b1;
+            @(negedge clk) load = 1'b0;
+            repeat (16) @(negedge clk);
+            if (done !== 1'b1) begin $display("corr_file_tb: no gain after 16 clocks at line %0d", count + 1); $fatal(1); end
+            $fdisplay(fout, "%0d %0d", temp, gain);
             count++;
         end
         $fclose(fin);

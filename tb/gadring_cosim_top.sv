@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 module gadring_cosim_top #(
     parameter int TRIM_OFFSET = 0,   // C27, LSB 2^-6 count (benches/bench.tcl sets it with iverilog -P)
-    parameter int TRIM_SLOPE  = 0    // k, LSB 2^-12 count per supply-code LSB
+    parameter int TRIM_SLOPE  = 0,   // k, LSB 2^-12 count per supply-code LSB
+    parameter int TRIM_CODE_S = 0    // S27, the process register
 ) (
     input clk, input rst_n, input en, input start, input t_clk, input z_clk,
     output en_t, output en_z, output valid, output timeout
@@ -12,8 +13,9 @@ module gadring_cosim_top #(
     wire ovf, sovf;
     localparam logic signed [19:0] OFFSET = TRIM_OFFSET;
     localparam logic signed [15:0] SLOPE  = TRIM_SLOPE;
+    localparam logic        [11:0] CODE_S = TRIM_CODE_S;
     gadring_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
-                         .trim_offset(OFFSET), .trim_slope(SLOPE),
+                         .trim_offset(OFFSET), .trim_slope(SLOPE), .trim_code_s(CODE_S),
                          .en_t(en_t), .en_z(en_z), .code_n(code_n), .code_s(code_s), .temp(temp),
                          .valid(valid), .ovf(ovf), .sovf(sovf), .timeout(timeout));
     // each result with its time, for the bench's log

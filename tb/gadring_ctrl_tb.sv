@@ -1,5 +1,6 @@
 // Logic bench of gadring_ctrl with behavioural rings (clock generators with set half periods that
-// can be stopped or stuck), and a check of the correction against a plain integer reference.
+// can be stopped or stuck), and a check of the correction and the process gain against a plain
+// integer reference.
 // Expected counts: N = t_clk edges (both) in W_Z z_clk cycles, 2 W_Z t_z / t_t, within 2; S = z_clk
 // edges (both) in the 16 clk supply gate, 16 us / (t_z / 2), within 1.
 // Prints one line per case (PASS/FAIL and why), then "failures = M", then "N passed, M failed".
@@ -12,15 +13,16 @@ module gadring_ctrl_tb;
     logic        t_clk = 1'b0, z_clk = 1'b0;
     logic [19:0] trim_offset = '0;
     logic [15:0] trim_slope = '0;
+    logic [11:0] trim_code_s = '0;
     wire         en_t, en_z, valid, ovf, sovf, timeout;
     wire  [11:0] code_n, code_s;
     wire  [15:0] temp;
 
     gadring_ctrl dut (
         .clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
-        .trim_offset(trim_offset), .trim_slope(trim_slope), .en_t(en_t), .en_z(en_z),
-        .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid), .ovf(ovf), .sovf(sovf),
-        .timeout(timeout));
+        .trim_offset(trim_offset), .trim_slope(trim_slope), .trim_code_s(trim_code_s),
+        .en_t(en_t), .en_z(en_z), .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid),
+        .ovf(ovf), .sovf(sovf), .timeout(timeout));
 
     always #500 clk = ~clk;                       // 1 MHz bench clock
 
@@ -92,20 +94,56 @@ module gadring_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------ reference correction
-    // Plain integer arithmetic, 128-bit signed: no clamp, no narrow widths.
+    // Plain integer arithmetic, 128-bit signed: no clamp but those that the law itself holds (the
+    // gain's and the process codes'), no narrow widths.
+    function automatic longint ref_gain(input longint off, input longint slope, input longint code,
+            input longint s_nom, input longint n_nom, input longint q_q, input longint s_floor,
+            input longint a_t, input longint a_tt, input longint a_z);
+        logic signed [127:0] sq, n27, nq, ns16, ptq, pzq, pt, pz, g;
+        if (code < s_floor) return 16384;
+        sq   = (code - s_nom) * (code - s_nom);
+        n27  = 128'(off) - ((128'(slope) * code) >>> 6) - ((128'(q_q) * (sq >>> 7)) >>> 7);
+        nq   = (n27 < 0) ? 0 : (n27 > 262143) ? 262143 : n27;
+        nq   = nq >>> 2;
+        ns16 = 128'(16) * n_nom * s_nom;
+        ptq  = ((128'sd1 <<< 41) + ns16 / 2) / ns16;
+        pzq  = ((128'sd1 <<< 26) + s_nom / 2) / s_nom;
+        pt   = ((((nq * code) >>> 11) * ptq) >>> 18) - 4096;
+        pz   = ((128'(code) * pzq) >>> 14) - 4096;
+        if (pt > 1024) pt = 1024;
+        if (pt < -1024) pt = -1024;
+        if (pz > 1024) pz = 1024;
+        if (pz < -1024) pz = -1024;
+        g = 16384 + ((128'(a_t) * pt) >>> 10) + ((128'(a_tt) * ((pt * pt) >>> 6)) >>> 16) + ((128'(a_z) * pz) >>> 10);
+        if (g < 8192) g = 8192;
+        if (g > 32767) g = 32767;
+        return longint'(g);
+    endfunction
+
     function automatic logic signed [15:0] ref_corr(input longint n, input longint s,
-            input longint off, input longint slope, input longint s_nom, input longint q_q,
-            input longint g_q, input longint h_q);
-        logic signed [127:0] d, num, x, t, nn, ss, ds;
+            input longint off, input longint slope, input longint gain, input longint s_nom,
+            input longint q_q, input longint g_q, input longint h_q);
+        logic signed [127:0] d, num, x, xm, t, nn, ss, ds;
         nn  = n; ss = s; ds = ss - s_nom;
         d   = (nn <<< 6) + ((128'(slope) * ss) >>> 6) + ((128'(q_q) * ds * ds) >>> 14);
         num = 128'(off) - d;
         if (n == 0) return (num == 0) ? 16'sd3456 : (num < 0 ? -16'sd32768 : 16'sd32767);
-        x = (num <<< 10) / nn;                    // truncates toward zero
+        x  = (num <<< 10) / nn;                   // truncates toward zero
+        xm = ((x < 0 ? -x : x) * gain) >>> 14;    // the gain on the magnitude
+        x  = (x < 0) ? -xm : xm;
         t = 128'sd3456 + ((128'(g_q) * x) >>> 17) + ((128'(h_q) * x * x) >>> 33);
         if (t > 32767)  return 16'sd32767;
         if (t < -32768) return -16'sd32768;
         return 16'(t);
+    endfunction
+
+    // the project's constants: the gain from the pins, and the reading
+    function automatic longint ref_gain_p(input longint off, input longint slope, input longint code);
+        return ref_gain(off, slope, code, S_NOM, N_NOM, Q_Q, S_FLOOR, A_T_Q, A_TT_Q, A_Z_Q);
+    endfunction
+    function automatic logic signed [15:0] ref_temp(input longint n, input longint s,
+            input longint off, input longint slope, input longint code);
+        return ref_corr(n, s, off, slope, ref_gain_p(off, slope, code), S_NOM, Q_Q, G_Q, H_Q);
     endfunction
 
     function automatic longint d_ref(input longint n, input longint s, input longint slope);
@@ -115,70 +153,141 @@ module gadring_ctrl_tb;
     endfunction
 
     // ------------------------------------------------------------------ correction instances
-    logic [11:0] cn, cs;
+    logic [11:0] cn, cs, ccode;
     logic signed [19:0] coff;
     logic signed [15:0] cslope;
+    logic [14:0] cgain;
     localparam int NV = 6;                        // variants: the project's constants and five more
     wire signed [15:0] ct[0:NV-1];
-    gadring_corr c0 (.n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[0]));
+    wire [14:0] c0_gain;
+    // variant 0: the project's correction whole, as gadring_ctrl builds it (its gain from the
+    // process stage p0 below)
+    gadring_corr_core #(.S_NOM(S_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q)) c0 (
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(c0_gain), .temp(ct[0]));
+    // variants 1 to 5: the arithmetic alone, on a gain given from outside
     gadring_corr_core #(.S_NOM(1800), .Q_Q(-700),   .G_Q(95000),    .H_Q(-30000)) c1 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[1]));
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[1]));
     gadring_corr_core #(.S_NOM(500),  .Q_Q(1200),   .G_Q(-80000),   .H_Q(45000)) c2 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[2]));
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[2]));
     gadring_corr_core #(.S_NOM(4095), .Q_Q(32767),  .G_Q(0),        .H_Q(0)) c3 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[3]));
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[3]));
     gadring_corr_core #(.S_NOM(0),    .Q_Q(-32768), .G_Q(8388607),  .H_Q(1)) c4 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[4]));
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[4]));
     gadring_corr_core #(.S_NOM(2047), .Q_Q(5),      .G_Q(-8388608), .H_Q(-8388608)) c5 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .temp(ct[5]));
+        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[5]));
     longint vs_nom[0:NV-1] = '{S_NOM, 1800, 500, 4095, 0, 2047};
     longint vq_q[0:NV-1]   = '{Q_Q, -700, 1200, 32767, -32768, 5};
     longint vg_q[0:NV-1]   = '{G_Q, 95000, -80000, 0, 8388607, -8388608};
     longint vh_q[0:NV-1]   = '{H_Q, -30000, 45000, 0, 1, -8388608};
+
+    // the process stage with the project's constants (in c0) and three more, widths' extremes
+    // among them (the constants' 18-bit range, the least S_NOM and N_NOM S_NOM allowed)
+    // (S_NOM at least 513 and N_NOM S_NOM above 2^20: the stage's operand widths)
+    localparam int NP = 4;
+    wire [14:0] pg[0:NP-1];
+    wire [NP-1:0] pdone;
+    logic pclk = 1'b0, prst_n = 1'b0, pload = 1'b0;
+    always #2 pclk = ~pclk;                       // the process stages' own clock in these checks
+    assign c0_gain = pg[0];
+    gadring_proc #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .S_FLOOR(S_FLOOR),
+                   .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) p0 (
+        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
+        .trim_code_s(ccode), .done(pdone[0]), .gain(pg[0]));
+    gadring_proc #(.S_NOM(1800), .N_NOM(2500), .Q_Q(-700),   .S_FLOOR(512),
+                   .A_T(30000),   .A_TT(-50000), .A_Z(9000)) p1 (
+        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
+        .trim_code_s(ccode), .done(pdone[1]), .gain(pg[1]));
+    gadring_proc #(.S_NOM(513),  .N_NOM(2100), .Q_Q(-32768), .S_FLOOR(0),
+                   .A_T(-131072), .A_TT(131071), .A_Z(-131072)) p2 (
+        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
+        .trim_code_s(ccode), .done(pdone[2]), .gain(pg[2]));
+    gadring_proc #(.S_NOM(4095), .N_NOM(4095), .Q_Q(32767),  .S_FLOOR(4095),
+                   .A_T(131071),  .A_TT(-131072), .A_Z(131071)) p3 (
+        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
+        .trim_code_s(ccode), .done(pdone[3]), .gain(pg[3]));
+    longint ps_nom[0:NP-1]   = '{S_NOM, 1800, 513, 4095};
+    longint pn_nom[0:NP-1]   = '{N_NOM, 2500, 2100, 4095};
+    longint pq_q[0:NP-1]     = '{Q_Q, -700, -32768, 32767};
+    longint ps_floor[0:NP-1] = '{S_FLOOR, 512, 0, 4095};
+    longint pa_t[0:NP-1]     = '{A_T_Q, 30000, -131072, 131071};
+    longint pa_tt[0:NP-1]    = '{A_TT_Q, -50000, 131071, -131072};
+    longint pa_z[0:NP-1]     = '{A_Z_Q, 9000, -131072, 131071};
+
+    // one load of every process stage on the present pins; waits 12 steps (the stage takes ten)
+    // and counts a stage that is not done
+    int pnotdone = 0;
+    task automatic run_process_stages();
+        prst_n = 1'b1;
+        @(negedge pclk) pload = 1'b1;
+        @(negedge pclk) pload = 1'b0;
+        repeat (12) @(negedge pclk);
+        if (pdone !== {NP{1'b1}}) pnotdone++;
+    endtask
 
     task automatic corr_check();
         int seed = 12345;
         int bad[0:NV-1];
         int sat[0:NV-1];
         string first[0:NV-1];
-        longint n, s, off, slope, e;
+        int pbad[0:NP-1], pclamp[0:NP-1];
+        string pfirst[0:NP-1];
+        longint n, s, off, slope, code, gain, e, gref[0:NP-1];
         int nvec = 0;
         for (int v = 0; v < NV; v++) begin bad[v] = 0; sat[v] = 0; first[v] = ""; end
-        for (int i = 0; i < 600; i++) begin
+        for (int v = 0; v < NP; v++) begin pbad[v] = 0; pclamp[v] = 0; pfirst[v] = ""; end
+        for (int i = 0; i < 800; i++) begin
             case (i % 4)
                 0: begin                          // anything
                     n = $urandom(seed) % 4096; s = $urandom % 4096;
                     slope = $signed(16'($urandom)); off = $signed(20'($urandom));
+                    code = $urandom % 4096;
                 end
                 1: begin                          // small n
                     n = $urandom % 64; s = $urandom % 4096;
                     slope = $signed(16'($urandom)); off = $signed(20'($urandom));
+                    code = $urandom % 4096;
                 end
-                default: begin                    // realistic: offset near D at another count
-                    n = 1800 + $urandom % 2200; s = 500 + $urandom % 3300;
+                default: begin                    // realistic: offset near D at another count,
+                    n = 1800 + $urandom % 2200;   // the process register near this S
+                    s = 500 + $urandom % 3300;
                     slope = $signed(16'($urandom % 4096)) - 2048;
                     off = d_ref(n + longint'($urandom % 1601) - 800, s, slope);
                     if (off > 524287) off = 524287;
                     if (off < -524288) off = -524288;
+                    code = s + longint'($urandom % 401) - 200;
                 end
             endcase
-            if (i < 12) begin                     // edge vectors
+            gain = 8192 + $urandom % 24576;       // the arithmetic's whole gain range
+            if (i < 16) begin                     // edge vectors
                 n = (i % 3 == 0) ? 0 : (i % 3 == 1) ? 1 : 4095;
                 s = (i % 2) ? 4095 : 0;
-                slope = (i < 6) ? -32768 : 32767;
+                slope = (i < 8) ? -32768 : 32767;
                 off = (i % 4 < 2) ? -524288 : 524287;
+                code = (i % 4 == 0) ? 0 : (i % 4 == 1) ? 4095 : (i % 4 == 2) ? S_FLOOR : S_FLOOR - 1;
+                gain = (i % 2) ? 8192 : 32767;
                 if (i == 0) begin off = 0; slope = 0; s = 0; end   // 0/0
             end
-            cn = n; cs = s; coff = off; cslope = slope;
-            #1;
+            cn = n; cs = s; coff = off; cslope = slope; ccode = code; cgain = gain;
+            run_process_stages();
             nvec++;
+            for (int v = 0; v < NP; v++) begin
+                gref[v] = ref_gain(off, slope, code, ps_nom[v], pn_nom[v], pq_q[v], ps_floor[v],
+                                   pa_t[v], pa_tt[v], pa_z[v]);
+                if (gref[v] == 8192 || gref[v] == 32767) pclamp[v]++;
+                if (longint'(pg[v]) != gref[v]) begin
+                    if (pbad[v] == 0)
+                        pfirst[v] = $sformatf("off=%0d slope=%0d code=%0d: got %0d, want %0d",
+                                              off, slope, code, pg[v], gref[v]);
+                    pbad[v]++;
+                end
+            end
             for (int v = 0; v < NV; v++) begin
-                e = ref_corr(n, s, off, slope, vs_nom[v], vq_q[v], vg_q[v], vh_q[v]);
+                e = ref_corr(n, s, off, slope, (v == 0) ? gref[0] : gain, vs_nom[v], vq_q[v], vg_q[v], vh_q[v]);
                 if (e == 32767 || e == -32768) sat[v]++;
                 if (longint'(ct[v]) != e) begin
                     if (bad[v] == 0)
-                        first[v] = $sformatf("n=%0d s=%0d off=%0d slope=%0d: got %0d, want %0d",
-                                             n, s, off, slope, ct[v], e);
+                        first[v] = $sformatf("n=%0d s=%0d off=%0d slope=%0d code=%0d gain=%0d: got %0d, want %0d",
+                                             n, s, off, slope, code, (v == 0) ? gref[0] : gain, ct[v], e);
                     bad[v]++;
                 end
             end
@@ -186,11 +295,50 @@ module gadring_ctrl_tb;
         for (int v = 0; v < NV; v++) begin
             string why;
             if (bad[v] == 0)
-                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated (S_NOM=%0d Q_Q=%0d G_Q=%0d H_Q=%0d)",
-                                nvec, sat[v], vs_nom[v], vq_q[v], vg_q[v], vh_q[v]);
+                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated (S_NOM=%0d Q_Q=%0d G_Q=%0d H_Q=%0d%s)",
+                                nvec, sat[v], vs_nom[v], vq_q[v], vg_q[v], vh_q[v],
+                                (v == 0) ? ", gain from the process stage" : ", gain 0.5 to 2");
             else
                 why = $sformatf("%0d of %0d differ, first %s", bad[v], nvec, first[v]);
             report(bad[v] == 0, $sformatf("corr_reference_%0d", v), why);
+        end
+        for (int v = 0; v < NP; v++) begin
+            string why;
+            if (pbad[v] == 0)
+                why = $sformatf("%0d gains equal the integer reference, %0d of them clamped (S_NOM=%0d N_NOM=%0d S_FLOOR=%0d A_T=%0d A_TT=%0d A_Z=%0d)",
+                                nvec, pclamp[v], ps_nom[v], pn_nom[v], ps_floor[v], pa_t[v], pa_tt[v], pa_z[v]);
+            else
+                why = $sformatf("%0d of %0d differ, first %s", pbad[v], nvec, pfirst[v]);
+            report(pbad[v] == 0, $sformatf("gain_reference_%0d", v), why);
+        end
+        report(pnotdone == 0, "gain_in_ten_steps", $sformatf("%0d loads of %0d found a process stage not done 12 steps after load",
+                                                               pnotdone, nvec));
+    endtask
+
+    // Dies of unequal process codes, in both directions, through the project's correction: each
+    // process code on either side of typical's, the gain and the reading against the reference.
+    // With the law's constants nonzero, a swapped sign or a factor of 2 on a process term moves
+    // the gain, so the case also asks that each die's gain differs from 1.
+    task automatic process_directions();
+        // {N27, S27}: N27 S27 and S27 against typical's, both sides, never equal
+        longint dies[0:3][0:1] = '{'{2538, 1184}, '{1981, 1835}, '{2600, 1400}, '{2000, 1560}};
+        longint slope, off, code, g, n;
+        logic signed [15:0] e;
+        bit ok;
+        for (int i = 0; i < 4; i++) begin
+            slope = -7000;
+            code  = dies[i][1];
+            off   = d_ref(dies[i][0], code, slope);
+            n     = dies[i][0] * 95 / 100;        // a reading above 27 C
+            cn = n; cs = code; coff = off; cslope = slope; ccode = code;
+            run_process_stages();
+            g = ref_gain_p(off, slope, code);
+            e = ref_temp(n, code, off, slope, code);
+            ok = (longint'(c0_gain) == g) && (ct[0] == e) && (g != 16384);
+            report(ok, $sformatf("process_die_%0d", i),
+                   $sformatf("N27=%0d S27=%0d (p_t %+.4f, p_z %+.4f): gain %0d (reference %0d, 16384 is 1), temp %0d (reference %0d)",
+                             dies[i][0], code, real'(dies[i][0] * code) / real'(N_NOM * S_NOM) - 1.0,
+                             real'(code) / real'(S_NOM) - 1.0, c0_gain, g, ct[0], e));
         end
     endtask
 
@@ -235,7 +383,11 @@ module gadring_ctrl_tb;
 
     // ------------------------------------------------------------------ the cases
     real ne, se;
-    logic signed [15:0] tref;
+    logic signed [15:0] tref, tref2, tunc;
+    longint  pr_gain;
+    longint  pr_code[0:3] = '{0, S_FLOOR - 1, S_FLOOR, 4095};
+    bit      pr_comp[0:3] = '{1'b0, 1'b0, 1'b1, 1'b1};
+    string   pr_name[0:3] = '{"trim_code_s_zero", "trim_code_s_below_floor", "trim_code_s_floor", "trim_code_s_4095"};
     bit ok;
     int held_fall;
     realtime zs_half[0:5] = '{11.905, 9.5, 6.25, 4.167, 4.0, 3.9};  // 42 to 128 MHz
@@ -246,13 +398,15 @@ module gadring_ctrl_tb;
                           "zring_stuck_high", "zring_stuck_low", "zring_stops_mid_window"};
 
     initial begin : main
-        // correction against the reference
+        // correction and process gain against the reference
         corr_check();
+        process_directions();
 
         // realistic trims: k = -150/4096 count per S LSB, C27 a little below this D (S = 2038,
         // both z_clk edges in 16 us at the typical ring)
         trim_slope  = -16'sd150;
         trim_offset = 20'(d_ref(2560, 2038, -150));
+        trim_code_s = 12'd2038;                   // the process register: this die's S at its trim
         en = 1'b1;
         #2300 rst_n = 1'b1;
         #5000;
@@ -265,8 +419,7 @@ module gadring_ctrl_tb;
         one_conversion();
         ne = n_expect(); se = s_expect();
         if (v_cnt >= 1) begin
-            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
-                            S_NOM, Q_Q, G_Q, H_Q);
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
             ok = (v_cnt == 1) && (real'(v_n[0]) >= ne - 2.0) && (real'(v_n[0]) <= ne + 2.0) &&
                  (real'(v_s[0]) >= se - 1.0) && (real'(v_s[0]) <= se + 1.0) &&
                  ($signed(v_temp[0]) == tref) && !v_ovf[0] && !v_sovf[0] && to_cnt == 0;
@@ -327,8 +480,7 @@ module gadring_ctrl_tb;
         one_conversion();
         ne = n_expect();
         if (v_cnt == 1) begin
-            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
-                            S_NOM, Q_Q, G_Q, H_Q);
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
             report(v_s[0] == 12'hfff && v_sovf[0] && !v_ovf[0] && $signed(v_temp[0]) == tref &&
                    real'(v_n[0]) >= ne - 2.0 && real'(v_n[0]) <= ne + 2.0,
                    "zring_fast_sovf", $sformatf("S=%0d sovf=%0b (true S %.1f), N=%0d (expect %.2f), temp=%0d (reference %0d)",
@@ -342,8 +494,7 @@ module gadring_ctrl_tb;
         z_half = 12000.0 / (2.0 * W_Z);
         one_conversion();
         if (v_cnt == 1) begin
-            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
-                            S_NOM, Q_Q, G_Q, H_Q);
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
             report(v_n[0] == 12'hfff && v_ovf[0] && !v_sovf[0] && $signed(v_temp[0]) == tref,
                    "tring_fast_ovf", $sformatf("N=%0d ovf=%0b (true N %.1f), S=%0d, temp=%0d (reference %0d)",
                                                v_n[0], v_ovf[0], n_expect(), v_s[0], $signed(v_temp[0]), tref));
@@ -372,8 +523,7 @@ module gadring_ctrl_tb;
             one_conversion();
             ne = n_expect(); se = s_expect();
             if (v_cnt == 1) begin
-                tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope),
-                                S_NOM, Q_Q, G_Q, H_Q);
+                tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
                 if (se > 4095.0)
                     ok = v_s[0] == 12'hfff && v_sovf[0];
                 else
@@ -431,6 +581,43 @@ module gadring_ctrl_tb;
         one_conversion();
         report(v_cnt == 1 && to_cnt == 0, "normal_after_faults",
                $sformatf("valid %0d, timeout %0d, N=%0d S=%0d", v_cnt, to_cnt, v_n[0], v_s[0]));
+
+        // 9. the process register through whole conversions, trims for a reading near 75 C (x
+        // about 0.13, so that the gain shows): trim_code_s at 0 and under the floor (an unfused
+        // die: gain 1, the reading uncompensated), at the floor and at 4095 (compensated, the
+        // process codes clamped), each against the reference and against the uncompensated reading
+        trim_offset = 20'(d_ref(2100, 2038, -150));
+        foreach (pr_code[i]) begin
+            trim_code_s = 12'(pr_code[i]);
+            one_conversion();
+            pr_gain = ref_gain_p($signed(trim_offset), $signed(trim_slope), pr_code[i]);
+            if (v_cnt == 1) begin
+                tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), pr_code[i]);
+                tunc = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), 16384,
+                                S_NOM, Q_Q, G_Q, H_Q);
+                ok = to_cnt == 0 && $signed(v_temp[0]) == tref &&
+                     (pr_comp[i] ? (pr_gain != 16384 && tref != tunc) : (pr_gain == 16384 && tref == tunc));
+                report(ok, pr_name[i], $sformatf("trim_code_s=%0d: temp=%0d (reference %0d, uncompensated %0d), gain %0d (16384 is 1), N=%0d S=%0d",
+                                                 pr_code[i], $signed(v_temp[0]), tref, tunc, pr_gain, v_n[0], v_s[0]));
+            end else report(1'b0, pr_name[i], $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
+        end
+
+        // 10. trim_code_s changed while a conversion runs (start held): it is sampled at cycle 0,
+        // so the first result keeps the old code and the next takes the new one
+        trim_code_s = 12'd2038;
+        clear_monitors();
+        @(negedge clk) start = 1'b1;
+        #8000 trim_code_s = 12'd0;
+        wait (v_cnt == 2);
+        @(negedge clk) start = 1'b0;
+        #40000;
+        if (v_cnt >= 2) begin                     // (start falls during the next one's cycle 0)
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), 2038);
+            tref2 = ref_temp(v_n[1], v_s[1], $signed(trim_offset), $signed(trim_slope), 0);
+            ok = to_cnt == 0 && $signed(v_temp[0]) == tref && $signed(v_temp[1]) == tref2 && tref != tref2;
+            report(ok, "trim_code_s_changed", $sformatf("first temp=%0d (reference with 2038: %0d), second temp=%0d (reference with 0: %0d)",
+                                                     $signed(v_temp[0]), tref, $signed(v_temp[1]), tref2));
+        end else report(1'b0, "trim_code_s_changed", $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);

@@ -1,7 +1,7 @@
 // Model bench harness: gadring_ctrl against the real-number ring model, one conversion from idle
-// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope"). benches/model.tcl writes
-// that file and gadring_model_fit.svh (the ring model with its fitted parameters) in its run
-// folder, compiles this with both and reads the "model_result" lines.
+// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope trim_code_s"). benches/model.tcl
+// writes that file and gadring_model_fit.svh (the ring model with its fitted parameters) in its
+// run folder, compiles this with both and reads the "model_result" lines.
 `timescale 1ns/1fs
 module gadring_model_tb;
     logic        clk = 1'b0, rst_n = 1'b0, en = 1'b0, start = 1'b0;
@@ -10,20 +10,22 @@ module gadring_model_tb;
     logic [15:0] temp;
     logic [19:0] trim_offset = '0;
     logic [15:0] trim_slope = '0;
+    logic [11:0] trim_code_s = '0;
     real         temp_c = 27.0, vdd = 1.2;
 
     always #500 clk = ~clk;                       // 1 MHz bench clock, rising at 500 ns + k us
 
     gadring_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
-        .trim_offset(trim_offset), .trim_slope(trim_slope), .en_t(en_t), .en_z(en_z),
+        .trim_offset(trim_offset), .trim_slope(trim_slope), .trim_code_s(trim_code_s),
+        .en_t(en_t), .en_z(en_z),
         .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid), .ovf(ovf), .sovf(sovf),
         .timeout(timeout)
     );
 
 `include "gadring_model_fit.svh"
 
-    integer    fd, got, off, slope, lines = 0;
+    integer    fd, got, off, slope, code, lines = 0;
     real       t_in, v_in;
     realtime   t_start;
 
@@ -36,13 +38,14 @@ module gadring_model_tb;
         #700 rst_n = 1'b1;                        // released 0.2 us after the first clk edge
         repeat (2) @(posedge clk);                // the controller's reset synchroniser lets go
         forever begin
-            got = $fscanf(fd, "%f %f %d %d\n", t_in, v_in, off, slope);
-            if (got != 4) break;
+            got = $fscanf(fd, "%f %f %d %d %d\n", t_in, v_in, off, slope, code);
+            if (got != 5) break;
             lines++;
             temp_c = t_in;
             vdd = v_in;
             trim_offset = off[19:0];
             trim_slope = slope[15:0];
+            trim_code_s = code[11:0];
             en = 1'b1;
             @(negedge clk) start = 1'b1;          // from idle, as a host register would
             @(posedge clk) t_start = $realtime;

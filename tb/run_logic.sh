@@ -11,7 +11,7 @@ here="$(cd "$(dirname "$0")" && pwd)"
 root="$(dirname "$here")"
 work="$(mktemp -d -t gadring_logic.XXXXXX)"
 trap 'rm -rf "$work"' EXIT
-rtl=("$root/rtl/gadring_corr_core.sv" "$root/rtl/gadring_corr.sv" "$root/rtl/gadring_edge_count.sv" "$root/rtl/gadring_ctrl.sv")
+rtl=("$root"/rtl/*.sv)
 passed=0
 failed=0
 for tb in gadring_ctrl_tb gadring_model_logic_tb; do

@@ -9,7 +9,7 @@ log="${1:-$(mktemp -t gadring_synth.XXXXXX.log)}"
 cd "$root"
 yosys -l "$log" -q -p "
 read_liberty -lib $lib
-read_slang -I rtl rtl/gadring_corr_core.sv rtl/gadring_corr.sv rtl/gadring_edge_count.sv rtl/gadring_ctrl.sv --top gadring_ctrl
+read_slang -I rtl $(ls rtl/*.sv | tr "\n" " ") --top gadring_ctrl
 synth -top gadring_ctrl
 dfflibmap -liberty $lib
 abc -liberty $lib

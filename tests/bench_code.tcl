@@ -102,6 +102,30 @@ proc swapped_q {low high mid p} {
 foreach {label variant} {"slope doubled" {with_k 2} "slope sign swapped" {with_k -1} "Q term's sign swapped" swapped_q} {
     check "trims.txt catches a trim with its $label" [expr {![lindex [trims_ok $variant] 0]}]
 }
+check "the process register takes the 1.2 V trim point's supply code" \
+    [expr {[dict get [gb::derive_trims {n 2300 s 1400} {n 2210 s 1550} {n 2256 s 1472} {S_NOM 1473 Q_Q -2422}] trim_code_s] == 1472}]
+
+# ---- the process codes and the gain a chip needs
+# pins of a die with N27 = 2538 and S27 = 1184: p_t = 2538 * 1184 / (2254 * 1473) - 1, p_z = 1184 / 1473 - 1
+set pp [dict create S_NOM 1473 Q_Q -2422 N_NOM 2254]
+set die_trims [dict create trim_slope -13717 trim_code_s 1184 \
+    trim_offset [expr {round(64 * (2538 + -13717 / 4096.0 * 1184 + -2422 / 2.0 ** 20 * (1184 - 1473) ** 2))}]]
+set codes [gb::process_codes $die_trims $pp]
+check "process codes from known pins (p_t -0.09488, p_z -0.19620)" \
+    [expr {abs([dict get $codes p_t] - (2538.0 * 1184 / (2254.0 * 1473) - 1)) < 2e-5 && abs([dict get $codes p_z] - (1184.0 / 1473 - 1)) < 1e-9}] $codes
+# x at -20 and 105 C of a chip whose map needs a gain of 0.9: G (0.9 x) + H (0.9 x)^2 = T - 27
+proc x_for {t g h gain} {
+    set u [expr {$h == 0 ? ($t - 27.0) / $g : (-$g + sqrt($g * $g + 4 * $h * ($t - 27.0))) / (2 * $h)}]
+    return [expr {$u / $gain}]
+}
+set xs [list [x_for -20.0 352.746 -6.591 0.9] [x_for 105.0 352.746 -6.591 0.9]]
+set need [gb::gain_needed $xs {-20.0 105.0} 352.746 -6.591]
+check "gain needed from known points (0.9)" [expr {abs($need - 0.9) < 1e-9}] $need
+check "gain needed catches a chip that needs 1.8 or 1 / 0.9" \
+    [expr {abs([gb::gain_needed [list [x_for -20.0 352.746 -6.591 1.8] [x_for 105.0 352.746 -6.591 1.8]] {-20.0 105.0} 352.746 -6.591] - 0.9) > 0.1 && \
+           abs([gb::gain_needed [list [x_for -20.0 352.746 -6.591 [expr {1 / 0.9}]] [x_for 105.0 352.746 -6.591 [expr {1 / 0.9}]]] {-20.0 105.0} 352.746 -6.591] - 0.9) > 0.1}]
+check "gain needed with no point away from 27 C fails" [raises { gb::gain_needed {0.0} {27.0} 352.746 -6.591 }]
+
 check "rounding of the slope: half to even (2.5 gives 2, 3.5 gives 4, -2.5 gives -2)" \
     [expr {[gb::round_even 2.5] == 2 && [gb::round_even 3.5] == 4 && [gb::round_even -2.5] == -2 && [gb::round_even 2.51] == 3}]
 
