@@ -4,7 +4,8 @@
 #   make ripple                               the ripple bench at typical
 #   make test                                 the measurement code's tests, then every signoff configuration;
 #                                             the last line is the verdict
-#   make bench-tests                          known-answer tests of the benches' measurement code
+#   make bench-tests                          known-answer tests of the benches' measurement code, and
+#                                             dry runs of the bench scripts (no transistor simulated)
 #   make logic-bench                          the control logic's own bench (behavioural rings)
 #   make core                                 the drawn core and its cells from scratch (build/gds/CELL.gds)
 #   make drc / lvs / pex                      the drawn cells' DRC, LVS, extraction through signoff
@@ -42,6 +43,7 @@ test: bench-tests rule-tests datasheet-check core
 
 bench-tests:
 	tclsh tests/bench_code.tcl
+	tclsh tests/bench_dry_run.tcl
 
 logic-bench:
 	bash tb/run_logic.sh

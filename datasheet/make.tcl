@@ -293,7 +293,8 @@ append LOGIC "| Routing DRC violations | [flow drc_violations] |\n"
 append LOGIC "| Nets breaking the antenna rule | [flow antenna_nets] |\n"
 append LOGIC "| Flow run time | [flow minutes] min |\n"
 append LOGIC "\nClocks as constrained (flow/constraint.sdc): clk 1000 ns, t_clk 4 ns, z_clk 8.33 ns, asynchronous to\n"
-append LOGIC "one another. The correction is combinational (a divider and two multipliers), one clk period long."
+append LOGIC "one another. The process gain is sequential (ten products on one multiplier, cycles 2 to 11); the\n"
+append LOGIC "correction is combinational (a divider and its multipliers), one clk period long."
 
 # ---------------------------------------------------------------- plots
 foreach c $cnames {

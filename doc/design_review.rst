@@ -2,8 +2,9 @@ Gadring: the project's review table
 ===================================
 
 Each finding of the design review (Design review of the Gadring plan, DR1 to DR10; Review of the
-first cut, R1 to R10; Review of the revised plan, P1 to P5) and each case of the second review of
-the plan, with the test or run that answers it and its state:
+first cut, R1 to R10; Review of the revised plan, P1 to P5; Review of the corners, the core, the
+model and the flow, R11 to R18; Review of the process register, Q1 to Q5) and each case of the
+second review of the plan, with the test or run that answers it and its state:
 
 - **met**: the test ran and holds;
 - **open**: the test runs and misses, or is not complete; the miss stands in signoff/pending;
@@ -11,8 +12,7 @@ the plan, with the test or run that answers it and its state:
   signoff/pending.
 
 Figures name the run that made them. "Full run" is the full ``signoff run signoff/gadring.toml``
-of commit 079f48d (make test in a clean clone, 2026-12-25, SIGNOFF OPEN) named in the README's
-results; "fit run" is ``benches/fit.tcl`` (the header of
+of commit @COMMIT@ (in a clean clone, 2026-12-25) named in the README's results; "fit run" is ``benches/fit.tcl`` (the header of
 rtl/gadring_params.svh names its date); single-bench runs are ``signoff sim signoff/gadring.toml
 BENCH --corner C``; "crossings" is ``benches/crossings.tcl`` (doc/crossings.md, 2026-12-25); zring block decks
 are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
@@ -50,8 +50,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR4 the gain normalised by a level that holds the supply term
      - x = (C27 - D)/N divides by the live count (rtl/gadring_corr_core.sv); error_corners at slow
        and fast
-     - open: error_corners +9.77 / -11.24 C at slow / fast (full run, pending; the ZTC ring's
-       process-dependent temperature coefficient, doc/attempts/error_corners.md)
+     - met: error_corners +1.06 / -1.50 C at slow / fast (full run), with the process gain
+       (R11); +9.77 / -11.24 C without it (doc/process.md)
    * - DR5 a straight line through a frequency code
      - the period mapped with the fixed quadratic H x^2 (benches/fit.tcl prints the map's
        residual); the trim bench reads -20, 27 and 105 C in every run
@@ -108,9 +108,10 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R2 the zring's period is not 2 C VDD / I
      - zring block deck printing f_Z's chords from 27 to 105 C and from 27 to -20 C at typ, slow and
        fast; error_corners
-     - open: f_Z's chords against typical's, drawn ring, +164 / +162 ppm/C at slow and -152 /
-       -150 ppm/C at fast (zring_temp, extracted, 2026-12-24); three attempts and three trials
-       in doc/attempts/error_corners.md
+     - met in the reading through the process register (R11): error_corners +1.06 / -1.50 C
+       (full run). The ring itself is unchanged: f_Z's chords against typical's, drawn ring,
+       +164 / +162 ppm/C at slow and -152 / -150 ppm/C at fast (zring_temp, extracted,
+       2026-12-24); three attempts and three trials in doc/attempts/error_corners.md
    * - R3 the supply code's gain moves with temperature
      - zring block deck printing (d ln f_Z / d VDD) / (d ln f_T / d VDD) at -20, 27 and 105 C at typ;
        supply bench at -20 and 105 C (supply_span_hot_cold)
@@ -143,7 +144,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        known counts with a factor of 2 and swapped signs caught, worsts in both orders, missing,
        garbled, cut-short, unsettled and wrong-temperature logs); ``make test`` runs it before
        ``signoff run``
-     - met (33 passed, 0 failed)
+     - met (38 passed, 0 failed, with the process codes and the gain a chip needs); dry runs of
+       the bench scripts with a synthetic ring law (tests/bench_dry_run.tcl, 5 passed)
    * - R9 the review table is not where the specification puts it
      - this file, doc/design_review.rst (docs/ is now doc/)
      - met
@@ -167,15 +169,74 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        but the cost budgets are missed (R6)
    * - P4 a best-line slope of 50 ppm/C is several times what the corners allow
      - chords from 27 C at slow and fast within 15 ppm/C of typical's (zring block deck, R2)
-     - open (R2)
+     - met in the reading as R2 (the process gain); the chords themselves unchanged
    * - P5 the mismatch share was a quarter of what the matching gives
      - zring slope sigma over 10 seeds at most 6 ppm/C (zring block deck); error_typ over 30
        samples
      - open (DR10)
+   * - R11 the residual process slope is the ZTC ring's process coefficient times L_T / L_Z
+     - the process register and the compensated gain (rtl/gadring_proc.sv, trim_code_s); the
+       correlation study on one-factor process points (signoff/process.toml, doc/process.md);
+       error_corners at slow and fast; error_typ over mismatch
+     - met: error_corners +1.06 C at slow and -1.50 C at fast (@FULL@), against +9.77 and
+       -11.24 C without the gain; the one-factor table made again by the study's runs
+       (doc/process.md, trim bench at seven points, commit 12f5fda)
+   * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
+     - each full run timed with nothing else running, its time and core-minutes and each bench's
+       share in the README
+     - open: @COST@ (pending, cost)
+   * - R13 the logic is five times the analog core
+     - the flow bench's cell_area_um2 against 60,000 um2
+     - open: 19,281 cells, 205,900 um2 of cells with the process stage (flow bench, @FULL@);
+       the process stage alone is about 35,000 um2 in yosys (pending, logic_area)
+   * - R14 every figure reads "schematic" although three of four leaf cells are extracted
+     - gadring_buf drawn, every transistor row then reads extracted
+     - not built yet (pending, buf_layout)
+   * - R15 the ZTC ring's slope mismatch is twice its budget
+     - zring_temp over 10 seeds; error_typ over 30 samples; the ZTC ring's chord from -20 to
+       105 C over the trim bench's 30 samples
+     - open: f_Z's chord from -20 to 105 C spreads 18.5 ppm/C (one sigma, 30 samples, trim
+       bench, ``signoff sim signoff/gadring.toml trim --corner typ --samples 30`` on commit
+       12f5fda), correlated with the error at 105 C (0.99) and with no process code (p_t 0.14,
+       p_z -0.23); error_typ -2.96 to +3.02 C (@FULL@), within 4 C but over the 3 C design
+       target, and the datasheet's linear budget at typ is over 4 C (pending, error_budget)
+   * - R16 the ZTC ring's ramps overshoot their switching point
+     - no change now that the gain is compensated; the first lever of the next ZTC-ring change
+     - open, as the review says: not worked on
+   * - R17 small things
+     - the cells say what the netlist does without citing the plan; ``make typ`` prints the
+       conversion's figures without the core's file listing; the README's results open with the
+       table
+     - met: no cell cites the plan (spice/, layout/core.tcl, benches/*.sp read); ``make core`` lists
+       no files; the README's results table comes first
+   * - Q1 a gain linear in the process terms cannot fit slow and fast together
+     - the correlation study's table of the gain needed and given at each one-factor point, and the
+       candidate laws (doc/process.md, benches/fit.tcl); error_corners at slow and fast
+     - met: the laws linear in p_t leave 2.3 % and the inverse law 1.03 %; the chosen law,
+       quadratic in p_t with a p_z term, leaves at most 0.27 % on its fit points and 0.17 % and
+       0.27 % at the rows' slow and fast corners, never fitted (doc/process.md)
+   * - Q2 the live supply term reads the ZTC ring's own drift as supply
+     - the optional live supply term; supply_span_hot_cold at every corner, with and without it
+     - open: the live term is not built (optional); supply_span_hot_cold printed at every corner
+       without it: @HOTCOLD@ (pending, supply_span_hot_cold and second_review_case1)
+   * - Q3 the register's mismatch was budgeted on the wrong ring
+     - the trim bench prints the process gain; own row process_gain_spread (sigma/mean over the 30
+       samples at typ, at most 0.5 %)
+     - met: 0.42 % (@FULL@); p_t's own sigma 0.39 %, the tring's f_T 0.38 % (the same run)
+   * - Q4 the cost budget was below its own floor
+     - budgets rebuilt from measured rates; each full run's time and core-minutes, and each
+       bench's, in the README
+     - open: as R12
+   * - Q5 the process register had no valid range
+     - a trim_code_s under S's floor gives a gain of exactly 1 (rtl/gadring_proc.sv); logic bench
+       cases trim_code_s_zero, trim_code_s_below_floor, trim_code_s_floor, trim_code_s_4095 and
+       trim_code_s_changed; the reset test and the model's logic bench drive the pin
+     - met (logic bench, 55 cases)
    * - Planted faults
      - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
        zring_frequency), bias_rppd_length (circuit, tests/faults/bias_rppd_length.patch, caught by
-       zring_frequency) and short_supply_gate (logic, caught by logic_bench) in
+       zring_frequency), process_sign (compensation, tests/faults/process_sign.patch, caught by
+       error_corners) and short_supply_gate (logic, caught by logic_bench) in
        signoff/gadring.toml; tring_via_shifted (layout, caught by LVS) in signoff/gadring_tring.toml;
        core_vbn_open (layout, caught by LVS) in signoff/gadring_core.toml
      - met in the full run: replica_length_slip (circuit: the zbias replica drawn at L = 12 um,
@@ -185,4 +246,6 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        caught by LVS) in signoff/gadring_core.toml, caught in that configuration's own run on
        commit 57b52cf and in the full run of 442ec56; bias_rppd_length (circuit: the zbias rppd
        drawn 264 um long, which moves the ring model's f_Z law; caught by zring_frequency,
-       39.84 MHz) in signoff/gadring.toml, caught in the full run of 02cebf6
+       39.84 MHz) in signoff/gadring.toml, caught in the full run of 02cebf6; process_sign (the
+       compensation: the process gain's p_t term subtracted, tests/faults/process_sign.patch) in
+       signoff/gadring.toml, caught by error_corners in the full run (@FAULT@)

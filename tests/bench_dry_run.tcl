@@ -1,0 +1,69 @@
+# Dry runs of the command benches' scripts: each of trim, supply, resolution, curves and model runs
+# whole, with gb::measure answering from a synthetic ring law in place of ngspice (no transistor is
+# simulated; the RTL correction and the ring model still run in Icarus). It catches a script that
+# stops or prints a figure that is not a number before a full run spends minutes of simulation on
+# it; the figures themselves are not judged. The conversion and ripple benches co-simulate and are
+# left out. Prints a line a bench and "N passed, M failed"; exits non-zero on any failure.
+#     tclsh tests/bench_dry_run.tcl
+set ROOT [file dirname [file dirname [file normalize [info script]]]]
+set BENCHES {trim supply resolution curves model}
+set work [file join $ROOT build bench_dry_run]
+
+# The child: one bench with the synthetic law.
+if {[lindex $argv 0] eq "--bench"} {
+    set bench [lindex $argv 1]
+    set ::env(SIGNOFF_HEADER) /dev/null
+    set ::env(SIGNOFF_NETLIST) /dev/null
+    set ::env(SIGNOFF_DIR) [lindex $argv 2]
+    set ::env(SIGNOFF_VDD) 1.2
+    set ::env(SIGNOFF_TEMP) [expr {$bench eq "resolution" ? 105 : 27}]
+    set ::env(SIGNOFF_CORNER) typ
+    file mkdir $::env(SIGNOFF_DIR)
+    source [file join $ROOT benches bench.tcl]
+    # f_T falls 0.27 %/C and rises 1.0 /V; f_Z rises 0.43 /V: the typical rings' first-order laws
+    proc gb::measure {env temp vdd p tag {guess {}}} {
+        set t_t [expr {1.0 / (120.7e6 * (1.0 - 0.0027 * ($temp - 27.0)) * (1.0 + 1.0 * ($vdd - 1.2)))}]
+        set t_z [expr {1.0 / (46.0e6 * (1.0 + 0.43 * ($vdd - 1.2)))}]
+        set pt [gb::counts $t_z $t_t $p]
+        dict set pt temp $temp
+        dict set pt vdd $vdd
+        dict set pt f_t_mhz [expr {1e-6 / $t_t}]
+        dict set pt f_z_mhz [expr {1e-6 / $t_z}]
+        dict set pt t_z $t_z
+        dict set pt t_t $t_t
+        dict set pt settle_ppm 1.0
+        dict set pt start ic
+        dict set pt wait_ns 300.0
+        dict set pt zring_power_uw 40.0
+        return $pt
+    }
+    set f [open [file join $ROOT benches $bench.tcl]]
+    set text [read $f]
+    close $f
+    # the bench's own line that sources bench.tcl would put the real gb::measure back
+    if {[regsub -line {^source .*bench\.tcl.*$} $text "" text] != 1} {
+        puts stderr "benches/$bench.tcl: no line that sources bench.tcl"
+        exit 1
+    }
+    eval $text
+    exit 0
+}
+
+file delete -force $work
+set passed 0
+set failed 0
+foreach bench $BENCHES {
+    set out [file join $work $bench]
+    set ok [expr {![catch {exec [info nameofexecutable] [info script] --bench $bench $out 2>@1} text]}]
+    set figures [regexp -all -line -inline {^\w+ = \S+$} $text]
+    set bad [lsearch -all -inline -not -regexp $figures {^\w+ = -?[0-9.]+(e[-+]?[0-9]+)?$}]
+    if {$ok && [llength $figures] > 0 && $bad eq ""} {
+        incr passed
+        puts "pass: $bench ([llength $figures] figures)"
+    } else {
+        incr failed
+        puts "FAIL: $bench: [expr {$ok ? ($bad ne {} ? "not numbers: $bad" : "no figures") : [string range $text end-400 end]}]"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]
