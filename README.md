@@ -182,7 +182,9 @@ doc/datasheet.md; `make test` runs it). `tclsh benches/fit.tcl` regenerates rtl/
   `signoff/gadring_zring.toml` and `signoff/gadring_core.toml` judge each drawn cell's (and the
   assembled core's) DRC, LVS, extraction and rows on the cell alone. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
   all that failed is listed in signoff/pending. signoff/zring_decks.toml serves `signoff sim` alone:
-  the ZTC ring's design decks (benches/zring_*.sp) with the kit's corners and mismatch seeds.
+  the ZTC ring's design decks (benches/zring_*.sp) with the kit's corners and mismatch seeds. signoff/process.toml likewise serves
+  `signoff sim` alone: the trim bench at the one-factor process points of the process register's
+  study (doc/process.md).
 - **ngspice** 45 with XSPICE d_cosim and its Icarus bridge (ivlng), and the IHP SG13G2 kit under
   `$PDK_ROOT` (sg13_lv devices, rppd, cap_cmim; PSP and r3_cmc OSDI models).
 - **Magic** with the kit's device generators (layout/core.tcl), **netgen** and **KLayout** (used by
