@@ -100,7 +100,7 @@ switch -- $mode {
             }
             set log [file join $dir command.log]
             set d [figures $log]
-            foreach v {108 112 116 120 124 128 132} {
+            foreach v {108 114 120 126 132} {
                 lappend lines "$corner,$temp,[format %.2f [expr {$v / 100.0}]],[need $d reading_${v}_c $log]"
             }
         }

@@ -12,7 +12,7 @@ second review of the plan, with the test or run that answers it and its state:
   signoff/pending.
 
 Figures name the run that made them. "Full run" is the full ``signoff run signoff/gadring.toml``
-of commit @COMMIT@ (in a clean clone, 2026-12-25) named in the README's results; "fit run" is ``benches/fit.tcl`` (the header of
+of commit 58ef5b5 (in a clean clone, 2026-12-25) named in the README's results; "fit run" is ``benches/fit.tcl`` (the header of
 rtl/gadring_params.svh names its date); single-bench runs are ``signoff sim signoff/gadring.toml
 BENCH --corner C``; "crossings" is ``benches/crossings.tcl`` (doc/crossings.md, 2026-12-25); zring block decks
 are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
@@ -40,8 +40,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR2 a single supply slope leaves a bow
      - fixed term Q (S - S_NOM)^2 fitted at typical by benches/fit.tcl; the supply bench prints bow_c
        and span_c at every corner (supply_change, supply_span rows)
-     - met on supply_change: 0.37 / 1.50 / 0.97 C at typ / slow / fast (full run); bow at 27 C
-       0.07 / -1.24 / 0.75 C; supply_span_27 (stretch) unmet at slow (pending)
+     - met on supply_change: 0.35 / 1.34 / 1.11 C at typ / slow / fast (full run);
+       supply_span_27 (stretch) unmet at slow and fast (pending)
    * - DR3 the supply code overflows at fast
      - N and S 12-bit saturating with ovf and sovf (rtl/gadring_ctrl.sv, rtl/gadring_edge_count.sv);
        logic bench cases zring_fast_sovf, supply_code_128MHz and tring_fast_ovf; the benches'
@@ -55,7 +55,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - DR5 a straight line through a frequency code
      - the period mapped with the fixed quadratic H x^2 (benches/fit.tcl prints the map's
        residual); the trim bench reads -20, 27 and 105 C in every run
-     - met at typ: map residual 0.287 C (fit run); error_typ -2.93 to +2.75 C over 30
+     - met at typ: map residual 0.287 C (fit run); error_typ -2.96 to +3.02 C over 30
        samples (full run)
    * - DR6 resolution at slow, 105 C, and the floor's phase
      - both tring edges counted (logic bench normal_conversion); the resolution bench takes the
@@ -89,7 +89,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - Second review, case 1: a fixed G reads supply as heat at 105 C
      - supply bench at -20 and 105 C at every corner (supply_span_hot_cold, stretch); first the
        ZTC ring's supply law made to track the tring's (R3), then any fixed term of the correction
-     - open: supply_span_hot_cold 17.8 / 18.6 / 18.1 C at 105 C and 8.8 / 11.3 / 9.1 C at
+     - open: supply_span_hot_cold 17.8 / 16.7 / 20.9 C at 105 C and 8.8 / 10.1 / 10.5 C at
        -20 C at typ / slow / fast (full run; pending, second_review_case1); R3 is not met yet
    * - Second review, case 2: single or continuous conversion undefined
      - start defined as a level, sampled in idle and at the end of cycle 17 (README, Ports); logic
@@ -130,15 +130,15 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R6 the cost of a conversion
      - the times of ``make typ``, of one bench point and of one co-simulated conversion, and of the
        full run, recorded in doc/failures.md and the README
-     - open: recorded in the README and doc/failures.md: a bench point 37 to 60 s of one core,
-       a conversion about 16 min of one core, make typ about 16 min, the full run 88 min and 586
-       core-minutes (pending, cost)
+     - open: recorded in the README: a conversion at typ 13 min 19 s, make typ's cost; the full
+       run 58 min 23 s and 343 core-minutes (pending, cost)
    * - R7 the supply code's LSB is worth 0.35 C
      - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
        supply bench prints s_step_c, the reading's step for one S count at 27 C, 1.2 V (own row
        supply_code_step, at most 0.3 C)
-     - met: s_step_c 0.273 / 0.266 / 0.266 C at typ / slow / fast (full run; own row
-       supply_code_step)
+     - open at fast: s_step_c 0.266 / 0.234 / 0.305 C at typ / slow / fast (full run; own row
+       supply_code_step): the process gain, 1.153 at fast, multiplies the step; a fractional S is
+       not built yet (pending)
    * - R8 the own measurement code has no tests
      - tests/bench_code.tcl with inputs in tests/cases/bench/ (counts from known periods, trims from
        known counts with a factor of 2 and swapped signs caught, worsts in both orders, missing,
@@ -178,16 +178,16 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - the process register and the compensated gain (rtl/gadring_proc.sv, trim_code_s); the
        correlation study on one-factor process points (signoff/process.toml, doc/process.md);
        error_corners at slow and fast; error_typ over mismatch
-     - met: error_corners +1.06 C at slow and -1.50 C at fast (@FULL@), against +9.77 and
+     - met: error_corners +1.06 C at slow and -1.50 C at fast (full run), against +9.77 and
        -11.24 C without the gain; the one-factor table made again by the study's runs
        (doc/process.md, trim bench at seven points, commit 12f5fda)
    * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
-     - open: @COST@ (pending, cost)
+     - open: the full run of 58ef5b5 took 58 min 23 s and 343 core-minutes on a quiet 8-core machine (each bench's share in the README); make typ's conversion 13 min 19 s (pending, cost)
    * - R13 the logic is five times the analog core
      - the flow bench's cell_area_um2 against 60,000 um2
-     - open: 19,281 cells, 205,900 um2 of cells with the process stage (flow bench, @FULL@);
+     - open: 19,281 cells, 205,900 um2 of cells with the process stage (flow bench, full run);
        the process stage alone is about 35,000 um2 in yosys (pending, logic_area)
    * - R14 every figure reads "schematic" although three of four leaf cells are extracted
      - gadring_buf drawn, every transistor row then reads extracted
@@ -198,7 +198,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - open: f_Z's chord from -20 to 105 C spreads 18.5 ppm/C (one sigma, 30 samples, trim
        bench, ``signoff sim signoff/gadring.toml trim --corner typ --samples 30`` on commit
        12f5fda), correlated with the error at 105 C (0.99) and with no process code (p_t 0.14,
-       p_z -0.23); error_typ -2.96 to +3.02 C (@FULL@), within 4 C but over the 3 C design
+       p_z -0.23); error_typ -2.96 to +3.02 C (full run), within 4 C but over the 3 C design
        target, and the datasheet's linear budget at typ is over 4 C (pending, error_budget)
    * - R16 the ZTC ring's ramps overshoot their switching point
      - no change now that the gain is compensated; the first lever of the next ZTC-ring change
@@ -218,11 +218,12 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - Q2 the live supply term reads the ZTC ring's own drift as supply
      - the optional live supply term; supply_span_hot_cold at every corner, with and without it
      - open: the live term is not built (optional); supply_span_hot_cold printed at every corner
-       without it: @HOTCOLD@ (pending, supply_span_hot_cold and second_review_case1)
+       without it: 16.7 to 20.9 C at 105 C and 8.8 to 10.5 C at -20 C (full run; pending,
+       supply_span_hot_cold and second_review_case1)
    * - Q3 the register's mismatch was budgeted on the wrong ring
      - the trim bench prints the process gain; own row process_gain_spread (sigma/mean over the 30
        samples at typ, at most 0.5 %)
-     - met: 0.42 % (@FULL@); p_t's own sigma 0.39 %, the tring's f_T 0.38 % (the same run)
+     - met: 0.42 % (full run); p_t's own sigma 0.39 %, the tring's f_T 0.38 % (the same run)
    * - Q4 the cost budget was below its own floor
      - budgets rebuilt from measured rates; each full run's time and core-minutes, and each
        bench's, in the README
@@ -248,4 +249,4 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        drawn 264 um long, which moves the ring model's f_Z law; caught by zring_frequency,
        39.84 MHz) in signoff/gadring.toml, caught in the full run of 02cebf6; process_sign (the
        compensation: the process gain's p_t term subtracted, tests/faults/process_sign.patch) in
-       signoff/gadring.toml, caught by error_corners in the full run (@FAULT@)
+       signoff/gadring.toml, caught by error_corners in the full run (18.06 C at slow)

@@ -33,62 +33,82 @@ trim_code_s), and the reading's gain is compensated with it (doc/process.md).
 
 ## Results
 
-The datasheet, doc/datasheet.md (`make datasheet`), gathers the figures below with the curves,
-the error budget and the logic's flow figures.
-
-Full run of record: `make test` (the drawn cells' configurations, then `signoff run
-signoff/gadring.toml`) in a clean clone of commit 079f48d, 2026-12-25, with an empty HOME: 88 min
-31 s and 586 core-minutes (user plus system time) on 8 cores, beside `make curves` on three cores
-for its first 20 min; last line SIGNOFF OPEN (the one failure, error_corners, is on the pending
-list; the three planted faults of signoff/gadring.toml caught; the four drawn cells' own
-configurations SIGNOFF PASS). `make datasheet-check` was left out of that run (`make -o
-datasheet-check test`), since the datasheet is made from its figures. It simulated the drawn
-gadring_tring, gadring_zbias and gadring_zring from their extracted layout (parasitic capacitance)
-and gadring_buf from its schematic; signoff names such figures "on the schematic" because one cell
-(the buffer) is not drawn. CI run: `bash .ci/run` in a clean clone of commit 0eda9b7 (the datasheet added), 2026-12-25, empty HOME: exit 0, 98 min 52 s and 699 core-minutes on 8 cores, SIGNOFF OPEN with the same figures (error_corners the one failure; faults caught; the drawn cells' configurations SIGNOFF PASS; `make datasheet-check` passed; the flow bench 19.7 min). Earlier
-full runs, with the constants of the earlier fit and the Python benches: c3455a2 (39 min 27 s, 281
-core-minutes), 02cebf6 and 442ec56 gave the figures in parentheses below.
+Full run of record: `make -o datasheet-check test` (the tests of the measurement code, the drawn
+cells' configurations, then `signoff run signoff/gadring.toml`) in a clean clone of commit 58ef5b5,
+2026-12-25, empty HOME, nothing else running, 8 cores. Rings and bias from their extracted layout,
+the two buffers from their schematic (signoff names such figures "on the schematic"). In
+parentheses: the full run of 079f48d, before the process register.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| error_typ | -4 to 4 C | -2.93 to +2.75 C (-2.84 to +2.85) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
-| error_corners | -6 to 6 C | slow +9.77 C, fast -11.24 C (+9.88, -11.18); at -20 C -4.37 and +4.94 C (make curves) | 105 C / -20 C | unmet (pending, three attempts) |
-| untrimmed_spread (stretch) | sigma | 7.64 C | typ, 30 samples, 27 C | reported |
-| supply_change | at most 3 C | 0.37 C typ, 1.50 C slow, 0.97 C fast | 27 C | met |
-| ripple_shift | at most 1.5 C | 0.875 C typ, 1.102 C slow | corner supply and temperature | met |
-| conversion_time | at most 20 us | 19.01 us at typ, slow and fast | every corner | met |
+| error_typ | -4 to 4 C | -2.96 to +3.02 C (-2.93 to +2.75) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
+| error_corners | -6 to 6 C | slow +1.06 C, fast -1.50 C at -20 C; +0.55 and -1.09 C at 105 C (+9.77, -11.24 at 105 C) | slow and fast, 1.2 V | met |
+| untrimmed_spread (stretch) | sigma | 7.63 C | typ, 30 samples, 27 C | reported |
+| supply_change | at most 3 C | 0.35 typ, 1.34 slow, 1.11 fast (0.37, 1.50, 0.97) | 27 C | met |
+| ripple_shift | at most 1.5 C | 0.867 typ, 0.984 slow (0.875, 1.102) | corner supply and temperature | met |
+| conversion_time | at most 20 us | 19.01 us | typ, slow and fast | met |
 | resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
 | power | at most 200 uW | 79.1 uW | typ, 27 C | met |
-| model_agreement | at most 1 C | 0.20 C (largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
-| supply_span_27 (stretch) | at most 1 C | 0.41 typ, 1.50 slow, 0.97 fast | 27 C | unmet at slow |
-| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.77 typ, 11.3 slow, 9.11 fast; 105 C: 17.8 typ, 18.6 slow, 18.1 fast | -20, 105 C | unmet |
-| logic_bench (own) | 0 failures | 0 of 41 cases | RTL benches (behavioural rings; ring model) | met |
+| model_agreement | at most 1 C | 0.195 C (largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
+| supply_span_27 (stretch) | at most 1 C | 0.35 typ, 1.34 slow, 1.11 fast | 27 C, five supplies 1.08 to 1.32 V | unmet at slow and fast |
+| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.8 typ, 10.1 slow, 10.5 fast; 105 C: 17.8, 16.7, 20.9 | -20, 105 C | unmet |
+| logic_bench (own) | 0 failures | 0 of 55 cases | RTL benches (behavioural rings; ring model) | met |
 | count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 1 fast | every corner | met |
 | zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
-| supply_code_step (own) | at most 0.3 C | 0.273 typ, 0.266 slow, 0.266 fast | 27 C, 1.2 V | met |
-| flow_setup (own) | at least 0 ns | 1.045 ns (slow 1.045, fast 2.719) | stock flow, slow and fast libraries | met |
-| flow_hold (own) | at least 0 ns | 0.096 ns (slow 0.370, fast 0.096) | the same | met |
+| process_gain_spread (own) | sigma/mean at most 0.5 % | 0.42 % | typ, 30 samples | met |
+| supply_code_step (own) | at most 0.3 C | 0.266 typ, 0.234 slow, 0.305 fast | 27 C, 1.2 V | unmet at fast (pending) |
+| flow_setup, flow_hold (own) | at least 0 ns | setup 0.630 ns (slow), hold 0.088 ns (fast) | stock flow, slow and fast libraries | met |
 | flow_drc, flow_antenna (own) | 0 | 0 and 0 | routed gadring_ctrl | met |
 
-The logic through the kit's stock OpenROAD flow (flow bench of the same run, `make flow`):
-gadring_ctrl in sg13g2_stdcell, 12,558 cells (fillers aside), 134,725 um2 of cells on a die of
-359,364 um2, routed with no DRC violation and no antenna violation, positive setup and hold slack at
-the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate, judged one corner at a
-time on the routed parasitics; 21 min of the run (12 min of it detailed routing on four threads).
-The correction stays combinational (a divider and multipliers): it has one clk cycle, and a
-sequential divider does not fit the 18-cycle frame. The flow's own `make lvs` is not used (it
-fails as installed); no LVS of the routed logic is run.
+That run: 58 min 23 s and 343 core-minutes (user plus system), last line SIGNOFF FAIL, for two
+items: supply_code_step at fast (now on the pending list) and the pending row of error_corners,
+which the row now meets (removed). The four planted faults of signoff/gadring.toml were caught
+(process_sign by error_corners at 18.06 C, slow); the four drawn cells' own configurations
+SIGNOFF PASS. `make datasheet-check` was left out because the datasheet is made from this run's
+figures (doc/datasheet.md, `make datasheet`, with the curves of `make curves` on commit 6722149,
+7 min 2 s and 18.8 core-minutes on three cores).
 
-The Tcl benches against the Python ones they replace: each command bench ran once through `signoff
-sim signoff/gadring.toml BENCH --corner C --samples 0` with the Python benches of commit 61baa0c and
-once with the Tcl benches of commit 079f48d before its refit (trim, supply at 27, -20 and 105 C,
-conversion, ripple and model at typ; resolution at slow, 105 C), 2026-12-24 and 25: every
-command.log is byte for byte the same. benches/fit.py and benches/fit.tcl, one run each, wrote the
-same constants (W_Z 430, S_NOM 1473, Q_Q -2422, G_Q 90303, H_Q -1687, nominal trims -29313 and
--7552): these differ from the constants committed before (an earlier fit, with other integration
-settings: doc/failures.md), so rtl/gadring_params.svh was regenerated by fit.tcl, and the full run
-above is on the new constants. `tclsh benches/fit.tcl --jobs 3` took 15 min 43 s on a loaded
-machine, `tclsh benches/crossings.tcl --jobs 2` 5 min 22 s (doc/crossings.md).
+The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
+with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
+f_T at the trim: the MOS corner) and p_z = S27 / S_NOM - 1 (f_Z: MOS and passives) set the gain
+1 + 1.053 p_t + 2.318 p_t^2 + 0.133 p_z on x. Fitted on five one-factor process points alone
+(benches/fit.tcl), it leaves at most 0.27 % of gain there and 0.17 % and 0.27 % at the rows' slow
+and fast corners, which it never saw; the gain is 0.895 at slow and 1.153 at fast (trim bench).
+Over the 30 mismatch samples the gain spreads 0.42 % (p_t 0.39 %, f_T 0.38 %). The gain also
+multiplies the step that one S count makes in the reading: 0.305 C at fast against the own row's
+0.3 C (pending, with the fractional S as the lever).
+
+Each bench's share of the run of 58ef5b5 (wall time of each run from its folder's files, on the
+machine as loaded by the run itself, about 12 jobs on 8 cores at its peak; each run one core,
+except the flow's four threads and the conversion and ripple benches, whose bench points run beside
+the co-simulation):
+
+| Bench | Runs | Minutes (sum of runs) | Each |
+|---|---|---|---|
+| trim | 32 (30 samples at typ, slow, fast) | 112 | 3.5 |
+| supply | 9 | 56 | 5.4 to 7.5 (five points at 27 C, eight at -20 and 105 C) |
+| conversion | 3 | 49 | 16 |
+| ripple | 2 | 32 | 16 |
+| flow | 1 | 21 (four threads) | 21 |
+| model | 1 | 12 | 12 |
+| resolution | 1 | 4 | 4 |
+| planted faults | 4 | 4 | |
+| power, zring, logic | 3 | 1 | |
+
+The logic through the kit's stock OpenROAD flow (flow bench of the same run): gadring_ctrl in
+sg13g2_stdcell, 19,281 cells (fillers aside), 205,900 um2 of cells on a die of 536,417 um2 (before
+the process register 12,558 cells and 134,725 um2), routed with no DRC and no antenna violation,
+positive setup and hold slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with
+a 5 % derate, judged one corner at a time on the routed parasitics. The process stage is sequential
+(ten products on one 18 x 18 multiplier in cycles 2 to 11); the correction stays combinational in
+cycle 17. The area is over the architecture's 60,000 um2 (pending, logic_area). The flow's own
+`make lvs` is not used (it fails as installed); no LVS of the routed logic is run.
+
+Single benches of commit 12f5fda (`signoff sim signoff/gadring.toml BENCH --corner typ --samples 0`
+in the working tree, five at once, 2026-12-25): conversion 13 min 19 s (`make typ`'s cost, against
+10 min: pending, cost), model 10 min 48 s, supply at 27 C 3 min 7 s (five supplies, the trim's three
+among them). `tclsh benches/fit.tcl --jobs 7` took 5 min 21 s and 26.3 core-minutes; the study's
+seven runs (`signoff sim signoff/process.toml trim --corner C`) 3.4 to 3.9 min each.
 
 The drawn cells (each `signoff run signoff/CELL.toml` in the full run of 05bc17a, SIGNOFF PASS
 each; the run of 442ec56 passed them again with the same figures to 0.1 %):
@@ -133,18 +153,6 @@ extracted, 2026-12-24, unless marked schematic):
 | supply-law ratio at -20 / 105 C against 27 C | within 2.5 % | +11.8 / -17.3 % | | |
 | settled (0.1 %) from idle, zring_settle | 2 us | 0.71 us | 0.98 us | 0.69 us |
 | zring, zbias and buffer power (zring deck, gadring.toml) | | 42.5, 8.7, 2.2 uW | | |
-
-Costs (full run of 442ec56 unless named; the run of 02cebf6 adds the model bench, 13 min of one
-core): a bench point of the whole gadring_analog lasts 1.2 to 1.6 us of simulated time and takes
-37 to 60 s of one core; a trim run (five points) took 3.8 to 4.3 min, a supply run (nine or ten
-points) 6 to 9 min, and a run with a co-simulated conversion 14 to 16 min (the conversion alone,
-22.8 us at 50 ps steps, 16 min 9 s of one core at typ in `signoff sim signoff/gadring.toml
-conversion --corner typ --samples 0`). In the run of 079f48d the trim runs took 5 to 14 min each
-on the fuller machine (the flow bench's four threads and `make curves` beside them), and the flow
-bench 21 min. That run's 88 min 31 s and 586 core-minutes (the CI run of 0eda9b7: 98 min 52 s, 699 core-minutes), like c3455a2's 39 min 27 s and 281
-core-minutes before the flow, miss the budgets of 30 min and 200 core-minutes (a 2-core machine
-would need over 120 min), and `make typ`, one co-simulated conversion, takes about 16 min against
-10: both stand in signoff/pending under cost. `make curves` took 19 min 50 s (43.7 core-minutes).
 
 What is not met, or not built yet, stands in signoff/pending with its best figure and reason; CI
 prints that list before it runs the tests.

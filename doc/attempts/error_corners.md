@@ -119,3 +119,11 @@ commit 05bc17a; both gave the same figures): slow
 reads -4.16 C at -20 C and +10.05 C at 105 C, fast +5.16 C at -20 C and -11.03 C at 105 C; typical
 over 30 mismatch samples stays within -2.84 to +2.85 C. The row stays unmet in signoff/pending with
 this figure.
+
+## After the three attempts: the process register
+
+The row is met without a change to the ZTC ring: the supply code of the trim conversion is stored
+(the process register, pin trim_code_s) and the reading's gain is compensated with the process
+codes it gives (doc/process.md). The full signoff run of commit 58ef5b5 (clean clone, 2026-12-25)
+reads +1.06 C at -20 C and +0.55 C at 105 C at slow, -1.50 C and -1.09 C at fast, against the
++9.77 and -11.24 C at 105 C above. The ring's own chords are as they were.
