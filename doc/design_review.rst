@@ -184,7 +184,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
-     - open: the full run of 58ef5b5 took 58 min 23 s and 343 core-minutes on a quiet 8-core machine (each bench's share in the README); make typ's conversion 13 min 19 s (pending, cost)
+     - open: the full run of 58ef5b5 took 58 min 23 s and 343 core-minutes on a quiet 8-core machine (each bench's share in the README), the CI run of 757557c 62 min 40 s and 374 core-minutes; make typ's conversion 13 min 19 s (pending, cost)
    * - R13 the logic is five times the analog core
      - the flow bench's cell_area_um2 against 60,000 um2
      - open: 19,281 cells, 205,900 um2 of cells with the process stage (flow bench, full run);

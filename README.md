@@ -68,6 +68,13 @@ SIGNOFF PASS. `make datasheet-check` was left out because the datasheet is made 
 figures (doc/datasheet.md, `make datasheet`, with the curves of `make curves` on commit 6722149,
 7 min 2 s and 18.8 core-minutes on three cores).
 
+CI run: `bash .ci/run` in a clean clone of commit 757557c (the datasheet made from the run above),
+2026-12-25, empty HOME, nothing else running, 8 cores: exit 0, 62 min 40 s and 374 core-minutes,
+last line SIGNOFF OPEN with the same figures (supply_code_step at fast the one failure, on the
+pending list; the four planted faults caught; the drawn cells' configurations SIGNOFF PASS;
+`make datasheet-check` passed; the flow bench 21.0 min). Both runs miss CI's budgets of 30 min and
+200 core-minutes (pending, cost).
+
 The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
 with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
 f_T at the trim: the MOS corner) and p_z = S27 / S_NOM - 1 (f_Z: MOS and passives) set the gain
