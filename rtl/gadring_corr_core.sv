@@ -1,7 +1,7 @@
 // Gadring correction arithmetic, combinational, with its constants as parameters.
-// gadring_corr wraps it, with gadring_proc's gain, with the constants of gadring_params.svh; the
-// logic bench also builds it with other constants to test every branch. Fixed point (all shifts
-// arithmetic, i.e. floor):
+// gadring_ctrl and the benches' harness (tb/corr_file_tb.sv) build it with the constants of
+// gadring_params.svh and gadring_proc's gain; the logic bench also builds it with other constants
+// to test every branch. Fixed point (all shifts arithmetic, i.e. floor):
 //
 //   d    = (n << 6) + ((trim_slope * s) >>> 6) + ((Q_Q * (s - S_NOM)^2) >>> 14)   LSB 2^-6 count
 //   num  = trim_offset - d                                                         LSB 2^-6 count
