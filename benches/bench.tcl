@@ -15,8 +15,8 @@
 # ring enabled at 1 ns), with the bias's longer wait.
 # Periods become the counts that gadring_ctrl's counters would give (N: both tring edges in W_Z
 # zring cycles; S: zring edges counted as the RTL counts them in the 16 us gate; floor, saturation
-# at 4095). Readings come from the RTL correction itself (rtl/gadring_proc.sv's process gain and
-# rtl/gadring_corr_core.sv, in Icarus); the trims are derived here the production way, with the
+# at 4095). Readings come from the RTL correction itself (rtl/gadring_engine.sv: the process gain
+# and the reading, in Icarus); the trims are derived here the production way, with the
 # RTL's own fixed-point D, and the process register takes the 1.2 V trim point's supply code.
 #
 # Signoff supplies, for each corner and sample: SIGNOFF_HEADER (models, seed, .temp, .param vdd),
@@ -448,7 +448,7 @@ proc gb::vector {n s trims} {
     return [list $n $s [dict get $trims trim_offset] [dict get $trims trim_slope] [dict get $trims trim_code_s]]
 }
 
-# The process codes of the pins, as rtl/gadring_proc.sv defines them but unquantised: p_t =
+# The process codes of the pins, as rtl/gadring_engine.sv defines them but unquantised: p_t =
 # N27 S27 / (N_NOM S_NOM) - 1 with N27 from D's inverse at the trim, p_z = S27 / S_NOM - 1.
 proc gb::process_codes {trims p} {
     set s27 [dict get $trims trim_code_s]
@@ -487,7 +487,7 @@ proc gb::x_real {n s trims p} {
     return [expr {($c27 - $d) / $n}]
 }
 
-# Runs the RTL correction (gadring_proc and gadring_corr_core in Icarus, tb/corr_file_tb.sv) on
+# Runs the RTL correction (gadring_engine in Icarus, tb/corr_file_tb.sv) on
 # vectors {n s offset slope code_s} (gb::vector); returns a list of {reading_c gain}: the reading
 # in C and the process gain.
 proc gb::correct {vectors folder {tag corr}} {
@@ -498,8 +498,8 @@ proc gb::correct {vectors folder {tag corr}} {
     set vvp [file join $folder ${tag}.vvp]
     gb::spit $in [join [lmap v $vectors { join $v " " }] \n]\n
     file delete $out
-    if {[catch {exec iverilog -g2012 -I [file join $ROOT rtl] -o $vvp [file join $ROOT rtl gadring_corr_core.sv] \
-                    [file join $ROOT rtl gadring_proc.sv] [file join $ROOT tb corr_file_tb.sv] 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $ROOT rtl] -o $vvp [file join $ROOT rtl gadring_engine.sv] \
+                    [file join $ROOT tb corr_file_tb.sv] 2>@1} message]} {
         gb::fail "the RTL correction did not compile: $message"
     }
     if {[catch {exec vvp -n $vvp +in=$in +out=$out 2>@1} log] || ![regexp -line {^corr_file_tb: [0-9]+ lines} $log]} {

@@ -5,8 +5,9 @@
 * 17 MHz with 200 ps edges on the source, 0: a clean source. Either way through 1 ohm.
 .param cv_temp=27 cv_vdd=1.2 ripple=0
 * clk at 1 MHz, first rising edge at 0.5 us; start rises 10 ns before edge 3 (the reset synchroniser
-* has released two edges before), valid at edge 3 + 19; the run ends 0.3 us after that
-.param period=1u first=0.5u start_rise={first+3*period-10n} stop={first+22*period+0.3u}
+* has released two edges before), valid at the falling edge after edge 3 + 19; the run ends 0.3 us
+* after that
+.param period=1u first=0.5u start_rise={first+3*period-10n} stop={first+22.5*period+0.3u}
 .param rpp=0.06 rhz=17meg redge=200p
 .csparam stop={stop}
 

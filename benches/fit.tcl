@@ -14,7 +14,7 @@
 #   G_Q, H_Q the map T = 27 + G x + H x^2, x = (C27 - D)/N, least squares over -20 to 105 C at
 #            typical, 1.2 V, on unfloored counts (DR4, DR5).
 #   N_NOM    with S_NOM, the process register's reference: the typical corner's N27 S27 / S_NOM.
-#   A_T_Q, A_TT_Q, A_Z_Q   the process gain 1 + A_T p_t + A_TT p_t^2 + A_Z p_z (rtl/gadring_proc.sv),
+#   A_T_Q, A_TT_Q, A_Z_Q   the process gain 1 + A_T p_t + A_TT p_t^2 + A_Z p_z (rtl/gadring_engine.sv),
 #            least squares over the one-factor process points alone (PROCESS_POINTS: tt, ss and ff
 #            with typical passives, and tt with rppd and cap_cmim at wcs and at bcs; 27 C trims, then
 #            -20 and 105 C at 1.2 V): each point's gain is the one that reads its -20 and 105 C best

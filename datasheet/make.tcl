@@ -285,7 +285,7 @@ append LOGIC "repaired at the slow and fast corners, judged one corner at a time
 append LOGIC "parasitics with a 5 % derate), in the $RUN:\n\n"
 append LOGIC "| Figure | Value |\n|---|---|\n"
 append LOGIC "| Cells (fillers aside) | [flow cells] |\n"
-append LOGIC "| Cell area | [flow cell_area_um2] um2 |\n"
+append LOGIC "| Cell area (at most 60000 um2, own row logic_area) | [flow cell_area_um2] um2 |\n"
 append LOGIC "| Die area | [flow die_area_um2] um2 |\n"
 append LOGIC "| Worst setup slack, slow (1.08 V, 125 C) / fast (1.32 V, -40 C) | [num [flow setup_slow_ns] 3] / [num [flow setup_fast_ns] 3] ns |\n"
 append LOGIC "| Worst hold slack, slow / fast | [num [flow hold_slow_ns] 3] / [num [flow hold_fast_ns] 3] ns |\n"
@@ -293,8 +293,10 @@ append LOGIC "| Routing DRC violations | [flow drc_violations] |\n"
 append LOGIC "| Nets breaking the antenna rule | [flow antenna_nets] |\n"
 append LOGIC "| Flow run time | [flow minutes] min |\n"
 append LOGIC "\nClocks as constrained (flow/constraint.sdc): clk 1000 ns, t_clk 4 ns, z_clk 8.33 ns, asynchronous to\n"
-append LOGIC "one another. The process gain is sequential (ten products on one multiplier, cycles 2 to 11); the\n"
-append LOGIC "correction is combinational (a divider and its multipliers), one clk period long."
+append LOGIC "one another. The correction is sequential on z_clk (rtl/gadring_engine.sv): one 19 x 10 bit\n"
+append LOGIC "multiplier step a cycle and a radix-4 divider, 40 cycles for the process gain while the rings\n"
+append LOGIC "count and 36 for the reading once both counts are final, bit for bit the law of the combinational\n"
+append LOGIC "correction it replaced wherever |x| < 2."
 
 # ---------------------------------------------------------------- plots
 foreach c $cnames {

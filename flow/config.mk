@@ -15,7 +15,7 @@ export ABC_AREA = 1
 # synth's generic ABC pass ran past 5 min on the correction, and without the pass the netlist held
 # 16,528 cells; with yosys' adders, 11,427 cells in 52 s. The variable replaces the map only when
 # set: -nordff bears on memories alone, and gadring_ctrl has none.
-export SYNTH_OPERATIONS_ARGS = -nordff
+export SYNTH_OPERATIONS_ARGS = -nordff -booth
 
 # repair at both corners, with a hold margin
 export CORNERS           = slow fast
@@ -24,9 +24,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 
-# clock tree: Liberty's fanout limit of 8
+# clock tree: Liberty's fanout limit of 8; buffers of drive 4 and 8 (left to itself, CTS builds
+# every tree of drive-16 buffers, 45 um2 each, for clusters of at most 8 flops)
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_4 sg13g2_buf_8
 
 # the cells' grid: tracks at 0.48 / 0.42 and a lighter layer adjustment
 export MAKE_TRACKS   = $(GADRING_ROOT)/flow/make_tracks.tcl

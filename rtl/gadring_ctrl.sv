@@ -3,31 +3,38 @@
 // Clock domains: clk (bench clock, 1 MHz), z_clk (zring, up to 120 MHz), t_clk (tring, up to
 // 250 MHz). Both edges of both rings are counted: N = t_clk edges in the window, S = z_clk edges
 // in the supply gate, each from a rising-edge and a falling-edge counter (gadring_edge_count, the
-// falling one on the inverted clock), each counter with its own clear and gate synchronisers.
+// falling one on the inverted clock), each counter with its own clear and gate synchronisers. The
+// correction (gadring_engine) runs on z_clk: the process gain from the pins while the rings count,
+// the reading once both counts are final.
 // Crossings:
-//   clk -> rings : clr_n, a clk register, clears every ring-domain register asynchronously (so a
-//                  dead ring is cleared too) and is released through a two-flop reset synchroniser
-//                  in each ring domain (each counter and the window); gate and win_req are levels
-//                  from clk registers, taken in through three-flop synchronisers, one flop more than
-//                  the reset synchroniser, so the counters are out of reset before a gate or window
-//                  edge can reach them.
-//   z -> t       : win_z, a z_clk register, through the t_clk counters' three-flop synchronisers.
-//   rings -> clk : done_z and the t_clk counters' four acknowledgements (each set once a
-//                  conversion: its one toggle after the clear) through two-flop synchronisers, seen
-//                  by the end of cycle 17 if the window lasts under about 15 us (at most 14 us by
-//                  design; the logic bench times out one of 15.5 us). The counts, and the
-//                  z_clk counters' gate-closing acknowledgements, are captured in clk at the falling
-//                  clk edge in the middle of cycle 17: the gate closed 0.5 us before, the counts
-//                  have stood still and the acknowledgements have been set for at least 0.4 us
-//                  (four z_clk periods after the gate closes, under 0.1 us at the slowest zring),
-//                  so a zring that stops after the window but before the gate ends is caught too.
-//                  The counts are used only if every flag was seen by cycle 17.
+//   clk -> rings : clr_n, a clk register, clears every ring-domain register of the counts
+//                  asynchronously (so a dead ring is cleared too) and is released through a two-flop
+//                  reset synchroniser in each ring domain (each counter and the window); gate and
+//                  win_req are levels from clk registers, taken in through three-flop synchronisers,
+//                  one flop more than the reset synchroniser, so the counters are out of reset before
+//                  a gate or window edge can reach them. eng_clr_n clears the engine's control and
+//                  is released the same way, a clk cycle later.
+//   pins -> z    : the trim pins are static (fuses): the engine reads them while it computes the
+//                  gain (40 z_clk cycles from its release, about 1.3 us at the slowest zring) and
+//                  keeps what it needs of them; a pin that changes in that time spoils that
+//                  conversion's reading alone.
+//   t -> z       : win_z, a z_clk register, through the t_clk counters' three-flop synchronisers;
+//                  the t_clk counters' gate-closing acknowledgements (each set once a conversion)
+//                  through two-flop synchronisers in z_clk: then N is final. The falling-edge S
+//                  counter is on the inverted z_clk, the same clock: its count and its done flag
+//                  are read at the next rising edge (a half-period path), as the window's end is.
+//   z -> clk     : done, the engine's result flag (set once a conversion), sampled at the clk edge
+//                  that ends cycle 17 and used half a cycle later, when the result (the engine's
+//                  registers, still since done rose) is taken into the outputs.
 //
-// Cycles (1 MHz clk): -1 rings on (from idle only); 0 trims sampled, counters cleared; 1 to 16
-// supply gate (exactly 16 clk); 1 window opens in z_clk, lasts W_Z z_clk cycles; 2 to 11 the
-// process gain from the three pins alone (gadring_proc, one product a cycle); 17 counts still,
-// flags checked, correction (gadring_corr_core, one divider); 18 result registered with valid (or
-// timeout), and cycle 0 of the next conversion if start and en were high at the end of cycle 17.
+// Cycles (1 MHz clk; r: rising edge, f: the falling edge in the middle of the cycle): -1 rings on
+// (from idle only); 0f counters released, supply gate and window requested, engine cleared; 1f
+// engine released: the process gain; 1 window opens in z_clk and lasts W_Z z_clk cycles; 16f supply
+// gate closes (open exactly 16 clk); once N and S are final (about 5 z_clk cycles later) the engine
+// reads them (36 z_clk cycles); 17f counters cleared; 17r (the end of cycle 17) done sampled, next
+// conversion or idle; 0f of the next (18.5 us after cycle 0 began) the result with valid, or
+// timeout, for one clk cycle. The tring (en_t) runs from the start of cycle -1 or 0 until N is
+// final.
 `timescale 1ns/1ps
 module gadring_ctrl (
     input  logic        clk,          // bench clock, 1 MHz
@@ -44,7 +51,7 @@ module gadring_ctrl (
     output logic [11:0] code_n,       // N, tring edges (both) in W_Z zring cycles, saturating
     output logic [11:0] code_s,       // S, zring edges (both) in 16 clk, saturating
     output logic [15:0] temp,         // signed, LSB 2^-7 C
-    output logic        valid,        // one clk cycle with each new result
+    output logic        valid,        // one clk cycle with each new result (from a falling clk edge)
     output logic        ovf,          // N saturated (true count above 4095)
     output logic        sovf,         // S saturated (true count above 4095)
     output logic        timeout       // one clk cycle: conversion ended without a valid result
@@ -65,151 +72,111 @@ module gadring_ctrl (
     state_t      state;
     logic [4:0]  cyc;                     // cycle 0 to 17 in RUN
     logic        on;                      // rings and bias on
-    logic        clr_n;                   // ring-domain clear, low in idle, cycle -1 and cycle 0
-    logic        gate;                    // supply gate, cycles 1 to 16
-    logic        win_req;                 // window request, cycles 1 to 17
-    logic signed [19:0] off_r;            // trims sampled at cycle 0
-    logic signed [15:0] slope_r;
-    logic        [11:0] scode_r;
-    logic        [14:0] gain;             // process gain, LSB 2^-14, from the pins alone
-    logic                gain_done;
+    logic        fin;                     // high for the clk cycle after a conversion's cycle 17
+    logic        rdy_c;                   // the engine's done, sampled at the end of cycle 17
+    logic        t_arm_n;                 // low in cycles -1 and 0: the tring's stop is cleared
+    logic        clr_n;                   // ring-domain clear: low from 17f to 0f, and in idle
+    logic        eng_clr_n;               // engine clear: low from 0f to 1f
+    logic        gate;                    // supply gate, 0f to 16f
+    logic        win_req;                 // window request, 0f to 17f
 
-    // flags from the ring domains, two-flop synchronisers
-    logic       done_z, ack_po, ack_pc, ack_no, ack_nc;
-    logic [4:0] flag_s1, flag_s2;
-    logic       flags_ok;
-
-    // counts (t_clk rising, falling; z_clk rising, falling) and the z_clk counters' gate-closing
-    // acknowledgements, captured at the falling clk edge in cycle 17
-    logic [11:0] np_cnt, nn_cnt, sp_cnt, sn_cnt;    // ring-domain counters
-    logic        sp_close, sn_close;
-    logic [11:0] np_c, nn_c, sp_c, sn_c;
-    logic        sp_close_c, sn_close_c;
-    logic [12:0] n_sum, s_sum;
-    logic [11:0] n_sat, s_sat;
-    logic        n_ovf, s_ovf;
-    logic signed [15:0] temp_c;
-    logic        result_ok;
+    // results of the z_clk domain (still from the engine's done until its next clear)
+    logic        [11:0] n_cap, s_cap;
+    logic               n_ovf_c, s_ovf_c;
+    logic signed [15:0] temp_z;
+    logic               done_e;
 
     always_ff @(posedge clk or negedge rst_c_n)
         if (!rst_c_n) begin
-            flag_s1 <= '0;
-            flag_s2 <= '0;
+            state <= IDLE;
+            cyc   <= '0;
+            on    <= 1'b0;
+            fin   <= 1'b0;
+            rdy_c <= 1'b0;
+            t_arm_n <= 1'b0;
         end else begin
-            flag_s1 <= {done_z, ack_po, ack_pc, ack_no, ack_nc};
-            flag_s2 <= flag_s1;
-        end
-    assign flags_ok = &flag_s2;
-
-    always_ff @(negedge clk or negedge rst_c_n)
-        if (!rst_c_n) begin
-            np_c       <= '0;
-            nn_c       <= '0;
-            sp_c       <= '0;
-            sn_c       <= '0;
-            sp_close_c <= 1'b0;
-            sn_close_c <= 1'b0;
-        end else if (state == RUN && cyc == 5'd17) begin
-            np_c       <= np_cnt;
-            nn_c       <= nn_cnt;
-            sp_c       <= sp_cnt;
-            sn_c       <= sn_cnt;
-            sp_close_c <= sp_close;
-            sn_close_c <= sn_close;
-        end
-
-    // N and S: sums of the two edge counts, saturating at 4095 (a counter saturates only if the
-    // sum is over 4095 anyway, so the flag is exact)
-    assign n_sum = {1'b0, np_c} + {1'b0, nn_c};
-    assign n_ovf = n_sum[12];
-    assign n_sat = n_ovf ? 12'hfff : n_sum[11:0];
-    assign s_sum = {1'b0, sp_c} + {1'b0, sn_c};
-    assign s_ovf = s_sum[12];
-    assign s_sat = s_ovf ? 12'hfff : s_sum[11:0];
-    assign result_ok = flags_ok && sp_close_c && sn_close_c && gain_done &&
-                       (n_sat >= 12'(N_FLOOR)) && (s_sat >= 12'(S_FLOOR));
-
-    gadring_proc #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .S_FLOOR(S_FLOOR),
-                   .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) proc (
-        .clk(clk), .rst_n(rst_c_n), .load(state == RUN && cyc == 5'd1),
-        .trim_offset(off_r), .trim_slope(slope_r), .trim_code_s(scode_r),
-        .done(gain_done), .gain(gain));
-    gadring_corr_core #(.S_NOM(S_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q)) corr (
-        .n(n_sat), .s(s_sat), .trim_offset(off_r), .trim_slope(slope_r), .gain(gain), .temp(temp_c));
-
-    always_ff @(posedge clk or negedge rst_c_n)
-        if (!rst_c_n) begin
-            state   <= IDLE;
-            cyc     <= '0;
-            on      <= 1'b0;
-            clr_n   <= 1'b0;
-            gate    <= 1'b0;
-            win_req <= 1'b0;
-            off_r   <= '0;
-            slope_r <= '0;
-            scode_r <= '0;
-            valid   <= 1'b0;
-            timeout <= 1'b0;
-            code_n  <= '0;
-            code_s  <= '0;
-            temp    <= '0;
-            ovf     <= 1'b0;
-            sovf    <= 1'b0;
-        end else begin
-            valid   <= 1'b0;
-            timeout <= 1'b0;
+            fin   <= 1'b0;
+            rdy_c <= done_e;
             case (state)
-                IDLE:
+                IDLE: begin
+                    t_arm_n <= 1'b0;
                     if (en && start) begin          // cycle -1 follows: rings on, settle
                         state <= SETTLE;
                         on    <= 1'b1;
                     end
+                end
                 SETTLE: begin                       // end of cycle -1
                     state <= RUN;
                     cyc   <= 5'd0;
                 end
-                default: begin                      // RUN
-                    case (cyc)
-                        5'd0: begin                 // end of cycle 0
-                            off_r   <= trim_offset;
-                            slope_r <= trim_slope;
-                            scode_r <= trim_code_s;
-                            clr_n   <= 1'b1;
-                            gate    <= 1'b1;
-                            win_req <= 1'b1;
-                            cyc     <= 5'd1;
+                default:                            // RUN
+                    if (cyc == 5'd17) begin         // end of cycle 17: next or idle
+                        fin     <= 1'b1;
+                        cyc     <= 5'd0;
+                        t_arm_n <= 1'b0;
+                        if (!(en && start)) begin
+                            state <= IDLE;
+                            on    <= 1'b0;
                         end
-                        5'd16: begin                // end of cycle 16: gate was open 16 clk
-                            gate <= 1'b0;
-                            cyc  <= 5'd17;
-                        end
-                        5'd17: begin                // end of cycle 17: result, next or idle
-                            if (result_ok) begin
-                                valid  <= 1'b1;
-                                code_n <= n_sat;
-                                code_s <= s_sat;
-                                temp   <= temp_c;
-                                ovf    <= n_ovf;
-                                sovf   <= s_ovf;
-                            end else begin
-                                timeout <= 1'b1;
-                            end
-                            clr_n   <= 1'b0;
-                            win_req <= 1'b0;
-                            gate    <= 1'b0;
-                            cyc     <= 5'd0;
-                            if (!(en && start)) begin
-                                state <= IDLE;
-                                on    <= 1'b0;
-                            end
-                        end
-                        default: cyc <= cyc + 5'd1;
-                    endcase
-                end
+                    end else begin
+                        cyc     <= cyc + 5'd1;
+                        t_arm_n <= 1'b1;
+                    end
             endcase
         end
 
-    assign en_t = on;
+    // the falling-edge half: the trims, the clears, the gate, the window request and the results
+    logic in_run;
+    assign in_run = (state == RUN);
+    always_ff @(negedge clk or negedge rst_c_n)
+        if (!rst_c_n) begin
+            clr_n     <= 1'b0;
+            eng_clr_n <= 1'b0;
+            gate      <= 1'b0;
+            win_req   <= 1'b0;
+            valid     <= 1'b0;
+            timeout   <= 1'b0;
+            code_n    <= '0;
+            code_s    <= '0;
+            temp      <= '0;
+            ovf       <= 1'b0;
+            sovf      <= 1'b0;
+        end else begin
+            valid   <= 1'b0;
+            timeout <= 1'b0;
+            if (fin) begin                          // the conversion that ended at the rising edge
+                if (rdy_c && (n_cap >= 12'(N_FLOOR)) && (s_cap >= 12'(S_FLOOR))) begin
+                    valid  <= 1'b1;
+                    code_n <= n_cap;
+                    code_s <= s_cap;
+                    temp   <= temp_z;
+                    ovf    <= n_ovf_c;
+                    sovf   <= s_ovf_c;
+                end else begin
+                    timeout <= 1'b1;
+                end
+            end
+            if (!in_run) begin
+                clr_n   <= 1'b0;
+                gate    <= 1'b0;
+                win_req <= 1'b0;
+            end else case (cyc)
+                5'd0: begin                         // 0f: counters released, gate, window
+                    clr_n     <= 1'b1;
+                    gate      <= 1'b1;
+                    win_req   <= 1'b1;
+                    eng_clr_n <= 1'b0;
+                end
+                5'd1:  eng_clr_n <= 1'b1;           // 1f: the engine starts: the gain from the pins
+                5'd16: gate <= 1'b0;                // 16f: the gate was open 16 clk
+                5'd17: begin                        // 17f: counts taken (or never will be): clear
+                    clr_n   <= 1'b0;
+                    win_req <= 1'b0;
+                end
+                default: ;
+            endcase
+        end
+
     assign en_z = on;
 
     // ---------------------------------------------------------------- z_clk domain: window
@@ -217,7 +184,7 @@ module gadring_ctrl (
     logic          z_rst_n;
     logic [2:0]    win_req_z;
     logic [WB-1:0] w_cnt;
-    logic          win_z;
+    logic          win_z, done_z;
 
     always_ff @(posedge z_clk or negedge clr_n)
         if (!clr_n) zr_sync <= 2'b00;
@@ -249,23 +216,84 @@ module gadring_ctrl (
 
     // ---------------------------------------------------------------- edge counters
     // S: z_clk edges, rising and falling, in the supply gate (16 clk).
-    logic z_clk_n, t_clk_n;                         // inverted ring clocks: falling-edge counters
-    logic sp_open, sn_open;                         // (the gate's opening: implied by its closing)
+    logic [11:0] np_cnt, nn_cnt, sp_cnt, sn_cnt;    // ring-domain counters
+    logic        ack_po, ack_pc, ack_no, ack_nc, sp_open, sp_close, sn_open, sn_close;
+    logic        sp_done, sn_done, np_done, nn_done;
+    logic        z_clk_n, t_clk_n;                  // inverted ring clocks: falling-edge counters
     assign z_clk_n = ~z_clk;
     assign t_clk_n = ~t_clk;
 
     gadring_edge_count s_rise (
         .ck(z_clk),   .clr_n(clr_n), .gate(gate),
-        .cnt(sp_cnt), .ack_open(sp_open), .ack_close(sp_close));
+        .cnt(sp_cnt), .ack_open(sp_open), .ack_close(sp_close), .done(sp_done));
     gadring_edge_count s_fall (
         .ck(z_clk_n), .clr_n(clr_n), .gate(gate),
-        .cnt(sn_cnt), .ack_open(sn_open), .ack_close(sn_close));
+        .cnt(sn_cnt), .ack_open(sn_open), .ack_close(sn_close), .done(sn_done));
 
     // N: t_clk edges, rising and falling, in the window (W_Z z_clk cycles).
     gadring_edge_count n_rise (
         .ck(t_clk),   .clr_n(clr_n), .gate(win_z),
-        .cnt(np_cnt), .ack_open(ack_po), .ack_close(ack_pc));
+        .cnt(np_cnt), .ack_open(ack_po), .ack_close(ack_pc), .done(np_done));
     gadring_edge_count n_fall (
         .ck(t_clk_n), .clr_n(clr_n), .gate(win_z),
-        .cnt(nn_cnt), .ack_open(ack_no), .ack_close(ack_nc));
+        .cnt(nn_cnt), .ack_open(ack_no), .ack_close(ack_nc), .done(nn_done));
+
+    // ---------------------------------------------------------------- z_clk domain: counts final
+    // The t_clk counters' closing acknowledgements in z_clk (two-flop synchronisers, cleared by
+    // clr_n); with the window's end, N is final and the tring may stop. S is final once both S
+    // counters' synchronised gates fell (the falling-edge one is read half a period later).
+    logic [1:0] ackp_z, ackn_z;
+    logic       n_final, s_final;
+    always_ff @(posedge z_clk or negedge clr_n)
+        if (!clr_n) begin
+            ackp_z <= 2'b00;
+            ackn_z <= 2'b00;
+        end else begin
+            ackp_z <= {ackp_z[0], ack_pc};
+            ackn_z <= {ackn_z[0], ack_nc};
+        end
+    assign n_final = done_z && ackp_z[1] && ackn_z[1];
+    assign s_final = sp_done && sn_done;
+
+    // the tring stops once N is final, and starts again with the next conversion's cycle 0 (or -1)
+    logic t_off;
+    always_ff @(posedge z_clk or negedge t_arm_n)
+        if (!t_arm_n)     t_off <= 1'b0;
+        else if (n_final) t_off <= 1'b1;
+    assign en_t = on && !t_off;
+
+    // N and S: sums of the two edge counts, saturating at 4095 (a counter saturates only if the
+    // sum is over 4095 anyway, so the flag is exact), taken once both are final
+    logic [12:0] n_sum, s_sum;
+    assign n_sum = {1'b0, np_cnt} + {1'b0, nn_cnt};
+    assign s_sum = {1'b0, sp_cnt} + {1'b0, sn_cnt};
+
+    logic [1:0] er_sync;                  // the engine's reset, released in z_clk
+    logic       e_rst_n, cap;
+    always_ff @(posedge z_clk or negedge eng_clr_n)
+        if (!eng_clr_n) er_sync <= 2'b00;
+        else            er_sync <= {er_sync[0], 1'b1};
+    assign e_rst_n = er_sync[1];
+
+    always_ff @(posedge z_clk or negedge e_rst_n)
+        if (!e_rst_n) cap <= 1'b0;
+        else if (n_final && s_final) cap <= 1'b1;
+    always_ff @(posedge z_clk or negedge rst_c_n)
+        if (!rst_c_n) begin
+            n_cap   <= '0;
+            s_cap   <= '0;
+            n_ovf_c <= 1'b0;
+            s_ovf_c <= 1'b0;
+        end else if (!cap && n_final && s_final) begin
+            n_cap   <= n_sum[12] ? 12'hfff : n_sum[11:0];
+            s_cap   <= s_sum[12] ? 12'hfff : s_sum[11:0];
+            n_ovf_c <= n_sum[12];
+            s_ovf_c <= s_sum[12];
+        end
+
+    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q),
+                     .S_FLOOR(S_FLOOR), .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) engine (
+        .ck(z_clk), .rst_n(e_rst_n), .hard_rst_n(rst_c_n), .trim_offset(trim_offset),
+        .trim_slope(trim_slope), .trim_code_s(trim_code_s), .counts_ok(cap), .n(n_cap), .s(s_cap),
+        .gain(), .done(done_e), .temp(temp_z));
 endmodule

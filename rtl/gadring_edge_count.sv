@@ -15,6 +15,8 @@
 //   ack_close  set at the first edge after the synchronised gate fell (once ack_open is set): the
 //              count is final. Each acknowledgement changes once a conversion, so it can be taken
 //              into another domain as a level.
+//   done       ack_open and the synchronised gate low: the count is final one edge before
+//              ack_close says so; for use in ck's own domain (or its inverse's, half a period on).
 `timescale 1ns/1ps
 module gadring_edge_count (
     input  logic        ck,         // ring clock (inverted for falling edges)
@@ -22,7 +24,8 @@ module gadring_edge_count (
     input  logic        gate,       // count while high (another domain)
     output logic [11:0] cnt,        // edges counted, saturating
     output logic        ack_open,   // gate opening seen
-    output logic        ack_close   // gate closing seen: cnt is final
+    output logic        ack_close,  // gate closing seen: cnt is final
+    output logic        done        // the synchronised gate fell after opening: cnt is final
 );
     logic [1:0] rst_sync;
     logic       rst_n;
@@ -36,6 +39,9 @@ module gadring_edge_count (
     always_ff @(posedge ck or negedge clr_n)       // gate synchroniser
         if (!clr_n) gate_s <= '0;
         else        gate_s <= {gate_s[1:0], gate};
+
+    // the edge at which the synchronised gate fell was the last one counted
+    assign done = ack_open && !gate_s[2];
 
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin

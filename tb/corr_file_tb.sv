@@ -1,8 +1,8 @@
-// Harness for the benches: runs the correction of gadring_ctrl (gadring_proc's process gain, then
-// gadring_corr_core) with the design constants on each line of +in=FILE ("n s trim_offset
+// Harness for the benches: runs the correction of gadring_ctrl (gadring_engine: the process gain,
+// then the reading) with the design constants on each line of +in=FILE ("n s trim_offset
 // trim_slope trim_code_s", decimal pin codes) and writes one line per input to +out=FILE: the
 // signed integer on temp (LSB 2^-7 C) and the process gain (LSB 2^-14). Stops with an error
-// message, and no $finish, on a missing file, a bad line or a process stage that does not finish.
+// message, and no $finish, on a missing file, a bad line or an engine that does not finish.
 `timescale 1ns/1ps
 module corr_file_tb;
 `include "gadring_params.svh"
@@ -13,16 +13,15 @@ module corr_file_tb;
     wire  signed [15:0] temp;
     wire         [14:0] gain;
     wire                done;
-    logic               clk = 1'b0, rst_n = 1'b0, load = 1'b0;
+    logic               clk = 1'b0, rst_n = 1'b0;
 
-    always #5 clk = ~clk;
+    always #5 clk = ~clk;                         // the engine's clock (the zring's, in the product)
 
-    gadring_proc #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .S_FLOOR(S_FLOOR),
-                   .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) proc (
-        .clk(clk), .rst_n(rst_n), .load(load), .trim_offset(trim_offset), .trim_slope(trim_slope),
-        .trim_code_s(trim_code_s), .done(done), .gain(gain));
-    gadring_corr_core #(.S_NOM(S_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q)) core (
-        .n(n), .s(s), .trim_offset(trim_offset), .trim_slope(trim_slope), .gain(gain), .temp(temp));
+    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q),
+                     .S_FLOOR(S_FLOOR), .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) engine (
+        .ck(clk), .rst_n(rst_n), .hard_rst_n(1'b1), .trim_offset(trim_offset), .trim_slope(trim_slope),
+        .trim_code_s(trim_code_s), .counts_ok(1'b1), .n(n), .s(s), .gain(gain), .done(done),
+        .temp(temp));
 
     initial begin : run
         string inname, outname, line;
@@ -37,7 +36,6 @@ module corr_file_tb;
         fout = $fopen(outname, "w");
         if (fout == 0) begin $display("corr_file_tb: cannot write %s", outname); $fatal(1); end
         count = 0;
-        #12 rst_n = 1'b1;
         while (!$feof(fin)) begin
             line = "";
             if ($fgets(line, fin) == 0) break;
@@ -49,10 +47,10 @@ module corr_file_tb;
                 $fatal(1);
             end
             n = vn; s = vs; trim_offset = voff; trim_slope = vslope; trim_code_s = vcode;
-            @(negedge clk) load = 1'b1;
-            @(negedge clk) load = 1'b0;
-            repeat (16) @(negedge clk);
-            if (done !== 1'b1) begin $display("corr_file_tb: no gain after 16 clocks at line %0d", count + 1); $fatal(1); end
+            @(negedge clk) rst_n = 1'b0;
+            @(negedge clk) rst_n = 1'b1;
+            repeat (100) @(negedge clk);          // the gain and the reading take 71 at most
+            if (done !== 1'b1) begin $display("corr_file_tb: no result after 100 clocks at line %0d", count + 1); $fatal(1); end
             $fdisplay(fout, "%0d %0d", temp, gain);
             count++;
         end

@@ -1,6 +1,6 @@
 // Logic bench of gadring_ctrl with behavioural rings (clock generators with set half periods that
-// can be stopped or stuck), and a check of the correction and the process gain against a plain
-// integer reference.
+// can be stopped or stuck), and a check of the correction engine (the process gain and the
+// reading) against a plain integer reference, with the project's constants and five more sets.
 // Expected counts: N = t_clk edges (both) in W_Z z_clk cycles, 2 W_Z t_z / t_t, within 2; S = z_clk
 // edges (both) in the 16 clk supply gate, 16 us / (t_z / 2), within 1.
 // Prints one line per case (PASS/FAIL and why), then "failures = M", then "N passed, M failed".
@@ -58,7 +58,7 @@ module gadring_ctrl_tb;
     end
 
     // ------------------------------------------------------------------ monitors
-    int      v_cnt, to_cnt, ent_fall, bad_width;
+    int      v_cnt, to_cnt, ent_fall, enz_fall, bad_width;
     realtime v_time[0:63];
     realtime rise_t;
     logic [11:0] v_n[0:63], v_s[0:63];
@@ -70,7 +70,7 @@ module gadring_ctrl_tb;
         if (v_cnt < 64) v_time[v_cnt] = $realtime;
     end
     always @(negedge valid) if ($realtime - rise_t != 1000.0) bad_width++;
-    always @(negedge clk) begin                  // results, sampled mid-cycle
+    always @(posedge clk) begin                  // results, sampled at the rising edges (they change at falling ones)
         if (valid) begin
             if (v_cnt < 64) begin
                 v_n[v_cnt] = code_n; v_s[v_cnt] = code_s; v_temp[v_cnt] = temp;
@@ -81,9 +81,12 @@ module gadring_ctrl_tb;
         if (timeout) to_cnt++;
     end
     always @(negedge en_t) ent_fall++;
+    realtime done_t;                             // the engine's done, last seen rising
+    always @(posedge dut.done_e) done_t = $realtime;
+    always @(negedge en_z) enz_fall++;
 
     task automatic clear_monitors();
-        v_cnt = 0; to_cnt = 0; ent_fall = 0; bad_width = 0;
+        v_cnt = 0; to_cnt = 0; ent_fall = 0; enz_fall = 0; bad_width = 0;
     endtask
 
     // ------------------------------------------------------------------ bookkeeping
@@ -120,15 +123,20 @@ module gadring_ctrl_tb;
         return longint'(g);
     endfunction
 
+    // The reading as the engine computes it (clamp 1) or as the combinational correction of
+    // commit 57524d4 did (clamp 0): the two differ only where |x| >= 2, which the engine
+    // saturates by num's sign.
     function automatic logic signed [15:0] ref_corr(input longint n, input longint s,
             input longint off, input longint slope, input longint gain, input longint s_nom,
-            input longint q_q, input longint g_q, input longint h_q);
+            input longint q_q, input longint g_q, input longint h_q, input bit clamp = 1'b1);
         logic signed [127:0] d, num, x, xm, t, nn, ss, ds;
         nn  = n; ss = s; ds = ss - s_nom;
         d   = (nn <<< 6) + ((128'(slope) * ss) >>> 6) + ((128'(q_q) * ds * ds) >>> 14);
         num = 128'(off) - d;
         if (n == 0) return (num == 0) ? 16'sd3456 : (num < 0 ? -16'sd32768 : 16'sd32767);
         x  = (num <<< 10) / nn;                   // truncates toward zero
+        if (clamp && (x >= (128'sd1 <<< 17) || x <= -(128'sd1 <<< 17)))
+            return (num < 0) ? -16'sd32768 : 16'sd32767;
         xm = ((x < 0 ? -x : x) * gain) >>> 14;    // the gain on the magnitude
         x  = (x < 0) ? -xm : xm;
         t = 128'sd3456 + ((128'(g_q) * x) >>> 17) + ((128'(h_q) * x * x) >>> 33);
@@ -152,89 +160,87 @@ module gadring_ctrl_tb;
         return (n <<< 6) + ((slope * s) >>> 6) + ((128'(Q_Q) * ds * ds) >>> 14);
     endfunction
 
-    // ------------------------------------------------------------------ correction instances
+    // |x| = |num| << 10 / n of a reading (0 for n = 0), LSB 2^-16
+    function automatic longint x_abs(input longint n, input longint s, input longint off,
+            input longint slope, input longint s_nom, input longint q_q);
+        logic signed [127:0] num, ds;
+        ds  = s - s_nom;
+        num = 128'(off) - ((128'(n) <<< 6) + ((128'(slope) * s) >>> 6) + ((128'(q_q) * ds * ds) >>> 14));
+        if (n == 0) return 0;
+        if (num < 0) num = -num;
+        return longint'((num <<< 10) / n);
+    endfunction
+
+    // ------------------------------------------------------------------ correction engines
+    // the engine with the project's constants (e0, the one gadring_ctrl builds) and five more
+    // sets, the widths' extremes among them (|G_Q| < 2^18, |H_Q| < 2^14, Q_Q 16 bits, A_* 18 bits,
+    // S_NOM at least 513 and N_NOM S_NOM above 2^20: the engine's operand widths), each on its own
+    // clock; counts_ok is high from the start, so each computes the gain and then the reading
     logic [11:0] cn, cs, ccode;
     logic signed [19:0] coff;
     logic signed [15:0] cslope;
-    logic [14:0] cgain;
-    localparam int NV = 6;                        // variants: the project's constants and five more
-    wire signed [15:0] ct[0:NV-1];
-    wire [14:0] c0_gain;
-    // variant 0: the project's correction whole, as gadring_ctrl builds it (its gain from the
-    // process stage p0 below)
-    gadring_corr_core #(.S_NOM(S_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q)) c0 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(c0_gain), .temp(ct[0]));
-    // variants 1 to 5: the arithmetic alone, on a gain given from outside
-    gadring_corr_core #(.S_NOM(1800), .Q_Q(-700),   .G_Q(95000),    .H_Q(-30000)) c1 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[1]));
-    gadring_corr_core #(.S_NOM(500),  .Q_Q(1200),   .G_Q(-80000),   .H_Q(45000)) c2 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[2]));
-    gadring_corr_core #(.S_NOM(4095), .Q_Q(32767),  .G_Q(0),        .H_Q(0)) c3 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[3]));
-    gadring_corr_core #(.S_NOM(0),    .Q_Q(-32768), .G_Q(8388607),  .H_Q(1)) c4 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[4]));
-    gadring_corr_core #(.S_NOM(2047), .Q_Q(5),      .G_Q(-8388608), .H_Q(-8388608)) c5 (
-        .n(cn), .s(cs), .trim_offset(coff), .trim_slope(cslope), .gain(cgain), .temp(ct[5]));
-    longint vs_nom[0:NV-1] = '{S_NOM, 1800, 500, 4095, 0, 2047};
-    longint vq_q[0:NV-1]   = '{Q_Q, -700, 1200, 32767, -32768, 5};
-    longint vg_q[0:NV-1]   = '{G_Q, 95000, -80000, 0, 8388607, -8388608};
-    longint vh_q[0:NV-1]   = '{H_Q, -30000, 45000, 0, 1, -8388608};
+    localparam int NE = 6;
+    wire signed [15:0] et[0:NE-1];
+    wire        [14:0] eg[0:NE-1];
+    wire      [NE-1:0] edone;
+    logic eclk = 1'b0, erst_n = 1'b0;
+    always #2 eclk = ~eclk;                       // the engines' own clock in these checks
+    longint es_nom[0:NE-1]   = '{S_NOM, 1800, 513, 4095, 2047, 1000};
+    longint en_nom[0:NE-1]   = '{N_NOM, 2500, 2100, 4095, 2000, 3000};
+    longint eq_q[0:NE-1]     = '{Q_Q, -700, -32768, 32767, 5, -32768};
+    longint eg_q[0:NE-1]     = '{G_Q, 95000, -80000, 0, 262143, -262143};
+    longint eh_q[0:NE-1]     = '{H_Q, -9000, 12000, 0, -16383, 16383};
+    longint es_floor[0:NE-1] = '{S_FLOOR, 512, 0, 4095, 600, 512};
+    longint ea_t[0:NE-1]     = '{A_T_Q, 30000, -131072, 131071, 0, -5000};
+    longint ea_tt[0:NE-1]    = '{A_TT_Q, -50000, 131071, -131072, 0, 20000};
+    longint ea_z[0:NE-1]     = '{A_Z_Q, 9000, -131072, 131071, 0, 3000};
+    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q), .S_FLOOR(S_FLOOR),
+                     .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) e0 (
+        .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[0]), .done(edone[0]), .temp(et[0]));
+    gadring_engine #(.S_NOM(1800), .N_NOM(2500), .Q_Q(-700), .G_Q(95000), .H_Q(-9000), .S_FLOOR(512),
+                     .A_T(30000), .A_TT(-50000), .A_Z(9000)) e1 (
+        .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[1]), .done(edone[1]), .temp(et[1]));
+    gadring_engine #(.S_NOM(513), .N_NOM(2100), .Q_Q(-32768), .G_Q(-80000), .H_Q(12000), .S_FLOOR(0),
+                     .A_T(-131072), .A_TT(131071), .A_Z(-131072)) e2 (
+        .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[2]), .done(edone[2]), .temp(et[2]));
+    gadring_engine #(.S_NOM(4095), .N_NOM(4095), .Q_Q(32767), .G_Q(0), .H_Q(0), .S_FLOOR(4095),
+                     .A_T(131071), .A_TT(-131072), .A_Z(131071)) e3 (
+        .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[3]), .done(edone[3]), .temp(et[3]));
+    gadring_engine #(.S_NOM(2047), .N_NOM(2000), .Q_Q(5), .G_Q(262143), .H_Q(-16383), .S_FLOOR(600),
+                     .A_T(0), .A_TT(0), .A_Z(0)) e4 (
+        .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[4]), .done(edone[4]), .temp(et[4]));
+    gadring_engine #(.S_NOM(1000), .N_NOM(3000), .Q_Q(-32768), .G_Q(-262143), .H_Q(16383), .S_FLOOR(512),
+                     .A_T(-5000), .A_TT(20000), .A_Z(3000)) e5 (
+        .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[5]), .done(edone[5]), .temp(et[5]));
 
-    // the process stage with the project's constants (in c0) and three more, widths' extremes
-    // among them (the constants' 18-bit range, the least S_NOM and N_NOM S_NOM allowed)
-    // (S_NOM at least 513 and N_NOM S_NOM above 2^20: the stage's operand widths)
-    localparam int NP = 4;
-    wire [14:0] pg[0:NP-1];
-    wire [NP-1:0] pdone;
-    logic pclk = 1'b0, prst_n = 1'b0, pload = 1'b0;
-    always #2 pclk = ~pclk;                       // the process stages' own clock in these checks
-    assign c0_gain = pg[0];
-    gadring_proc #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .S_FLOOR(S_FLOOR),
-                   .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) p0 (
-        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
-        .trim_code_s(ccode), .done(pdone[0]), .gain(pg[0]));
-    gadring_proc #(.S_NOM(1800), .N_NOM(2500), .Q_Q(-700),   .S_FLOOR(512),
-                   .A_T(30000),   .A_TT(-50000), .A_Z(9000)) p1 (
-        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
-        .trim_code_s(ccode), .done(pdone[1]), .gain(pg[1]));
-    gadring_proc #(.S_NOM(513),  .N_NOM(2100), .Q_Q(-32768), .S_FLOOR(0),
-                   .A_T(-131072), .A_TT(131071), .A_Z(-131072)) p2 (
-        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
-        .trim_code_s(ccode), .done(pdone[2]), .gain(pg[2]));
-    gadring_proc #(.S_NOM(4095), .N_NOM(4095), .Q_Q(32767),  .S_FLOOR(4095),
-                   .A_T(131071),  .A_TT(-131072), .A_Z(131071)) p3 (
-        .clk(pclk), .rst_n(prst_n), .load(pload), .trim_offset(coff), .trim_slope(cslope),
-        .trim_code_s(ccode), .done(pdone[3]), .gain(pg[3]));
-    longint ps_nom[0:NP-1]   = '{S_NOM, 1800, 513, 4095};
-    longint pn_nom[0:NP-1]   = '{N_NOM, 2500, 2100, 4095};
-    longint pq_q[0:NP-1]     = '{Q_Q, -700, -32768, 32767};
-    longint ps_floor[0:NP-1] = '{S_FLOOR, 512, 0, 4095};
-    longint pa_t[0:NP-1]     = '{A_T_Q, 30000, -131072, 131071};
-    longint pa_tt[0:NP-1]    = '{A_TT_Q, -50000, 131071, -131072};
-    longint pa_z[0:NP-1]     = '{A_Z_Q, 9000, -131072, 131071};
-
-    // one load of every process stage on the present pins; waits 12 steps (the stage takes ten)
-    // and counts a stage that is not done
-    int pnotdone = 0;
-    task automatic run_process_stages();
-        prst_n = 1'b1;
-        @(negedge pclk) pload = 1'b1;
-        @(negedge pclk) pload = 1'b0;
-        repeat (12) @(negedge pclk);
-        if (pdone !== {NP{1'b1}}) pnotdone++;
+    // one run of every engine on the present pins and counts: reset, then 80 cycles (the gain
+    // and the reading take 71 at most); counts an engine not done by then
+    int enotdone = 0;
+    task automatic run_engines();
+        @(negedge eclk) erst_n = 1'b0;
+        @(negedge eclk) erst_n = 1'b1;
+        repeat (80) @(negedge eclk);
+        if (edone !== {NE{1'b1}}) enotdone++;
     endtask
 
     task automatic corr_check();
         int seed = 12345;
-        int bad[0:NV-1];
-        int sat[0:NV-1];
-        string first[0:NV-1];
-        int pbad[0:NP-1], pclamp[0:NP-1];
-        string pfirst[0:NP-1];
-        longint n, s, off, slope, code, gain, e, gref[0:NP-1];
-        int nvec = 0;
-        for (int v = 0; v < NV; v++) begin bad[v] = 0; sat[v] = 0; first[v] = ""; end
-        for (int v = 0; v < NP; v++) begin pbad[v] = 0; pclamp[v] = 0; pfirst[v] = ""; end
+        int bad[0:NE-1], pbad[0:NE-1], sat[0:NE-1], pclamp[0:NE-1];
+        longint gmin[0:NE-1], gmax[0:NE-1];
+        string first[0:NE-1], pfirst[0:NE-1];
+        longint n, s, off, slope, code, e, g;
+        int nvec = 0, today = 0, today_bad = 0;
+        string today_first = "";
+        for (int v = 0; v < NE; v++) begin
+            bad[v] = 0; pbad[v] = 0; sat[v] = 0; pclamp[v] = 0; first[v] = ""; pfirst[v] = "";
+            gmin[v] = 1 << 20; gmax[v] = 0;
+        end
         for (int i = 0; i < 800; i++) begin
             case (i % 4)
                 0: begin                          // anything
@@ -257,65 +263,75 @@ module gadring_ctrl_tb;
                     code = s + longint'($urandom % 401) - 200;
                 end
             endcase
-            gain = 8192 + $urandom % 24576;       // the arithmetic's whole gain range
             if (i < 16) begin                     // edge vectors
                 n = (i % 3 == 0) ? 0 : (i % 3 == 1) ? 1 : 4095;
                 s = (i % 2) ? 4095 : 0;
                 slope = (i < 8) ? -32768 : 32767;
                 off = (i % 4 < 2) ? -524288 : 524287;
                 code = (i % 4 == 0) ? 0 : (i % 4 == 1) ? 4095 : (i % 4 == 2) ? S_FLOOR : S_FLOOR - 1;
-                gain = (i % 2) ? 8192 : 32767;
                 if (i == 0) begin off = 0; slope = 0; s = 0; end   // 0/0
             end
-            cn = n; cs = s; coff = off; cslope = slope; ccode = code; cgain = gain;
-            run_process_stages();
+            cn = n; cs = s; coff = off; cslope = slope; ccode = code;
+            run_engines();
             nvec++;
-            for (int v = 0; v < NP; v++) begin
-                gref[v] = ref_gain(off, slope, code, ps_nom[v], pn_nom[v], pq_q[v], ps_floor[v],
-                                   pa_t[v], pa_tt[v], pa_z[v]);
-                if (gref[v] == 8192 || gref[v] == 32767) pclamp[v]++;
-                if (longint'(pg[v]) != gref[v]) begin
+            for (int v = 0; v < NE; v++) begin
+                g = ref_gain(off, slope, code, es_nom[v], en_nom[v], eq_q[v], es_floor[v],
+                             ea_t[v], ea_tt[v], ea_z[v]);
+                if (g == 8192 || g == 32767) pclamp[v]++;
+                if (g < gmin[v]) gmin[v] = g;
+                if (g > gmax[v]) gmax[v] = g;
+                if (longint'(eg[v]) != g) begin
                     if (pbad[v] == 0)
                         pfirst[v] = $sformatf("off=%0d slope=%0d code=%0d: got %0d, want %0d",
-                                              off, slope, code, pg[v], gref[v]);
+                                              off, slope, code, eg[v], g);
                     pbad[v]++;
                 end
-            end
-            for (int v = 0; v < NV; v++) begin
-                e = ref_corr(n, s, off, slope, (v == 0) ? gref[0] : gain, vs_nom[v], vq_q[v], vg_q[v], vh_q[v]);
+                e = ref_corr(n, s, off, slope, g, es_nom[v], eq_q[v], eg_q[v], eh_q[v]);
                 if (e == 32767 || e == -32768) sat[v]++;
-                if (longint'(ct[v]) != e) begin
+                if (longint'(et[v]) != e) begin
                     if (bad[v] == 0)
                         first[v] = $sformatf("n=%0d s=%0d off=%0d slope=%0d code=%0d gain=%0d: got %0d, want %0d",
-                                             n, s, off, slope, code, (v == 0) ? gref[0] : gain, ct[v], e);
+                                             n, s, off, slope, code, g, et[v], e);
                     bad[v]++;
+                end
+                // against the law of commit 57524d4 wherever |x| < 2
+                if (x_abs(n, s, off, slope, es_nom[v], eq_q[v]) < (longint'(1) <<< 17)) begin
+                    today++;
+                    if (longint'(et[v]) != ref_corr(n, s, off, slope, g, es_nom[v], eq_q[v], eg_q[v], eh_q[v], 1'b0)) begin
+                        if (today_bad == 0) today_first = $sformatf("set %0d, n=%0d s=%0d off=%0d slope=%0d code=%0d", v, n, s, off, slope, code);
+                        today_bad++;
+                    end
                 end
             end
         end
-        for (int v = 0; v < NV; v++) begin
+        for (int v = 0; v < NE; v++) begin
             string why;
             if (bad[v] == 0)
-                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated (S_NOM=%0d Q_Q=%0d G_Q=%0d H_Q=%0d%s)",
-                                nvec, sat[v], vs_nom[v], vq_q[v], vg_q[v], vh_q[v],
-                                (v == 0) ? ", gain from the process stage" : ", gain 0.5 to 2");
+                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated (S_NOM=%0d Q_Q=%0d G_Q=%0d H_Q=%0d, gains %0d to %0d)",
+                                nvec, sat[v], es_nom[v], eq_q[v], eg_q[v], eh_q[v], gmin[v], gmax[v]);
             else
                 why = $sformatf("%0d of %0d differ, first %s", bad[v], nvec, first[v]);
             report(bad[v] == 0, $sformatf("corr_reference_%0d", v), why);
         end
-        for (int v = 0; v < NP; v++) begin
+        for (int v = 0; v < NE; v++) begin
             string why;
             if (pbad[v] == 0)
                 why = $sformatf("%0d gains equal the integer reference, %0d of them clamped (S_NOM=%0d N_NOM=%0d S_FLOOR=%0d A_T=%0d A_TT=%0d A_Z=%0d)",
-                                nvec, pclamp[v], ps_nom[v], pn_nom[v], ps_floor[v], pa_t[v], pa_tt[v], pa_z[v]);
+                                nvec, pclamp[v], es_nom[v], en_nom[v], es_floor[v], ea_t[v], ea_tt[v], ea_z[v]);
             else
                 why = $sformatf("%0d of %0d differ, first %s", pbad[v], nvec, pfirst[v]);
             report(pbad[v] == 0, $sformatf("gain_reference_%0d", v), why);
         end
-        report(pnotdone == 0, "gain_in_ten_steps", $sformatf("%0d loads of %0d found a process stage not done 12 steps after load",
-                                                               pnotdone, nvec));
+        if (today_bad == 0)
+            today_first = $sformatf("%0d readings with |x| < 2 (over the six sets) equal the combinational correction's law of commit 57524d4", today);
+        else
+            today_first = $sformatf("%0d of %0d readings with |x| < 2 differ from the law of commit 57524d4, first %s", today_bad, today, today_first);
+        report(today_bad == 0 && today > 0, "corr_equals_57524d4", today_first);
+        report(enotdone == 0, "engine_in_80_cycles", $sformatf("%0d runs of %0d found an engine not done 80 cycles after its reset",
+                                                               enotdone, nvec));
     endtask
 
-    // Dies of unequal process codes, in both directions, through the project's correction: each
+    // Dies of unequal process codes, in both directions, through the project's engine: each
     // process code on either side of typical's, the gain and the reading against the reference.
     // With the law's constants nonzero, a swapped sign or a factor of 2 on a process term moves
     // the gain, so the case also asks that each die's gain differs from 1.
@@ -331,14 +347,14 @@ module gadring_ctrl_tb;
             off   = d_ref(dies[i][0], code, slope);
             n     = dies[i][0] * 95 / 100;        // a reading above 27 C
             cn = n; cs = code; coff = off; cslope = slope; ccode = code;
-            run_process_stages();
+            run_engines();
             g = ref_gain_p(off, slope, code);
             e = ref_temp(n, code, off, slope, code);
-            ok = (longint'(c0_gain) == g) && (ct[0] == e) && (g != 16384);
+            ok = (longint'(eg[0]) == g) && (et[0] == e) && (g != 16384);
             report(ok, $sformatf("process_die_%0d", i),
                    $sformatf("N27=%0d S27=%0d (p_t %+.4f, p_z %+.4f): gain %0d (reference %0d, 16384 is 1), temp %0d (reference %0d)",
                              dies[i][0], code, real'(dies[i][0] * code) / real'(N_NOM * S_NOM) - 1.0,
-                             real'(code) / real'(S_NOM) - 1.0, c0_gain, g, ct[0], e));
+                             real'(code) / real'(S_NOM) - 1.0, eg[0], g, et[0], e));
         end
     endtask
 
@@ -391,8 +407,8 @@ module gadring_ctrl_tb;
     bit ok;
     int held_fall;
     realtime zs_half[0:5] = '{11.905, 9.5, 6.25, 4.167, 4.0, 3.9};  // 42 to 128 MHz
-    realtime zs_stop[0:1] = '{15000.0, 17800.0};  // from the clk edge that saw start
-    string   zs_name[0:1] = '{"zring_stops_in_gate_15us", "zring_stops_in_gate_17p8us"};
+    realtime zs_stop[0:2] = '{15000.0, 17300.0, 17900.0};  // from the clk edge that saw start
+    string   zs_name[0:2] = '{"zring_stops_in_gate_15us", "zring_stops_in_gate_17p3us", "zring_stops_after_gate_17p9us"};
     string   why;
     string names[0:5] = '{"tring_stuck_high", "tring_stuck_low", "tring_stops_mid_window",
                           "zring_stuck_high", "zring_stuck_low", "zring_stops_mid_window"};
@@ -427,30 +443,31 @@ module gadring_ctrl_tb;
                    $sformatf("N=%0d (expect %.2f +-2), S=%0d (expect %.2f +-1), temp=%0d = %.3f C (reference %0d), ovf=%0b sovf=%0b",
                              v_n[0], ne, v_s[0], se, $signed(v_temp[0]), $signed(v_temp[0]) / 128.0,
                              tref, v_ovf[0], v_sovf[0]));
-            report(v_time[0] - t_go == 19000.0, "start_to_valid",
-                   $sformatf("%.3f us from the clk edge that saw start, in idle (19 expected)",
+            report(v_time[0] - t_go == 19500.0, "start_to_valid",
+                   $sformatf("%.3f us from the clk edge that saw start, in idle (19.5 expected)",
                              (v_time[0] - t_go) / 1000.0));
         end else begin
             report(1'b0, "normal_conversion", $sformatf("no valid (timeout %0d)", to_cnt));
             report(1'b0, "start_to_valid", "no valid");
         end
-        report(v_cnt == 1 && to_cnt == 0 && bad_width == 0 && ent_fall == 1 && !en_t && !en_z,
-               "pulsed_start", $sformatf("valid %0d time(s), %0d wrong width, rings turned off %0d time(s), now %s",
-                                         v_cnt, bad_width, ent_fall, (en_t || en_z) ? "on" : "off"));
+        report(v_cnt == 1 && to_cnt == 0 && bad_width == 0 && enz_fall == 1 && ent_fall == 1 && !en_t && !en_z,
+               "pulsed_start", $sformatf("valid %0d time(s), %0d wrong width, zring turned off %0d time(s), tring %0d time(s) (once N is final), now %s",
+                                         v_cnt, bad_width, enz_fall, ent_fall, (en_t || en_z) ? "on" : "off"));
 
-        // 2. held start: back-to-back conversions 18 us apart, rings on throughout
+        // 2. held start: back-to-back conversions 18 us apart, the zring on throughout, the tring
+        // off once each N is final (once a conversion)
         clear_monitors();
         @(negedge clk) start = 1'b1;
         wait (v_cnt == 3);
-        held_fall = ent_fall;
-        @(negedge clk) start = 1'b0;              // during cycle 0 of the fourth conversion
+        held_fall = enz_fall;
+        @(negedge clk) start = 1'b0;              // during cycle 1 of the fourth conversion
         #40000;
-        ok = (v_cnt == 4) && (to_cnt == 0) && (held_fall == 0) && (ent_fall == 1) && !en_t;
+        ok = (v_cnt == 4) && (to_cnt == 0) && (held_fall == 0) && (enz_fall == 1) && (ent_fall == 4) && !en_t && !en_z;
         for (int i = 1; i < 4 && i < v_cnt; i++) ok &= (v_time[i] - v_time[i - 1] == 18000.0);
         report(ok, "held_start",
-               $sformatf("%0d valids, spacing %.3f %.3f %.3f us, rings off while held %0d times, off at end %0b",
+               $sformatf("%0d valids, spacing %.3f %.3f %.3f us, zring off while held %0d times, tring off %0d times in 4 conversions, both off at end %0b",
                          v_cnt, (v_time[1] - v_time[0]) / 1000.0, (v_time[2] - v_time[1]) / 1000.0,
-                         (v_time[3] - v_time[2]) / 1000.0, held_fall, !en_t));
+                         (v_time[3] - v_time[2]) / 1000.0, held_fall, ent_fall, !en_t && !en_z));
 
         // 3. dead rings: each after a good conversion, so the counters hold a real count
         begin
@@ -501,17 +518,18 @@ module gadring_ctrl_tb;
         end else report(1'b0, "tring_fast_ovf", $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
         restore_rings();
 
-        // 5b. slow zring: a 14 us window (DR1 budget) still gives a valid result; 15.5 us does not
+        // 5b. slow zring: a 14 us window (DR1 budget) still gives a valid result, the engine's
+        // reading done by the end of cycle 17 at this zring (30.7 MHz); a 17 us window does not
         z_half = 14000.0 / (2.0 * W_Z);
         one_conversion();
         ne = n_expect(); se = s_expect();
         report(v_cnt == 1 && to_cnt == 0 && real'(v_n[0]) >= ne - 2.0 && real'(v_n[0]) <= ne + 2.0 &&
                real'(v_s[0]) >= se - 1.0 && real'(v_s[0]) <= se + 1.0, "window_14us_valid",
-               $sformatf("valid %0d, timeout %0d, N=%0d (expect %.2f), S=%0d (expect %.2f)",
-                         v_cnt, to_cnt, v_n[0], ne, v_s[0], se));
-        z_half = 15500.0 / (2.0 * W_Z);
+               $sformatf("valid %0d, timeout %0d, N=%0d (expect %.2f), S=%0d (expect %.2f); the engine done %.3f us before the end of cycle 17",
+                         v_cnt, to_cnt, v_n[0], ne, v_s[0], se, (t_go + 19000.0 - done_t) / 1000.0));
+        z_half = 17000.0 / (2.0 * W_Z);
         one_conversion();
-        report(v_cnt == 0 && to_cnt == 1, "window_15p5us_timeout",
+        report(v_cnt == 0 && to_cnt == 1, "window_17us_timeout",
                $sformatf("valid %0d, timeout %0d", v_cnt, to_cnt));
         restore_rings();
 
@@ -541,7 +559,9 @@ module gadring_ctrl_tb;
         restore_rings();
 
         // 5d. zring stops after its window closed (about 11 us) but inside the supply gate (which
-        // ends 18 us after the edge that saw start): S would be short, so timeout, not valid
+        // ends 17.5 us after the edge that saw start): S would be short, so timeout, not valid;
+        // and after the gate closed but before the engine's reading is done (it runs on z_clk):
+        // timeout too
         foreach (zs_stop[i]) begin
             restore_rings();
             one_conversion();                     // good one first
@@ -572,7 +592,7 @@ module gadring_ctrl_tb;
         #8000 en = 1'b0;
         #40000;
         start = 1'b0;
-        report(v_cnt == 1 && to_cnt == 0 && !en_t && !en_z && ent_fall == 1, "en_low_mid_conversion",
+        report(v_cnt == 1 && to_cnt == 0 && !en_t && !en_z && enz_fall == 1, "en_low_mid_conversion",
                $sformatf("valid %0d time(s) (N=%0d), timeout %0d, rings %s", v_cnt, v_n[0], to_cnt,
                          (en_t || en_z) ? "on" : "off"));
         en = 1'b1;

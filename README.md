@@ -2,7 +2,7 @@
 
 Gadring is an on-die temperature sensor for a 100G optical-link transceiver on IHP SG13G2. It runs
 from the noisy 1.2 V core rail that it shares with the SerDes logic, converts at 50 kS/s (18 bench
-clocks a conversion at 1 MHz, 19 from idle), reads within 4 C after one trim at 27 C, and gives a
+clocks a conversion at 1 MHz, 19.5 from idle), reads within 4 C after one trim at 27 C, and gives a
 supply code with every reading. A zero-temperature-coefficient (ZTC) reference ring gates the count
 of a temperature ring; its own count against the bench clock is the supply code; and a trimmed
 linear correction removes what supply dependence is left. The rings are also the process sensor:
@@ -21,9 +21,10 @@ trim_code_s), and the reading's gain is compensated with it (doc/process.md).
    +---------------------------------------------- EN_T  EN_Z ------+            |
                                                      ^     ^                      v
    +------------------------------ gadring_ctrl (SystemVerilog, sg13g2_stdcell) ----------+
-   |  FSM (18 clk, 19 from idle)  N = t_clk edges (both) in W_Z z_clk cycles, 12 bit sat.  |
+   |  FSM (18 clk, 19.5 from idle)  N = t_clk edges (both) in W_Z z_clk cycles, 12 bit sat|
    |  S = z_clk edges (both) in 16 clk, 12 bit sat.  D = N + k S + Q (S - S_NOM)^2         |
-   |  process gain g = 1 + A_T p_t + A_TT p_t^2 + A_Z p_z, from the pins alone (cycles 2-11)|
+   |  engine on z_clk: one 19 x 10 bit multiplier step and a radix-4 divider a cycle       |
+   |  process gain g = 1 + A_T p_t + A_TT p_t^2 + A_Z p_z, from the pins alone (cycle 1-2) |
    |    p_t = N27 S27 / (N_NOM S_NOM) - 1, p_z = S27 / S_NOM - 1, N27 from D(N27, S27) = C27 |
    |  x = (C27 - D) / N     T = 27 C + G g x + H (g x)^2                                    |
    |  k = trim_slope, C27 = trim_offset, S27 = trim_code_s (the process register)           |
@@ -225,19 +226,19 @@ gadring_ctrl:
 | clk | in | 1 | bench clock, 1 MHz |
 | rst_n | in | 1 | low aborts at once (asynchronous), rings and bias off; released through a two-flop synchroniser, so at power-up hold it low across at least one clk rising edge |
 | en | in | 1 | low: stop after the current conversion; rings and bias off |
-| start | in | 1 | a level, synchronous to clk, sampled in idle and at the end of cycle 17: high begins a conversion (held high: back-to-back conversions, 18 clk apart; one-cycle pulse: one conversion, 19 clk from idle, then idle with rings off) |
+| start | in | 1 | a level, synchronous to clk, sampled in idle and at the end of cycle 17: high begins a conversion (held high: back-to-back conversions, 18 clk apart; one-cycle pulse: one conversion, its result 19.5 clk after the edge that saw start, then idle with rings off) |
 | t_clk | in | 1 | temperature-ring clock from gadring_analog (up to 250 MHz); both edges counted |
 | z_clk | in | 1 | ZTC-ring clock from gadring_analog (up to 120 MHz); both edges counted in S, rising edges time the window |
-| trim_offset | in | 20 | signed, C27: D at 27 C and 1.2 V, LSB 2^-6 count (plus or minus 8192 counts); sampled at cycle 0 |
-| trim_slope | in | 16 | signed, k: LSB 2^-12 count per supply-code LSB (plus or minus 8); sampled at cycle 0 |
-| trim_code_s | in | 12 | unsigned, S27: the process register, code_s of the production conversion at 27 C, 1.2 V; sampled at cycle 0; a code under S's floor (512, an unfused die) gives a process gain of exactly 1, the reading uncompensated |
-| en_t, en_z | out | 1 | ring enables (en_z also runs the bias) |
+| trim_offset | in | 20 | signed, C27: D at 27 C and 1.2 V, LSB 2^-6 count (plus or minus 8192 counts); static (fuses): read by the correction engine in cycles 1 and 2 of each conversion (40 z_clk cycles after the middle of cycle 1), so a change there spoils that one reading |
+| trim_slope | in | 16 | signed, k: LSB 2^-12 count per supply-code LSB (plus or minus 8); static, read as trim_offset |
+| trim_code_s | in | 12 | unsigned, S27: the process register, code_s of the production conversion at 27 C, 1.2 V; static, read as trim_offset; a code under S's floor (512, an unfused die) gives a process gain of exactly 1, the reading uncompensated |
+| en_t, en_z | out | 1 | ring enables (en_z also runs the bias); en_t falls once N is final (at 10 to 15 us of a conversion) and rises with the next cycle 0 |
 | code_n | out | 12 | unsigned: t_clk edges (both polarities) in W_Z z_clk cycles; saturates at 4095 with ovf |
 | code_s | out | 12 | unsigned supply code: z_clk edges (both polarities) in 16 clk, about 1470 at typical (S_NOM); saturates at 4095 with sovf |
 | temp | out | 16 | signed reading, LSB 2^-7 C (0.0078125 C), -256 to +255.99 C, saturating |
-| valid | out | 1 | high for one clk with a new result (code_n, code_s, temp, ovf, sovf held until the next) |
+| valid | out | 1 | high for one clk with a new result (code_n, code_s, temp, ovf, sovf held until the next); valid and the outputs change at the falling clk edge in the middle of the next conversion's cycle 0 (18.5 clk after cycle 0 began), so they are still at the rising edges |
 | ovf, sovf | out | 1 | code_n, code_s saturated (true count above 4095) |
-| timeout | out | 1 | high for one clk when a conversion ended without a result: window or acknowledgement missing by cycle 17 (each edge counter acknowledges the end of its window or of the supply gate), or N or S under its floor (a dead ring, or a zring that stops before the supply gate ends, never leaves a stale or short reading) |
+| timeout | out | 1 | high for one clk (with valid's timing) when a conversion ended without a result: the engine not done by the end of cycle 17 (a window or an acknowledgement missing, or a zring that stops before the reading is computed on its clock), or N or S under its floor (a dead ring never leaves a stale or short reading) |
 
 Production trim, at 27 C alone: conversions at 1.14 and 1.26 V give k so that D(1.14) = D(1.26),
 the fixed Q term included; a conversion at 1.2 V then gives C27 = D with that k, and its code_s is
@@ -260,8 +261,8 @@ row's own corner and readings are never fitted on):
 ## Files
 
     spice/    one cell a file (leaf cells, gadring_core, gadring_analog)
-    rtl/      gadring_ctrl, its edge counter, the process gain (gadring_proc), the correction
-              (gadring_corr_core), the generated design constants
+    rtl/      gadring_ctrl, its edge counter, the correction engine (gadring_engine: the process
+              gain and the reading), the generated design constants
     model/    gadring_rings.sv, the real-number model of both rings (ln f quadratic in supply, its
               coefficients quadratic in temperature)
     tb/       the logic benches (behavioural rings; the ring model: reset test and readings), the

@@ -336,3 +336,44 @@ in p_t leaves 2.3 %. Cause: ss and ff need -8.8 % and +13.0 % of gain for nearly
 (-9.5 % and +9.5 %): the need curves more than the inverse does. Fix: a gain quadratic in p_t with
 a linear p_z term for the passives, 0.27 % at most on the fit points and 0.17 % and 0.27 % at the
 rows' slow and fast corners (doc/process.md).
+
+## The correction within 60,000 um2 (issue of cost and area)
+
+**The combinational correction could not be made small enough.** Narrowing its widths to what the
+reading needs still left about 1,000 full adders in cycle 17 (k S, (S - S_NOM)^2, Q times it, the
+divider, the gain and both polynomial terms: about 50,000 um2 before any register). Cause: every
+product and the divider stood side by side in one clk cycle. Fix: rtl/gadring_engine.sv, one
+sequential multiplier (19 by 10 bits a step) and one radix-4 divider on z_clk, bit for bit the old
+law wherever |x| < 2 (logic bench corr_equals_57524d4).
+
+**The engine on z_clk had too little time at the slowest zring.** With the supply gate closing at
+the end of cycle 16 and the result registered at the end of cycle 17, the engine had 0.37 us after
+S was final before a clk sampling of its done: 11 z_clk cycles at 31 MHz, against about 35 that
+the bit-exact reading needs. Fix: the gate opens and closes on falling clk edges (0.5 us earlier:
+the rings settle 1.5 us from idle instead of 2, against 0.98 us measured at slow), and the result
+is taken at the falling edge after cycle 17 (valid 19.5 us after start from idle, against the
+20 us row); the engine then has 1.5 us (46 cycles at 30.7 MHz, a 14 us window), and finishes
+0.229 us early there (logic bench window_14us_valid).
+
+**The first engine held 40,000 um2 alone.** Cause: each state of its accumulator wrote its own sum
+(off - t, x - t, x + t, 2^14 + t, ...), and yosys shares no adder between them: about ten 27-bit
+adders. Fix: one adder with multiplexed operands; the remainder and 3 n kept in the multiplier's
+idle registers; the gain's register holding p_t and p_z before the gain; 35,000 um2, then 33,000
+with a digit of 10 bits instead of 12.
+
+**The flow added 11 % to the synthesised cells.** Cause: clock-tree synthesis built every tree of
+drive-16 buffers (45 um2 each) for clusters of 8 flops, and every flop without a reset got its own
+tie cell (192 of them, 1,400 um2). Fix (flow/config.mk, rtl): clock buffers of drive 4 and 8, and
+the chip's reset on the engine's datapath registers; 63,270 um2 became 56,852 with the pins read
+by the engine (below).
+
+**The clk registers of the three trim pins were 4,100 um2 of the last 7,000.** Fix: the pins are
+static (fuses, set once in production); the engine reads them while it computes the gain (40 z_clk
+cycles from its release) and keeps the offset and the slope in its own registers; the
+architecture's "sampled at cycle 0" becomes "read in cycles 1 and 2" (README, Ports).
+
+**Parking the offset made the wait accumulate.** With the offset kept in x, the wait for the
+counts subtracted n << 6 from x on every cycle, not once. The benches' correction harness raises
+counts_ok at once, so its readings were right; the logic bench's whole conversions (the counts come
+microseconds after the gain) read 32767. Fix: x is written in the wait only on the cycle that sees
+counts_ok.

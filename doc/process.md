@@ -57,7 +57,7 @@ moved: the MOS corner carries most of the need, the passives a little.
   a high resistor, which need very different gains.
 
 Each point's codes (from its own production pins), the gain it needs, the gain that the RTL gives
-with the committed constants (process_gain, from rtl/gadring_proc.sv itself), and the error after
+with the committed constants (process_gain, from the RTL itself, then rtl/gadring_proc.sv), and the error after
 trim at -20 and 105 C with and without the gain:
 
 | Point | p_t | p_z | gain needed | gain given | residual | error -20 / 105 C, with | without |
@@ -100,8 +100,8 @@ and 0.17 % and 0.27 % at the rows' slow and fast corners, which it was never fit
     T    = 27 C + G (gain x) + H (gain x)^2
 
 The constants (A_T_Q 4312, A_TT_Q 9493 and A_Z_Q 545 in LSB 2^-12, and N_NOM 2254, typical's N27
-S27 / S_NOM) are written into rtl/gadring_params.svh by benches/fit.tcl. rtl/gadring_proc.sv
-computes the gain from the three pins alone, in cycles 2 to 11 while the rings count; a
+S27 / S_NOM) are written into rtl/gadring_params.svh by benches/fit.tcl. rtl/gadring_engine.sv
+(then rtl/gadring_proc.sv) computes the gain from the three pins alone while the rings count; a
 trim_code_s under S's floor (an unfused die) gives a gain of exactly 1. The reading's error after
 trim at slow and fast (the trim bench's error_c, row error_corners) falls from +9.77 and -11.24 C
 to +1.06 and -1.50 C; what is left at -20 C and 105 C has the same sign at each corner, a
