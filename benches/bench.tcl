@@ -78,6 +78,18 @@ proc gb::main {script} {
         if {[lindex [dict get $options -errorcode] 0] ne "GB"} { puts stderr [dict get $options -errorinfo] }
         exit 1
     }
+    puts [format "core_s = %.1f" [gb::core_seconds]]
+}
+
+# This process's processor time and that of the children it waited for (ngspice, Icarus), user
+# plus system, in seconds (Linux /proc/self/stat, clock ticks of 1/100 s): what the run cost.
+proc gb::core_seconds {} {
+    set f [open /proc/self/stat]
+    set stat [read $f]
+    close $f
+    set fields [string range $stat [expr {[string last ")" $stat] + 2}] end]
+    lassign [lrange $fields 11 14] utime stime cutime cstime
+    return [expr {($utime + $stime + $cutime + $cstime) / 100.0}]
 }
 
 proc gb::slurp {path} {

@@ -48,7 +48,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        counts saturate as the RTL does (tests/bench_code.tcl, counts.txt)
      - met (logic bench, 32 cases; tests/bench_code.tcl)
    * - DR4 the gain normalised by a level that holds the supply term
-     - x = (C27 - D)/N divides by the live count (rtl/gadring_corr_core.sv); error_corners at slow
+     - x = (C27 - D)/N divides by the live count (rtl/gadring_engine.sv); error_corners at slow
        and fast
      - met: error_corners +1.06 / -1.50 C at slow / fast (full run), with the process gain
        (R11); +9.77 / -11.24 C without it (doc/process.md)
@@ -175,7 +175,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        samples
      - open (DR10)
    * - R11 the residual process slope is the ZTC ring's process coefficient times L_T / L_Z
-     - the process register and the compensated gain (rtl/gadring_proc.sv, trim_code_s); the
+     - the process register and the compensated gain (rtl/gadring_engine.sv, trim_code_s); the
        correlation study on one-factor process points (signoff/process.toml, doc/process.md);
        error_corners at slow and fast; error_typ over mismatch
      - met: error_corners +1.06 C at slow and -1.50 C at fast (full run), against +9.77 and
@@ -229,10 +229,10 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        bench's, in the README
      - open: as R12
    * - Q5 the process register had no valid range
-     - a trim_code_s under S's floor gives a gain of exactly 1 (rtl/gadring_proc.sv); logic bench
+     - a trim_code_s under S's floor gives a gain of exactly 1 (rtl/gadring_engine.sv); logic bench
        cases trim_code_s_zero, trim_code_s_below_floor, trim_code_s_floor, trim_code_s_4095 and
        trim_code_s_changed; the reset test and the model's logic bench drive the pin
-     - met (logic bench, 55 cases)
+     - met (logic bench, 59 cases)
    * - Planted faults
      - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
        zring_frequency), bias_rppd_length (circuit, tests/faults/bias_rppd_length.patch, caught by

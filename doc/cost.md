@@ -1,0 +1,63 @@
+# What a full run costs, and the levers tried
+
+CI's budgets (architecture, "Benches"): the whole of `make test` within 30 minutes on 8 cores and
+200 core-minutes in all, so that a 2-core machine still finishes inside CI's 120 minutes; `make typ`
+within 10 minutes. Each lever below was measured before and after on one bench at one corner; the
+full runs' figures are in the README (Results), with each bench's share.
+
+## Where a bench point's time goes
+
+A bench point (benches/point.sp) simulates about 1.28 us of the whole gadring_analog: a 300 ns wait
+and two windows of 20 ZTC-ring cycles each, the least that the settling proof allows (design
+review R1). With trapezoidal steps of at most 50 ps, a point costs about 50 s of one core; a trim
+run holds five points (27 C at 1.14, 1.2 and 1.26 V for the trims, -20 and 105 C for the rows):
+`signoff sim signoff/gadring.toml trim --corner typ --samples 0` of commit 9df3f8d took 183 s on
+one core (2026-12-25, one other light job beside it). The 30 mismatch samples at typical that the
+specification asks for are 30 such runs, over a third of a full run.
+
+## Levers
+
+**The step cap: refused by its study.** The trim bench at typ, slow and fast (no mismatch) with
+point.sp's cap at 25, 50 (today's) and 100 ps, each run deriving its own trims (worktrees of commit
+57524d4 with only the `tran` line changed; `signoff sim signoff/gadring.toml trim --corner C
+--samples 0`, the nine runs at once on 8 cores, 2026-12-25). Readings after trim, in C:
+
+| Corner | 25 ps: -20 C / 105 C | 50 ps | 100 ps | wall time 25 / 50 / 100 ps |
+|---|---|---|---|---|
+| typ | -19.961 / 104.64 | -19.961 / 104.65 | -19.844 / 104.29 | 455 / 253 / 144 s |
+| slow | -18.930 / 105.39 | -18.938 / 105.55 | -18.773 / 105.09 | 526 / 278 / 163 s |
+| fast | -21.547 / 103.96 | -21.500 / 103.91 | -21.219 / 103.43 | 394 / 222 / 169 s |
+
+Against the 25 ps run, 100 ps moves the readings by up to 0.53 C (fast, 105 C), ten times the
+0.05 C that the lever allows, for 35 to 43 % less time; the cap stays at 50 ps. 50 ps itself reads
+within 0.05 C except at slow, 105 C (0.16 C): there the 27 C trim point counts N = 2538 against
+2539 at 25 ps, one count that moves the trims.
+
+**The temperature ring stopped once its count is final (en_t).** The co-simulated conversion at
+typ (`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`, both runs at once on
+the same machine, 2026-12-25): 851 s wall and 968 s of one core before (commit 57524d4, the ring
+on through cycle 17), 793 s and 916 s after (commit 9df3f8d, the ring off from about 10 us,
+although the run simulates 0.5 us more to the later valid): 7 % of a conversion's time. The same
+counts within 1 LSB (count_agreement), time_us 19.01 before and 19.51 after.
+
+**The ripple bench's clean reading from bench points and the RTL correction:** in place since
+commit 079f48d (one rippled conversion a run, not two); the bench now prints what one count of N
+and of S is worth beside the shift (n_count_c, s_count_c).
+
+**The model's grid: already its fit's least.** The model bench fits nine terms of each ring's law
+on nine points (three temperatures by three supplies); a law of six terms left 1,300 to 1,700 ppm
+and read up to 0.77 C off (benches/model.tcl). Its six comparison temperatures are the row's own
+least, and the transistor trims need the 1.14 and 1.26 V points. No point can go.
+
+**A smaller correction: the flow's time follows the cell count.** The flow bench (`tclsh
+flow/run.tcl`, four threads) took 21.0 min in the CI run of 757557c (19,281 cells) and 7.4 min,
+1,218 s of user time, on commit 9df3f8d (4,669 cells; two conversions running beside it).
+
+**Five supplies, not the specification's seven:** in place since commit 12f5fda (supply bench).
+
+## What is left
+
+The points themselves: about 260 bench points of about 50 s each and seven conversions of about
+14 minutes are some 300 core-minutes before any lever that changes a figure. `make typ` is the
+co-simulated conversion at typ, about 13 minutes: 22.8 us of both rings at 50 ps steps. Both stay
+on the pending list (cost), with the figures of the full run of record.
