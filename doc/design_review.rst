@@ -184,11 +184,16 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
-     - open: the full run of 58ef5b5 took 58 min 23 s and 343 core-minutes on a quiet 8-core machine (each bench's share in the README), the CI run of 757557c 62 min 40 s and 374 core-minutes; make typ's conversion 13 min 19 s (pending, cost)
+     - open: the full run of d698d9c took 38 min 47 s and 273 core-minutes on a quiet 8-core
+       machine (58ef5b5: 58 min 23 s, 343); each bench's core-minutes, from the core_s that
+       every bench now prints, in the README; the levers tried and the step-cap study that
+       refused the largest in doc/cost.md; make typ in the README (pending, cost)
    * - R13 the logic is five times the analog core
      - the flow bench's cell_area_um2 against 60,000 um2
-     - open: 19,281 cells, 205,900 um2 of cells with the process stage (flow bench, full run);
-       the process stage alone is about 35,000 um2 in yosys (pending, logic_area)
+     - met: 4,669 cells, 56,852 um2 of cells (own row logic_area, full run of d698d9c), against
+       205,900 um2 before: the correction engine on z_clk (rtl/gadring_engine.sv), bit for bit the
+       old law wherever |x| < 2 (logic bench corr_equals_57524d4); the conversion's plan moved
+       half a clk cycle at both ends to give it time (README, Results; doc/failures.md)
    * - R14 every figure reads "schematic" although three of four leaf cells are extracted
      - gadring_buf drawn, every transistor row then reads extracted
      - not built yet (pending, buf_layout)
@@ -227,7 +232,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - Q4 the cost budget was below its own floor
      - budgets rebuilt from measured rates; each full run's time and core-minutes, and each
        bench's, in the README
-     - open: as R12
+     - open: as R12 (the budget is rebuilt from measured rates in doc/cost.md: the points alone
+       are about 260 of some 50 s each)
    * - Q5 the process register had no valid range
      - a trim_code_s under S's floor gives a gain of exactly 1 (rtl/gadring_engine.sv); logic bench
        cases trim_code_s_zero, trim_code_s_below_floor, trim_code_s_floor, trim_code_s_4095 and

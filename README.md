@@ -35,10 +35,13 @@ trim_code_s), and the reading's gain is compensated with it (doc/process.md).
 ## Results
 
 Full run of record: `make -o datasheet-check test` (the tests of the measurement code, the drawn
-cells' configurations, then `signoff run signoff/gadring.toml`) in a clean clone of commit 58ef5b5,
+cells' configurations, then `signoff run signoff/gadring.toml`) in a clean clone of commit d698d9c,
 2026-12-25, empty HOME, nothing else running, 8 cores. Rings and bias from their extracted layout,
 the two buffers from their schematic (signoff names such figures "on the schematic"). In
-parentheses: the full run of 079f48d, before the process register.
+parentheses: the full run of 079f48d, before the process register. Every figure that comes from
+bench points is the same as in the full run of 58ef5b5, to the last digit: the correction engine
+gives the combinational correction's readings on the same counts; the conversions' own counts
+(conversion, ripple and the model's co-simulation) moved with the new timing.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -46,35 +49,38 @@ parentheses: the full run of 079f48d, before the process register.
 | error_corners | -6 to 6 C | slow +1.06 C, fast -1.50 C at -20 C; +0.55 and -1.09 C at 105 C (+9.77, -11.24 at 105 C) | slow and fast, 1.2 V | met |
 | untrimmed_spread (stretch) | sigma | 7.63 C | typ, 30 samples, 27 C | reported |
 | supply_change | at most 3 C | 0.35 typ, 1.34 slow, 1.11 fast (0.37, 1.50, 0.97) | 27 C | met |
-| ripple_shift | at most 1.5 C | 0.867 typ, 0.984 slow (0.875, 1.102) | corner supply and temperature | met |
-| conversion_time | at most 20 us | 19.01 us | typ, slow and fast | met |
+| ripple_shift | at most 1.5 C | 1.023 typ, 0.984 slow (0.875, 1.102; 58ef5b5: 0.867, 0.984) | corner supply and temperature | met |
+| conversion_time | at most 20 us | 19.51 us (58ef5b5: 19.01) | typ, slow and fast | met |
 | resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
 | power | at most 200 uW | 79.1 uW | typ, 27 C | met |
-| model_agreement | at most 1 C | 0.195 C (largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
+| model_agreement | at most 1 C | 0.281 C (largest of -10, 5, 15, 45, 70, 90 C; 58ef5b5: 0.195) | typ, 1.2 V | met |
 | supply_span_27 (stretch) | at most 1 C | 0.35 typ, 1.34 slow, 1.11 fast | 27 C, five supplies 1.08 to 1.32 V | unmet at slow and fast |
 | supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.8 typ, 10.1 slow, 10.5 fast; 105 C: 17.8, 16.7, 20.9 | -20, 105 C | unmet |
-| logic_bench (own) | 0 failures | 0 of 55 cases | RTL benches (behavioural rings; ring model) | met |
-| count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 1 fast | every corner | met |
+| logic_bench (own) | 0 failures | 0 of 59 cases | RTL benches (behavioural rings; ring model) | met |
+| count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 0 fast | every corner | met |
 | zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
 | process_gain_spread (own) | sigma/mean at most 0.5 % | 0.42 % | typ, 30 samples | met |
 | supply_code_step (own) | at most 0.3 C | 0.266 typ, 0.234 slow, 0.305 fast | 27 C, 1.2 V | unmet at fast (pending) |
-| flow_setup, flow_hold (own) | at least 0 ns | setup 0.630 ns (slow), hold 0.088 ns (fast) | stock flow, slow and fast libraries | met |
+| flow_setup, flow_hold (own) | at least 0 ns | setup 0.407 ns (slow), hold 0.096 ns (fast) | stock flow, slow and fast libraries | met |
 | flow_drc, flow_antenna (own) | 0 | 0 and 0 | routed gadring_ctrl | met |
+| logic_area (own) | at most 60,000 um2 | 56,852 um2 (58ef5b5: 205,900) | routed gadring_ctrl, cells less fillers | met |
 
-That run: 58 min 23 s and 343 core-minutes (user plus system), last line SIGNOFF FAIL, for two
-items: supply_code_step at fast (now on the pending list) and the pending row of error_corners,
-which the row now meets (removed). The four planted faults of signoff/gadring.toml were caught
-(process_sign by error_corners at 18.06 C, slow); the four drawn cells' own configurations
-SIGNOFF PASS. `make datasheet-check` was left out because the datasheet is made from this run's
-figures (doc/datasheet.md, `make datasheet`, with the curves of `make curves` on commit 6722149,
-7 min 2 s and 18.8 core-minutes on three cores).
+That run: 38 min 47 s and 273 core-minutes (user plus system), last line SIGNOFF FAIL: the row
+supply_code_step at fast (pending) and the planted faults process_sign and short_supply_gate, whose
+patches no longer applied to the new engine and control (made again in commit 02cc8f7; there
+`signoff run signoff/gadring.toml --only faults` ran each fault's rows on its patched copy, and
+each failed them: process_sign error_corners at 18.06 C (slow, as before), short_supply_gate the
+logic bench with 14 failures, replica_length_slip and bias_rppd_length zring_frequency; its run of
+the whole clean specification on two jobs, which a faults-only run adds, was stopped). The four drawn cells'
+own configurations SIGNOFF PASS. `make datasheet-check` was left out because the datasheet is made
+from this run's figures (doc/datasheet.md, `make datasheet`, with the curves of `make curves` on
+commit 6722149, 7 min 2 s and 18.8 core-minutes on three cores; the engine gives the same readings
+on the same counts, so those curves stand).
 
-CI run: `bash .ci/run` in a clean clone of commit 757557c (the datasheet made from the run above),
-2026-12-25, empty HOME, nothing else running, 8 cores: exit 0, 62 min 40 s and 374 core-minutes,
-last line SIGNOFF OPEN with the same figures (supply_code_step at fast the one failure, on the
-pending list; the four planted faults caught; the drawn cells' configurations SIGNOFF PASS;
-`make datasheet-check` passed; the flow bench 21.0 min). Both runs miss CI's budgets of 30 min and
-200 core-minutes (pending, cost).
+CI run: `bash .ci/run` of the commit that records this run is not yet run as this is written; the
+last, of commit 757557c (clean clone, empty HOME, quiet 8 cores, 2026-12-25): exit 0, 62 min 40 s
+and 374 core-minutes, last line SIGNOFF OPEN (supply_code_step at fast, pending), the flow bench
+21.0 min.
 
 The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
 with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
@@ -86,37 +92,67 @@ Over the 30 mismatch samples the gain spreads 0.42 % (p_t 0.39 %, f_T 0.38 %). T
 multiplies the step that one S count makes in the reading: 0.305 C at fast against the own row's
 0.3 C (pending, with the fractional S as the lever).
 
-Each bench's share of the run of 58ef5b5 (wall time of each run from its folder's files, on the
-machine as loaded by the run itself, about 12 jobs on 8 cores at its peak; each run one core,
-except the flow's four threads and the conversion and ripple benches, whose bench points run beside
-the co-simulation):
+Each bench's share of the run of d698d9c: core-minutes are each run's own processor time and its
+children's (the `core_s` that every bench and the flow now print: user plus system, read from
+/proc), summed over the bench's runs; minutes are each run's wall time (its folder's first and last
+files), on the machine as loaded by the run itself (up to about 12 jobs on 8 cores). The whole run:
+38 min 47 s of wall time and 273 core-minutes; the benches' 263, the rest (the drawn cells'
+configurations, `make core`, the measurement code's tests, the power, zring and logic benches) 10.
 
-| Bench | Runs | Minutes (sum of runs) | Each |
-|---|---|---|---|
-| trim | 32 (30 samples at typ, slow, fast) | 112 | 3.5 |
-| supply | 9 | 56 | 5.4 to 7.5 (five points at 27 C, eight at -20 and 105 C) |
-| conversion | 3 | 49 | 16 |
-| ripple | 2 | 32 | 16 |
-| flow | 1 | 21 (four threads) | 21 |
-| model | 1 | 12 | 12 |
-| resolution | 1 | 4 | 4 |
-| planted faults | 4 | 4 | |
-| power, zring, logic | 3 | 1 | |
+| Bench | Runs | Core-minutes | Wall minutes, sum of runs | Each run (wall) |
+|---|---|---|---|---|
+| trim | 32 (30 samples at typ, slow, fast) | 105.8 | 106.4 | 2.9 to 3.9 |
+| supply | 9 | 43.4 | 50.1 | 4.9 to 6.4 (five points at 27 C, eight at -20 and 105 C) |
+| conversion | 3 | 45.6 | 42.0 | 13.7 to 14.1 |
+| ripple | 2 | 30.9 | 28.6 | 14.0 to 14.6 |
+| flow | 1 | 21.2 (four threads) | 7.7 | 7.7 |
+| model | 1 | 11.7 | 11.9 | 11.9 |
+| resolution | 1 | 4.1 | 4.2 | 4.2 |
+| all the rest | | 10.5 | | |
+
+Against the run of 58ef5b5 (58 min 23 s, 343 core-minutes, with shares of wall time only: trim 112,
+supply 56, conversion 49, ripple 32, flow 21 on four threads, model 12, resolution 4): the flow
+fell from 21.0 to 7.7 minutes with the smaller logic, the conversions by about 7 % with the
+temperature ring stopped once N is final; the other benches, whose points did not change, moved
+by 5 to 20 % of wall time between the two runs (how many jobs shared the cores). CI's budgets of
+30 minutes and 200 core-minutes are still missed (pending, cost): the bench points alone are about
+260 of some 50 s each, and the levers left change figures (doc/cost.md, with the step-cap study that
+refused the largest one).
 
 The logic through the kit's stock OpenROAD flow (flow bench of the same run): gadring_ctrl in
-sg13g2_stdcell, 19,281 cells (fillers aside), 205,900 um2 of cells on a die of 536,417 um2 (before
-the process register 12,558 cells and 134,725 um2), routed with no DRC and no antenna violation,
-positive setup and hold slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with
-a 5 % derate, judged one corner at a time on the routed parasitics. The process stage is sequential
-(ten products on one 18 x 18 multiplier in cycles 2 to 11); the correction stays combinational in
-cycle 17. The area is over the architecture's 60,000 um2 (pending, logic_area). The flow's own
+sg13g2_stdcell, 4,669 cells (fillers aside), 56,852 um2 of cells (own row logic_area, at most
+60,000) on a die of 139,618 um2, against 19,281 cells and 205,900 um2 in the run of 58ef5b5;
+routed with no DRC and no antenna violation, positive setup and hold slack at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate and the clocks of flow/constraint.sdc
+unchanged (z_clk 8.33 ns), judged one corner at a time on the routed parasitics. The flow's own
 `make lvs` is not used (it fails as installed); no LVS of the routed logic is run.
 
-Single benches of commit 12f5fda (`signoff sim signoff/gadring.toml BENCH --corner typ --samples 0`
-in the working tree, five at once, 2026-12-25): conversion 13 min 19 s (`make typ`'s cost, against
-10 min: pending, cost), model 10 min 48 s, supply at 27 C 3 min 7 s (five supplies, the trim's three
-among them). `tclsh benches/fit.tcl --jobs 7` took 5 min 21 s and 26.3 core-minutes; the study's
-seven runs (`signoff sim signoff/process.toml trim --corner C`) 3.4 to 3.9 min each.
+The correction engine (rtl/gadring_engine.sv): one sequential multiplier (a 19-bit operand times a
+10-bit digit of the other, Booth-coded, with its accumulate) and a radix-4 divider on z_clk compute
+the process gain from the pins while the rings count (40 z_clk cycles) and the reading once both
+counts are final (36 cycles). It computes the combinational correction's integer law bit for bit
+wherever |x| < 2 (a reading needs |x| < 1), and saturates by num's sign beyond it (logic bench:
+corr_equals_57524d4, 1,411 readings over six sets of constants; every reading of the full run's
+bench points the same). To give it the time, the conversion's plan moves half a clk cycle at both
+ends against the architecture's table: the supply gate opens and closes at the falling clk edges
+of cycles 0 and 16 (the rings settle 1.5 us from idle, not 2; zring_settle measured 0.98 us at
+slow), and the result comes at the falling edge after cycle 17 (19.5 us from idle, 19.51 measured
+against the 20 us row; back to back still 18 clk). The engine then has 1.5 us after the gate
+closes: at a 30.7 MHz zring (a 14 us window, slower than any corner's) it finishes 0.229 us early
+(logic bench window_14us_valid), and a zring that stops before it finishes gives timeout. The
+temperature ring stops once N is final (en_t), and the trim pins, static fuses, are read by the
+engine in cycles 1 and 2 rather than registered at cycle 0 (Ports). The design failures on the way
+are in doc/failures.md.
+
+`make typ` in a clean clone of commit 02cc8f7 (empty HOME, nothing else running, 2026-12-25): 12 min
+3 s and 13.8 core-minutes, `make core` and the co-simulated conversion at typ (19.51 us, reading
+27.266 C at the nominal pins), against the 10 min budget (pending, cost). Single benches
+(`signoff sim signoff/gadring.toml BENCH --corner typ --samples 0`, 2026-12-25): the conversion at
+typ 13 min 13 s and 15.3 core-minutes on commit 9df3f8d (14 min 11 s on 57524d4, the two at once); the
+trim at typ 3 min 3 s on 9df3f8d, the same readings as on 57524d4. On commit 12f5fda, five at
+once: model 10 min 48 s, supply at 27 C 3 min 7 s. `tclsh benches/fit.tcl --jobs 7` took 5 min
+21 s and 26.3 core-minutes, and the process study's seven runs (`signoff sim signoff/process.toml
+trim --corner C`) 3.4 to 3.9 min each (12f5fda).
 
 The drawn cells (each `signoff run signoff/CELL.toml` in the full run of 05bc17a, SIGNOFF PASS
 each; the run of 442ec56 passed them again with the same figures to 0.1 %):

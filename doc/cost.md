@@ -59,5 +59,6 @@ flow/run.tcl`, four threads) took 21.0 min in the CI run of 757557c (19,281 cell
 
 The points themselves: about 260 bench points of about 50 s each and seven conversions of about
 14 minutes are some 300 core-minutes before any lever that changes a figure. `make typ` is the
-co-simulated conversion at typ, about 13 minutes: 22.8 us of both rings at 50 ps steps. Both stay
+co-simulated conversion at typ: 12 min 3 s and 13.8 core-minutes in a clean clone of commit 02cc8f7
+(2026-12-25, nothing else running), 22.8 us of both rings at 50 ps steps. Both stay
 on the pending list (cost), with the figures of the full run of record.
