@@ -185,7 +185,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
      - open: the full run of d698d9c took 38 min 47 s and 273 core-minutes on a quiet 8-core
-       machine (58ef5b5: 58 min 23 s, 343); each bench's core-minutes, from the core_s that
+       machine (58ef5b5: 58 min 23 s, 343), the CI run of d80778e 44 min 12 s and 301
+       core-minutes (757557c: 62 min 40 s, 374); each bench's core-minutes, from the core_s that
        every bench now prints, in the README; the levers tried and the step-cap study that
        refused the largest in doc/cost.md; make typ in the README (pending, cost)
    * - R13 the logic is five times the analog core

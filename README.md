@@ -77,10 +77,13 @@ from this run's figures (doc/datasheet.md, `make datasheet`, with the curves of 
 commit 6722149, 7 min 2 s and 18.8 core-minutes on three cores; the engine gives the same readings
 on the same counts, so those curves stand).
 
-CI run: `bash .ci/run` of the commit that records this run is not yet run as this is written; the
-last, of commit 757557c (clean clone, empty HOME, quiet 8 cores, 2026-12-25): exit 0, 62 min 40 s
-and 374 core-minutes, last line SIGNOFF OPEN (supply_code_step at fast, pending), the flow bench
-21.0 min.
+CI run: `bash .ci/run` in a clean clone of commit d80778e (the datasheet made from the run above),
+2026-12-25, empty HOME, nothing else running, 8 cores: exit 0, 44 min 12 s and 301 core-minutes,
+last line SIGNOFF OPEN with the same figures as the run above (supply_code_step at fast the one
+failure, on the pending list); the four planted faults caught (212 s); the drawn cells'
+configurations SIGNOFF PASS; `make datasheet-check` passed; the flow bench 8.1 min. Its benches'
+core-minutes: trim 110.9, supply 49.5, conversion 50.1, ripple 33.4, flow 21.8, model 14.0,
+resolution 4.3. Both runs miss CI's budgets of 30 min and 200 core-minutes (pending, cost).
 
 The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
 with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
