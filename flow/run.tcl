@@ -74,10 +74,7 @@ puts "hold_ns = $hold"
 puts "drc_violations = $drc"
 puts "failures = $failures"
 puts "minutes = [format %.1f [expr {([clock milliseconds] - $start) / 60000.0}]]"
-# processor time of this run and the children it waited for (make, yosys, openroad), user plus
-# system, in seconds (Linux /proc/self/stat, clock ticks of 1/100 s)
-set f [open /proc/self/stat]
-set stat [read $f]
-close $f
-lassign [lrange [string range $stat [expr {[string last ")" $stat] + 2}] end] 11 14] utime stime cutime cstime
-puts [format "core_s = %.1f" [expr {($utime + $stime + $cutime + $cstime) / 100.0}]]
+# processor time of this run and the children it waited for (make, yosys, openroad), as every
+# bench prints it (gb::core_seconds)
+source [file join $root benches bench.tcl]
+puts [format "core_s = %.1f" [gb::core_seconds]]

@@ -217,26 +217,26 @@ module gadring_ctrl (
     // ---------------------------------------------------------------- edge counters
     // S: z_clk edges, rising and falling, in the supply gate (16 clk).
     logic [11:0] np_cnt, nn_cnt, sp_cnt, sn_cnt;    // ring-domain counters
-    logic        ack_po, ack_pc, ack_no, ack_nc, sp_open, sp_close, sn_open, sn_close;
-    logic        sp_done, sn_done, np_done, nn_done;
+    logic        ack_po, ack_pc, ack_no, ack_nc;  // N counters: open and close acknowledgements
+    logic        sp_done, sn_done;                // S counters: count final (their own domain)
     logic        z_clk_n, t_clk_n;                  // inverted ring clocks: falling-edge counters
     assign z_clk_n = ~z_clk;
     assign t_clk_n = ~t_clk;
 
     gadring_edge_count s_rise (
         .ck(z_clk),   .clr_n(clr_n), .gate(gate),
-        .cnt(sp_cnt), .ack_open(sp_open), .ack_close(sp_close), .done(sp_done));
+        .cnt(sp_cnt), .ack_open(), .ack_close(), .done(sp_done));
     gadring_edge_count s_fall (
         .ck(z_clk_n), .clr_n(clr_n), .gate(gate),
-        .cnt(sn_cnt), .ack_open(sn_open), .ack_close(sn_close), .done(sn_done));
+        .cnt(sn_cnt), .ack_open(), .ack_close(), .done(sn_done));
 
     // N: t_clk edges, rising and falling, in the window (W_Z z_clk cycles).
     gadring_edge_count n_rise (
         .ck(t_clk),   .clr_n(clr_n), .gate(win_z),
-        .cnt(np_cnt), .ack_open(ack_po), .ack_close(ack_pc), .done(np_done));
+        .cnt(np_cnt), .ack_open(ack_po), .ack_close(ack_pc), .done());
     gadring_edge_count n_fall (
         .ck(t_clk_n), .clr_n(clr_n), .gate(win_z),
-        .cnt(nn_cnt), .ack_open(ack_no), .ack_close(ack_nc), .done(nn_done));
+        .cnt(nn_cnt), .ack_open(ack_no), .ack_close(ack_nc), .done());
 
     // ---------------------------------------------------------------- z_clk domain: counts final
     // The t_clk counters' closing acknowledgements in z_clk (two-flop synchronisers, cleared by

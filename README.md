@@ -138,8 +138,8 @@ wherever |x| < 2 (a reading needs |x| < 1), and saturates by num's sign beyond i
 corr_equals_57524d4, 1,411 readings over six sets of constants; every reading of the full run's
 bench points the same). To give it the time, the conversion's plan moves half a clk cycle at both
 ends against the architecture's table: the supply gate opens and closes at the falling clk edges
-of cycles 0 and 16 (the rings settle 1.5 us from idle, not 2; zring_settle measured 0.98 us at
-slow), and the result comes at the falling edge after cycle 17 (19.5 us from idle, 19.51 measured
+of cycles 0 and 16 (the rings settle 1.5 us from idle, not 2; zring_settle on the extracted core
+measured 0.98 us at slow, 2026-12-24), and the result comes at the falling edge after cycle 17 (19.5 us from idle, 19.51 measured
 against the 20 us row; back to back still 18 clk). The engine then has 1.5 us after the gate
 closes: at a 30.7 MHz zring (a 14 us window, slower than any corner's) it finishes 0.229 us early
 (logic bench window_14us_valid), and a zring that stops before it finishes gives timeout. The

@@ -20,7 +20,8 @@ specification asks for are 30 such runs, over a third of a full run.
 **The step cap: refused by its study.** The trim bench at typ, slow and fast (no mismatch) with
 point.sp's cap at 25, 50 (today's) and 100 ps, each run deriving its own trims (worktrees of commit
 57524d4 with only the `tran` line changed; `signoff sim signoff/gadring.toml trim --corner C
---samples 0`, the nine runs at once on 8 cores, 2026-12-25). Readings after trim, in C:
+--samples 0`, the nine runs at once on 8 cores, 2026-12-25; rings and bias extracted, buffers
+schematic: on the schematic, as signoff names it). Readings after trim, in C:
 
 | Corner | 25 ps: -20 C / 105 C | 50 ps | 100 ps | wall time 25 / 50 / 100 ps |
 |---|---|---|---|---|
@@ -35,7 +36,7 @@ within 0.05 C except at slow, 105 C (0.16 C): there the 27 C trim point counts N
 
 **The temperature ring stopped once its count is final (en_t).** The co-simulated conversion at
 typ (`signoff sim signoff/gadring.toml conversion --corner typ --samples 0`, both runs at once on
-the same machine, 2026-12-25): 851 s wall and 968 s of one core before (commit 57524d4, the ring
+the same machine, 2026-12-25, on the schematic as above): 851 s wall and 968 s of one core before (commit 57524d4, the ring
 on through cycle 17), 793 s and 916 s after (commit 9df3f8d, the ring off from about 10 us,
 although the run simulates 0.5 us more to the later valid): 7 % of a conversion's time. The same
 counts within 1 LSB (count_agreement), time_us 19.01 before and 19.51 after.

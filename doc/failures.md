@@ -350,7 +350,8 @@ law wherever |x| < 2 (logic bench corr_equals_57524d4).
 the end of cycle 16 and the result registered at the end of cycle 17, the engine had 0.37 us after
 S was final before a clk sampling of its done: 11 z_clk cycles at 31 MHz, against about 35 that
 the bit-exact reading needs. Fix: the gate opens and closes on falling clk edges (0.5 us earlier:
-the rings settle 1.5 us from idle instead of 2, against 0.98 us measured at slow), and the result
+the rings settle 1.5 us from idle instead of 2, against 0.98 us at slow in zring_settle on the
+extracted core, 2026-12-24), and the result
 is taken at the falling edge after cycle 17 (valid 19.5 us after start from idle, against the
 20 us row); the engine then has 1.5 us (46 cycles at 30.7 MHz, a 14 us window), and finishes
 0.229 us early there (logic bench window_14us_valid).
