@@ -83,7 +83,11 @@ last line SIGNOFF OPEN with the same figures as the run above (supply_code_step 
 failure, on the pending list); the four planted faults caught (212 s); the drawn cells'
 configurations SIGNOFF PASS; `make datasheet-check` passed; the flow bench 8.1 min. Its benches'
 core-minutes: trim 110.9, supply 49.5, conversion 50.1, ripple 33.4, flow 21.8, model 14.0,
-resolution 4.3. Both runs miss CI's budgets of 30 min and 200 core-minutes (pending, cost).
+resolution 4.3. After the review mends (commit b3b1fd5: unused signals dropped, the flow's
+processor time read through the benches' code; the same netlist), `bash .ci/run` in a clean clone
+under the same conditions: exit 0, SIGNOFF OPEN, 41 min 52 s and 282 core-minutes, every figure the
+same, the flow bench 7.2 min, the four planted faults caught. All these runs miss CI's budgets of
+30 min and 200 core-minutes (pending, cost).
 
 The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
 with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
