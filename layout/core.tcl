@@ -80,10 +80,15 @@ proc via {n x y} {
     rect $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
     rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
-# a device from the kit's generator, centred at (x, y), turned by rot (0, 90, 270: clockwise).
-# Returns a dict of terminal name -> {x y} in the parent.
-proc dev {parent type x y rot over} {
+# a device from the kit's generator, centred at (x, y), turned by rot (0, 90, 270: clockwise);
+# name: its instance in spice/PARENT.spice, or - for a dummy that the schematic leaves out.
+# Returns a dict of terminal name -> {x y} in the parent, and notes the device in DEVS(parent).
+set DEVS(-) {}
+proc dev {parent name type x y rot over} {
+    global DEVS
     set p [dict merge [sg13g2::${type}_defaults] $over]
+    set area [expr {[dict get $p w] * [dict get $p l] * ([dict exists $p nf] ? [dict get $p nf] : 1) * ([dict exists $p nx] ? [dict get $p nx] : 1)}]
+    lappend DEVS($parent) [list $name $type $x $y $area]
     set p [sg13g2::${type}_check $p]
     set c [magic::gencell_makecell sg13g2::$type {*}$p]
     load $c
@@ -199,8 +204,8 @@ foreach s $T(order) {
     set in  [dict get $into $s]
     set gx  [expr {$xc + $T(gsx)}]
     # inverter (stage 1: its feedback pair)
-    set P [dev gadring_tring sg13_lv_pmos $xc $yP 270 [dict merge $mos0 [list w $T(wp) l $T(l) topc 0 botc 1]]]
-    set N [dev gadring_tring sg13_lv_nmos $xc $yN 90  [dict merge $mos0 [list w $T(wn) l $T(l) topc 1 botc 0]]]
+    set P [dev gadring_tring [expr {$s == 1 ? "XP1a" : "XP$s"}] sg13_lv_pmos $xc $yP 270 [dict merge $mos0 [list w $T(wp) l $T(l) topc 0 botc 1]]]
+    set N [dev gadring_tring [expr {$s == 1 ? "XN1a" : "XN$s"}] sg13_lv_nmos $xc $yN 90  [dict merge $mos0 [list w $T(wn) l $T(l) topc 1 botc 0]]]
     wire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yVDD]
     set ych [expr {$yN + 1.0}]
     wire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $ych [px $N D] $ych [px $N D] [py $N D]]
@@ -209,11 +214,11 @@ foreach s $T(order) {
     lappend taps($in) $gx
     if {$s == 1} {
         # NAND2 with EN: foot XN1b under the feedback NMOS, hold-high XP1b left of the PMOS
-        set F [dev gadring_tring sg13_lv_nmos $xc $yN2 90 [dict merge $mos0 [list w $T(wnen) l $T(len) topc 0 botc 1]]]
+        set F [dev gadring_tring XN1b sg13_lv_nmos $xc $yN2 90 [dict merge $mos0 [list w $T(wnen) l $T(len) topc 0 botc 1]]]
         wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] [expr {$yN2 + 1.0}] [px $F D] [expr {$yN2 + 1.0}] [px $F D] [py $F D]]
         wire metal1 0.16 [list [px $F S] [py $F S] [px $F S] $yVSS]
         set xe [expr {$xc + $T(enx)}]
-        set H [dev gadring_tring sg13_lv_pmos $xe $yP 270 [dict merge $mos0 [list w $T(wpen) l $T(len) topc 1 botc 0]]]
+        set H [dev gadring_tring XP1b sg13_lv_pmos $xe $yP 270 [dict merge $mos0 [list w $T(wpen) l $T(len) topc 1 botc 0]]]
         wire metal1 0.16 [list [px $H S] [py $H S] [px $H S] $yVDD]
         wire metal1 0.16 [list [px $H D] [py $H D] [px $H D] [expr {$yT0 - 0.5}]]
         lappend taps(n1) [px $H D]
@@ -226,8 +231,8 @@ foreach s $T(order) {
     if {$s != 3} {
         # balance dummies on this stage's output: gates on the node, the rest on the rails
         set xd [expr {$xc + $T(dmx)}]
-        set DP [dev gadring_tring sg13_lv_pmos $xd $yP 0 [dict merge $mos0 [list w $T(wdp) l $T(ld) topc 0 botc 1]]]
-        set DN [dev gadring_tring sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $T(wdn) l $T(ld) topc 1 botc 0]]]
+        set DP [dev gadring_tring XDP$s sg13_lv_pmos $xd $yP 0 [dict merge $mos0 [list w $T(wdp) l $T(ld) topc 0 botc 1]]]
+        set DN [dev gadring_tring XDN$s sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $T(wdn) l $T(ld) topc 1 botc 0]]]
         foreach t {S D} {
             wire metal1 0.16 [list [px $DP $t] [py $DP $t] [px $DP $t] $yVDD]
             wire metal1 0.16 [list [px $DN $t] [py $DN $t] [px $DN $t] $yVSS]
@@ -292,7 +297,7 @@ set xEnd [expr {$xPD + 2.0}]
 tie p 0 [expr {$yVSS - 0.5}] $xEnd [expr {$yVSS + 0.5}]
 rect metal1 0 [expr {$yVDD - 0.5}] $xEnd [expr {$yVDD + 0.5}]
 # supply switch first: its gate contacts (enb) set the well's edge and the resistor's place
-set S [dev gadring_zbias sg13_lv_pmos $xr $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
+set S [dev gadring_zbias XPS sg13_lv_pmos $xr $yP 0 [dict merge $mos0 [list w $Z(wps) l $Z(lps) nf $Z(nps) topc 0 botc 1]]]
 set yE [py $S G0]               ;# XPS's gate contacts (enb)
 set yr [expr {$yE - 2.2 - $Z(rl) / $Z(rnx) / 2.0}]   ;# resistor under XPS, its body tie clear of the well
 set xW [expr {$xr + max(7.0, $Z(nps) * ($Z(lps) + 0.38) / 2.0 + 1.5)}]   ;# the well's right edge over XPS
@@ -302,7 +307,7 @@ foreach {x1 x2} [list 1.0 $xW [expr {$xI - 1.6}] [expr {$xI + 1.6}]] {
 }
 
 # resistor: segments joined end to end, alternately at the bottom and the top; body tie to VSS
-set R [dev gadring_zbias rppd $xr $yr 0 [list w $Z(rw) l [expr {$Z(rl) / $Z(rnx)}] nx $Z(rnx) bar 0 vias 0]]
+set R [dev gadring_zbias XR rppd $xr $yr 0 [list w $Z(rw) l [expr {$Z(rl) / $Z(rnx)}] nx $Z(rnx) bar 0 vias 0]]
 for {set i 0} {$i < $Z(rnx) - 1} {incr i} {
     set e [expr {$i % 2 == 0 ? "R2" : "R1"}]
     set j [expr {$i + 1}]
@@ -318,10 +323,10 @@ extblock [expr {[px $R R1_0] - $Z(rw) / 2.0 - 0.18}] [expr {$yr - $hl}] \
 
 # replica row: dummies (every terminal on VSS: one Metal1 block down to the rail)
 foreach xd [list $xDL $xDR] {
-    set D [dev gadring_zbias sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) topc 0 botc 1]]]
+    set D [dev gadring_zbias - sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) topc 0 botc 1]]]
     rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $Z(wd) / 2.0 - 0.1}]
 }
-set X [dev gadring_zbias sg13_lv_nmos $xXD $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) nf $Z(nd) topc 1 botc 0]]]
+set X [dev gadring_zbias XD sg13_lv_nmos $xXD $yN 0 [dict merge $mos0 [list w $Z(wd) l $Z(ld) nf $Z(nd) topc 1 botc 0]]]
 # diode: gates and drains meet on a Metal1 bar above the gate contacts; sources to VSS. The bar
 # runs left to the resistor's last end, where VBN comes down.
 set xv  [px $R R1_$last]
@@ -342,14 +347,14 @@ for {set f 0} {$f <= $Z(nd)} {incr f} {
     if {$f < $Z(nd)} {wire metal1 0.16 [list [px $X G$f] [py $X G$f] [px $X G$f] $yB]}
 }
 # EN inverter, pull-down
-set PI [dev gadring_zbias sg13_lv_pmos $xI $yP 270 [dict merge $mos0 [list w $Z(wpi) l $Z(li) topc 0 botc 1]]]
-set NI [dev gadring_zbias sg13_lv_nmos $xI $yN 90  [dict merge $mos0 [list w $Z(wni) l $Z(li) topc 1 botc 0]]]
+set PI [dev gadring_zbias XPI sg13_lv_pmos $xI $yP 270 [dict merge $mos0 [list w $Z(wpi) l $Z(li) topc 0 botc 1]]]
+set NI [dev gadring_zbias XNI sg13_lv_nmos $xI $yN 90  [dict merge $mos0 [list w $Z(wni) l $Z(li) topc 1 botc 0]]]
 wire metal1 0.16 [list [px $PI S] [py $PI S] [px $PI S] $yVDD]
 wire metal1 0.16 [list [px $NI S] [py $NI S] [px $NI S] $yVSS]
 wire metal1 0.16 [list [px $PI D] [py $PI D] [px $PI D] [expr {$yN + 1.2}] [px $NI D] [expr {$yN + 1.2}] [px $NI D] [py $NI D]]
 set xEN [expr {$xI + 1.3}]
 wire metal1 0.2 [list [px $PI G] [py $PI G] $xEN [py $PI G] $xEN [py $NI G] [px $NI G] [py $NI G]]
-set PD [dev gadring_zbias sg13_lv_nmos $xPD $yN 90 [dict merge $mos0 [list w $Z(wpd) l $Z(lpd) topc 1 botc 0]]]
+set PD [dev gadring_zbias XPD sg13_lv_nmos $xPD $yN 90 [dict merge $mos0 [list w $Z(wpd) l $Z(lpd) topc 1 botc 0]]]
 wire metal1 0.16 [list [px $PD S] [py $PD S] [px $PD S] $yVSS]
 set xPDg [expr {$xPD + 1.2}]
 wire metal1 0.2 [list [px $PD G] [py $PD G] $xPDg [py $PD G]]
@@ -396,7 +401,7 @@ rect metal2 [expr {[px $PD D] - 0.2}] [expr {$yV - 0.2}] [expr {[px $PD D] + 0.2
 # via tower Metal3 to TopMetal1 at (xT, yT), TopMetal1 strap onto the cap's top plate
 tower $xT $yT 0.5 0.5
 rect metal6 [expr {$xT - 1.0}] [expr {$yT - 1.0}] [expr {$xC - $Z(cw) / 2.0 + 5.0}] [expr {$yT + 1.0}]
-set Cp [dev gadring_zbias cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax $Z(cw) lmax $Z(cl)]]   ;# its check caps sides at 30 um unless told
+set Cp [dev gadring_zbias XC cap_cmim $xC $yC 0 [list w $Z(cw) l $Z(cl) wmax $Z(cw) lmax $Z(cl)]]   ;# its check caps sides at 30 um unless told
 # bottom plate (Metal5) down to the VSS rail through via stacks
 set yPl [expr {$yC - $Z(cl) / 2.0 - 0.6}]
 foreach dx {-20 0 20} {platetie [expr {$xC + $dx}] $yVSS $yPl}
@@ -460,16 +465,16 @@ proc strap {x y net} {
 # a small device in its column from x0 (left edge): D faces the channel, G right; a source on VSS
 # or VDD goes straight to its rail, any other source to a strap of its own. Returns the next
 # column's left edge.
-proc smalldev {type w dn gn sn x0} {
+proc smalldev {nm type w dn gn sn x0} {
     global yn yp mos0 yVSS yVDD
     set x [expr {$x0 + $w / 2.0 + 0.4}]
     if {$type eq "n"} {
         set y $yn
-        set P [dev gadring_zring sg13_lv_nmos $x $y 90 [dict merge $mos0 [list w $w l 0.13 topc 1 botc 0]]]
+        set P [dev gadring_zring $nm sg13_lv_nmos $x $y 90 [dict merge $mos0 [list w $w l 0.13 topc 1 botc 0]]]
         set dir -1                 ;# away from the channel
     } else {
         set y $yp
-        set P [dev gadring_zring sg13_lv_pmos $x $y 270 [dict merge $mos0 [list w $w l 0.13 topc 0 botc 1]]]
+        set P [dev gadring_zring $nm sg13_lv_pmos $x $y 270 [dict merge $mos0 [list w $w l 0.13 topc 0 botc 1]]]
         set dir 1
     }
     set gx [expr {[px $P G] + 0.35}]
@@ -505,11 +510,11 @@ tie n 0.4 [expr {$yVDD - 0.5}] [expr {$xEnd - 0.4}] [expr {$yVDD + 0.5}]
 
 # current row: dummies, XFa (drains xa), XMN (drains vbp); sources down to VSS, gates to the bar
 foreach xd [list $xDL $xDR] {
-    set D [dev gadring_zring sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) topc 0 botc 1]]]
+    set D [dev gadring_zring - sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) topc 0 botc 1]]]
     rect metal1 [expr {[px $D D] - 0.13}] $yVSS [expr {[px $D S] + 0.13}] [expr {$yN + $ZR(wf) / 2.0 - 0.1}]
 }
 foreach {xc dnet} [list $xFa xa $xMN vbp] {
-    set X [dev gadring_zring sg13_lv_nmos $xc $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) nf $ZR(nf) topc 1 botc 0]]]
+    set X [dev gadring_zring [dict get {xa XFa vbp XMN} $dnet] sg13_lv_nmos $xc $yN 0 [dict merge $mos0 [list w $ZR(wf) l $ZR(lf) nf $ZR(nf) topc 1 botc 0]]]
     set yB [expr {[py $X G0] + 0.6}]
     for {set f 0} {$f <= $ZR(nf)} {incr f} {
         set xf [expr {[px $X D0] + $f * $fp}]
@@ -535,7 +540,7 @@ set xMP [expr {$xPc + $wPr / 2.0 + 1.0}]
 set xHb [expr {$xMP + $wPr + 1.5}]
 set yPC [expr {$yBP + 0.6 + 0.3 + $ZR(wp) / 2.0 + 0.2}]
 foreach {xc dnet} [list $xMP vbp $xHb yb] {
-    set P [dev gadring_zring sg13_lv_pmos $xc $yPC 0 [dict merge $mos0 [list w $ZR(wp) l $ZR(lp) nf $ZR(np) topc 0 botc 1]]]
+    set P [dev gadring_zring [dict get {vbp XMP yb XHb} $dnet] sg13_lv_pmos $xc $yPC 0 [dict merge $mos0 [list w $ZR(wp) l $ZR(lp) nf $ZR(np) topc 0 botc 1]]]
     set yBP [expr {[py $P G0] - 0.6}]
     set pp  [expr {[px $P S1] - [px $P D0]}]
     for {set f 0} {$f <= $ZR(np)} {incr f} {
@@ -594,7 +599,7 @@ foreach {nm t w d g s} {
     XSb  p 1.0 sb  ob  yb
     XDb  p 1.0 VSSt OUT yb
 } {
-    set x [smalldev $t $w $d $g $s $x]
+    set x [smalldev $nm $t $w $d $g $s $x]
 }
 set xR [expr {$x + 1.5}]
 
@@ -618,7 +623,7 @@ foreach {nm net xC} [list XCa sa $xCa XCb sb [expr {$xR - $ZR(cw) / 2.0 - 1.0}]]
     rect metal6 [expr {$xT - 1.0}] [expr {$yt - 1.0}] [expr {$xC + 1.0}] [expr {$yt + 1.0}]
     rect metal6 [expr {$xC - 1.0}] [expr {min($yt, $yC) - 1.0}] [expr {$xC + 1.0}] [expr {max($yt, $yC) + 1.0}]
     lappend span($net) $xT
-    set Cp [dev gadring_zring cap_cmim $xC $yC 0 [list w $ZR(cw) l $ZR(cw) wmax $ZR(cw) lmax $ZR(cw)]]
+    set Cp [dev gadring_zring $nm cap_cmim $xC $yC 0 [list w $ZR(cw) l $ZR(cw) wmax $ZR(cw) lmax $ZR(cw)]]
     set yPl [expr {$yC - $ZR(cw) / 2.0 - 0.6}]
     foreach dx {-2.5 2.5} {platetie [expr {$xC + $dx}] $yVSS $yPl}
 }
@@ -711,5 +716,22 @@ pin T_OSC metal2 [expr {[lindex $to 0] + $dxT}] [expr {[lindex $to 1] + $dyT}] 5
 pin Z_OSC metal3 [expr {$xR - 0.1}] $yzo 6
 pin VBN   metal2 $xv 0.0 7
 finish gadring_core
+
+# devices.txt: every device of the leaf cells where the core places it (um), with its gate (or
+# plate, or resistor body) area: what the centroids in the README and the gradient run read.
+# Columns: the cell's instance in spice/gadring_core.spice, the cell, the device's instance in the
+# cell's schematic (- for a dummy that the schematic leaves out), its type, x, y, area.
+set place [dict create xb [list gadring_zbias $dxB 0.5 1] xz [list gadring_zring 0.0 -0.5 -1] \
+               xt [list gadring_tring $dxT $dyT 1]]
+set f [open devices.txt w]
+puts $f "# written by layout/core.tcl: core_instance cell device type x_um y_um area_um2 (core coordinates)"
+dict for {inst tr} $place {
+    lassign $tr cell ox oy sy
+    foreach d $DEVS($cell) {
+        lassign $d name type x y area
+        puts $f [format "%s %s %s %s %.3f %.3f %.4f" $inst $cell $name $type [expr {$ox + $x}] [expr {$oy + $sy * $y}] $area]
+    }
+}
+close $f
 
 quit -noprompt
