@@ -16,16 +16,29 @@ set T(len)   0.13   ;# EN devices' length
 set T(wdp)   0.3    ;# balance dummy PMOS (gadring_buf's first stage)
 set T(wdn)   0.15   ;# balance dummy NMOS
 set T(ld)    0.13   ;# balance dummies' length
-# balance stubs, Metal2, one a node but OUT: each brings its node's extracted wiring to OUT's
-# plus the 2 fF route to the buffer that gadring_analog adds (5.0 fF; extraction, typ)
-set T(stub)  {n1 1.0 n2 8.0 n4 4.7 n5 15.5}
-set T(order) {1 5 2 4 3}  ;# folded stage order: no link spans more than two pitches
+set T(order) {1 5 2 4 3}  ;# folded stage order in x: no link spans more than two columns
 # ---- gadring_tring floor plan ----
-set T(pitch) 4.6    ;# stage column pitch
-set T(gsx)   1.2    ;# gate strap, right of the inverter's centre
+# Two rows about the ZTC ring's current row (the cell's origin, which the core puts on the centre of
+# XFa and XMN): stages 1 2 3 in a lower row under the feet, 5 and 4 in an upper row over the bias's
+# replica, so that the ring's gate-area centroid falls on the origin in x and y. Each node runs
+# between the rows on a Metal4 link of the same length (a link for n5 and OUT, which join the rows;
+# a stub for n1, n2 and n4), so that the five nodes carry alike wiring.
+set T(pitch) 6.0    ;# lower row's stage pitch; the upper row's stages sit midway (folded order)
+set T(gsx)   1.2    ;# gate strap, right of the inverter's centre (row coordinates)
 set T(dmx)   2.8    ;# balance dummies' column, right of the inverter's centre
 set T(enx)   -2.4   ;# EN PMOS column, left of stage 1's centre
 set T(trk)   1.0    ;# Metal2 track pitch in the channel (wide: neighbouring nodes swing apart)
+set T(yb0)   -3.4   ;# lower row's VSS rail, under the feet's gate bar (the feet's drain tracks
+                    ;# are Metal3, the row's own wiring Metal1 and Metal2)
+# Metal4 links, x in the cell: clear of the bias's plate-tie stack at x = +1.67 in the core; no two
+# neighbours are a stage's input and output (their coupling would count twice, as Miller capacitance)
+set T(link)  {n1 -6.0 OUT -4.0 n5 -0.5 n2 3.0 n4 5.0}
+set T(vssx)  -8.3   ;# Metal4 VSS link between the rows' VSS rails
+set T(vddx)  10.3   ;# Metal4 VDD link between the rows' VDD rails
+set T(xL)    -9.0   ;# rails' ends, both rows
+set T(xR)    11.2
+# extra Metal2 stub, um, a node (fine balance of the nodes' wiring; extraction, typ)
+set T(stub)  {n1 0 n2 0 n4 0 n5 0 OUT 0}
 
 # ---- gadring_zbias sizes (spice/gadring_zbias.spice) ----
 set Z(wpi)   0.3    ;# XPI, EN inverter PMOS
@@ -80,7 +93,7 @@ proc via {n x y} {
     rect $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
     rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
-# a device from the kit's generator, centred at (x, y), turned by rot (0, 90, 270: clockwise);
+# a device from the kit's generator, centred at (x, y), turned by rot (0, 90, 180, 270: clockwise);
 # name: its instance in spice/PARENT.spice, or - for a dummy that the schematic leaves out.
 # Returns a dict of terminal name -> {x y} in the parent, and notes the device in DEVS(parent).
 set DEVS(-) {}
@@ -103,6 +116,7 @@ proc dev {parent name type x y rot over} {
         switch $rot {
             0   {set px $lx;            set py $ly}
             90  {set px $ly;            set py [expr {-$lx}]}
+            180 {set px [expr {-$lx}];  set py [expr {-$ly}]}
             270 {set px [expr {-$ly}];  set py $lx}
         }
         dict set pins $n [list [expr {$x + $px}] [expr {$y + $py}]]
@@ -166,106 +180,221 @@ proc finish {cell} {
 set mos0 {viasrc 0 viadrn 0 viagate 0}
 
 # ================================================================ gadring_tring
-# One column a stage, in the folded order; the inverter's PMOS sits under VDD, its NMOS over VSS,
-# both turned so that the drains face the channel between them and the gate contacts face right.
-# The channel holds one Metal2 track a node; Metal1 straps (drain, gate, dummy gates) cross it
-# and meet their node's track through a Via1.
+# Each row as the first cut's one-row ring drawn in row coordinates (u, v): one column a stage;
+# the inverter's PMOS under VDD, its NMOS over VSS, both turned so that the drains face the channel
+# between them and the gate contacts face +u. The channel holds one Metal2 track a node; Metal1
+# straps (drain, gate, dummy gates) cross it and meet their node's track through a Via1. The upper
+# row is drawn as it stands (x = u, y = yt0 + v), the lower one turned half round (x = -u,
+# y = yb0 - v), so that its PMOS face the ZTC ring's N-well and its VSS rail the feet.
 load gadring_tring
-set yVSS 0.0
-set yN2  1.9        ;# EN foot XN1b, under stage 1's NMOS
-set yN   3.9        ;# ring NMOS
-set yT0  [expr {$yN + 1.5}]          ;# lowest track
-set nodes {n1 n2 n4 OUT n5}   ;# tracks, bottom up: left stubs (n1 n4 n5) two pitches apart
-set ntrk [llength $nodes]
-set yP   [expr {$yT0 + ($ntrk - 1) * $T(trk) + 2.3}]   ;# ring PMOS
-set yVDD [expr {$yP + 2.4}]
-set x0   3.4
-set xlast [expr {$x0 + ([llength $T(order)] - 1) * $T(pitch)}]
-set xL   [expr {$x0 + $T(enx) - 1.8}]                  ;# left edge
-set xR   [expr {$xlast + $T(dmx) + 1.6}]               ;# right edge
-set i 0
-foreach n $nodes {
-    set ytrk($n) [expr {$yT0 + $i * $T(trk)}]
-    incr i
+# row transform and its drawing primitives
+proc rowat {ox oy s} {global RT; set RT [list $ox $oy $s]}
+proc rx {u} {global RT; lassign $RT ox oy s; expr {$ox + $s * $u}}
+proc ry {v} {global RT; lassign $RT ox oy s; expr {$oy + $s * $v}}
+proc rrect {layer u1 v1 u2 v2} {rect $layer [rx $u1] [ry $v1] [rx $u2] [ry $v2]}
+proc rwire {layer w pts} {
+    set q {}
+    foreach {u v} $pts {lappend q [rx $u] [ry $v]}
+    wire $layer $w $q
 }
-# output node of each stage, and its input
+proc rvia {u v} {via 1 [rx $u] [ry $v]}
+proc rtie {kind u1 v1 u2 v2} {
+    set x1 [rx $u1]; set x2 [rx $u2]; set y1 [ry $v1]; set y2 [ry $v2]
+    tie $kind [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+}
+# a device at (u, v) turned by rot in row coordinates; its pins come back in row coordinates
+proc rdev {name type u v rot over} {
+    global RT
+    lassign $RT ox oy s
+    set r [expr {$s > 0 ? $rot : ($rot + 180) % 360}]
+    set pins {}
+    dict for {n xy} [dev gadring_tring $name $type [rx $u] [ry $v] $r $over] {
+        lassign $xy x y
+        dict set pins $n [list [expr {($x - $ox) / $s}] [expr {($y - $oy) / $s}]]
+    }
+    return $pins
+}
+# One row: stages at columns us (row u of each inverter's centre), tracks bottom up in nodes, links:
+# node -> u of its Metal4 link (the track runs on to it). Returns the v of each node's track and of
+# the rails.
 set outof {1 n1 2 n2 3 OUT 4 n4 5 n5}
 set into  {1 n5 2 n1 3 n2 4 OUT 5 n4}
-# rails with their ties, and the N-well
-rect nwell $xL [expr {$yP - 1.5}] $xR [expr {$yVDD + 1.0}]
-tie n [expr {$xL + 0.3}] [expr {$yVDD - 0.5}] [expr {$xR - 0.3}] [expr {$yVDD + 0.5}]
-tie p $xL [expr {$yVSS - 0.5}] $xR [expr {$yVSS + 0.5}]
-# per-node list of x where a Metal1 strap meets the track
-foreach n $nodes {set taps($n) {}}
-foreach s $T(order) {
-    set col [lsearch $T(order) $s]
-    set xc [expr {$x0 + $col * $T(pitch)}]
-    set out [dict get $outof $s]
-    set in  [dict get $into $s]
-    set gx  [expr {$xc + $T(gsx)}]
-    # inverter (stage 1: its feedback pair)
-    set P [dev gadring_tring [expr {$s == 1 ? "XP1a" : "XP$s"}] sg13_lv_pmos $xc $yP 270 [dict merge $mos0 [list w $T(wp) l $T(l) topc 0 botc 1]]]
-    set N [dev gadring_tring [expr {$s == 1 ? "XN1a" : "XN$s"}] sg13_lv_nmos $xc $yN 90  [dict merge $mos0 [list w $T(wn) l $T(l) topc 1 botc 0]]]
-    wire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yVDD]
-    set ych [expr {$yN + 1.0}]
-    wire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $ych [px $N D] $ych [px $N D] [py $N D]]
-    wire metal1 0.2  [list [px $P G] [py $P G] $gx [py $P G] $gx [py $N G] [px $N G] [py $N G]]
-    lappend taps($out) [px $P D]
-    lappend taps($in) $gx
-    if {$s == 1} {
-        # NAND2 with EN: foot XN1b under the feedback NMOS, hold-high XP1b left of the PMOS
-        set F [dev gadring_tring XN1b sg13_lv_nmos $xc $yN2 90 [dict merge $mos0 [list w $T(wnen) l $T(len) topc 0 botc 1]]]
-        wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] [expr {$yN2 + 1.0}] [px $F D] [expr {$yN2 + 1.0}] [px $F D] [py $F D]]
-        wire metal1 0.16 [list [px $F S] [py $F S] [px $F S] $yVSS]
-        set xe [expr {$xc + $T(enx)}]
-        set H [dev gadring_tring XP1b sg13_lv_pmos $xe $yP 270 [dict merge $mos0 [list w $T(wpen) l $T(len) topc 1 botc 0]]]
-        wire metal1 0.16 [list [px $H S] [py $H S] [px $H S] $yVDD]
-        wire metal1 0.16 [list [px $H D] [py $H D] [px $H D] [expr {$yT0 - 0.5}]]
-        lappend taps(n1) [px $H D]
-        set ex [expr {$xe - 1.0}]
-        wire metal1 0.2 [list [px $H G] [py $H G] $ex [py $H G] $ex [py $F G] [px $F G] [py $F G]]
-        set enpin [list $ex [expr {($yN2 + $yN) / 2.0}]]
-    } else {
-        wire metal1 0.16 [list [px $N S] [py $N S] [px $N S] $yVSS]
-    }
-    if {$s != 3} {
-        # balance dummies on this stage's output: gates on the node, the rest on the rails
-        set xd [expr {$xc + $T(dmx)}]
-        set DP [dev gadring_tring XDP$s sg13_lv_pmos $xd $yP 0 [dict merge $mos0 [list w $T(wdp) l $T(ld) topc 0 botc 1]]]
-        set DN [dev gadring_tring XDN$s sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $T(wdn) l $T(ld) topc 1 botc 0]]]
-        foreach t {S D} {
-            wire metal1 0.16 [list [px $DP $t] [py $DP $t] [px $DP $t] $yVDD]
-            wire metal1 0.16 [list [px $DN $t] [py $DN $t] [px $DN $t] $yVSS]
+proc trow {stages us nodes links uL uR} {
+    global T outof into mos0 row
+    array unset row
+    set yVSS 0.0
+    set yN2  1.9                          ;# EN foot XN1b, under stage 1's NMOS
+    set yN   3.9                          ;# ring NMOS
+    set yT0  [expr {$yN + 1.5}]           ;# lowest track
+    set yP   [expr {$yT0 + ([llength $nodes] - 1) * $T(trk) + 2.3}]   ;# ring PMOS
+    set yVDD [expr {$yP + 2.4}]
+    foreach n $nodes {set taps($n) {}}
+    set i 0
+    foreach n $nodes {set ytrk($n) [expr {$yT0 + $i * $T(trk)}]; incr i}
+    # rails with their ties, and the N-well
+    rrect nwell $uL [expr {$yP - 1.5}] $uR [expr {$yVDD + 1.0}]
+    rtie n [expr {$uL + 0.3}] [expr {$yVDD - 0.5}] [expr {$uR - 0.3}] [expr {$yVDD + 0.5}]
+    rtie p $uL [expr {$yVSS - 0.5}] $uR [expr {$yVSS + 0.5}]
+    foreach st $stages xc $us {
+        set out [dict get $outof $st]
+        set in  [dict get $into $st]
+        set gx  [expr {$xc + $T(gsx)}]
+        # inverter (stage 1: its feedback pair)
+        set P [rdev [expr {$st == 1 ? "XP1a" : "XP$st"}] sg13_lv_pmos $xc $yP 270 [dict merge $mos0 [list w $T(wp) l $T(l) topc 0 botc 1]]]
+        set N [rdev [expr {$st == 1 ? "XN1a" : "XN$st"}] sg13_lv_nmos $xc $yN 90  [dict merge $mos0 [list w $T(wn) l $T(l) topc 1 botc 0]]]
+        rwire metal1 0.16 [list [px $P S] [py $P S] [px $P S] $yVDD]
+        set ych [expr {$yN + 1.0}]
+        rwire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $ych [px $N D] $ych [px $N D] [py $N D]]
+        rwire metal1 0.2  [list [px $P G] [py $P G] $gx [py $P G] $gx [py $N G] [px $N G] [py $N G]]
+        lappend taps($out) [px $P D]
+        lappend taps($in) $gx
+        if {$st == 1} {
+            # NAND2 with EN: foot XN1b under the feedback NMOS, hold-high XP1b left of the PMOS
+            set F [rdev XN1b sg13_lv_nmos $xc $yN2 90 [dict merge $mos0 [list w $T(wnen) l $T(len) topc 0 botc 1]]]
+            rwire metal1 0.16 [list [px $N S] [py $N S] [px $N S] [expr {$yN2 + 1.0}] [px $F D] [expr {$yN2 + 1.0}] [px $F D] [py $F D]]
+            rwire metal1 0.16 [list [px $F S] [py $F S] [px $F S] $yVSS]
+            set xe [expr {$xc + $T(enx)}]
+            set H [rdev XP1b sg13_lv_pmos $xe $yP 270 [dict merge $mos0 [list w $T(wpen) l $T(len) topc 1 botc 0]]]
+            rwire metal1 0.16 [list [px $H S] [py $H S] [px $H S] $yVDD]
+            rwire metal1 0.16 [list [px $H D] [py $H D] [px $H D] [expr {$yT0 - 0.5}]]
+            lappend taps(n1) [px $H D]
+            set ex [expr {$xe - 1.0}]
+            rwire metal1 0.2 [list [px $H G] [py $H G] $ex [py $H G] $ex [py $F G] [px $F G] [py $F G]]
+            set row(en) [list [rx $ex] [ry [expr {($yN2 + $yN) / 2.0}]]]
+        } else {
+            rwire metal1 0.16 [list [px $N S] [py $N S] [px $N S] $yVSS]
         }
-        wire metal1 0.2 [list [px $DP G] [py $DP G] [px $DN G] [py $DN G]]
-        lappend taps($out) [px $DP G]
+        if {$st != 3} {
+            # balance dummies on this stage's output: gates on the node, the rest on the rails
+            set xd [expr {$xc + $T(dmx)}]
+            set DP [rdev XDP$st sg13_lv_pmos $xd $yP 0 [dict merge $mos0 [list w $T(wdp) l $T(ld) topc 0 botc 1]]]
+            set DN [rdev XDN$st sg13_lv_nmos $xd $yN 0 [dict merge $mos0 [list w $T(wdn) l $T(ld) topc 1 botc 0]]]
+            foreach t {S D} {
+                rwire metal1 0.16 [list [px $DP $t] [py $DP $t] [px $DP $t] $yVDD]
+                rwire metal1 0.16 [list [px $DN $t] [py $DN $t] [px $DN $t] $yVSS]
+            }
+            rwire metal1 0.2 [list [px $DP G] [py $DP G] [px $DN G] [py $DN G]]
+            lappend taps($out) [px $DP G]
+        }
+    }
+    # node tracks: Metal2 across the node's taps and on to its link; a node's extra stub (T(stub))
+    # runs on from the track's end away from the row's centre
+    foreach n $nodes {
+        set y $ytrk($n)
+        foreach x $taps($n) {rvia $x $y}
+        set all $taps($n)
+        if {[dict exists $links $n]} {lappend all [dict get $links $n]}
+        set xa [expr {[tcl::mathfunc::min {*}$all] - 0.15}]
+        set xb [expr {[tcl::mathfunc::max {*}$all] + 0.15}]
+        set st [dict get $T(stub) $n]
+        if {$st > 0} {
+            if {abs($xa) > abs($xb)} {set xa [expr {$xa - $st}]} else {set xb [expr {$xb + $st}]}
+        }
+        rrect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+        set row(trk,$n) $y
+    }
+    set row(yVSS) $yVSS
+    set row(yVDD) $yVDD
+    set row(ytop) [expr {$yVDD + 1.0}]
+}
+# a Via2 and Via3 on one point of a Metal2 track, Metal3 pad of 0.4 um (its minimum area); the
+# Metal4 link is the caller's
+proc m24 {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# the rows' stages and columns: x of stages 1 2 3 (lower row) and 5 4 (upper row), from the folded
+# order, stage 1 at the right
+set ncol [llength $T(order)]
+foreach st $T(order) {
+    set col [lsearch $T(order) $st]
+    set xst($st) [expr {($ncol - 1 - 2 * $col) * $T(pitch) / 4.0}]
+}
+set lo {1 2 3}
+set hi {5 4}
+# the upper row's place: the gate-area centroid of all the ring's devices on y = 0. Row v of each
+# device's centre and its gate area (as trow draws them): ring PMOS at yP, NMOS at 3.9, the EN foot
+# at 1.9, EN PMOS and dummy PMOS at yP, dummy NMOS at 3.9; yP = 5.4 + (tracks - 1) trk + 2.3
+proc trow_moment {stages ntrk} {
+    global T
+    set yP [expr {5.4 + ($ntrk - 1) * $T(trk) + 2.3}]
+    set aP [expr {$T(wp) * $T(l)}];  set aN [expr {$T(wn) * $T(l)}]
+    set aDP [expr {$T(wdp) * $T(ld)}]; set aDN [expr {$T(wdn) * $T(ld)}]
+    set a 0.0; set m 0.0
+    foreach st $stages {
+        set a [expr {$a + $aP + $aN}]; set m [expr {$m + $aP * $yP + $aN * 3.9}]
+        if {$st == 1} {
+            set a [expr {$a + $T(wpen) * $T(len) + $T(wnen) * $T(len)}]
+            set m [expr {$m + $T(wpen) * $T(len) * $yP + $T(wnen) * $T(len) * 1.9}]
+        }
+        if {$st != 3} {
+            set a [expr {$a + $aDP + $aDN}]; set m [expr {$m + $aDP * $yP + $aDN * 3.9}]
+        }
+    }
+    return [list $a [expr {$m / $a}]]
+}
+set lonodes {n1 OUT n5 n2}   ;# lower row's tracks, bottom up in its row coordinates; as the links
+set hinodes {n4 OUT n5}
+lassign [trow_moment $lo [llength $lonodes]] aLo vLo
+lassign [trow_moment $hi [llength $hinodes]] aHi vHi
+set yb0 $T(yb0)
+set yt0 [expr {-$vHi - $aLo * ($yb0 - $vLo) / $aHi}]
+# lower row, turned half round: x = -u, y = yb0 - v
+rowat 0.0 $yb0 -1
+set lk {}
+dict for {n x} $T(link) {if {$n in $lonodes} {dict set lk $n [expr {-$x}]}}
+trow $lo [lmap st $lo {expr {-$xst($st)}}] $lonodes $lk [expr {-$T(xR)}] [expr {-$T(xL)}]
+array set LO [array get row]
+set enpin $row(en)
+# upper row: x = u, y = yt0 + v
+rowat 0.0 $yt0 1
+set lk {}
+dict for {n x} $T(link) {if {$n in $hinodes} {dict set lk $n $x}}
+trow $hi [lmap st $hi {set xst($st)}] $hinodes $lk $T(xL) $T(xR)
+array set HI [array get row]
+# Metal4 links: each node from its track in one row to the other row's band of tracks (the span
+# of the links that join both rows), so that every node carries the same length
+set yLoTrk [expr {$yb0 - $LO(trk,n5)}]
+set yHiTrk [expr {$yt0 + $HI(trk,n5)}]
+dict for {n x} $T(link) {
+    set ya $yLoTrk; set yb $yHiTrk
+    if {[info exists LO(trk,$n)]} {set ya [expr {$yb0 - $LO(trk,$n)}]; m24 $x $ya}
+    if {[info exists HI(trk,$n)]} {set yb [expr {$yt0 + $HI(trk,$n)}]; m24 $x $yb}
+    rect metal4 [expr {$x - 0.15}] [expr {$ya - 0.2}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
+}
+# supply links on Metal4 between the rows' rails, through stacks Metal1 to Metal4; the lower row's
+# VSS stack sits on a Metal1 tab 2.8 um under its rail, clear of the feet's Metal3 tracks in the core
+proc stack4 {x y} {
+    foreach n {1 2 3} lo {metal1 metal2 metal3} hi {metal2 metal3 metal4} {
+        rect $lo [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $hi [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 }
-# node tracks: Metal2 across the node's taps. Balance stubs (Metal2, T(stub)) run on from the
-# end of each node's span that lies outside the others' (n1, n4, n5 left, n2 right), so that no
-# stub lies beside a neighbouring stage's wire; OUT runs on to the right edge, where the route to
-# the buffer starts.
-set stubdir {n1 -1 n2 1 OUT 0 n4 -1 n5 -1}
-foreach n $nodes {
-    set y $ytrk($n)
-    foreach x $taps($n) {via 1 $x $y}
-    set xa [expr {[tcl::mathfunc::min {*}$taps($n)] - 0.15}]
-    set xb [expr {[tcl::mathfunc::max {*}$taps($n)] + 0.15}]
-    switch -- [dict get $stubdir $n] {
-        -1 {set xa [expr {$xa - [dict get $T(stub) $n]}]}
-         1 {set xb [expr {$xb + [dict get $T(stub) $n]}]}
-         0 {set xb $xR}
-    }
-    rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
-}
-pin VDD metal1 [expr {$xL + 0.6}] $yVDD 1
-pin VSS metal1 $xL $yVSS 2
+set yLoVss [expr {$yb0 - 2.8}]
+rect metal1 [expr {$T(vssx) - 0.3}] $yLoVss [expr {$T(vssx) + 0.3}] $yb0
+set yHiVss $yt0
+foreach y [list $yLoVss $yHiVss] {stack4 $T(vssx) $y}
+rect metal4 [expr {$T(vssx) - 0.3}] [expr {$yLoVss - 0.2}] [expr {$T(vssx) + 0.3}] [expr {$yHiVss + 0.2}]
+set yLoVdd [expr {$yb0 - $LO(yVDD)}]
+set yHiVdd [expr {$yt0 + $HI(yVDD)}]
+foreach y [list $yLoVdd $yHiVdd] {stack4 $T(vddx) $y}
+rect metal4 [expr {$T(vddx) - 0.3}] [expr {$yLoVdd - 0.2}] [expr {$T(vddx) + 0.3}] [expr {$yHiVdd + 0.2}]
+# OUT leaves at the upper row's left end, where the core puts the ring's buffer (its track runs on
+# from the link to the edge)
+set yOut [expr {$yt0 + $HI(trk,OUT)}]
+rect metal2 $T(xL) [expr {$yOut - 0.15}] [dict get $T(link) OUT] [expr {$yOut + 0.15}]
+pin VDD metal1 [expr {$T(xL) + 0.6}] $yLoVdd 1
+pin VSS metal1 [expr {$T(xL) + 0.1}] $yb0 2
 pin EN  metal1 {*}$enpin 3
-pin OUT metal2 [expr {$xR - 0.2}] $ytrk(OUT) 4
+pin OUT metal2 [expr {$T(xL) + 0.2}] $yOut 4
 finish gadring_tring
-# what the core's placement needs of this cell
-set TRpins [dict create EN $enpin OUT [list [expr {$xR - 0.2}] $ytrk(OUT)]]
-array set TR [list xc [expr {($x0 + $xlast) / 2.0}] xL $xL xR $xR yVDD $yVDD ytop [expr {$yVDD + 1.0}]]
+# what the core's placement needs of this cell (its coordinates: the origin is the ring's centroid)
+array set TR [list yLoVss $yb0 yLoVdd $yLoVdd yHiVss $yHiVss yHiVdd $yHiVdd xL $T(xL) xR $T(xR) \
+    en $enpin out [list $T(xL) $yOut] ybot [expr {$yb0 - $LO(ytop)}] ytop [expr {$yt0 + $HI(ytop)}]]
 
 # ================================================================ gadring_zbias
 # Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end);
@@ -644,21 +773,22 @@ pin OUT metal3 [expr {$xR - 0.1}] $ytk(OUT) 5
 finish gadring_zring
 
 # ================================================================ gadring_core
-# The three cells about one vertical axis, the centre of the ZTC ring's current row (XFa left,
-# XMN right): the zbias replica sits on it, mirrored across the shared VSS rail from the feet, so
-# that XFa and XMN lie either side of it at equal distance; the temperature ring's five stages are
-# centred on it too, under the ZTC ring. Top down: gadring_zbias, its VSS rail abutting the
-# ZTC ring's (flipped upside down); gadring_zring, its VDD rail over the temperature ring's;
-# gadring_tring. VDD comes down a Metal1 strap left of the cells, VSS up one on the right; the
+# The three cells about one centre, the middle of the ZTC ring's current row (XFa left, XMN right):
+# the zbias replica sits on its vertical axis, mirrored across the shared VSS rail from the feet, so
+# that XFa and XMN lie either side of it at equal distance; the temperature ring's origin, its
+# gate-area centroid, sits on the centre itself, its lower row (stages 1 2 3) under the feet and its
+# upper row (5 4) over the replica, under the bias's cap_cmim (whose Metal5 bottom plate, on VSS,
+# covers it). Top down: gadring_zbias, its VSS rail abutting the ZTC ring's (flipped upside down);
+# gadring_zring. VDD comes down a Metal1 strap left of the cells; the temperature ring's rows reach
+# the shared VSS rail through a Metal2 strap and the ZTC ring's VDD rail through Metal1 straps; the
 # enable of the ZTC ring and its bias runs on Metal4 from the bias's inverter to the ring's EN
 # track; VBN runs on Metal2 from the bias's VBN line across the two VSS rails to the feet's gate
 # bar, beside a source finger of XFa, clear of every drain strap.
-set zrtop [expr {$yVDD + 1.0}]              ;# gadring_zring's top edge (its N-well), own y
 set xax   [expr {($xFa + $xMN) / 2.0}]      ;# the axis
 set dxB   [expr {$xax - $ZB(xXD)}]          ;# gadring_zbias at (dxB, 0.5): y -> y + 0.5
-set dxT   [expr {$xax - $TR(xc)}]           ;# gadring_tring at (dxT, dyT)
-set dyT   [expr {-0.5 - $zrtop - $TR(ytop)}]
 proc zry {y} {expr {-0.5 - $y}}             ;# gadring_zring, flipped at y = -0.5: y -> -0.5 - y
+set dxT   $xax                              ;# gadring_tring's origin on the current row's centre
+set dyT   [zry $yN]
 load gadring_core
 getcell gadring_zbias child 0 0 parent ${dxB}um 0.5um
 getcell gadring_zring v child 0 0 parent 0um -0.5um
@@ -670,18 +800,21 @@ proc stack3 {x y} {
     foreach m {metal2 metal3} {rect $m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
 }
 # VDD: the bias's rail (top) and the ZTC ring's (its bottom) joined by a strap left of the cells;
-# the temperature ring's rail, 1 um under the ZTC ring's, joined along its length
+# the temperature ring's lower VDD rail down to the ZTC ring's by two Metal1 straps (the upper row
+# takes VDD through the ring's own Metal4 link)
 set yBV [expr {$ZB(yVDD) + 0.5}]
 set yRV [zry $yVDD]
-set yTV [expr {$TR(yVDD) + $dyT}]
 set xs  -2.5
 wire metal1 1.0 [list [expr {$dxB + 0.5}] $yBV $xs $yBV $xs $yRV 0.5 $yRV]
-rect metal1 [expr {$dxT + $TR(xL) + 0.3}] [expr {$yTV + 0.5}] [expr {$dxT + $TR(xR) - 0.3}] [expr {$yRV - 0.5}]
-# VSS: the temperature ring's rail (bottom) along to a strap right of the cells, up to the shared rail
-set yTS $dyT
-set yRS [zry 0.0]
-set xq  [expr {$xEnd + 2.0}]
-wire metal1 1.0 [list [expr {$dxT + $TR(xR) - 0.5}] $yTS $xq $yTS $xq $yRS [expr {$xEnd - 0.5}] $yRS]
+foreach dx {-5.0 5.0} {
+    rect metal1 [expr {$dxT + $dx - 0.5}] [expr {$dyT + $TR(yLoVdd)}] [expr {$dxT + $dx + 0.5}] $yRV
+}
+# VSS: both rows' VSS rails to the shared rail by one Metal2 strap left of the ring's stages, with a
+# Via1 on each rail (the ZTC ring's half and the bias's half of the shared rail)
+set xg  [expr {$dxT - 7.5}]
+set ygs [list [expr {$dyT + $TR(yLoVss)}] [zry 0.0] 0.5 [expr {$dyT + $TR(yHiVss)}]]
+foreach y $ygs {via 1 $xg $y}
+rect metal2 [expr {$xg - 0.15}] [expr {[lindex $ygs 0] - 0.15}] [expr {$xg + 0.15}] [expr {[lindex $ygs end] + 0.15}]
 # EN_Z: from the bias's EN (Metal1, its inverter's gate strap) up to Metal4, along over the empty
 # space right of the bias, and down over the ZTC ring's right end onto its EN track
 set xe  [expr {$dxB + $ZB(xEN)}]
@@ -700,19 +833,19 @@ via 1 $xv $yvb
 via 2 $xv $yvt
 rect metal2 [expr {$xv - 0.15}] [expr {$yvb - 0.15}] [expr {$xv + 0.15}] [expr {$yvt + 0.15}]
 # ports, labelled on short stubs of the cells' own metal
-set en [dict get $TRpins EN]
-rect metal1 [expr {[lindex $en 0] + $dxT - 0.1}] [expr {[lindex $en 1] + $dyT - 0.1}] \
-            [expr {[lindex $en 0] + $dxT + 0.1}] [expr {[lindex $en 1] + $dyT + 0.1}]
-set to [dict get $TRpins OUT]
-rect metal2 [expr {[lindex $to 0] + $dxT - 0.15}] [expr {[lindex $to 1] + $dyT - 0.15}] \
-            [expr {[lindex $to 0] + $dxT + 0.15}] [expr {[lindex $to 1] + $dyT + 0.15}]
+set en $TR(en)
+set ten [list [expr {[lindex $en 0] + $dxT}] [expr {[lindex $en 1] + $dyT}]]
+rect metal1 [expr {[lindex $ten 0] - 0.1}] [expr {[lindex $ten 1] - 0.1}] [expr {[lindex $ten 0] + 0.1}] [expr {[lindex $ten 1] + 0.1}]
+set to $TR(out)
+set tout [list [expr {[lindex $to 0] + $dxT + 0.2}] [expr {[lindex $to 1] + $dyT}]]
+rect metal2 [expr {[lindex $tout 0] - 0.15}] [expr {[lindex $tout 1] - 0.15}] [expr {[lindex $tout 0] + 0.15}] [expr {[lindex $tout 1] + 0.15}]
 set yzo [zry $ytk(OUT)]
 rect metal3 [expr {$xR - 0.25}] [expr {$yzo - 0.15}] [expr {$xR + 0.05}] [expr {$yzo + 0.15}]
 pin VDD   metal1 $xs 0.0 1
-pin VSS   metal1 $xq [expr {($yTS + $yRS) / 2.0}] 2
-pin EN_T  metal1 [expr {[lindex $en 0] + $dxT}] [expr {[lindex $en 1] + $dyT}] 3
+pin VSS   metal1 [expr {$xEnd - 0.5}] [zry 0.0] 2
+pin EN_T  metal1 {*}$ten 3
 pin EN_Z  metal4 [expr {$xe + 1.0}] $ye 4
-pin T_OSC metal2 [expr {[lindex $to 0] + $dxT}] [expr {[lindex $to 1] + $dyT}] 5
+pin T_OSC metal2 {*}$tout 5
 pin Z_OSC metal3 [expr {$xR - 0.1}] $yzo 6
 pin VBN   metal2 $xv 0.0 7
 finish gadring_core
