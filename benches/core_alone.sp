@@ -1,17 +1,15 @@
 Gadring core on its own configuration: both rings running together, f_T and f_Z at the corner
-* For signoff/gadring_core.toml, whose library holds the drawn core (its extracted layout, the
-* three leaf cells with the core's routes): gadring_analog brings the buffers' schematics and the
-* 2 fF estimated routes to them; each clock drives a 20 fF counter clock load. Both enables rise
-* at 1 ns from the parked state; f_T over 20 cycles after the first 22, f_Z over 20 cycles after
-* the first 42, once the bias has settled (about 1 us from idle at slow). Trapezoidal, default tolerances,
-* steps of at most 50 ps, as the project's benches.
-.include spice/gadring_buf.spice
-.include spice/gadring_analog.spice
+* For signoff/gadring_core.toml, whose library holds the drawn core (its extracted layout: the
+* four leaf cells with the core's routes, the rings' buffers among them); each buffer's clock drives
+* a 20 fF counter clock load. Both enables rise at 1 ns from the parked state; f_T over 20 cycles
+* after the first 22, f_Z over 20 cycles after the first 42, once the bias has settled (about 1 us
+* from idle at slow). Trapezoidal, default tolerances, steps of at most 50 ps, as the project's
+* benches.
 .option method=trap
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
 ee en 0 vol='v(vdd)*v(step)'
-xa vdd 0 en en tclk zclk gadring_analog
+xa vdd 0 en en tclk zclk tosc zosc vbn gadring_core
 clt tclk 0 20f
 clz zclk 0 20f
 .save v(tclk) v(zclk)
