@@ -53,7 +53,7 @@ synth:
 
 # The drawn core: the leaf cells and gadring_core, which places and wires them; one configuration
 # of kind analog each (signoff/CELL.toml).
-DRAWN   := gadring_tring gadring_zbias gadring_zring gadring_core
+DRAWN   := gadring_tring gadring_zbias gadring_zring gadring_buf gadring_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 core:

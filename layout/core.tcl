@@ -27,6 +27,19 @@ set T(dmx)   2.8    ;# balance dummies' column, right of the inverter's centre
 set T(enx)   -2.4   ;# EN PMOS column, left of stage 1's centre
 set T(trk)   1.0    ;# Metal2 track pitch in the channel (wide: neighbouring nodes swing apart)
 
+# ---- gadring_buf sizes (spice/gadring_buf.spice) ----
+set B(wp1)   0.3    ;# XP1, XP2: twice the NMOS, so the trip point sits near mid-rail
+set B(wn1)   0.15   ;# XN1, XN2: the kit's minimum width; stage 1 loads the ring's tap little
+set B(wp3)   0.6    ;# XP3: twice stage 2, the taper's step toward the output stage
+set B(wn3)   0.3    ;# XN3
+set B(wp4)   1.6    ;# XP4: output stage, a short edge into the counter's clock pin
+set B(wn4)   0.8    ;# XN4
+set B(l)     0.13   ;# every stage: short channel, for gain and low input capacitance
+# ---- gadring_buf floor plan ----
+set B(pitch) 1.6    ;# stage column pitch: each output strap 0.4 um clear of the next column's rail straps
+set B(ox)    0.7    ;# output strap, right of the column's centre: 0.23 um clear of the contact strips (M1.b notch)
+set B(dy)    2.2    ;# PMOS row over the NMOS row: the N-well edge 0.6 um from both rows' diffusions
+
 # ---- gadring_zbias sizes (spice/gadring_zbias.spice) ----
 set Z(wpi)   0.3    ;# XPI, EN inverter PMOS
 set Z(wni)   0.15   ;# XNI, EN inverter NMOS
@@ -266,6 +279,57 @@ finish gadring_tring
 # what the core's placement needs of this cell
 set TRpins [dict create EN $enpin OUT [list [expr {$xR - 0.2}] $ytrk(OUT)]]
 array set TR [list xc [expr {($x0 + $xlast) / 2.0}] xL $xL xR $xR yVDD $yVDD ytop [expr {$yVDD + 1.0}]]
+
+# ================================================================ gadring_buf
+# One column a stage, IN from the left, OUT at the right; the cell's lower left corner is its
+# origin. Devices upright (gate poly vertical): each PMOS under the VDD rail, its NMOS over the VSS
+# rail, their gate contacts facing each other across the N-well's edge and joined by a Metal1
+# strap. Each device's left diffusion (the generator's D) goes straight to its rail; the right ones
+# (S) are the stage's output, joined by a Metal1 strap B(ox) right of the column's centre, whose
+# link runs along the channel's middle to the next column's gate strap. IN and OUT on Metal2, on
+# the channel's middle line at the cell's left and right edges.
+load gadring_buf
+set yVSS 0.5
+set yN   2.0                    ;# NMOS row (centres)
+set yP   [expr {$yN + $B(dy)}]  ;# PMOS row (centres)
+set yVDD [expr {$yP + 2.0}]     ;# the PMOS's implant 0.3 um under the N-well tie
+set ym   [expr {$yN + 0.9}]     ;# channel middle: the links between stages, and the N-well's edge
+set ytop [expr {$yVDD + 0.8}]
+set xL   0.0
+set x0   1.3                    ;# stage 1's column, right of the IN via
+set xo4  [expr {$x0 + 3 * $B(pitch) + $B(ox)}]   ;# stage 4's output strap
+set xR   [expr {$xo4 + 1.0}]
+rect nwell $xL $ym $xR $ytop
+tie n [expr {$xL + 0.3}] [expr {$yVDD - 0.5}] [expr {$xR - 0.3}] [expr {$yVDD + 0.5}]
+tie p $xL [expr {$yVSS - 0.5}] $xR [expr {$yVSS + 0.5}]
+# IN: Metal2 from the left edge, Via1 down onto stage 1's link
+set xin [expr {$xL + 0.5}]
+via 1 $xin $ym
+rect metal2 $xL [expr {$ym - 0.15}] [expr {$xin + 0.15}] [expr {$ym + 0.15}]
+set xprev $xin
+foreach s {1 2 3 4} wp [list $B(wp1) $B(wp1) $B(wp3) $B(wp4)] wn [list $B(wn1) $B(wn1) $B(wn3) $B(wn4)] {
+    set xc [expr {$x0 + ($s - 1) * $B(pitch)}]
+    set P [dev gadring_buf XP$s sg13_lv_pmos $xc $yP 0 [dict merge $mos0 [list w $wp l $B(l) topc 0 botc 1]]]
+    set N [dev gadring_buf XN$s sg13_lv_nmos $xc $yN 0 [dict merge $mos0 [list w $wn l $B(l) topc 1 botc 0]]]
+    wire metal1 0.16 [list [px $P D] [py $P D] [px $P D] $yVDD]
+    wire metal1 0.16 [list [px $N D] [py $N D] [px $N D] $yVSS]
+    rect metal1 [expr {$xc - 0.13}] [expr {[py $N G] - 0.08}] [expr {$xc + 0.13}] [expr {[py $P G] + 0.08}]
+    wire metal1 0.2  [list $xprev $ym $xc $ym]
+    set xo [expr {$xc + $B(ox)}]
+    wire metal1 0.16 [list [px $P S] [py $P S] $xo [py $P S] $xo [py $N S] [px $N S] [py $N S]]
+    set xprev $xo
+}
+# OUT: Via1 on stage 4's output strap, Metal2 on to the right edge
+via 1 $xo4 $ym
+rect metal2 [expr {$xo4 - 0.15}] [expr {$ym - 0.15}] $xR [expr {$ym + 0.15}]
+pin VDD metal1 [expr {$xL + 0.6}] $yVDD 1
+pin VSS metal1 [expr {$xL + 0.6}] $yVSS 2
+pin IN  metal2 [expr {$xL + 0.2}] $ym 3
+pin OUT metal2 [expr {$xR - 0.2}] $ym 4
+finish gadring_buf
+# what the core's placement needs of this cell (cell coordinates, origin at its lower left)
+array set BUF [list w [expr {$xR - $xL}] h $ytop in [list [expr {$xL + 0.2}] $ym] \
+    out [list [expr {$xR - 0.2}] $ym] yVDD $yVDD yVSS $yVSS]
 
 # ================================================================ gadring_zbias
 # Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end);

@@ -21,8 +21,4 @@ XN3 s3 s2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * with margin for a heavier synthesised clock pin; equal rise and fall within 5 %
 XP4 OUT s3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XN4 OUT s3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-* estimated wire load, removed when drawn: abutted inverters, about 2 um of Metal1 each
-cw_s1 s1 VSS 0.3f
-cw_s2 s2 VSS 0.3f
-cw_s3 s3 VSS 0.3f
 .ends gadring_buf
