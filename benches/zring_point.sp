@@ -1,7 +1,7 @@
 Gadring ZTC ring: f_Z and power at the corner's temperature and supply
 * gadring_zbias and gadring_zring as gadring_core joins them (6 fF on VBN, estimated wire load),
-* the ring's tap through 2 fF of estimated wire to gadring_buf, whose output carries a 20 fF counter
-* clock load, as gadring_analog has them. Separate supplies measure the bias, the ring and the
+* the ring's tap through 0.1 fF (the drawn route's wiring, as gadring_analog has it) to gadring_buf,
+* whose output carries a 20 fF counter clock load. Separate supplies measure the bias, the ring and the
 * buffer. The bias is on from the operating point; the ring is enabled at 1 ns from its parked
 * state. Two successive windows of 20 ZTC-ring cycles after the first two: f_Z from the second,
 * settle_ppm their difference (at most 100 for a settled point). kick_mv: the largest
@@ -16,7 +16,7 @@ xb vddb 0 vddb vbn gadring_zbias
 xz vddz 0 enz vbn zosc gadring_zring
 * estimated wire loads, as gadring_core and gadring_analog have them
 cwv vbn 0 6f
-cwz zosc 0 2f
+cwz zosc 0 0.1f
 xbuf vddf 0 zosc zclk gadring_buf
 cl zclk 0 20f
 .save v(zclk) v(vbn) i(vsb) i(vsz) i(vsf)

@@ -857,6 +857,18 @@ load gadring_core
 getcell gadring_zbias child 0 0 parent ${dxB}um 0.5um
 getcell gadring_zring v child 0 0 parent 0um -0.5um
 getcell gadring_tring child 0 0 parent ${dxT}um ${dyT}um
+# the temperature ring's buffer, turned left for right (IN at its right), left of the ring's upper
+# row under the bias's cap, its VSS rail in line with that row's; the ZTC ring's buffer right of
+# that ring's columns, its IN in line with the ring's OUT track
+set tout  [list [expr {[lindex $TR(out) 0] + $dxT}] [expr {[lindex $TR(out) 1] + $dyT}]]
+set yHiV  [expr {$dyT + $TR(yHiVss)}]
+set xBT   [expr {[lindex $tout 0] - 0.4}]            ;# its right edge (IN side)
+set yBT   [expr {$yHiV - $BUF(yVSS)}]
+getcell gadring_buf h child 0 0 parent ${xBT}um ${yBT}um
+set yzo   [zry $ytk(OUT)]
+set xBZ   [expr {$xR + 0.8}]
+set yBZ   [expr {$yzo - [lindex $BUF(in) 1]}]
+getcell gadring_buf child 0 0 parent ${xBZ}um ${yBZ}um
 # Via1 to Via3 on one point, Metal2 and Metal3 pads of 0.4 um (their minimum area, 0.144 um2)
 proc stack3 {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -879,6 +891,38 @@ set xg  [expr {$dxT - 7.5}]
 set ygs [list [expr {$dyT + $TR(yLoVss)}] [zry 0.0] 0.5 [expr {$dyT + $TR(yHiVss)}]]
 foreach y $ygs {via 1 $xg $y}
 rect metal2 [expr {$xg - 0.15}] [expr {[lindex $ygs 0] - 0.15}] [expr {$xg + 0.15}] [expr {[lindex $ygs end] + 0.15}]
+# the temperature ring's OUT to its buffer's IN: Metal2 down the gap between buffer and ring
+set xin [expr {$xBT - [lindex $BUF(in) 0]}]
+set yin [expr {$yBT + [lindex $BUF(in) 1]}]
+set xj  [expr {$xBT + 0.1}]
+rect metal2 [expr {$xin - 0.15}] [expr {$yin - 0.15}] [expr {$xj + 0.15}] [expr {$yin + 0.15}]
+rect metal2 [expr {$xj - 0.15}] [expr {$yin - 0.15}] [expr {$xj + 0.15}] [expr {[lindex $tout 1] + 0.15}]
+rect metal2 [expr {$xj - 0.15}] [expr {[lindex $tout 1] - 0.15}] [expr {[lindex $tout 0] + 0.3}] [expr {[lindex $tout 1] + 0.15}]
+# its rails: VSS joined to the row's rail in line; VDD up a Metal1 strap left of the row to the
+# row's VDD rail
+rect metal1 [expr {$xBT - 0.2}] [expr {$yHiV - 0.5}] [expr {[lindex $tout 0] + 0.5}] [expr {$yHiV + 0.5}]
+set yBTV [expr {$yBT + $BUF(yVDD)}]
+set yHiD [expr {$dyT + $TR(yHiVdd)}]
+set xv1  [expr {$xBT - 1.5}]
+rect metal1 [expr {$xv1 - 0.5}] $yBTV [expr {$xv1 + 0.5}] [expr {$yHiD + 0.5}]
+rect metal1 [expr {$xv1 - 0.5}] [expr {$yHiD - 0.5}] [expr {[lindex $tout 0] + 0.5}] [expr {$yHiD + 0.5}]
+# the ZTC ring's OUT track (Metal3) on to a Via2 on its buffer's IN
+set xzi [expr {$xBZ + [lindex $BUF(in) 0]}]
+rect metal3 [expr {$xR - 0.25}] [expr {$yzo - 0.15}] [expr {$xzi + 0.15}] [expr {$yzo + 0.15}]
+rect via2 [expr {$xzi - 0.1}] [expr {$yzo - 0.1}] [expr {$xzi + 0.1}] [expr {$yzo + 0.1}]
+# its rails: VSS right and up to the ZTC ring's VSS rail on Metal1; VDD from a Via1 on its rail
+# right and down to the ZTC ring's VDD rail on Metal2, across the VSS strap
+set xbr  [expr {$xBZ + $BUF(w)}]
+set yBZS [expr {$yBZ + $BUF(yVSS)}]
+set yBZV [expr {$yBZ + $BUF(yVDD)}]
+set xs1  [expr {$xbr + 1.0}]
+rect metal1 [expr {$xbr - 0.5}] [expr {$yBZS - 0.5}] [expr {$xs1 + 0.5}] [expr {$yBZS + 0.5}]
+rect metal1 [expr {$xs1 - 0.5}] [expr {$yBZS - 0.5}] [expr {$xs1 + 0.5}] [zry 0.0]
+set xs2  [expr {$xbr + 3.0}]
+via 1 [expr {$xbr - 0.6}] $yBZV
+via 1 $xs2 $yRV
+rect metal2 [expr {$xbr - 0.75}] [expr {$yBZV - 0.15}] [expr {$xs2 + 0.15}] [expr {$yBZV + 0.15}]
+rect metal2 [expr {$xs2 - 0.15}] [expr {$yRV - 0.15}] [expr {$xs2 + 0.15}] [expr {$yBZV + 0.15}]
 # EN_Z: from the bias's EN (Metal1, its inverter's gate strap) up to Metal4, along over the empty
 # space right of the bias, and down over the ZTC ring's right end onto its EN track
 set xe  [expr {$dxB + $ZB(xEN)}]
@@ -900,33 +944,34 @@ rect metal2 [expr {$xv - 0.15}] [expr {$yvb - 0.15}] [expr {$xv + 0.15}] [expr {
 set en $TR(en)
 set ten [list [expr {[lindex $en 0] + $dxT}] [expr {[lindex $en 1] + $dyT}]]
 rect metal1 [expr {[lindex $ten 0] - 0.1}] [expr {[lindex $ten 1] - 0.1}] [expr {[lindex $ten 0] + 0.1}] [expr {[lindex $ten 1] + 0.1}]
-set to $TR(out)
-set tout [list [expr {[lindex $to 0] + $dxT + 0.2}] [expr {[lindex $to 1] + $dyT}]]
-rect metal2 [expr {[lindex $tout 0] - 0.15}] [expr {[lindex $tout 1] - 0.15}] [expr {[lindex $tout 0] + 0.15}] [expr {[lindex $tout 1] + 0.15}]
-set yzo [zry $ytk(OUT)]
-rect metal3 [expr {$xR - 0.25}] [expr {$yzo - 0.15}] [expr {$xR + 0.05}] [expr {$yzo + 0.15}]
+rect metal2 [expr {[lindex $tout 0] + 0.05}] [expr {[lindex $tout 1] - 0.15}] [expr {[lindex $tout 0] + 0.35}] [expr {[lindex $tout 1] + 0.15}]
+set tclk [list [expr {$xBT - [lindex $BUF(out) 0]}] [expr {$yBT + [lindex $BUF(out) 1]}]]
+set zclk [list [expr {$xBZ + [lindex $BUF(out) 0]}] [expr {$yBZ + [lindex $BUF(out) 1]}]]
 pin VDD   metal1 $xs 0.0 1
 pin VSS   metal1 [expr {$xEnd - 0.5}] [zry 0.0] 2
 pin EN_T  metal1 {*}$ten 3
 pin EN_Z  metal4 [expr {$xe + 1.0}] $ye 4
-pin T_OSC metal2 {*}$tout 5
-pin Z_OSC metal3 [expr {$xR - 0.1}] $yzo 6
-pin VBN   metal2 $xv 0.0 7
+pin T_CLK metal2 {*}$tclk 5
+pin Z_CLK metal2 {*}$zclk 6
+pin T_OSC metal2 [expr {[lindex $tout 0] + 0.2}] [lindex $tout 1] 7
+pin Z_OSC metal3 [expr {$xR - 0.1}] $yzo 8
+pin VBN   metal2 $xv 0.0 9
 finish gadring_core
 
 # devices.txt: every device of the leaf cells where the core places it (um), with its gate (or
 # plate, or resistor body) area: what the centroids in the README and the gradient run read.
 # Columns: the cell's instance in spice/gadring_core.spice, the cell, the device's instance in the
 # cell's schematic (- for a dummy that the schematic leaves out), its type, x, y, area.
-set place [dict create xb [list gadring_zbias $dxB 0.5 1] xz [list gadring_zring 0.0 -0.5 -1] \
-               xt [list gadring_tring $dxT $dyT 1]]
+set place [dict create xb [list gadring_zbias $dxB 0.5 1 1] xz [list gadring_zring 0.0 -0.5 1 -1] \
+               xt [list gadring_tring $dxT $dyT 1 1] xbt [list gadring_buf $xBT $yBT -1 1] \
+               xbz [list gadring_buf $xBZ $yBZ 1 1]]
 set f [open devices.txt w]
 puts $f "# written by layout/core.tcl: core_instance cell device type x_um y_um area_um2 (core coordinates)"
 dict for {inst tr} $place {
-    lassign $tr cell ox oy sy
+    lassign $tr cell ox oy sx sy
     foreach d $DEVS($cell) {
         lassign $d name type x y area
-        puts $f [format "%s %s %s %s %.3f %.3f %.4f" $inst $cell $name $type [expr {$ox + $x}] [expr {$oy + $sy * $y}] $area]
+        puts $f [format "%s %s %s %s %.3f %.3f %.4f" $inst $cell $name $type [expr {$ox + $sx * $x}] [expr {$oy + $sy * $y}] $area]
     }
 }
 close $f

@@ -6,6 +6,6 @@
 xcore VDD VSS EN_T EN_Z T_CLK Z_CLK t_osc z_osc vbn gadring_core
 * the core's routes from each ring's tap to its buffer (layout/core.tcl): their capacitance in the
 * drawn core's extraction less the leaf cells' own (signoff/gadring_core.toml, typ)
-cw_t t_osc VSS CWT
-cw_z z_osc VSS CWZ
+cw_t t_osc VSS 1.6f
+cw_z z_osc VSS 0.1f
 .ends gadring_analog
