@@ -140,7 +140,9 @@ proc fit::points {dir points jobs {keep_going 0}} {
             dict set results $key [list failed [string trim [lindex [split [string trim $text] \n] end]]]
             continue
         }
-        dict set results $key [lindex [split [string trim $text] \n] end]
+        # the point's dict is its last line but the processor time that gb::main prints after it
+        set lines [lsearch -all -inline -not -regexp [split [string trim $text] \n] {^core_s = }]
+        dict set results $key [lindex $lines end]
     }
     return $results
 }
