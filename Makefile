@@ -12,6 +12,7 @@
 #   make rules / rule-tests                   the own rule script on the drawn cells / its known-answer tests
 #   make layout-png                           doc/core_layout.png from the drawn core
 #   make model                                the ring model against the transistors at typical
+#   make gradient                             the reading's shift under a linear Vth gradient across the core
 #   make flow                                 gadring_ctrl through the stock OpenROAD flow, judged at slow and fast
 #   make curves                               the datasheet's curves at typ, slow and fast (doc/data/curves.csv)
 #   make run-data RUN=DIR                     a full run's figures into doc/data/, for the datasheet
@@ -23,7 +24,7 @@ comma   := ,
 empty   :=
 space   := $(empty) $(empty)
 
-.PHONY: typ sweep ripple test bench-tests logic-bench synth core drc lvs pex rules rule-tests layout-png model flow curves run-data datasheet datasheet-check
+.PHONY: typ sweep ripple test bench-tests logic-bench synth core drc lvs pex rules rule-tests layout-png model gradient flow curves run-data datasheet datasheet-check
 
 typ: core
 	signoff sim $(CONFIG) conversion --corner typ --samples 0
@@ -92,6 +93,13 @@ layout-png:
 # model on a grid of bench points, runs it with gadring_ctrl in Icarus, prints max_diff_c.
 model: core
 	signoff sim $(CONFIG) model --corner typ --samples 0
+
+# The reading's shift under a linear threshold-voltage gradient across the drawn core
+# (benches/gradient.tcl, signoff/gradient.toml): trims without gradient, then +x, -x, +y and -y at
+# 27 C, 1.2 V; the rings' centroids from build/core/devices.txt. Seven points on the schematics,
+# about 3 core-minutes.
+gradient: core
+	signoff sim signoff/gradient.toml gradient --corner typ --samples 0
 
 # gadring_ctrl through the kit's stock OpenROAD flow (flow/config.mk) into build/flow, judged at
 # the slow and fast corners (flow/report.tcl); prints failures, slacks and violation counts.

@@ -4,7 +4,8 @@
 # orders, and logs that are missing, garbled, cut short, at the wrong temperature or unsettled, which
 # must fail. The trim and count answers must also be sharp enough that a factor of 2 or a swapped
 # sign in the code under test fails them: each such variant is run against the same answers and must
-# be caught. Inputs are in tests/cases/bench/. Prints a line a test and "N passed, M failed"; exits
+# be caught. Inputs are in tests/cases/bench/ and tests/cases/gradient/ (the gradient bench's
+# device table and netlist copies). Prints a line a test and "N passed, M failed"; exits
 # non-zero on any failure.
 set ROOT [file dirname [file dirname [file normalize [info script]]]]
 set CASES [file join $ROOT tests cases bench]
@@ -179,6 +180,70 @@ set d [gb::deck point.sp {pt_temp -20 pt_vdd 1.08 ic_start 0 t_off 12.5 stop 99.
 check "a point deck takes the run's values on its .param line" \
     [regexp -line {^\.param pt_temp=-20 pt_vdd=1.08 ic_start=0 t_off=12.5 stop=99.0 wait=600$} $d]
 check "a deck asked for a parameter that it lacks fails" [raises { gb::deck point.sp {no_such 1} }]
+
+# ---- the gradient bench's device table and netlist copies (benches/gradient.tcl)
+set ::GRADIENT_PROCS_ONLY 1
+source [file join $ROOT benches gradient.tcl]
+set GCASES [file join $ROOT tests cases gradient]
+set scratch [file join $ROOT build bench_code]
+file delete -force $scratch
+file mkdir $scratch
+set gtable [grad::read_table [file join $GCASES devices.txt]]
+set gcells [grad::subckts [gb::slurp [file join $GCASES cells.spice]]]
+set gtops [dict create gadring_core.spice [gb::slurp [file join $GCASES core.spice]] \
+               gadring_analog.spice [gb::slurp [file join $GCASES analog.spice]]]
+set ginsts [grad::instances $gtops]
+set gdrawn [grad::check_table $gtable $gcells $ginsts]
+check "the gradient case's drawn instances are xt and xbt (xbz undrawn)" \
+    [expr {$gdrawn eq {xt gadring_tring xbt gadring_buf} && [dict exists $ginsts xbz]}] $gdrawn
+set goff [grad::offsets $gtable 1e-5 2e-5 {10.0 20.0}]
+lassign [grad::gradient_netlist "" $gcells $gdrawn $goff] gtext gcopies
+set got [grad::logical_lines $gtext]
+dict for {top text} $gtops { lappend got {*}[grad::logical_lines [lindex [grad::rewrite_top $text $gcopies] 0]] }
+set want [grad::logical_lines [gb::slurp [file join $GCASES expected.spice]]]
+check "gradient copies and rewritten tops from a known case (tests/cases/gradient/expected.spice)" \
+    [expr {[join $got \n] eq [join $want \n]}] [join $got " | "]
+# centroid of xt's MOS, by gate area, without the dummy: (30 * 0.33 + 10 * 0.99) / 1.32, (20 * 0.33 + 70 * 0.99) / 1.32
+lassign [grad::centroid $gtable xt] cx cy
+check "gate-area centroid of a known case (15, 57.5), dummy and resistor left out" \
+    [expr {abs($cx - 15.0) < 1e-9 && abs($cy - 57.5) < 1e-9}] "$cx $cy"
+check "the reference point is the mean of xz's XFa and XMN" \
+    [expr {[grad::reference {{inst xz device XFa x 10.0 y -3.0} {inst xz device XMN x 30.0 y -5.0}}] eq {20.0 -4.0}}]
+# tables that must stop the bench: each a change to the good case
+set good_table [gb::slurp [file join $GCASES devices.txt]]
+proc table_fails {text} {
+    set path [file join $::scratch devices.txt]
+    gb::spit $path $text
+    return [raises {
+        grad::check_table [grad::read_table $path] $::gcells $::ginsts
+    }]
+}
+foreach {label text} [list \
+        "a table with a device that the netlist lacks" "$good_table\nxt gadring_tring XN9 sg13_lv_nmos 1 1 1\n" \
+        "a table without a drawn instance's MOS" [string map {"xt gadring_tring XP1 sg13_lv_pmos 10.0 70.0 0.99\n" ""} $good_table] \
+        "a table whose type differs from the netlist's" [string map {"XP1 sg13_lv_pmos" "XP1 sg13_lv_nmos"} $good_table] \
+        "a table whose cell differs from the instance's" [string map {"xbt gadring_buf" "xbt gadring_tring"} $good_table] \
+        "a table with an instance in neither top" "$good_table\nxq gadring_buf XN1 sg13_lv_nmos 1 1 1\n" \
+        "a table line of 6 fields" "$good_table\nxbz gadring_buf XN1 sg13_lv_nmos 1 1\n" \
+        "a table line with a position that is no number" [string map {"30.0 20.0" "30.0 2O.0"} $good_table] \
+        "a device listed twice" "$good_table\nxbt gadring_buf XN1 sg13_lv_nmos 1 1 1\n" \
+        "an empty table" "# nothing\n"] {
+    check "$label fails" [table_fails $text]
+}
+check "the good case passes the same check" [expr {![table_fails $good_table]}]
+check "a missing device table fails" [raises { grad::read_table [file join $scratch no_such.txt] }]
+# the staged project tops name each instance's copy exactly once, wherever it is instantiated
+set genv [dict create header /dev/null netlist /dev/null copies {xt gadring_tring__xt xb gadring_zbias__xb \
+              xz gadring_zring__xz xbt gadring_buf__xbt xbz gadring_buf__xbz}]
+if {[catch {gb::stage $genv [file join $scratch stage]} message]} {
+    check "the project's staged tops are rewritten to name each copy once" 0 $message
+} else {
+    set staged [gb::slurp [file join $scratch stage gadring_core.spice]][gb::slurp [file join $scratch stage gadring_analog.spice]]
+    check "the project's staged tops are rewritten to name each copy once" \
+        [expr {[llength [regexp -all -inline {gadring_\w+__x\w+} $staged]] == 5}]
+}
+check "staging copies for an instance that no top has fails" \
+    [raises { gb::stage [dict set genv copies {xq gadring_buf__xq}] [file join $scratch stage] }]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -1,12 +1,14 @@
-# Dry runs of the command benches' scripts: each of trim, supply, resolution, curves and model runs
-# whole, with gb::measure answering from a synthetic ring law in place of ngspice (no transistor is
-# simulated; the RTL correction and the ring model still run in Icarus). It catches a script that
+# Dry runs of the command benches' scripts: each of trim, supply, resolution, curves, model and
+# gradient runs whole, with gb::measure answering from a synthetic ring law in place of ngspice (no
+# transistor is simulated; the RTL correction and the ring model still run in Icarus). The gradient
+# bench reads the leaf cells' schematics as its netlist and a device table made up here (each MOS of
+# gadring_core's instances on a grid), so its table checks and netlist copies run too. It catches a script that
 # stops or prints a figure that is not a number before a full run spends minutes of simulation on
 # it; the figures themselves are not judged. The conversion and ripple benches co-simulate and are
 # left out. Prints a line a bench and "N passed, M failed"; exits non-zero on any failure.
 #     tclsh tests/bench_dry_run.tcl
 set ROOT [file dirname [file dirname [file normalize [info script]]]]
-set BENCHES {trim supply resolution curves model}
+set BENCHES {trim supply resolution curves model gradient}
 set work [file join $ROOT build bench_dry_run]
 
 # The child: one bench with the synthetic law.
@@ -19,6 +21,39 @@ if {[lindex $argv 0] eq "--bench"} {
     set ::env(SIGNOFF_TEMP) [expr {$bench eq "resolution" ? 105 : 27}]
     set ::env(SIGNOFF_CORNER) typ
     file mkdir $::env(SIGNOFF_DIR)
+    if {$bench eq "gradient"} {
+        # the leaf cells as signoff gives them, and each MOS of the core's instances at a made-up
+        # place: instance k's devices on row y = -30 k um, 2 um apart
+        set cells ""
+        set table "# made up by tests/bench_dry_run.tcl\n"
+        foreach cell {gadring_tring gadring_zring gadring_zbias gadring_buf} {
+            set f [open [file join $ROOT spice $cell.spice]]
+            append cells [read $f] \n
+            close $f
+        }
+        set f [open [file join $ROOT spice gadring_core.spice]]
+        set core [read $f]
+        close $f
+        set k 0
+        foreach {- inst cell} [regexp -all -line -inline {^(x\S+)\s.*\s(gadring_\w+)\s*$} $core] {
+            set f [open [file join $ROOT spice $cell.spice]]
+            set j 0
+            foreach {- dev type} [regexp -all -line -inline {^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s} [read $f]] {
+                append table "$inst $cell $dev $type [expr {2 * $j}] [expr {-30 * $k}] 1.0\n"
+                incr j
+            }
+            close $f
+            append table "$inst $cell - sg13_lv_nmos 0 0 1.0\n"
+            incr k
+        }
+        foreach {name text} [list cells.spice $cells devices.txt $table] {
+            set f [open [file join $::env(SIGNOFF_DIR) $name] w]
+            puts -nonewline $f $text
+            close $f
+        }
+        set ::env(SIGNOFF_NETLIST) [file join $::env(SIGNOFF_DIR) cells.spice]
+        set ::env(GRADIENT_DEVICES) [file join $::env(SIGNOFF_DIR) devices.txt]
+    }
     source [file join $ROOT benches bench.tcl]
     # f_T falls 0.27 %/C and rises 1.0 /V; f_Z rises 0.43 /V: the typical rings' first-order laws
     proc gb::measure {env temp vdd p tag {guess {}}} {
