@@ -75,9 +75,9 @@ set Z(cl)    55.0
 set ZR(wf)   2.0    ;# XFa, XMN: width of one finger (the zbias replica's)
 set ZR(nf)   6      ;# XFa, XMN fingers (12 um in all)
 set ZR(lf)   10.0   ;# XFa, XMN length (the zbias replica's)
-set ZR(wp)   4.0    ;# XMP, XHb: width of one finger
-set ZR(np)   4      ;# XMP, XHb fingers (16 um in all)
-set ZR(lp)   7.0    ;# XMP, XHb length
+set ZR(wp)   4.0    ;# XMPa, XMPb, XHb: width of one finger
+set ZR(np)   4      ;# XHb fingers (16 um in all); XMPa and XMPb half as many each (XMP's 16 um)
+set ZR(lp)   7.0    ;# XMPa, XMPb, XHb length
 set ZR(cw)   8.0    ;# XCa, XCb cap_cmim side
 set ZR(trk)  0.8    ;# Metal3 track pitch in the channel
 
@@ -609,7 +609,7 @@ array set ZB [list xXD $xXD fp $fp nd $Z(nd) yV $yV xEN $xEN yEN [expr {($yP + $
 # ================================================================ gadring_zring
 # Bottom: VSS rail; the current row (XFa and XMN, L = 10 um, between shorted dummies of the same
 # finger, as the zbias replica row), gates on a Metal1 bar (VBN); right of it the small NMOS row.
-# Top: VDD rail over the N-well; the PMOS current row (XMP, XHb; gates on a bar, vbp) and, right
+# Top: VDD rail over the N-well; the PMOS current row (XMPa, XHb, XMPb; gates on a bar, vbp) and, right
 # of it, the small PMOS row. Between them a channel of Metal3 tracks, one a net; every terminal
 # that is not on a rail meets its track through a Metal2 strap and a Via2. Small devices take
 # their own columns (NMOS turned so the drain faces the channel, PMOS likewise, gate contacts
@@ -725,25 +725,31 @@ foreach {xc dnet} [list $xFa xa $xMN vbp] {
 rect metal1 [expr {$zGl(xa) - 0.15}] [expr {$yB - 0.15}] [expr {$zGr(vbp) + 0.15}] [expr {$yB + 0.15}]
 set vbnpin [list [expr {$zGl(xa) + 0.2}] $yB]
 
-# PMOS current row: XMP (diode: drains down to the bar), XHb (drains yb); sources up to VDD
+# PMOS current row: XMP (diode: drains down to the bar) in two halves of two fingers, XMPa and
+# XMPb, either side of XHb (drains yb), so that the mirror's two devices share one centroid in x (a
+# gradient along the row would otherwise skew the mirror: the gradient run, benches/gradient.tcl);
+# sources up to VDD
 set fpp  [expr {2 * (($ZR(lp) / 2.0) + 0.19)}]   ;# PMOS finger pitch for placing (wiring reads the pins)
 set xPc  4.0
 set wPr [expr {$fpp * $ZR(np)}]
-set xMP [expr {$xPc + $wPr / 2.0 + 1.0}]
-set xHb [expr {$xMP + $wPr + 1.5}]
+set wPh [expr {$fpp * $ZR(np) / 2}]
+set xMPa [expr {$xPc + $wPh / 2.0 + 1.0}]
+set xHb  [expr {$xMPa + $wPh / 2.0 + 1.5 + $wPr / 2.0}]
+set xMPb [expr {$xHb + $wPr / 2.0 + 1.5 + $wPh / 2.0}]
 set yPC [expr {$yBP + 0.6 + 0.3 + $ZR(wp) / 2.0 + 0.2}]
-foreach {xc dnet} [list $xMP vbp $xHb yb] {
-    set P [dev gadring_zring [dict get {vbp XMP yb XHb} $dnet] sg13_lv_pmos $xc $yPC 0 [dict merge $mos0 [list w $ZR(wp) l $ZR(lp) nf $ZR(np) topc 0 botc 1]]]
+set xBl {}
+foreach {xc dnet name nf} [list $xMPa vbp XMPa [expr {$ZR(np) / 2}] $xHb yb XHb $ZR(np) $xMPb vbp XMPb [expr {$ZR(np) / 2}]] {
+    set P [dev gadring_zring $name sg13_lv_pmos $xc $yPC 0 [dict merge $mos0 [list w $ZR(wp) l $ZR(lp) nf $nf topc 0 botc 1]]]
     set yBP [expr {[py $P G0] - 0.6}]
     set pp  [expr {[px $P S1] - [px $P D0]}]
-    for {set f 0} {$f <= $ZR(np)} {incr f} {
+    for {set f 0} {$f <= $nf} {incr f} {
         set xf [expr {[px $P D0] + $f * $pp}]
         if {$f % 2 == 0} {
             if {$dnet eq "vbp"} {
                 # diode: down to the bar, merged with the gate contacts beside it (same net)
                 wire metal1 0.16 [list $xf [py $P D0] $xf $yBP]
                 set xa [expr {$f == 0 ? $xf - 0.08 : $xf - 1.0}]
-                set xb [expr {$f == $ZR(np) ? $xf + 0.08 : $xf + 1.0}]
+                set xb [expr {$f == $nf ? $xf + 0.08 : $xf + 1.0}]
                 rect metal1 $xa $yBP $xb [expr {[py $P G0] + 0.08}]
             } else {
                 via 1 $xf $yPC
@@ -752,10 +758,10 @@ foreach {xc dnet} [list $xMP vbp $xHb yb] {
         } else {
             wire metal1 0.16 [list $xf [py $P D0] $xf $yVDD]
         }
-        if {$f < $ZR(np)} {wire metal1 0.16 [list [px $P G$f] [py $P G$f] [px $P G$f] $yBP]}
+        if {$f < $nf} {wire metal1 0.16 [list [px $P G$f] [py $P G$f] [px $P G$f] $yBP]}
     }
-    if {$dnet eq "vbp"} {set xBl [expr {[px $P D0] - 0.6}]}
-    set xBr [px $P G[expr {$ZR(np) - 1}]]
+    if {$xBl eq ""} {set xBl [expr {[px $P D0] - 0.6}]}
+    set xBr [px $P G[expr {$nf - 1}]]
 }
 rect metal1 [expr {$xBl - 0.15}] [expr {$yBP - 0.15}] [expr {$xBr + 0.15}] [expr {$yBP + 0.15}]
 via 1 $xBl $yBP

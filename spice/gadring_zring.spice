@@ -22,7 +22,10 @@ XFa xa VBN VSS VSS sg13_lv_nmos w=12u l=10u ng=6
 * NMOS as the foot (120 um2); PMOS L = 7 um and 4 um fingers, 112 um2 each, W/L 2.3 for about
 * 0.3 V of overdrive at the bias current: the head stays saturated up to VM at 1.05 V
 XMN vbp VBN VSS VSS sg13_lv_nmos w=12u l=10u ng=6
-XMP vbp vbp VDD VDD sg13_lv_pmos w=16u l=7u ng=4
+* the diode in two halves of two fingers, XMPa and XMPb, drawn either side of the head XHb so that
+* the mirror's two devices share one centroid (a gradient along the row would skew the copy)
+XMPa vbp vbp VDD VDD sg13_lv_pmos w=8u l=7u ng=2
+XMPb vbp vbp VDD VDD sg13_lv_pmos w=8u l=7u ng=2
 XHb yb vbp VDD VDD sg13_lv_pmos w=16u l=7u ng=4
 * --- stage a: ramps down while OUT is low ---
 * steering pair (same type, so xa does not move when the current changes path): XSa into sa while
