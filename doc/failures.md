@@ -385,3 +385,29 @@ counts subtracted n << 6 from x on every cycle, not once. The benches' correctio
 counts_ok at once, so its readings were right; the logic bench's whole conversions (the counts come
 microseconds after the gain) read 32767. Fix: x is written in the wait only on the cycle that sees
 counts_ok.
+
+## The rings about one centroid, and the buffers drawn (issue of the core's redraw)
+
+**The fit read the processor time as a point.** Cause: benches/fit.tcl takes a point's figures
+from the last line that its point process prints, and gb::main has printed `core_s = ...` after
+them since the cost issue; the fit was not run again until this redraw, which found it ("missing
+value to go with key"). Fix: the fit takes the last line that is not core_s.
+
+**The first two-row core moved the reading 1.46 C for a gradient along x.** The gradient run
+(benches/gradient.tcl, 10 uV/um, before any buffer was drawn) read -1.46 C for +x and +0.34 C for
++y on the old core, and the two-row ring alone changed neither much. Cause: the ZTC ring's PMOS
+mirror, the diode XMP 31 um left of the head XHb: a gradient along the row skews the copy of
+stage b's current; offsets on those two devices alone made 0.100 % of the 0.127 % that f_Z moved
+(diagnostic decks on the +x point). f_Z counts twice, through N and through the supply code S,
+which the slope trim reads as supply. Fix: XMP drawn as two halves of two fingers either side of
+XHb (XMPa, XMPb, one centroid with XHb): the x shift became -0.28 C.
+
+**With the temperature ring on the centre, a gradient along y moves the reading more, not less.**
+The same run after the redraw reads +0.62 C for +y (0.34 C on the old core). Cause: on the old
+core the temperature ring, 33 um below the ZTC ring's current row, moved f_T up by about as much
+as the ZTC ring's own y term moved f_Z, and the two partly cancelled; on the centre f_T does not
+move (-0.005 %), and what is left is the ZTC ring's own term, f_Z +0.052 %: the bias's replica XD
+sits 6.2 um above the feet XFa and XMN, mirrored across the shared VSS rail, so a y gradient skews
+the mirror from replica to feet. Not fixed: the replica on the feet's centroid (its fingers
+between the feet's, or halves of it above and below their row) is the lever, a redraw of both
+cells' current rows.
