@@ -62,6 +62,7 @@ namespace eval gb {
     variable SLOPE_BITS 16
     variable SLOPE_FRAC 12
     variable POINT_MEASURES {tt0 tt1 tt2 tz0 tz1 tz2 iavg}
+    variable CORE_FLAT 0          ;# set by gb::stage: the run's cells hold the drawn core, flat
 }
 
 # Errors: a bench error is thrown with -errorcode {GB KIND}; KIND is BENCH, NOSTART (no operating
@@ -141,15 +142,25 @@ proc gb::environment {} {
 }
 
 # Places a bench deck in the run's folder (or a folder of its own) beside what it includes: the
-# run's header and leaf cells as header.spice and cells.spice, and the project's core and analog top.
+# run's header and cells as header.spice and cells.spice, and the project's core and analog top.
+# Where the run's cells hold gadring_core itself (the drawn core, extracted flat), the staged
+# gadring_core.spice holds only a note, and CORE_FLAT tells gb::deck to name the core's inner nodes
+# as the extraction does (xcore.xz_sa, not xcore.xz.sa).
 proc gb::stage {env folder} {
     variable ROOT
+    variable CORE_FLAT
     file mkdir $folder
     foreach {from to} [list [dict get $env header] header.spice [dict get $env netlist] cells.spice \
-                           [file join $ROOT spice gadring_core.spice] gadring_core.spice \
                            [file join $ROOT spice gadring_analog.spice] gadring_analog.spice] {
         set target [file join $folder $to]
         if {[file normalize $from] ne [file normalize $target]} { file copy -force $from $target }
+    }
+    set CORE_FLAT [regexp -nocase -line {^\s*\.subckt\s+gadring_core\s} [slurp [file join $folder cells.spice]]]
+    set core [file join $folder gadring_core.spice]
+    if {$CORE_FLAT} {
+        spit $core "* gadring_core comes with the run's cells (cells.spice): the drawn core, extracted\n"
+    } elseif {[file normalize [file join $ROOT spice gadring_core.spice]] ne [file normalize $core]} {
+        file copy -force [file join $ROOT spice gadring_core.spice] $core
     }
 }
 
@@ -170,6 +181,8 @@ proc gb::deck {name values} {
         }
         if {$found != 1} { gb::fail "benches/$name sets no plain parameter $k, or more than one" }
     }
+    variable CORE_FLAT
+    if {$CORE_FLAT} { return [string map {xcore.xz. xcore.xz_} [join $lines \n]] }
     return [join $lines \n]
 }
 

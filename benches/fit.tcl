@@ -29,7 +29,7 @@ package require math::linearalgebra
 namespace eval fit {
     variable SCRIPT [file normalize [info script]]
     variable PDK [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech ngspice]
-    variable CELLS {gadring_tring gadring_zring gadring_zbias gadring_buf}
+    variable CELLS {gadring_core}   ;# signoff/gadring.toml's library: the drawn core
     # relative sigma of f_Z over mismatch at typical, 27 C: the first cut's 10 seeds; the present
     # ring gives 0.0079 (zring_temp, 10 seeds, README), and the larger is kept
     variable ZRING_SIGMA 0.0086

@@ -4,7 +4,6 @@ Gadring power: analog blocks and buffers converting continuously
 * start from their operating point with en_z high (the bias settled), the temperature ring is
 * enabled at 1 ns, and the mean supply current is taken over 20 whole ZTC-ring periods after 8
 * periods of start-up.
-.include spice/gadring_core.spice
 .include spice/gadring_analog.spice
 .option method=trap
 vsup vdd 0 {vdd}

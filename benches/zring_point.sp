@@ -1,6 +1,6 @@
 Gadring ZTC ring: f_Z and power at the corner's temperature and supply
 * gadring_zbias and gadring_zring as gadring_core joins them (6 fF on VBN, estimated wire load),
-* the ring's tap through 0.1 fF (the drawn route's wiring, as gadring_analog has it) to gadring_buf,
+* the ring's tap through 0.1 fF (the drawn route's wiring: the core's extraction less the cells') to gadring_buf,
 * whose output carries a 20 fF counter clock load. Separate supplies measure the bias, the ring and the
 * buffer. The bias is on from the operating point; the ring is enabled at 1 ns from its parked
 * state. Two successive windows of 20 ZTC-ring cycles after the first two: f_Z from the second,

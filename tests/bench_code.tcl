@@ -181,6 +181,23 @@ check "a point deck takes the run's values on its .param line" \
     [regexp -line {^\.param pt_temp=-20 pt_vdd=1.08 ic_start=0 t_off=12.5 stop=99.0 wait=600$} $d]
 check "a deck asked for a parameter that it lacks fails" [raises { gb::deck point.sp {no_such 1} }]
 
+# ---- staging beside the drawn core, extracted flat: no schematic core, the inner nodes renamed
+set fscratch [file join $ROOT build bench_code_flat]
+file delete -force $fscratch
+file mkdir $fscratch
+gb::spit [file join $fscratch flat.spice] ".subckt gadring_core VDD VSS EN_T EN_Z T_CLK Z_CLK T_OSC Z_OSC VBN\n.ends\n"
+gb::stage [dict create header /dev/null netlist [file join $fscratch flat.spice]] [file join $fscratch stage]
+set fd [gb::deck point.sp {pt_temp 27}]
+check "beside a flat drawn core the staged schematic core is left out and the deck names xcore.xz_sa" \
+    [expr {![regexp -nocase {\.subckt} [gb::slurp [file join $fscratch stage gadring_core.spice]]] \
+           && [string first "xcore.xz_sa" $fd] >= 0 && [string first "xcore.xz.sa" $fd] < 0}]
+gb::spit [file join $fscratch hier.spice] ".subckt gadring_tring VDD VSS EN OUT\n.ends\n"
+gb::stage [dict create header /dev/null netlist [file join $fscratch hier.spice]] [file join $fscratch stage2]
+set hd [gb::deck point.sp {pt_temp 27}]
+check "beside leaf cells the schematic core is staged and the deck names xcore.xz.sa" \
+    [expr {[regexp {\.subckt gadring_core} [gb::slurp [file join $fscratch stage2 gadring_core.spice]]] \
+           && [string first "xcore.xz.sa" $hd] >= 0}]
+
 # ---- the gradient bench's device table and netlist copies (benches/gradient.tcl)
 set ::GRADIENT_PROCS_ONLY 1
 source [file join $ROOT benches gradient.tcl]
