@@ -153,8 +153,8 @@ proc source_of {s status} {
         model { return "model against transistors" }
         flow  { return "routed logic (stock OpenROAD flow)" }
     }
-    if {[string match "*schematic*" $status]} { return "rings and bias extracted, buffers schematic" }
-    if {[string match "*extracted*" $status]} { return "extracted" }
+    if {[string match "*schematic*" $status]} { return "schematic" }
+    if {[string match "*extracted*" $status]} { return "drawn core, extracted" }
     return $status
 }
 

@@ -197,7 +197,11 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        half a clk cycle at both ends to give it time (README, Results; doc/failures.md)
    * - R14 every figure reads "schematic" although three of four leaf cells are extracted
      - gadring_buf drawn, every transistor row then reads extracted
-     - not built yet (pending, buf_layout)
+     - met: gadring_buf drawn (layout/core.tcl, 55.3 um2) and checked by its own configuration
+       (``signoff run signoff/gadring_buf.toml`` on commit 604e69a: DRC, LVS, extraction, OUT's
+       slew 0.149 ns at slow against 0.3); both copies drawn in the core; signoff/gadring.toml
+       simulates the drawn core extracted flat, so no bench of the analog part runs from a
+       schematic (the leaf cells' extractions alone read f_T 3.8 % high: README, The drawn core)
    * - R15 the ZTC ring's slope mismatch is twice its budget
      - zring_temp over 10 seeds; error_typ over 30 samples; the ZTC ring's chord from -20 to
        105 C over the trim bench's 30 samples
@@ -215,6 +219,16 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        table
      - met: no cell cites the plan (spice/, layout/core.tcl, benches/*.sp read); ``make core`` lists
        no files; the README's results table comes first
+   * - R18 the rings share one axis, not one centroid
+     - centroids of both rings from the drawn devices (build/core/devices.txt); the gradient run
+       (``make gradient``: a threshold offset growing 10 uV/um across the core, by each
+       transistor's place) before and after the redraw
+     - met for the centroids: the temperature ring in two rows about the centre of the ZTC ring's
+       current row, its centroid 0.11 um from it in x and on it in y (README, The drawn core). The
+       gradient run: along x -1.46 C before, -0.28 C after (the ZTC ring's PMOS mirror drawn
+       about one centroid as well); along y +0.34 C before, +0.62 C after: what is left is the
+       ZTC ring's own replica-to-feet offset (6.2 um), which the old ring's offset partly
+       cancelled; open as a lever (doc/failures.md)
    * - Q1 a gain linear in the process terms cannot fit slow and fast together
      - the correlation study's table of the gain needed and given at each one-factor point, and the
        candidate laws (doc/process.md, benches/fit.tcl); error_corners at slow and fast

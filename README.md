@@ -161,37 +161,79 @@ once: model 10 min 48 s, supply at 27 C 3 min 7 s. `tclsh benches/fit.tcl --jobs
 21 s and 26.3 core-minutes, and the process study's seven runs (`signoff sim signoff/process.toml
 trim --corner C`) 3.4 to 3.9 min each (12f5fda).
 
-The drawn cells (each `signoff run signoff/CELL.toml` in the full run of 05bc17a, SIGNOFF PASS
-each; the run of 442ec56 passed them again with the same figures to 0.1 %):
+### The drawn core
 
-| Cell | Area | DRC, LVS, extraction | Own row on the extracted cell |
-|---|---|---|---|
-| gadring_tring | 659.6 um2 | pass | f_T 120.8 / 105.3 / 118.8 MHz at typ / slow / fast (80 to 200) |
-| gadring_zbias | 6535.5 um2 | pass | bias 7.23 / 5.50 / 9.22 uA (5 to 10) |
-| gadring_zring | 7083 um2 | pass | f_Z 46.4 / 33.0 / 59.0 MHz (28 to 118), with the schematic bias and buffer |
+signoff/gadring.toml simulates the drawn core itself, gadring_core extracted flat (its four leaf
+cells, their routes and the coupling between them), at every bench; no block of the analog part
+runs from its schematic and no wire load is estimated. The leaf cells' own extractions are not
+enough: the temperature ring's Metal4 links cross the ZTC ring's current row, and in the core each
+of its nodes carries 1.0 to 1.3 fF more than in the cell alone (f_T 3.8 % lower: 111.5 MHz at
+typ, 27 C, 1.2 V, in the core, against 115.8 MHz on the cell's own extraction), which the process
+register would read as process (doc/failures.md).
 
-The drawn core, gadring_core (layout/core.tcl: the three cells above placed and wired), through its
-own configuration signoff/gadring_core.toml (`signoff run signoff/gadring_core.toml` on commit
-57b52cf, 2026-12-24, SIGNOFF PASS; again in the full run of 442ec56, with the benches' present
-integration settings, f_T 105.35 to 120.77 MHz and f_Z 32.75 to 58.46 MHz over the corners): 26,581 um2 (the leaf cells fill 14,278 um2 of it; the rest is the
-space beside the bias and under the ZTC ring, where the buffers are meant to go), DRC, LVS and
-extraction pass (395.8 fF of wiring), the planted layout fault core_vbn_open caught by LVS. The
-zbias replica, the ZTC ring's current row (XFa left, XMN right, mirrored across the shared VSS rail)
-and the temperature ring's five stages are centred on one vertical axis; in y the temperature
-ring's stages sit about 45 um below the ZTC ring's feet (abutted rails; a true common centroid of
-two rings in separate cells would need one ring split). Both rings running together on the
-extracted core, the buffers' schematics on their taps (benches/core_alone.sp):
+The drawn cells, each through its own configuration (`signoff run signoff/CELL.toml` on commit
+604e69a, 2026-12-25, SIGNOFF PASS each: DRC, LVS, extraction, its row at typ, slow and fast, and
+its planted fault where it has one):
 
-| Corner | f_T (row 80 to 200 MHz) | f_Z (row 28 to 118 MHz) |
+| Cell | Area | Own row on the extracted cell (typ / slow / fast) |
 |---|---|---|
-| typ | 120.79 MHz | 46.02 MHz |
-| slow | 105.36 MHz | 32.74 MHz |
-| fast | 118.84 MHz | 58.45 MHz |
+| gadring_tring | 827.8 um2 (two rows, 20.3 x 40.9 um with the gap between them) | f_T 115.8 / 100.6 / 114.3 MHz (80 to 200), the buffer's input and its drawn route on the tap |
+| gadring_zbias | 6535.5 um2 | bias 7.23 / 5.50 / 9.22 uA (5 to 10) |
+| gadring_zring | 7083 um2 | f_Z 46.4 / 33.0 / 58.9 MHz (28 to 118), bias and buffer from their schematics |
+| gadring_buf | 55.3 um2 (7.9 x 7.0 um) | OUT's slew 0.103 / 0.149 / 0.081 ns into 20 fF from 1.5 ns ramps (at most 0.3); delay 0.36 / 0.64 / 0.26 ns |
+| gadring_core | 22,675 um2 (232.0 x 97.8 um) | f_T 111.5 / 96.6 / 110.4 MHz and f_Z 46.0 / 32.7 / 58.3 MHz, both rings running (the rings' ranges) |
 
-f_T agrees with the temperature ring's own row within 0.1 %; f_Z reads 0.8 to 0.9 % under the ZTC
-ring's own row at each corner (that row runs the bias from its schematic with 6 fF of estimated
-wire, this one the drawn bias and the core's routes). The benches of signoff/gadring.toml
-read the leaf cells' extractions, not the core's routes (a listed parent hides its child's layout).
+The core (layout/core.tcl; doc/core_layout.png from `make layout-png`) holds the four cells and
+both buffers in 22,675 um2, against 26,581 um2 before this redraw with no buffer drawn: the
+temperature ring's two rows and both buffers sit in space that the bias and the ZTC ring left
+free. Its rule script (`make rules`: LU.b, and the spacing beside wide Metal1 to Metal5 and
+TopMetal2 lines) passes on it: the farthest N+ point 4.39 um from a substrate tie. The planted
+layout faults tring_via_shifted (the cell) and core_vbn_open (the core) fail LVS.
+
+Where each centroid lies (gate-area weighted, um in the core's coordinates; build/core/devices.txt,
+which `make core` writes from the devices as layout/core.tcl places them):
+
+```
+   y                                       x = 75.97: the axis through the bias's replica and the
+                                           centre of the ZTC ring's current row
+ +66.9  -- top of the core ----------------------------------------------------------------------
+        bias: rppd (x 39.6), XPS, cap_cmim 55 x 55 um over the axis (x 50 to 105, y 7.6 to 62.6)
+ +15.4  temperature ring, upper row: stages 4 5, under the cap        (76.09, 15.39)    2.8 um2
+  +3.1  bias replica XD, 6 fingers between dummies                    (75.97,  3.10)  120   um2
+   0.0  shared VSS rail
+  -3.1  ZTC ring's current row: XFa (x 44.33) | XMN (x 107.61)        (75.97, -3.10)  240   um2
+        == temperature ring, both rows (stages 1 5 2 4 3 in x):       (76.08, -3.10)    6.9 um2
+ -15.4  temperature ring, lower row: stages 3 2 1                     (76.07, -15.43)   4.1 um2
+ -26.2  ZTC ring's PMOS mirror: XMPa (12.38) XHb (36.02) XMPb (59.66) (36.02, -26.20) 224   um2
+ -30.9  -- bottom of the core -------------------------------------------------------------------
+        buffers: the temperature ring's at (61.7, 10.1), the ZTC ring's at (221.4, -18.3)
+```
+
+The temperature ring's gate-area centroid lies on the centre of the ZTC ring's current row, 0.11
+um off in x (its enable pair and unequal dummies) and on it in y; the rows hold 3 and 2 stages at
+distances in the ratio 2 : 3 (12.3 and 18.5 um), so that the folded order 1 5 2 4 3 stands in x and
+every node runs between the rows on a Metal4 link or stub of one length. The bias's replica sits
+on the same axis, 6.2 um above the feet. The ZTC ring's devices taken whole have their centroid at
+(57.3, -14.3), because its PMOS mirror, 224 um2, sits left of the axis; the mirror is drawn about
+its own centroid (the diode XMP in two halves either side of the head XHb).
+
+The gradient run (`make gradient`: benches/gradient.tcl through signoff/gradient.toml, typ, 27 C,
+1.2 V, the schematics with a threshold offset on every transistor from its place in
+build/core/devices.txt, as a source in series with its gate; the offset grows 10 uV/um, i.e.
+10 mV/mm, from the centre of the ZTC ring's current row; production trims taken without it): the
+reading's shift, the odd part of each +/- pair (the even part, under 0.025 C, is the run's noise):
+
+| Core | Gradient along x | Gradient along y | Run |
+|---|---|---|---|
+| before the redraw (temperature ring one row, 33 um below the current row; XMP 31 um left of XHb) | -1.46 C | +0.34 C | layout of commit 4d1ec31, bench of bf26a52, 2 min 47 s |
+| redrawn (two rows about the current row's centre; XMP either side of XHb) | -0.28 C | +0.62 C | commit 604e69a, 2 min 55 s |
+
+The shift scales with the gradient (at 1 uV/um, 0.03 and 0.06 C). Along x the old core's error was
+the ZTC ring's PMOS mirror (offsets on XMP and XHb alone gave 78 % of f_Z's move); along y the
+temperature ring no longer moves (f_T -0.005 %), and what is left is the ZTC ring's own term: its
+replica sits 6.2 um above the feet, so a y gradient skews the bias's copy into the feet (f_Z
++0.05 %); on the old core the temperature ring's own 33 um offset happened to cancel half of it.
+The replica on the feet's centroid is the lever left (doc/failures.md).
 
 The ZTC ring against its budgets (benches/zring_*.sp through signoff/zring_decks.toml, drawn cells
 extracted, 2026-12-24, unless marked schematic):
@@ -226,7 +268,8 @@ layout/core.tcl, into build/gds), `make drc`, `make lvs`, `make pex` (the drawn 
 extraction through signoff), `make rules` and `make rule-tests` (the own rule script, LU.b and
 wide-line spacing, on the drawn core, its leaf cells flattened into it, and on its known-answer
 layouts), `make bench-tests` (known-answer tests of the benches' measurement code, and dry runs of the bench scripts with a synthetic ring law), `make
-layout-png` (doc/core_layout.png), `make curves` (the datasheet's curves at typ, slow and fast into
+layout-png` (doc/core_layout.png), `make gradient` (the gradient run of The drawn core, about 3 min of
+one core), `make curves` (the datasheet's curves at typ, slow and fast into
 doc/data/curves.csv, about 10 min of three cores), `make run-data RUN=DIR` (a finished full run's
 figures, in the clean clone DIR, into doc/data/), `make datasheet` (doc/datasheet.md and its plots
 from doc/data/) and `make datasheet-check` (the same into build/datasheet_check, compared with
@@ -238,12 +281,13 @@ doc/datasheet.md; `make test` runs it). `tclsh benches/fit.tcl` regenerates rtl/
 - **signoff** (the project's sign-off, on PATH): `signoff run signoff/gadring.toml` judges every
   row of the specification's locked limits (signoff/gadring.limits.toml) and the project's own
   rows; `signoff run signoff/gadring_tring.toml`, `signoff/gadring_zbias.toml`,
-  `signoff/gadring_zring.toml` and `signoff/gadring_core.toml` judge each drawn cell's (and the
-  assembled core's) DRC, LVS, extraction and rows on the cell alone. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+  `signoff/gadring_zring.toml`, `signoff/gadring_buf.toml` and `signoff/gadring_core.toml` judge
+  each drawn cell's (and the assembled core's) DRC, LVS, extraction and rows on the cell alone. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
   all that failed is listed in signoff/pending. signoff/zring_decks.toml serves `signoff sim` alone:
   the ZTC ring's design decks (benches/zring_*.sp) with the kit's corners and mismatch seeds. signoff/process.toml likewise serves
   `signoff sim` alone: the trim bench at the one-factor process points of the process register's
-  study (doc/process.md).
+  study (doc/process.md); signoff/gradient.toml serves `make gradient` (the leaf cells'
+  schematics, which the gradient's per-device offsets are keyed by).
 - **ngspice** 45 with XSPICE d_cosim and its Icarus bridge (ivlng), and the IHP SG13G2 kit under
   `$PDK_ROOT` (sg13_lv devices, rppd, cap_cmim; PSP and r3_cmc OSDI models).
 - **Magic** with the kit's device generators (layout/core.tcl), **netgen** and **KLayout** (used by
@@ -258,8 +302,9 @@ doc/datasheet.md; `make test` runs it). `tclsh benches/fit.tcl` regenerates rtl/
 
 ## Ports
 
-gadring_analog (what the benches instantiate): `VDD VSS EN_T EN_Z T_CLK Z_CLK`. gadring_core:
-`VDD VSS EN_T EN_Z T_OSC Z_OSC VBN`. Leaf cells: gadring_tring `VDD VSS EN OUT`, gadring_zring
+gadring_analog (what the benches instantiate): `VDD VSS EN_T EN_Z T_CLK Z_CLK`. gadring_core (the
+drawn core, buffers inside): `VDD VSS EN_T EN_Z T_CLK Z_CLK T_OSC Z_OSC VBN` (T_OSC, Z_OSC and VBN
+for probing). Leaf cells: gadring_tring `VDD VSS EN OUT`, gadring_zring
 `VDD VSS EN VBN OUT`, gadring_zbias `VDD VSS EN VBN`, gadring_buf `VDD VSS IN OUT`.
 
 gadring_ctrl:
