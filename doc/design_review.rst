@@ -225,7 +225,7 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        transistor's place) before and after the redraw
      - met for the centroids: the temperature ring in two rows about the centre of the ZTC ring's
        current row, its centroid 0.11 um from it in x and on it in y (README, The drawn core). The
-       gradient run: along x -1.46 C before, -0.28 C after (the ZTC ring's PMOS mirror drawn
+       gradient run: along x -1.46 C before, -0.26 C after (commit ecac574) (the ZTC ring's PMOS mirror drawn
        about one centroid as well); along y +0.34 C before, +0.62 C after: what is left is the
        ZTC ring's own replica-to-feet offset (6.2 um), which the old ring's offset partly
        cancelled; open as a lever (doc/failures.md)

@@ -11,13 +11,14 @@
 `timescale 1ns/1fs
 
 module gadring_rings #(
-    // defaults: the drawn rings at typical, the fit of `make model` on 2026-12-24
-    parameter real T_A0 = 4.7936,  parameter real T_A1 = -2.7603e-3, parameter real T_A2 = 2.3662e-6,
-    parameter real T_B0 = 1.0900,  parameter real T_B1 = -9.7593e-4, parameter real T_B2 = -1.7277e-6,
-    parameter real T_C0 = -0.91133, parameter real T_C1 = 2.0570e-3, parameter real T_C2 = 3.7764e-7,
-    parameter real Z_A0 = 3.8290,  parameter real Z_A1 = 4.2353e-5,  parameter real Z_A2 = -6.2754e-7,
-    parameter real Z_B0 = 0.50315, parameter real Z_B1 = -1.6711e-3, parameter real Z_B2 = 1.6029e-6,
-    parameter real Z_C0 = -0.66234, parameter real Z_C1 = 2.8116e-3, parameter real Z_C2 = -5.2946e-6
+    // defaults: the drawn core at typical, the fit of the model bench (`signoff sim
+    // signoff/gadring.toml model --corner typ`) on commit c56ff6c, 2026-12-25
+    parameter real T_A0 = 4.713892,  parameter real T_A1 = -2.746003e-3, parameter real T_A2 = 2.405200e-6,
+    parameter real T_B0 = 1.103564,  parameter real T_B1 = -9.962347e-4, parameter real T_B2 = -1.772761e-6,
+    parameter real T_C0 = -0.9233462, parameter real T_C1 = 2.079986e-3, parameter real T_C2 = 2.587189e-7,
+    parameter real Z_A0 = 3.828027,  parameter real Z_A1 = 4.047157e-5,  parameter real Z_A2 = -6.546890e-7,
+    parameter real Z_B0 = 0.5014043, parameter real Z_B1 = -1.685895e-3, parameter real Z_B2 = 1.694484e-6,
+    parameter real Z_C0 = -0.6671842, parameter real Z_C1 = 2.770763e-3, parameter real Z_C2 = -3.406272e-6
 ) (
     input  logic en_t,
     input  logic en_z,

@@ -226,7 +226,7 @@ reading's shift, the odd part of each +/- pair (the even part, under 0.025 C, is
 | Core | Gradient along x | Gradient along y | Run |
 |---|---|---|---|
 | before the redraw (temperature ring one row, 33 um below the current row; XMP 31 um left of XHb) | -1.46 C | +0.34 C | layout of commit 4d1ec31, bench of bf26a52, 2 min 47 s |
-| redrawn (two rows about the current row's centre; XMP either side of XHb) | -0.28 C | +0.62 C | commit 604e69a, 2 min 55 s |
+| redrawn (two rows about the current row's centre; XMP either side of XHb) | -0.26 C | +0.62 C | commit ecac574, 2 min 55 s |
 
 The shift scales with the gradient (at 1 uV/um, 0.03 and 0.06 C). Along x the old core's error was
 the ZTC ring's PMOS mirror (offsets on XMP and XHb alone gave 78 % of f_Z's move); along y the

@@ -400,10 +400,10 @@ mirror, the diode XMP 31 um left of the head XHb: a gradient along the row skews
 stage b's current; offsets on those two devices alone made 0.100 % of the 0.127 % that f_Z moved
 (diagnostic decks on the +x point). f_Z counts twice, through N and through the supply code S,
 which the slope trim reads as supply. Fix: XMP drawn as two halves of two fingers either side of
-XHb (XMPa, XMPb, one centroid with XHb): the x shift became -0.28 C.
+XHb (XMPa, XMPb, one centroid with XHb): the x shift became -0.26 C (the run of commit ecac574).
 
 **With the temperature ring on the centre, a gradient along y moves the reading more, not less.**
-The same run after the redraw reads +0.62 C for +y (0.34 C on the old core). Cause: on the old
+The same run after the redraw (commit ecac574) reads +0.62 C for +y (0.34 C on the old core). Cause: on the old
 core the temperature ring, 33 um below the ZTC ring's current row, moved f_T up by about as much
 as the ZTC ring's own y term moved f_Z, and the two partly cancelled; on the centre f_T does not
 move (-0.005 %), and what is left is the ZTC ring's own term, f_Z +0.052 %: the bias's replica XD
