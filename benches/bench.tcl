@@ -6,7 +6,8 @@
 # successive windows (ZTC ring: KZ cycles each, after a wait; temperature ring: KT cycles each, from
 # its enable), and the two windows must agree within SETTLE_TOL, or the point is run once more with
 # twice the wait and then fails. The period is the mean of the two windows. The temperature ring
-# runs only while it is measured; both rings are fed from one ideal supply.
+# runs through both rings' windows (in the drawn core its edges pull the ZTC ring, as while a
+# conversion counts N); both rings are fed from one ideal supply.
 # The ZTC ring starts as it does when EN rises on a settled bias: en_z is high from the operating
 # point, whose ring nodes are held by .ic at the parked state, so that the bias settles with both
 # ramp currents in their running paths; released at t = 0, the ring starts without kicking its bias
@@ -348,8 +349,11 @@ proc gb::measure {env temp vdd p tag {guess {}}} {
     set last {tt1 tt2 tz1 tz2 iavg}
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         set run {
-            set t_off_ns [expr {1.0 + ($SKIP_T + 2 * $KT + 2) * $t_t * 1e9}]
-            set stop_ns [expr {max($wait + (2 * $KZ + 2) * $t_z * 1e9, $t_off_ns) + 2.0}]
+            # the temperature ring runs through both rings' windows: in the drawn core it pulls the
+            # ZTC ring by some 200 ppm, as it does while a conversion counts N, and a ring parked
+            # in the middle of the ZTC ring's windows set them apart by that much
+            set t_off_ns [expr {max(1.0 + ($SKIP_T + 2 * $KT + 2) * $t_t * 1e9, $wait + (2 * $KZ + 2) * $t_z * 1e9)}]
+            set stop_ns [expr {$t_off_ns + 2.0}]
             set text [gb::deck point.sp [list pt_temp [format %g $temp] pt_vdd [format %g $vdd] \
                           ic_start [expr {$start eq "ic"}] t_off [format %.3f $t_off_ns] \
                           stop [format %.1f $stop_ns] wait [format %g $wait] skip_t $SKIP_T kt $KT kz $KZ]]
