@@ -2,7 +2,7 @@
 * benches/bench.tcl runs a copy in the run's folder with each point's values on its .param lines.
 * pt_temp, pt_vdd: the point's temperature (C) and supply (V). ic_start 1: en_z high throughout, the
 * ZTC ring held parked by .ic at the operating point and released at t = 0; 0: ring and bias enabled
-* at 1 ns, as in a conversion. t_off: the temperature ring is parked again here (ns), once its windows
+* at 1 ns, as in a conversion. t_off: the temperature ring is parked again here (ns), once both rings' windows
 * are over. stop: the run's end (ns). wait: the ZTC ring's first window starts after it (ns).
 .param pt_temp=27 pt_vdd=1.2 ic_start=1 t_off=934.333 stop=1278.7 wait=300
 * windows: kt temperature-ring cycles each after skip_t cycles, kz ZTC-ring cycles each
