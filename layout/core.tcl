@@ -32,7 +32,15 @@ set T(yb0)   -3.4   ;# lower row's VSS rail, under the feet's gate bar (the feet
                     ;# are Metal3, the row's own wiring Metal1 and Metal2)
 # Metal4 links, x in the cell: clear of the bias's plate-tie stack at x = +1.67 in the core; no two
 # neighbours are a stage's input and output (their coupling would count twice, as Miller capacitance)
-set T(link)  {n1 -6.0 OUT -4.0 n5 -0.5 n2 3.0 n4 5.0}
+set T(link)  {n1 -6.0 OUT -4.0 n5 -2.0 n2 3.0 n4 5.0}
+# Where the links cross the ZTC ring's feet tracks (xa, vbp, yb: 3.8 to 5.4 um under the origin in
+# the core) and the bias's VBN line (8.8 um over it), each link hops onto Metal5 (from yv1 to yv2)
+# over a Metal4 shield on VSS: the ring's edges would otherwise couple into the ZTC ring's ramps and
+# bias and pull it (near f_T = 2 f_Z the drawn core's f_Z beat by over 100 ppm: doc/failures.md)
+set T(yv1)   -6.3   ;# lower Via4, under the feet tracks' shield
+set T(yv2)   9.5    ;# upper Via4, over the VBN line's shield, 1.1 um clear of the bias's MIM
+set T(shield) {-5.85 -3.35 8.2 9.05}   ;# Metal4 shields' y ranges: over the feet tracks, the VBN line
+set T(shx)   5.75   ;# shields' right end (the left end is the VSS link)
 set T(vssx)  -8.3   ;# Metal4 VSS link between the rows' VSS rails
 set T(vddx)  10.3   ;# Metal4 VDD link between the rows' VDD rails
 set T(xL)    -9.0   ;# rails' ends, both rows
@@ -372,11 +380,23 @@ array set HI [array get row]
 # of the links that join both rows), so that every node carries the same length
 set yLoTrk [expr {$yb0 - $LO(trk,n5)}]
 set yHiTrk [expr {$yt0 + $HI(trk,n5)}]
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via4   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
 dict for {n x} $T(link) {
     set ya $yLoTrk; set yb $yHiTrk
     if {[info exists LO(trk,$n)]} {set ya [expr {$yb0 - $LO(trk,$n)}]; m24 $x $ya}
     if {[info exists HI(trk,$n)]} {set yb [expr {$yt0 + $HI(trk,$n)}]; m24 $x $yb}
-    rect metal4 [expr {$x - 0.15}] [expr {$ya - 0.2}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
+    rect metal4 [expr {$x - 0.15}] [expr {$ya - 0.2}] [expr {$x + 0.15}] [expr {$T(yv1) + 0.2}]
+    via4 $x $T(yv1)
+    rect metal5 [expr {$x - 0.15}] $T(yv1) [expr {$x + 0.15}] $T(yv2)
+    via4 $x $T(yv2)
+    rect metal4 [expr {$x - 0.15}] [expr {$T(yv2) - 0.2}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
+}
+foreach {y1 y2} $T(shield) {
+    rect metal4 [expr {$T(vssx) - 0.3}] $y1 $T(shx) $y2
 }
 # supply links on Metal4 between the rows' rails, through stacks Metal1 to Metal4; the lower row's
 # VSS stack sits on a Metal1 tab 2.8 um under its rail, clear of the feet's Metal3 tracks in the core
