@@ -12,11 +12,13 @@
 
 module gadring_rings #(
     // defaults: the drawn core at typical, the fit of the model bench (`signoff sim
-    // signoff/gadring.toml model --corner typ`) on commit c56ff6c, 2026-12-25
-    parameter real T_A0 = 4.713892,  parameter real T_A1 = -2.746003e-3, parameter real T_A2 = 2.405200e-6,
+    // signoff/gadring.toml model --corner typ`) on commit c56ff6c, 2026-12-25, with T_A0 and Z_A0
+    // moved by ln f's change at 27 C, 1.2 V between benches/fit.tcl's typical points of commits
+    // e8f0dce and bbacce3 (-0.026016 and -0.000331: the temperature ring's shielded links)
+    parameter real T_A0 = 4.687876,  parameter real T_A1 = -2.746003e-3, parameter real T_A2 = 2.405200e-6,
     parameter real T_B0 = 1.103564,  parameter real T_B1 = -9.962347e-4, parameter real T_B2 = -1.772761e-6,
     parameter real T_C0 = -0.9233462, parameter real T_C1 = 2.079986e-3, parameter real T_C2 = 2.587189e-7,
-    parameter real Z_A0 = 3.828027,  parameter real Z_A1 = 4.047157e-5,  parameter real Z_A2 = -6.546890e-7,
+    parameter real Z_A0 = 3.827696,  parameter real Z_A1 = 4.047157e-5,  parameter real Z_A2 = -6.546890e-7,
     parameter real Z_B0 = 0.5014043, parameter real Z_B1 = -1.685895e-3, parameter real Z_B2 = 1.694484e-6,
     parameter real Z_C0 = -0.6671842, parameter real Z_C1 = 2.770763e-3, parameter real Z_C2 = -3.406272e-6
 ) (

@@ -4,17 +4,17 @@
 // corner at 1.05 V, -20 and 105 C for W_Z; the one-factor process points tt, ss, ff, and tt
 // with passives at wcs and bcs for A_T_Q, A_TT_Q, A_Z_Q), on the extracted layout of
 // gadring_core and the schematic of the rest.
-localparam int W_Z = 430;  // window in ZTC-ring cycles: 14 us at the slowest f_Z (31.530 MHz, ss, 1.05 V) less 3 sigma
+localparam int W_Z = 429;  // window in ZTC-ring cycles: 14 us at the slowest f_Z (31.524 MHz, ss, 1.05 V) less 3 sigma
 localparam int S_NOM = 1471;  // supply code (both z_clk edges in 16 us) at typical, 27 C, 1.2 V
-localparam int Q_Q = -2396;  // supply curvature Q, LSB 2^-20 count per code^2
-localparam int G_Q = 90839;  // map gain G, LSB 2^-8 C
-localparam int H_Q = 1867;  // map curvature H, LSB 2^-8 C
+localparam int Q_Q = -2328;  // supply curvature Q, LSB 2^-20 count per code^2
+localparam int G_Q = 91031;  // map gain G, LSB 2^-8 C
+localparam int H_Q = 1516;  // map curvature H, LSB 2^-8 C
 localparam int N_FLOOR = 256;  // a count under this ends the conversion in timeout
 localparam int S_FLOOR = 512;  // a supply code under this ends the conversion in timeout
-localparam int N_NOM = 2085;  // with S_NOM, the process register's reference: typical N27 S27 = N_NOM S_NOM
-localparam int A_T_Q = 4359;  // process gain per unit p_t, LSB 2^-12
-localparam int A_TT_Q = 8916;  // process gain per unit p_t^2, LSB 2^-12
-localparam int A_Z_Q = 561;  // process gain per unit p_z, LSB 2^-12
-localparam int TRIM_OFFSET_NOM = -31473;  // typical corner's trim_offset (C27, LSB 2^-6 count): the pin's nominal value
-localparam int TRIM_SLOPE_NOM = -7175;  // typical corner's trim_slope (k, LSB 2^-12): the pin's nominal value
-localparam int TRIM_CODE_S_NOM = 1471;  // typical corner's trim_code_s (S27): the pin's nominal value
+localparam int N_NOM = 2026;  // with S_NOM, the process register's reference: typical N27 S27 = N_NOM S_NOM
+localparam int A_T_Q = 4348;  // process gain per unit p_t, LSB 2^-12
+localparam int A_TT_Q = 9296;  // process gain per unit p_t^2, LSB 2^-12
+localparam int A_Z_Q = 542;  // process gain per unit p_z, LSB 2^-12
+localparam int TRIM_OFFSET_NOM = -31790;  // typical corner's trim_offset (C27, LSB 2^-6 count): the pin's nominal value
+localparam int TRIM_SLOPE_NOM = -7032;  // typical corner's trim_slope (k, LSB 2^-12): the pin's nominal value
+localparam int TRIM_CODE_S_NOM = 1470;  // typical corner's trim_code_s (S27): the pin's nominal value

@@ -411,3 +411,19 @@ sits 6.2 um above the feet XFa and XMN, mirrored across the shared VSS rail, so 
 the mirror from replica to feet. Not fixed: the replica on the feet's centroid (its fingers
 between the feet's, or halves of it above and below their row) is the lever, a redraw of both
 cells' current rows.
+
+**Simulated as one flat extraction, the temperature ring ran 3.8 % slow and pulled the ZTC ring.**
+The leaf cells' own extractions, which signoff/gadring.toml simulated, leave out what the core adds
+between cells: the temperature ring's Metal4 links cross the ZTC ring's current row and pick up 1.0
+to 1.3 fF a node there (f_T 111.5 MHz at typ, 27 C, 1.2 V in the core against 115.8 MHz on the
+cell alone, which the process register would have read as a slow process). Fix: the benches
+simulate the drawn core extracted flat (signoff/gadring.toml lists gadring_core with its layout).
+The first CI run on it (commit 01333d6) then failed two bench points' proof of settling (the ZTC
+ring's two windows 157 and 185 ppm apart): the ring's edges pull f_Z by some 200 ppm, and the points
+parked the temperature ring inside the ZTC ring's windows; the points now keep it running through
+them. The second (commit e8f0dce) failed three mismatch samples at 105 C (105 to 132 ppm), where
+f_T came within 0.5 % of 2 f_Z and the pull beat slowly against the windows. Cause: the links ran
+over the ZTC ring's feet tracks (xa, vbp, yb, 0.24 to 0.30 fF each from the ring's nodes) and the
+bias's VBN line. Fix: the links hop onto Metal5 over Metal4 shields on VSS where they cross those
+lines: 0.05 fF on xa, 0.7 fF into VBN (1.0 before), and f_T 2.5 % lower again (the shields' own
+capacitance; 89.0 MHz at typ, 105 C, its two windows 6 ppm apart).
