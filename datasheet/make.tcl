@@ -153,9 +153,10 @@ proc source_of {s status} {
         model { return "model against transistors" }
         flow  { return "routed logic (stock OpenROAD flow)" }
     }
+    # signoff says "on the schematic" where a bench's netlist holds one; signoff/gadring.toml lists
+    # the drawn core alone, with its layout
     if {[string match "*schematic*" $status]} { return "schematic" }
-    if {[string match "*extracted*" $status]} { return "drawn core, extracted" }
-    return $status
+    return "drawn core, extracted"
 }
 
 # signoff's table, keyed by each row's about text

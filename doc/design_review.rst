@@ -184,11 +184,11 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
-     - open: the full run of d698d9c took 38 min 47 s and 273 core-minutes on a quiet 8-core
-       machine (58ef5b5: 58 min 23 s, 343), the CI run of d80778e 44 min 12 s and 301
-       core-minutes (757557c: 62 min 40 s, 374); each bench's core-minutes, from the core_s that
-       every bench now prints, in the README; the levers tried and the step-cap study that
-       refused the largest in doc/cost.md; make typ in the README (pending, cost)
+     - open: the CI run of 7c870ca took 37 min 17 s and 253 core-minutes on a quiet 8-core
+       machine (d698d9c's full run: 38 min 47 s, 273; 58ef5b5: 58 min 23 s, 343); each bench's
+       core-minutes, from the core_s that every bench prints, in the README; the levers tried and
+       the step-cap study that refused the largest in doc/cost.md; make typ 11 min 57 s on 01333d6
+       (pending, cost)
    * - R13 the logic is five times the analog core
      - the flow bench's cell_area_um2 against 60,000 um2
      - met: 4,669 cells, 56,852 um2 of cells (own row logic_area, full run of d698d9c), against
@@ -198,18 +198,19 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R14 every figure reads "schematic" although three of four leaf cells are extracted
      - gadring_buf drawn, every transistor row then reads extracted
      - met: gadring_buf drawn (layout/core.tcl, 55.3 um2) and checked by its own configuration
-       (``signoff run signoff/gadring_buf.toml`` on commit 604e69a: DRC, LVS, extraction, OUT's
-       slew 0.149 ns at slow against 0.3); both copies drawn in the core; signoff/gadring.toml
+       (``signoff run signoff/gadring_buf.toml`` in the CI run of 7c870ca: DRC, LVS, extraction,
+       OUT's slew 0.149 ns at slow against 0.3); both copies drawn in the core; signoff/gadring.toml
        simulates the drawn core extracted flat, so no bench of the analog part runs from a
-       schematic (the leaf cells' extractions alone read f_T 3.8 % high: README, The drawn core)
+       schematic and signoff names no row "on the schematic" (the same run); the leaf cells'
+       extractions alone read f_T 3.3 % high (README, The drawn core)
    * - R15 the ZTC ring's slope mismatch is twice its budget
      - zring_temp over 10 seeds; error_typ over 30 samples; the ZTC ring's chord from -20 to
        105 C over the trim bench's 30 samples
      - open: f_Z's chord from -20 to 105 C spreads 18.5 ppm/C (one sigma, 30 samples, trim
        bench, ``signoff sim signoff/gadring.toml trim --corner typ --samples 30`` on commit
        12f5fda), correlated with the error at 105 C (0.99) and with no process code (p_t 0.14,
-       p_z -0.23); error_typ -2.96 to +3.02 C (full run), within 4 C but over the 3 C design
-       target, and the datasheet's linear budget at typ is over 4 C (pending, error_budget)
+       p_z -0.23); error_typ -2.18 to +2.00 C (CI run of 7c870ca, the drawn core; -2.96 to +3.02 C
+       in the full run of d698d9c), within 4 C and the 3 C design target
    * - R16 the ZTC ring's ramps overshoot their switching point
      - no change now that the gain is compensated; the first lever of the next ZTC-ring change
      - open, as the review says: not worked on

@@ -34,101 +34,67 @@ trim_code_s), and the reading's gain is compensated with it (doc/process.md).
 
 ## Results
 
-Full run of record: `make -o datasheet-check test` (the tests of the measurement code, the drawn
-cells' configurations, then `signoff run signoff/gadring.toml`) in a clean clone of commit d698d9c,
-2026-12-25, empty HOME, nothing else running, 8 cores. Rings and bias from their extracted layout,
-the two buffers from their schematic (signoff names such figures "on the schematic"). In
-parentheses: the full run of 079f48d, before the process register. Every figure that comes from
-bench points is the same as in the full run of 58ef5b5, to the last digit: the correction engine
-gives the combinational correction's readings on the same counts; the conversions' own counts
-(conversion, ripple and the model's co-simulation) moved with the new timing.
+Run of record: `bash .ci/run` (the tests of the measurement code, the drawn cells' configurations,
+then `signoff run signoff/gadring.toml`) in a clean clone of commit 7c870ca, 2026-12-25, empty
+HOME, nothing else running, 8 cores: exit 0, last line SIGNOFF OPEN (supply_code_step at fast the
+one row that fails, on the pending list). Every transistor bench simulates the drawn core,
+extracted flat: both rings, the bias and both buffers with their routes (The drawn core, below).
+In parentheses: the full run of d698d9c, before the redraw (the rings and bias from their cells'
+own extractions, the buffers from their schematic).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| error_typ | -4 to 4 C | -2.96 to +3.02 C (-2.93 to +2.75) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
-| error_corners | -6 to 6 C | slow +1.06 C, fast -1.50 C at -20 C; +0.55 and -1.09 C at 105 C (+9.77, -11.24 at 105 C) | slow and fast, 1.2 V | met |
-| untrimmed_spread (stretch) | sigma | 7.63 C | typ, 30 samples, 27 C | reported |
-| supply_change | at most 3 C | 0.35 typ, 1.34 slow, 1.11 fast (0.37, 1.50, 0.97) | 27 C | met |
-| ripple_shift | at most 1.5 C | 1.023 typ, 0.984 slow (0.875, 1.102; 58ef5b5: 0.867, 0.984) | corner supply and temperature | met |
-| conversion_time | at most 20 us | 19.51 us (58ef5b5: 19.01) | typ, slow and fast | met |
-| resolution | at most 0.5 C/LSB | 0.210 C/LSB | slow, 105 C | met |
-| power | at most 200 uW | 79.1 uW | typ, 27 C | met |
-| model_agreement | at most 1 C | 0.281 C (largest of -10, 5, 15, 45, 70, 90 C; 58ef5b5: 0.195) | typ, 1.2 V | met |
-| supply_span_27 (stretch) | at most 1 C | 0.35 typ, 1.34 slow, 1.11 fast | 27 C, five supplies 1.08 to 1.32 V | unmet at slow and fast |
-| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.8 typ, 10.1 slow, 10.5 fast; 105 C: 17.8, 16.7, 20.9 | -20, 105 C | unmet |
+| error_typ | -4 to 4 C | -2.18 to +2.00 C (-2.96 to +3.02) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
+| error_corners | -6 to 6 C | slow +1.27 C, fast -1.43 C at -20 C; +0.48 and -1.00 C at 105 C (+1.06, -1.50 at -20 C) | slow and fast, 1.2 V | met |
+| untrimmed_spread (stretch) | sigma | 6.23 C (7.63) | typ, 30 samples, 27 C | reported |
+| supply_change | at most 3 C | 0.55 typ, 1.03 slow, 1.16 fast (0.35, 1.34, 1.11) | 27 C | met |
+| ripple_shift | at most 1.5 C | 0.938 typ, 0.859 slow (1.023, 0.984) | corner supply and temperature | met |
+| conversion_time | at most 20 us | 19.51 us (19.51) | typ, slow and fast | met |
+| resolution | at most 0.5 C/LSB | 0.238 C/LSB (0.210: the temperature ring is now 10 % slower, its routes drawn) | slow, 105 C | met |
+| power | at most 200 uW | 78.4 uW (79.1) | typ, 27 C | met |
+| model_agreement | at most 1 C | 0.289 C (0.281; largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
+| supply_span_27 (stretch) | at most 1 C | 0.55 typ, 1.03 slow, 1.16 fast | 27 C, five supplies 1.08 to 1.32 V | unmet at slow and fast |
+| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.6 typ, 9.7 slow, 10.8 fast; 105 C: 18.8, 17.9, 22.2 | -20, 105 C | unmet |
 | logic_bench (own) | 0 failures | 0 of 59 cases | RTL benches (behavioural rings; ring model) | met |
 | count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 0 fast | every corner | met |
-| zring_frequency (own) | 43.7 to 48.3 MHz | 46.02 MHz | typ, 27 C, 1.2 V | met |
-| process_gain_spread (own) | sigma/mean at most 0.5 % | 0.42 % | typ, 30 samples | met |
-| supply_code_step (own) | at most 0.3 C | 0.266 typ, 0.234 slow, 0.305 fast | 27 C, 1.2 V | unmet at fast (pending) |
-| flow_setup, flow_hold (own) | at least 0 ns | setup 0.407 ns (slow), hold 0.096 ns (fast) | stock flow, slow and fast libraries | met |
+| zring_frequency (own) | 43.7 to 48.3 MHz | 45.96 MHz (46.02) | typ, 27 C, 1.2 V | met |
+| process_gain_spread (own) | sigma/mean at most 0.5 % | 0.38 % (0.42) | typ, 30 samples | met |
+| supply_code_step (own) | at most 0.3 C | 0.289 typ, 0.250 slow, 0.328 fast (0.266, 0.234, 0.305) | 27 C, 1.2 V | unmet at fast (pending) |
+| flow_setup, flow_hold (own) | at least 0 ns | setup 0.421 ns (slow), hold 0.094 ns (fast) | stock flow, slow and fast libraries | met |
 | flow_drc, flow_antenna (own) | 0 | 0 and 0 | routed gadring_ctrl | met |
-| logic_area (own) | at most 60,000 um2 | 56,852 um2 (58ef5b5: 205,900) | routed gadring_ctrl, cells less fillers | met |
+| logic_area (own) | at most 60,000 um2 | 56,490 um2 (56,852) | routed gadring_ctrl, cells less fillers | met |
 
-That run: 38 min 47 s and 273 core-minutes (user plus system), last line SIGNOFF FAIL: the row
-supply_code_step at fast (pending) and the planted faults process_sign and short_supply_gate, whose
-patches no longer applied to the new engine and control (made again in commit 02cc8f7; there
-`signoff run signoff/gadring.toml --only faults` ran each fault's rows on its patched copy, and
-each failed them: process_sign error_corners at 18.06 C (slow, as before), short_supply_gate the
-logic bench with 14 failures, replica_length_slip and bias_rppd_length zring_frequency; its run of
-the whole clean specification on two jobs, which a faults-only run adds, was stopped). The four drawn cells'
-own configurations SIGNOFF PASS. `make datasheet-check` was left out because the datasheet is made
-from this run's figures (doc/datasheet.md, `make datasheet`, with the curves of `make curves` on
-commit 6722149, 7 min 2 s and 18.8 core-minutes on three cores; the engine gives the same readings
-on the same counts, so those curves stand).
+That run: 37 min 17 s and 253 core-minutes (user plus system), the four planted faults of
+signoff/gadring.toml caught (210 s) and those of the cells' configurations (tring_via_shifted and
+core_vbn_open, LVS), every drawn cell's configuration SIGNOFF PASS, `make datasheet-check` passed.
+Each bench's core-minutes (the `core_s` that every bench and the flow print: their own and their
+children's processor time, summed over the bench's runs): trim 100.3 (32 runs), supply 38.7 (9),
+conversion 39.4 (3), ripple 26.5 (2), flow 16.9 (four threads), model 10.3, resolution 3.6; the
+rest (the cells' configurations, `make core`, the tests, the power, zring and logic benches) 17.
+Before it, on the way: the CI run of 01333d6 (40 min 41 s, 270 core-minutes) failed two bench
+points' proof of settling, and that of e8f0dce (38 min 58 s, 260) three mismatch samples at 105 C:
+the temperature ring pulled the ZTC ring once both were simulated in one extraction (doc/failures.md;
+fixed in 4d96bd9 and bbacce3). CI's budgets of 30 min and 200 core-minutes are still missed
+(pending, cost).
 
-CI run: `bash .ci/run` in a clean clone of commit d80778e (the datasheet made from the run above),
-2026-12-25, empty HOME, nothing else running, 8 cores: exit 0, 44 min 12 s and 301 core-minutes,
-last line SIGNOFF OPEN with the same figures as the run above (supply_code_step at fast the one
-failure, on the pending list); the four planted faults caught (212 s); the drawn cells'
-configurations SIGNOFF PASS; `make datasheet-check` passed; the flow bench 8.1 min. Its benches'
-core-minutes: trim 110.9, supply 49.5, conversion 50.1, ripple 33.4, flow 21.8, model 14.0,
-resolution 4.3. After the review mends (commit b3b1fd5: unused signals dropped, the flow's
-processor time read through the benches' code; the same netlist), `bash .ci/run` in a clean clone
-under the same conditions: exit 0, SIGNOFF OPEN, 41 min 52 s and 282 core-minutes, every figure the
-same, the flow bench 7.2 min, the four planted faults caught. All these runs miss CI's budgets of
-30 min and 200 core-minutes (pending, cost).
+The earlier runs' records (the full run of d698d9c: 38 min 47 s, 273 core-minutes; the CI runs of
+d80778e and b3b1fd5: 44 min 12 s and 301, 41 min 52 s and 282) are in the history of this file.
 
 The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
 with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
 f_T at the trim: the MOS corner) and p_z = S27 / S_NOM - 1 (f_Z: MOS and passives) set the gain
-1 + 1.053 p_t + 2.318 p_t^2 + 0.133 p_z on x. Fitted on five one-factor process points alone
-(benches/fit.tcl), it leaves at most 0.27 % of gain there and 0.17 % and 0.27 % at the rows' slow
-and fast corners, which it never saw; the gain is 0.895 at slow and 1.153 at fast (trim bench).
-Over the 30 mismatch samples the gain spreads 0.42 % (p_t 0.39 %, f_T 0.38 %). The gain also
-multiplies the step that one S count makes in the reading: 0.305 C at fast against the own row's
-0.3 C (pending, with the fractional S as the lever).
-
-Each bench's share of the run of d698d9c: core-minutes are each run's own processor time and its
-children's (the `core_s` that every bench and the flow now print: user plus system, read from
-/proc), summed over the bench's runs; minutes are each run's wall time (its folder's first and last
-files), on the machine as loaded by the run itself (up to about 12 jobs on 8 cores). The whole run:
-38 min 47 s of wall time and 273 core-minutes; the benches' 263, the rest (the drawn cells'
-configurations, `make core`, the measurement code's tests, the power, zring and logic benches) 10.
-
-| Bench | Runs | Core-minutes | Wall minutes, sum of runs | Each run (wall) |
-|---|---|---|---|---|
-| trim | 32 (30 samples at typ, slow, fast) | 105.8 | 106.4 | 2.9 to 3.9 |
-| supply | 9 | 43.4 | 50.1 | 4.9 to 6.4 (five points at 27 C, eight at -20 and 105 C) |
-| conversion | 3 | 45.6 | 42.0 | 13.7 to 14.1 |
-| ripple | 2 | 30.9 | 28.6 | 14.0 to 14.6 |
-| flow | 1 | 21.2 (four threads) | 7.7 | 7.7 |
-| model | 1 | 11.7 | 11.9 | 11.9 |
-| resolution | 1 | 4.1 | 4.2 | 4.2 |
-| all the rest | | 10.5 | | |
-
-Against the run of 58ef5b5 (58 min 23 s, 343 core-minutes, with shares of wall time only: trim 112,
-supply 56, conversion 49, ripple 32, flow 21 on four threads, model 12, resolution 4): the flow
-fell from 21.0 to 7.7 minutes with the smaller logic, the conversions by about 7 % with the
-temperature ring stopped once N is final; the other benches, whose points did not change, moved
-by 5 to 20 % of wall time between the two runs (how many jobs shared the cores). CI's budgets of
-30 minutes and 200 core-minutes are still missed (pending, cost): the bench points alone are about
-260 of some 50 s each, and the levers left change figures (doc/cost.md, with the step-cap study that
-refused the largest one).
+1 + 1.062 p_t + 2.270 p_t^2 + 0.132 p_z on x (benches/fit.tcl on commit bbacce3, on the drawn core
+extracted flat). Fitted on five one-factor process points alone, it leaves at most 0.29 % of gain
+there; the gain is 0.891 at slow and 1.163 at fast (trim bench, run of record), corners that it
+never saw. doc/process.md's study of the laws was made on the cells before this redraw and is not
+run again. Over the 30 mismatch samples the gain spreads 0.38 %. The gain also multiplies the step
+that one S count makes in the reading: 0.328 C at fast against the own row's 0.3 C (pending, with
+the fractional S as the lever).
 
 The logic through the kit's stock OpenROAD flow (flow bench of the same run): gadring_ctrl in
-sg13g2_stdcell, 4,669 cells (fillers aside), 56,852 um2 of cells (own row logic_area, at most
-60,000) on a die of 139,618 um2, against 19,281 cells and 205,900 um2 in the run of 58ef5b5;
+sg13g2_stdcell, 4,610 cells (fillers aside), 56,490 um2 of cells (own row logic_area, at most
+60,000) on a die of 139,805 um2, against 19,281 cells and 205,900 um2 in the run of 58ef5b5 (the
+constants fitted on the redrawn core changed the netlist a little);
 routed with no DRC and no antenna violation, positive setup and hold slack at the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate and the clocks of flow/constraint.sdc
 unchanged (z_clk 8.33 ns), judged one corner at a time on the routed parasitics. The flow's own
@@ -151,37 +117,35 @@ temperature ring stops once N is final (en_t), and the trim pins, static fuses, 
 engine in cycles 1 and 2 rather than registered at cycle 0 (Ports). The design failures on the way
 are in doc/failures.md.
 
-`make typ` in a clean clone of commit 02cc8f7 (empty HOME, nothing else running, 2026-12-25): 12 min
-3 s and 13.8 core-minutes, `make core` and the co-simulated conversion at typ (19.51 us, reading
-27.266 C at the nominal pins), against the 10 min budget (pending, cost). Single benches
-(`signoff sim signoff/gadring.toml BENCH --corner typ --samples 0`, 2026-12-25): the conversion at
-typ 13 min 13 s and 15.3 core-minutes on commit 9df3f8d (14 min 11 s on 57524d4, the two at once); the
-trim at typ 3 min 3 s on 9df3f8d, the same readings as on 57524d4. On commit 12f5fda, five at
-once: model 10 min 48 s, supply at 27 C 3 min 7 s. `tclsh benches/fit.tcl --jobs 7` took 5 min
-21 s and 26.3 core-minutes, and the process study's seven runs (`signoff sim signoff/process.toml
-trim --corner C`) 3.4 to 3.9 min each (12f5fda).
+`make typ` in a clean clone of commit 01333d6 (empty HOME, nothing else running, 2026-12-25): 11 min
+57 s and 14.4 core-minutes, `make core` and the co-simulated conversion on the drawn core at typ
+(19.51 us, reading 27.0 C at the nominal pins), against the 10 min budget (pending, cost).
+`tclsh benches/fit.tcl --jobs 6` on commit bbacce3: 5 min 48 s and 25.5 core-minutes; `make curves`
+on 7c870ca (the datasheet's curves): 7 min 9 s and 18.6 core-minutes on three cores; the model bench
+at typ alone on c56ff6c: 11 min 37 s.
 
 ### The drawn core
 
 signoff/gadring.toml simulates the drawn core itself, gadring_core extracted flat (its four leaf
 cells, their routes and the coupling between them), at every bench; no block of the analog part
 runs from its schematic and no wire load is estimated. The leaf cells' own extractions are not
-enough: the temperature ring's Metal4 links cross the ZTC ring's current row, and in the core each
-of its nodes carries 1.0 to 1.3 fF more than in the cell alone (f_T 3.8 % lower: 111.5 MHz at
-typ, 27 C, 1.2 V, in the core, against 115.8 MHz on the cell's own extraction), which the process
-register would read as process (doc/failures.md).
+enough: the temperature ring's links cross the ZTC ring's current row, and in the core each of
+its nodes carries about 1 fF more than in the cell alone (f_T 108.6 MHz at typ, 27 C, 1.2 V in the
+core against 112.3 MHz on the cell's own extraction, 3.3 % lower), which the process register
+would read as process; and the ring's edges couple into the ZTC ring, which the links now cross on
+Metal5 over Metal4 shields on VSS (doc/failures.md).
 
-The drawn cells, each through its own configuration (`signoff run signoff/CELL.toml` on commit
-604e69a, 2026-12-25, SIGNOFF PASS each: DRC, LVS, extraction, its row at typ, slow and fast, and
-its planted fault where it has one):
+The drawn cells, each through its own configuration (`signoff run signoff/CELL.toml` in the CI
+run of commit 7c870ca, 2026-12-25, SIGNOFF PASS each: DRC, LVS, extraction, its row at typ, slow
+and fast, and its planted fault where it has one):
 
 | Cell | Area | Own row on the extracted cell (typ / slow / fast) |
 |---|---|---|
-| gadring_tring | 827.8 um2 (two rows, 20.3 x 40.9 um with the gap between them) | f_T 115.8 / 100.6 / 114.3 MHz (80 to 200), the buffer's input and its drawn route on the tap |
+| gadring_tring | 827.8 um2 (two rows, 20.3 x 40.9 um with the gap between them) | f_T 112.3 / 97.3 / 111.2 MHz (80 to 200), the buffer's input and its drawn route on the tap |
 | gadring_zbias | 6535.5 um2 | bias 7.23 / 5.50 / 9.22 uA (5 to 10) |
 | gadring_zring | 7083 um2 | f_Z 46.4 / 33.0 / 58.9 MHz (28 to 118), bias and buffer from their schematics |
 | gadring_buf | 55.3 um2 (7.9 x 7.0 um) | OUT's slew 0.103 / 0.149 / 0.081 ns into 20 fF from 1.5 ns ramps (at most 0.3); delay 0.36 / 0.64 / 0.26 ns |
-| gadring_core | 22,675 um2 (232.0 x 97.8 um) | f_T 111.5 / 96.6 / 110.4 MHz and f_Z 46.0 / 32.7 / 58.3 MHz, both rings running (the rings' ranges) |
+| gadring_core | 22,675 um2 (232.0 x 97.8 um) | f_T 108.6 / 93.9 / 107.8 MHz and f_Z 46.0 / 32.7 / 58.3 MHz, both rings running (the rings' ranges) |
 
 The core (layout/core.tcl; doc/core_layout.png from `make layout-png`) holds the four cells and
 both buffers in 22,675 um2, against 26,581 um2 before this redraw with no buffer drawn: the
@@ -228,7 +192,8 @@ reading's shift, the odd part of each +/- pair (the even part, under 0.025 C, is
 | before the redraw (temperature ring one row, 33 um below the current row; XMP 31 um left of XHb) | -1.46 C | +0.34 C | layout of commit 4d1ec31, bench of bf26a52, 2 min 47 s |
 | redrawn (two rows about the current row's centre; XMP either side of XHb) | -0.26 C | +0.62 C | commit ecac574, 2 min 55 s |
 
-The shift scales with the gradient (at 1 uV/um, 0.03 and 0.06 C). Along x the old core's error was
+The shift scales with the gradient (at 1 uV/um, 0.03 and 0.06 C). The run reads the devices'
+places alone; the later commits moved wires (the links' Metal5 hop, bbacce3), no device. Along x the old core's error was
 the ZTC ring's PMOS mirror (offsets on XMP and XHb alone gave 78 % of f_Z's move); along y the
 temperature ring no longer moves (f_T -0.005 %), and what is left is the ZTC ring's own term: its
 replica sits 6.2 um above the feet, so a y gradient skews the bias's copy into the feet (f_Z
