@@ -72,7 +72,8 @@ children's processor time, summed over the bench's runs): trim 100.3 (32 runs), 
 conversion 39.4 (3), ripple 26.5 (2), flow 16.9 (four threads), model 10.3, resolution 3.6; the
 rest (the cells' configurations, `make core`, the tests, the power, zring and logic benches) 17.
 Before it, on the way: the CI run of 01333d6 (40 min 41 s, 270 core-minutes) failed two bench
-points' proof of settling, and that of e8f0dce (38 min 58 s, 260) three mismatch samples at 105 C:
+points' proof of settling, and that of e8f0dce (38 min 58 s, 260; not quiet: a one-point check and
+an extraction ran beside its last minutes) three mismatch samples at 105 C:
 the temperature ring pulled the ZTC ring once both were simulated in one extraction (doc/failures.md;
 fixed in 4d96bd9 and bbacce3). CI's budgets of 30 min and 200 core-minutes are still missed
 (pending, cost).
@@ -176,7 +177,10 @@ which `make core` writes from the devices as layout/core.tcl places them):
 The temperature ring's gate-area centroid lies on the centre of the ZTC ring's current row, 0.11
 um off in x (its enable pair and unequal dummies) and on it in y; the rows hold 3 and 2 stages at
 distances in the ratio 2 : 3 (12.3 and 18.5 um), so that the folded order 1 5 2 4 3 stands in x and
-every node runs between the rows on a Metal4 link or stub of one length. The bias's replica sits
+every node runs between the rows on a Metal4 link or stub of one length. The upper row lies under
+the bias's cap_cmim, whose Metal5 bottom plate on VSS covers it (the architecture has the caps
+beside the rings; no rule of the kit bars devices under MIM, and the core keeps its area so). The
+bias's replica sits
 on the same axis, 6.2 um above the feet. The ZTC ring's devices taken whole have their centroid at
 (57.3, -14.3), because its PMOS mirror, 224 um2, sits left of the axis; the mirror is drawn about
 its own centroid (the diode XMP in two halves either side of the head XHb).
