@@ -135,14 +135,15 @@ proc fit::points {dir points jobs {keep_going 0}} {
         set running [lassign $running job]
         lassign $job chan key
         set text [read $chan]
+        # the point's dict, or its error, is its last line but the processor time that gb::main
+        # prints after it
+        set last [lindex [lsearch -all -inline -not -regexp [split [string trim $text] \n] {^core_s = }] end]
         if {[catch {close $chan} message]} {
             if {!$keep_going} { puts stderr "fit: point $key failed: $text"; exit 1 }
-            dict set results $key [list failed [string trim [lindex [split [string trim $text] \n] end]]]
+            dict set results $key [list failed [string trim $last]]
             continue
         }
-        # the point's dict is its last line but the processor time that gb::main prints after it
-        set lines [lsearch -all -inline -not -regexp [split [string trim $text] \n] {^core_s = }]
-        dict set results $key [lindex $lines end]
+        dict set results $key $last
     }
     return $results
 }
