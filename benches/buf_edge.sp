@@ -1,8 +1,4 @@
 Gadring buf alone: output edge into the counter's clock load at the corner
-* gadring_buf driven by the ZTC ring's slow edge, a 0-to-VDD ramp of 1.5 ns each way at 50 MHz
-* (20 ns period, half high), into the counter's clock pin (20 fF). slew_ns is the worse of OUT's
-* 10-90 % rise and fall times, delay_ns the worse of IN's 50 % to OUT's 50 % on either edge, both
-* on the second period; power_uw the supply's mean power over that period.
 .include spice/gadring_buf.spice
 .option method=trap reltol=1e-4
 vsup vdd 0 {vdd}

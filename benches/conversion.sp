@@ -1,12 +1,9 @@
-* Gadring conversion: one conversion from idle, gadring_ctrl in Icarus (d_cosim) against gadring_analog
-* benches/bench.tcl runs a copy in a folder of its own with the run's values on its .param lines,
-* beside gadring_cosim.vvp (tb/gadring_cosim_top.sv with the run's trim pins).
-* cv_temp, cv_vdd: temperature (C) and supply (V); ripple 1: 60 mV peak-to-peak square ripple at
-* 17 MHz with 200 ps edges on the source, 0: a clean source. Either way through 1 ohm.
+* Gadring conversion: one conversion from idle, gadring_ctrl co-simulated
+* cv_temp (C), cv_vdd (V); ripple 1: 60 mV peak-to-peak square ripple at 17 MHz, 200 ps edges, 0:
+* a clean source; either way through 1 ohm
 .param cv_temp=27 cv_vdd=1.2 ripple=0
-* clk at 1 MHz, first rising edge at 0.5 us; start rises 10 ns before edge 3 (the reset synchroniser
-* has released two edges before), valid at the falling edge after edge 3 + 19; the run ends 0.3 us
-* after that
+* clk at 1 MHz from 0.5 us; start 10 ns before edge 3 (the reset synchroniser released by then);
+* the run ends 0.3 us after valid (the falling edge after edge 3 + 19)
 .param period=1u first=0.5u start_rise={first+3*period-10n} stop={first+22.5*period+0.3u}
 .param rpp=0.06 rhz=17meg redge=200p
 .csparam stop={stop}

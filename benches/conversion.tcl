@@ -1,13 +1,3 @@
-# Bench conversion: one full conversion from idle, gadring_ctrl in Icarus (ngspice d_cosim) against
-# the transistor gadring_analog, at the run's corner, temperature and supply (benches/conversion.sp).
-# The co-simulated conversion runs with the trim pins at their nominal values, side by side with the
-# bench points (the three production trim points at 27 C, and one settled point at the conversion's
-# own temperature and supply). The trims derived from those points are then applied to the counted
-# codes by the RTL correction itself; the correction is combinational in the codes and the pins, and
-# the bench checks that it gives the co-simulation's own reading for the nominal pins. Prints time_us
-# (start's rise to valid's rise), code_n, code_s, reading_c (trimmed), reading_nominal_c, the counts
-# from frequencies at the same point (n_freq, s_freq) and count_diff_lsb, the larger disagreement of
-# counting and frequencies.
 source [file join [file dirname [info script]] bench.tcl]
 
 gb::main {

@@ -1,10 +1,4 @@
 Gadring core on its own configuration: both rings running together, f_T and f_Z at the corner
-* For signoff/gadring_core.toml, whose library holds the drawn core (its extracted layout: the
-* four leaf cells with the core's routes, the rings' buffers among them); each buffer's clock drives
-* a 20 fF counter clock load. Both enables rise at 1 ns from the parked state; f_T over 20 cycles
-* after the first 22, f_Z over 20 cycles after the first 42, once the bias has settled (about 1 us
-* from idle at slow). Trapezoidal, default tolerances, steps of at most 50 ps, as the project's
-* benches.
 .option method=trap
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
@@ -18,6 +12,7 @@ clz zclk 0 20f
 tran 50p 3300n 0 50p
 meas tran t1 when v(tclk)=vh rise=23
 meas tran t2 when v(tclk)=vh rise=43
+* f_Z after the first 42 cycles: the bias settles about 1 us from idle at slow
 meas tran z1 when v(zclk)=vh rise=43
 meas tran z2 when v(zclk)=vh rise=63
 let f_t_mhz = 20/(t2-t1)/1e6

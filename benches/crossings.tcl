@@ -1,15 +1,3 @@
-# The crossings: each analog block's shortest bench where process, supply and temperature cross the
-# corners' usual pairings, run once outside signoff (not in CI).
-#     tclsh benches/crossings.tcl [--jobs 3]
-# The shortest bench of the rings, their bias and the buffers is one settled bench point of the
-# whole gadring_analog (benches/bench.tcl, gb::measure), with the drawn cells extracted as in
-# benches/fit.tcl: both rings must start from idle or from their operating point, settle within the
-# two-window proof, and drive full-swing clocks through the buffers. Crossings: slow and cold (ss
-# devices with res and cap wcs, 1.05 V, -20 C); fast and hot at low supply (ff with res and cap
-# bcs, 1.08 V, 105 C); and passives against transistors (tt devices with rppd and cap_cmim at wcs,
-# then at bcs; 1.2 V, 27 C). Each prints f_T, f_Z, the window, the proof's disagreement, the start
-# used and the supply power during the ZTC-ring windows, and a point that fails says why. The
-# results are recorded in doc/crossings.md, with this script's name and date.
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 set CROSSINGS {

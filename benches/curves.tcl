@@ -1,8 +1,3 @@
-# Bench curves: the datasheet's curves at the run's corner, one chip, no row.
-# Trims at 27 C as in production (slope from 1.14 and 1.26 V, offset at 1.2 V), then reads the same
-# chip at 1.2 V at each temperature of TEMPS. Prints, for each temperature, f_t_mhz_T, f_z_mhz_T,
-# code_n_T, code_s_T, reading_T_c and error_T_c (reading less temperature), and window_us.
-# `make curves` runs it at each corner and keeps its figures for `make datasheet`.
 source [file join [file dirname [info script]] bench.tcl]
 
 set TEMPS {-20.0 0.0 15.0 27.0 45.0 70.0 90.0 105.0}

@@ -1,17 +1,3 @@
-# Bench model: the real-number ring model (model/gadring_rings.sv) against the transistors, on the
-# reading, from -20 to 105 C at the run's corner.
-# Bench points of the whole gadring_analog (benches/bench.tcl) on a grid of three temperatures and
-# three supplies give f_T and f_Z; each ring's law
-#     ln f = A(dT) + B(dT) dV + C(dT) dV^2,  A, B, C quadratic in dT   (dT = T - 27 C, dV = V - 1.2 V)
-# is fitted to them (nine terms on nine points: it passes through them; a law of six terms, with one
-# cross term dT dV, left residuals of 1300 to 1700 ppm and read up to 0.77 C off). The model then
-# runs with gadring_ctrl in Icarus (tb/gadring_model_tb.sv): conversions from idle at the production
-# trim points (27 C; 1.14, 1.2 and 1.26 V), whose counts give the model's trims the production way,
-# and at six temperatures at 1.2 V that are no fit point. The transistors' readings at those six
-# temperatures come from bench points there, with trims from transistor points at the same trim
-# points. Both readings come from the RTL correction itself. Prints max_diff_c (the largest
-# abs(model - transistor) of the six), each temperature's two readings and their difference, the
-# fitted parameters, the fit's largest residual in ppm for each ring, and window_us.
 source [file join [file dirname [info script]] bench.tcl]
 package require math::linearalgebra
 

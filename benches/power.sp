@@ -1,9 +1,4 @@
 Gadring power: analog blocks and buffers converting continuously
-* Both rings, the bias and both buffers run, as during a conversion (en_t and en_z high, which
-* continuous mode keeps); each counter clock pin is loaded with 20 fF. The ZTC ring and its bias
-* start from their operating point with en_z high (the bias settled), the temperature ring is
-* enabled at 1 ns, and the mean supply current is taken over 20 whole ZTC-ring periods after 8
-* periods of start-up.
 .include spice/gadring_analog.spice
 .option method=trap
 vsup vdd 0 {vdd}

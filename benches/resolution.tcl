@@ -1,9 +1,3 @@
-# Bench resolution: degrees per count LSB at the row's temperature (105 C at the slow corner).
-# The slope of the unfloored count N from 5 C below to 5 C above (DR6: floored counts 1 C apart
-# measure the floor's phase, not the slope) gives count_c_per_lsb = 1 / |dN/dT|. The temperature
-# output's own LSB is 2^-7 C; c_per_lsb is the coarser of the two (the user sees whichever step is
-# larger). Also prints reading_step_c: how far the RTL's reading moves for one count there, from the
-# correction itself with trims derived in this run.
 source [file join [file dirname [info script]] bench.tcl]
 
 gb::main {

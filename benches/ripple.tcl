@@ -1,14 +1,3 @@
-# Bench ripple: the reading under supply ripple against a clean supply, at the run's corner,
-# temperature and supply. The rippled reading comes from one full conversion (benches/conversion.sp:
-# gadring_ctrl in Icarus against the transistors, ngspice d_cosim) with 60 mV peak-to-peak square
-# ripple at 17 MHz, 200 ps edges, through a 1 ohm source. The clean reading comes from a settled
-# bench point at the same temperature and supply: the conversion bench shows at every corner that a
-# clean conversion counts what the bench points give, within 1 LSB (count_agreement). The
-# conversion runs with the trim pins at their nominal values, side by side with the points; the
-# trims derived from the points (at 27 C, the production way) are then applied to both readings by
-# the RTL correction itself. Prints shift_c = |rippled - clean|, reading_clean_c, reading_ripple_c,
-# the codes of both, and beside the shift what one count of N and of S is worth in the reading at the
-# clean point (n_count_c, s_count_c).
 source [file join [file dirname [info script]] bench.tcl]
 
 gb::main {

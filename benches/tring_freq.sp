@@ -1,14 +1,12 @@
 Gadring tring alone: ring frequency and supply current at the corner
-* The temperature ring with the load that gadring_analog puts on its tap: the buffer's first stage
-* (0.3/0.13 um PMOS, 0.15/0.13 um NMOS, as in gadring_buf), the drawn route to it (1.6 fF) and the
-* buffer's own input wiring (0.6 fF; the core's and the buffer's extractions, typ). EN rises at
-* 1 ns; the period is the mean over 10 cycles after 5 cycles of start-up.
 .include spice/gadring_tring.spice
 .option method=trap reltol=1e-4
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 1n {vdd})
 ehalf half 0 vol='vdd/2'
 xdut vdd 0 en out gadring_tring
+* the tap's load in the core: gadring_buf's first stage, the drawn route (1.6 fF) and the
+* buffer's input wiring (0.6 fF; the core's and the buffer's extractions, typ)
 xlp s1 out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xln s1 out 0 0 sg13_lv_nmos w=0.15u l=0.13u
 cw out 0 2.2f

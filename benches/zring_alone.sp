@@ -1,11 +1,4 @@
 Gadring ZTC ring on its own configuration: f_Z at the corner
-* For signoff/gadring_zring.toml, whose library holds the ZTC ring alone (its extracted layout):
-* the bias and the buffer come in here as their schematics. gadring_zbias feeds VBN (6 fF of
-* estimated wire, as gadring_core has it); the ring's tap goes through 0.7 fF (the drawn route's
-* 0.1 fF and the drawn buffer's own input wiring, 0.6 fF: extractions, typ) to gadring_buf's
-* schematic with a 20 fF counter clock load. The ring is enabled at
-* 1 ns from its parked state; f_Z over 20 cycles after the first 10. Trapezoidal, default tolerances,
-* steps of at most 50 ps, as the project's benches.
 .include spice/gadring_zbias.spice
 .include spice/gadring_buf.spice
 .option method=trap
@@ -14,6 +7,8 @@ vstep step 0 pwl(0 0 1n 1)
 ez en 0 vol='v(vdd)*v(step)'
 xb vdd 0 vdd vbn gadring_zbias
 xz vdd 0 en vbn zosc gadring_zring
+* wire: VBN estimated; the tap the drawn route's 0.1 fF and the buffer's input wiring 0.6 fF
+* (extractions, typ)
 cwv vbn 0 6f
 cwz zosc 0 0.7f
 xbuf vdd 0 zosc zclk gadring_buf

@@ -1,13 +1,4 @@
 Gadring ZTC ring in the drawn core: f_Z at the corner's temperature and supply
-* The extracted gadring_core (its bias, the ZTC ring, their routes and the ring's buffer as drawn),
-* the temperature ring parked (EN_T low), each buffer's clock loaded with 20 fF as the counters load
-* it. The bias and the ring are enabled together at 1 ns from idle, as a conversion enables them.
-* Two successive windows of 20 ZTC-ring cycles after the first 42 (the bias settles within about
-* 1 us from idle at slow): f_Z from the second, settle_ppm their difference (at most 100 for a
-* settled point). power_uw: the whole core's supply over the second window (the ZTC ring, its bias
-* and its buffer; the parked temperature ring leaks). The split by block is the ZTC ring's own deck,
-* benches/zring_point.sp (signoff/zring_decks.toml). Trapezoidal, default tolerances, steps of at
-* most 50 ps.
 .option method=trap
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
@@ -20,6 +11,7 @@ clz zclk 0 20f
 .csparam vsup={vdd}
 .control
 tran 50p 2500n 0 50p
+* two windows of 20 cycles after the first 42 (the bias settles about 1 us from idle at slow)
 meas tran a0 when v(zclk)=vh rise=43
 meas tran a1 when v(zclk)=vh rise=63
 meas tran a2 when v(zclk)=vh rise=83

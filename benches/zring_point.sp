@@ -1,11 +1,4 @@
 Gadring ZTC ring: f_Z and power at the corner's temperature and supply
-* gadring_zbias and gadring_zring as gadring_core joins them (6 fF on VBN, estimated wire load),
-* the ring's tap through 0.1 fF (the drawn route's wiring: the core's extraction less the cells') to gadring_buf,
-* whose output carries a 20 fF counter clock load. Separate supplies measure the bias, the ring and the
-* buffer. The bias is on from the operating point; the ring is enabled at 1 ns from its parked
-* state. Two successive windows of 20 ZTC-ring cycles after the first two: f_Z from the second,
-* settle_ppm their difference (at most 100 for a settled point). kick_mv: the largest
-* move of VBN after the ring starts. Trapezoidal, default tolerances, steps of at most 50 ps.
 .option method=trap
 vsb vddb 0 {vdd}
 vsz vddz 0 {vdd}
@@ -14,7 +7,8 @@ vstep step 0 pwl(0 0 1n 1)
 ez enz 0 vol='v(vddz)*v(step)'
 xb vddb 0 vddb vbn gadring_zbias
 xz vddz 0 enz vbn zosc gadring_zring
-* estimated wire loads, as gadring_core and gadring_analog have them
+* wire between the cells: VBN estimated, the tap the drawn route's (the core's extraction less
+* the cells')
 cwv vbn 0 6f
 cwz zosc 0 0.1f
 xbuf vddf 0 zosc zclk gadring_buf

@@ -1,18 +1,11 @@
 Gadring ZTC ring: start-up from idle
-* gadring_zbias and gadring_zring as gadring_core joins them (6 fF on VBN, estimated wire load),
-* the ring's tap through 2 fF of estimated wire to gadring_buf with a 20 fF counter clock load, as
-* gadring_analog has them. Everything starts off (EN low: VBN at VSS, the ring parked); EN rises
-* at 1 ns for both, as en_z does. f_final is the mean over the last 20 ZTC-ring cycles of a
-* 3.2 us run (after 2.4 us). The period over 5 cycles is taken after every 200 ns from 0.2 to
-* 2.2 us; settle_us is the end of the last such window more than 0.1 % off the final period (the
-* budget is 2 us); dev_1us_ppm and dev_2us_ppm are the windows' differences at 1 and 2 us. Trapezoidal, reltol 1e-4, steps of at most 40 ps.
 .option method=trap reltol=1e-4
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
 ez en 0 vol='v(vdd)*v(step)'
 xb vdd 0 en vbn gadring_zbias
 xz vdd 0 en vbn zosc gadring_zring
-* estimated wire loads, as gadring_core and gadring_analog have them
+* wire between the cells, estimated
 cwv vbn 0 6f
 cwz zosc 0 2f
 xbuf vdd 0 zosc zclk gadring_buf
@@ -25,6 +18,7 @@ meas tran tf0 when v(zclk)=vh rise=1 td=2400n
 meas tran tf1 when v(zclk)=vh rise=21 td=2400n
 let pfin = (tf1-tf0)/20
 let f_final_mhz = 1e-6/pfin
+* 5-cycle windows from 0.2 to 2.2 us against the final period; settle_us: the last one 0.1 % off
 let settle_us = 0
 meas tran s1 when v(zclk)=vh rise=1 td=200n
 meas tran e1 when v(zclk)=vh rise=6 td=200n

@@ -1,14 +1,4 @@
 Gadring ZTC ring: supply law against the temperature ring's, at -20, 27 and 105 C
-* gadring_zbias, gadring_zring and gadring_tring as gadring_core joins them (6 fF on VBN), each
-* ring's tap through 2 fF of estimated wire to a gadring_buf whose output carries a 20 fF counter
-* clock load, as gadring_analog has them. The bias is on from the operating point; both rings are
-* enabled at 1 ns (the ZTC ring from its parked state). At each temperature (set in .control; the
-* log's "Doing analysis at TEMP" lines show which ran) the supply is set to 1.14 and 1.26 V by
-* alter; d ln f / d VDD at 1.2 V is the central difference of both rings' frequencies (f_Z over
-* 20 ZTC-ring cycles after 22, f_T over 60 tring cycles after 20). Printed: both laws at each
-* temperature, their ratio r = (d ln f_Z / d VDD) / (d ln f_T / d VDD), and track_cold_pct,
-* track_hot_pct: r at -20 and 105 C against r at 27 C, in per cent.
-* Trapezoidal, reltol 1e-4, steps of at most 40 ps.
 .option method=trap reltol=1e-4
 vs vdd 0 {vdd}
 vstep step 0 pwl(0 0 1n 1)
@@ -16,7 +6,7 @@ ez en 0 vol='v(vdd)*v(step)'
 xb vdd 0 vdd vbn gadring_zbias
 xz vdd 0 en vbn zosc gadring_zring
 xt vdd 0 en tosc gadring_tring
-* estimated wire loads, as gadring_core and gadring_analog have them
+* wire between the cells, estimated
 cwv vbn 0 6f
 cwz zosc 0 2f
 cwt tosc 0 2f

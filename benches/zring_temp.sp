@@ -1,14 +1,4 @@
-Gadring ZTC ring: f_Z against temperature at 1.2 V, the trim bench's supply, at the corner's process
-* gadring_zbias and gadring_zring as gadring_core joins them (6 fF on VBN, estimated wire load),
-* the ring's tap through 2 fF of estimated wire to gadring_buf, whose output carries a 20 fF counter
-* clock load, as gadring_analog has them. Separate supplies measure the bias, the ring and the
-* buffer. The bias is on from the operating point; the ring is enabled at 1 ns from its parked state
-* (as it waits behind EN), so each point starts settled except for the ring's own start.
-* At -20, 27 and 105 C (set in .control; the log's "Doing analysis at TEMP" lines show which ran):
-* two successive windows of 20 ZTC-ring cycles after the first two; f_Z from the second window,
-* settle_ppm the largest difference between the windows. Chords from 27 C in ppm/C, the best-line
-* slope through the three points, the ring's start kick on VBN, and the powers at 27 C.
-* Integration as the project's benches: trapezoidal, reltol 1e-4, steps of at most 40 ps.
+Gadring ZTC ring: f_Z against temperature at 1.2 V
 .option method=trap reltol=1e-4
 * 1.2 V at every corner, as the trim bench reads -20, 27 and 105 C (the corner sets process only)
 .param vz=1.2
@@ -19,7 +9,7 @@ vstep step 0 pwl(0 0 1n 1)
 ez enz 0 vol='v(vddz)*v(step)'
 xb vddb 0 vddb vbn gadring_zbias
 xz vddz 0 enz vbn zosc gadring_zring
-* estimated wire loads, as gadring_core and gadring_analog have them
+* wire between the cells, estimated
 cwv vbn 0 6f
 cwz zosc 0 2f
 xbuf vddf 0 zosc zclk gadring_buf

@@ -1,6 +1,3 @@
-# The routed gadring_ctrl judged one corner at a time, as sign-off does: extracted parasitics
-# (6_final.spef), propagated clocks, the flow's SDC with its 5 % derate. flow/run.tcl runs it in
-# OpenROAD with FLOW_RESULTS, FLOW_CORNER and FLOW_LIB set; it prints "name = value" lines.
 set results $::env(FLOW_RESULTS)
 set corner  $::env(FLOW_CORNER)
 read_db      $results/6_final.odb

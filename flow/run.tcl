@@ -1,6 +1,3 @@
-# gadring_ctrl through the kit's stock OpenROAD flow, then judged at the slow and fast corners.
-# Run from the project's root: tclsh flow/run.tcl. Prints "name = value" lines; exits non-zero
-# when a step fails or a figure can't be read.
 set root  [pwd]
 set work  [file join $root build flow]
 set cores [expr {[info exists ::env(FLOW_CORES)] ? $::env(FLOW_CORES) : 4}]

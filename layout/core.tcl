@@ -1,11 +1,3 @@
-# Gadring core layout: gadring_tring, gadring_zbias and gadring_zring, each its own cell, and
-# gadring_core, which places and wires them.
-# Drawn from the kit's Magic device generators, placed and wired by hand. Run in an empty folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc core.tcl
-# (make core does so in build/core). Writes each cell's .mag (and its devices') in that folder;
-# layout/gds.tcl then writes build/gds/CELL.gds from them, one Magic a cell.
-# Lengths are um. Devices keep the sizes of spice/CELL.spice; every size is a variable below.
-
 # ---- gadring_tring sizes (spice/gadring_tring.spice) ----
 set T(wp)    0.9    ;# ring PMOS width
 set T(wn)    0.3    ;# ring NMOS width
@@ -18,11 +10,6 @@ set T(wdn)   0.15   ;# balance dummy NMOS
 set T(ld)    0.13   ;# balance dummies' length
 set T(order) {1 5 2 4 3}  ;# folded stage order in x: no link spans more than two columns
 # ---- gadring_tring floor plan ----
-# Two rows about the ZTC ring's current row (the cell's origin, which the core puts on the centre of
-# XFa and XMN): stages 1 2 3 in a lower row under the feet, 5 and 4 in an upper row over the bias's
-# replica, so that the ring's gate-area centroid falls on the origin in x and y. Each node runs
-# between the rows on a Metal4 link of the same length (a link for n5 and OUT, which join the rows;
-# a stub for n1, n2 and n4), so that the five nodes carry alike wiring.
 set T(pitch) 6.0    ;# lower row's stage pitch; the upper row's stages sit midway (folded order)
 set T(gsx)   1.2    ;# gate strap, right of the inverter's centre (row coordinates)
 set T(dmx)   2.8    ;# balance dummies' column, right of the inverter's centre
@@ -201,12 +188,6 @@ proc finish {cell} {
 set mos0 {viasrc 0 viadrn 0 viagate 0}
 
 # ================================================================ gadring_tring
-# Each row as the first cut's one-row ring drawn in row coordinates (u, v): one column a stage;
-# the inverter's PMOS under VDD, its NMOS over VSS, both turned so that the drains face the channel
-# between them and the gate contacts face +u. The channel holds one Metal2 track a node; Metal1
-# straps (drain, gate, dummy gates) cross it and meet their node's track through a Via1. The upper
-# row is drawn as it stands (x = u, y = yt0 + v), the lower one turned half round (x = -u,
-# y = yb0 - v), so that its PMOS face the ZTC ring's N-well and its VSS rail the feet.
 load gadring_tring
 # row transform and its drawing primitives
 proc rowat {ox oy s} {global RT; set RT [list $ox $oy $s]}
@@ -430,13 +411,6 @@ array set TR [list yLoVss $yb0 yLoVdd $yLoVdd yHiVss $yHiVss yHiVdd $yHiVdd xL $
     en $enpin out [list $T(xL) $yOut] ybot [expr {$yb0 - $LO(ytop)}] ytop [expr {$yt0 + $HI(ytop)}]]
 
 # ================================================================ gadring_buf
-# One column a stage, IN from the left, OUT at the right; the cell's lower left corner is its
-# origin. Devices upright (gate poly vertical): each PMOS under the VDD rail, its NMOS over the VSS
-# rail, their gate contacts facing each other across the N-well's edge and joined by a Metal1
-# strap. Each device's left diffusion (the generator's D) goes straight to its rail; the right ones
-# (S) are the stage's output, joined by a Metal1 strap B(ox) right of the column's centre, whose
-# link runs along the channel's middle to the next column's gate strap. IN and OUT on Metal2, on
-# the channel's middle line at the cell's left and right edges.
 load gadring_buf
 set yVSS 0.5
 set yN   2.0                    ;# NMOS row (centres)
@@ -481,11 +455,6 @@ array set BUF [list w [expr {$xR - $xL}] h $ytop in [list [expr {$xL + 0.2}] $ym
     out [list [expr {$xR - 0.2}] $ym] yVDD $yVDD yVSS $yVSS]
 
 # ================================================================ gadring_zbias
-# Bottom: VSS rail and the replica row (XD with a shorted dummy of the same finger at each end);
-# the zring's feet will sit along it in the core. Left column above it: rppd (Z(rnx) vertical
-# segments in series), XPS under VDD. Right of the column: the cap_cmim over the replica row, top
-# plate to VBN through a via tower beside the resistor, bottom plate to VSS through via stacks.
-# Right end: the EN inverter (PMOS under VDD, NMOS in the replica row) and the VBN pull-down.
 load gadring_zbias
 set yVSS 0.0
 set yN   2.6                    ;# replica row
@@ -627,16 +596,6 @@ array set ZB [list xXD $xXD fp $fp nd $Z(nd) yV $yV xEN $xEN yEN [expr {($yP + $
     yVDD $yVDD xEnd $xEnd]
 
 # ================================================================ gadring_zring
-# Bottom: VSS rail; the current row (XFa and XMN, L = 10 um, between shorted dummies of the same
-# finger, as the zbias replica row), gates on a Metal1 bar (VBN); right of it the small NMOS row.
-# Top: VDD rail over the N-well; the PMOS current row (XMPa, XHb, XMPb; gates on a bar, vbp) and, right
-# of it, the small PMOS row. Between them a channel of Metal3 tracks, one a net; every terminal
-# that is not on a rail meets its track through a Metal2 strap and a Via2. Small devices take
-# their own columns (NMOS turned so the drain faces the channel, PMOS likewise, gate contacts
-# to the right); a source that is a signal leaves sideways to a strap of its own. The ramp caps
-# (cap_cmim) sit over the channel, top plates down to the sa and sb tracks through via towers,
-# bottom plates to the VSS rail. Small NMOS and PMOS columns lie in separate x ranges, so that no
-# two straps share an x.
 load gadring_zring
 set yVSS 0.0
 set yN   2.6                    ;# current row
@@ -787,9 +746,7 @@ rect metal1 [expr {$xBl - 0.15}] [expr {$yBP - 0.15}] [expr {$xBr + 0.15}] [expr
 via 1 $xBl $yBP
 strap $xBl $yBP vbp
 
-# small devices, one column each, NMOS under the channel and PMOS over it, in the order of the
-# signal's path (stage a, its reading inverter, the latch, ob, the NAND, stage b), so that each
-# net's track stays short: {name type w D G S}
+# small devices, one column each in the signal's order (short tracks): {name type w D G S}
 set x $xSN
 foreach {nm t w d g s} {
     XSa  n 0.5 sa  ob  xa
@@ -828,10 +785,8 @@ strap $xVt $yVDD VDDt
 via 1 $xSt $yVSS
 strap $xSt $yVSS VSSt
 
-# ramp caps over the channel at the two ends of the small columns, beside the devices that they
-# meet (stage a's at the start, stage b's at the end): top
-# plate (TopMetal1) to its track through a via tower left of it, bottom plate (Metal5) down to the
-# VSS rail through via stacks
+# ramp caps over the channel's two ends: top plate (TopMetal1) to its track through a via tower,
+# bottom plate (Metal5) to the VSS rail through via stacks
 set yC [expr {($yT0 + $yTop) / 2.0}]
 set xCa [expr {$xSN + $ZR(cw) / 2.0 + 4.0}]
 foreach {nm net xC} [list XCa sa $xCa XCb sb [expr {$xR - $ZR(cw) / 2.0 - 1.0}]] {
@@ -863,17 +818,6 @@ pin OUT metal3 [expr {$xR - 0.1}] $ytk(OUT) 5
 finish gadring_zring
 
 # ================================================================ gadring_core
-# The three cells about one centre, the middle of the ZTC ring's current row (XFa left, XMN right):
-# the zbias replica sits on its vertical axis, mirrored across the shared VSS rail from the feet, so
-# that XFa and XMN lie either side of it at equal distance; the temperature ring's origin, its
-# gate-area centroid, sits on the centre itself, its lower row (stages 1 2 3) under the feet and its
-# upper row (5 4) over the replica, under the bias's cap_cmim (whose Metal5 bottom plate, on VSS,
-# covers it). Top down: gadring_zbias, its VSS rail abutting the ZTC ring's (flipped upside down);
-# gadring_zring. VDD comes down a Metal1 strap left of the cells; the temperature ring's rows reach
-# the shared VSS rail through a Metal2 strap and the ZTC ring's VDD rail through Metal1 straps; the
-# enable of the ZTC ring and its bias runs on Metal4 from the bias's inverter to the ring's EN
-# track; VBN runs on Metal2 from the bias's VBN line across the two VSS rails to the feet's gate
-# bar, beside a source finger of XFa, clear of every drain strap.
 set xax   [expr {($xFa + $xMN) / 2.0}]      ;# the axis
 set dxB   [expr {$xax - $ZB(xXD)}]          ;# gadring_zbias at (dxB, 0.5): y -> y + 0.5
 proc zry {y} {expr {-0.5 - $y}}             ;# gadring_zring, flipped at y = -0.5: y -> -0.5 - y
@@ -883,9 +827,8 @@ load gadring_core
 getcell gadring_zbias child 0 0 parent ${dxB}um 0.5um
 getcell gadring_zring v child 0 0 parent 0um -0.5um
 getcell gadring_tring child 0 0 parent ${dxT}um ${dyT}um
-# the temperature ring's buffer, turned left for right (IN at its right), left of the ring's upper
-# row under the bias's cap, its VSS rail in line with that row's; the ZTC ring's buffer right of
-# that ring's columns, its IN in line with the ring's OUT track
+# the buffers: the temperature ring's turned left for right, left of its upper row; the ZTC
+# ring's right of its columns, IN in line with its OUT track
 set tout  [list [expr {[lindex $TR(out) 0] + $dxT}] [expr {[lindex $TR(out) 1] + $dyT}]]
 set yHiV  [expr {$dyT + $TR(yHiVss)}]
 set xBT   [expr {[lindex $tout 0] - 0.4}]            ;# its right edge (IN side)
@@ -984,10 +927,7 @@ pin Z_OSC metal3 [expr {$xR - 0.1}] $yzo 8
 pin VBN   metal2 $xv 0.0 9
 finish gadring_core
 
-# devices.txt: every device of the leaf cells where the core places it (um), with its gate (or
-# plate, or resistor body) area: what the centroids in the README and the gradient run read.
-# Columns: the cell's instance in spice/gadring_core.spice, the cell, the device's instance in the
-# cell's schematic (- for a dummy that the schematic leaves out), its type, x, y, area.
+# devices.txt: each leaf device's place in the core and its area
 set place [dict create xb [list gadring_zbias $dxB 0.5 1 1] xz [list gadring_zring 0.0 -0.5 1 -1] \
                xt [list gadring_tring $dxT $dyT 1 1] xbt [list gadring_buf $xBT $yBT -1 1] \
                xbz [list gadring_buf $xBZ $yBZ 1 1]]

@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# A picture of drawn cells: each .mag flattened (layout/rules.tcl's reader), its layers painted
-# bottom up in translucent colours, the cells stacked top to bottom on one scale, written as a PNG
-# through ImageMagick (Debian package imagemagick: magick).
-#   tclsh layout/plot.tcl OUT.png WIDTH_PX CELL.mag [CELL.mag ...]      (make layout-png)
 set ::rules_library 1
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
 

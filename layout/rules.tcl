@@ -1,23 +1,4 @@
 #!/usr/bin/env tclsh
-# Two of the kit's layout rules, measured on Magic layouts (.mag, flattened through their "use"
-# lines; subcells are read from the parent's folder). Written for the drawn Gadring core; the kit's
-# own decks stay the sign-off (signoff run), this is a second look at two rules that matter here.
-#
-#   tclsh layout/rules.tcl CELL.mag [CELL.mag ...]
-#
-# LU.b   every point of N+ diffusion outside an N-well lies within 20 um of a substrate tie
-#        (contacted p+ substrate diffusion outside an N-well). Points are taken on a 0.25 um grid
-#        over each N+ rectangle, its edges included, so a distance is read within 0.18 um.
-# Wide-line spacing, between two separate shapes of one metal where one is a wide line, over a
-#        parallel run (the overlap of the two shapes' sides that face each other):
-#          Metal1 wider than 0.3 um, run above 1 um:             0.22 um (M1.e)
-#          Metal2 to Metal5 wider than 0.39 um, run above 1 um:   0.24 um (Mn.e)
-#          Metal1 to Metal5 wider than 10 um, run above 10 um:    0.6 um  (M1.f, Mn.f)
-#          TopMetal2 wider than 5 um, run above 50 um:            5 um    (TM2.bR)
-#        A line's width is taken on the layer's maximal horizontal and vertical strips (Magic's
-#        own tiling of a merged shape); a notch inside one shape is not judged here.
-# Prints its findings; exit 0 when both rules hold, 1 on a violation, 2 when a layout is missing,
-# unreadable, or holds nothing that these rules can judge.
 
 set LAMBDA_UM 0.01   ;# the kit's Magic lambda: its GDS output style's scalefactor, 10 nanometers
 

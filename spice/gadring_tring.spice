@@ -1,14 +1,3 @@
-* gadring_tring: the temperature ring, whose frequency falls with temperature.
-* Five stages of long-channel sg13_lv inverters; stage 1 is a NAND2 with EN. Long channels make the
-* drive current mobility-dominated (f_T falls with temperature) and cut mismatch; the ring swings
-* rail to rail. EN low: n1 is held high by XP1b and the foot XN1b is off, so the ring stops with
-* n1 = 1, n2 = 0, OUT = 1, n4 = 0, n5 = 1 and draws only leakage. One instance per transistor (no m),
-* so each stage mismatches on its own.
-* OUT is node n3, the middle stage's output. It carries the buffer's input and the route to it
-* (gadring_analog adds that route, 2 fF); every other node carries an equal load: dummy gates of the
-* buffer's first stage here, and in the layout (layout/core.tcl) a Metal2 balance stub that brings
-* the node's wiring to what OUT's wiring and that route give. Wiring capacitance comes from
-* extraction.
 .subckt gadring_tring VDD VSS EN OUT
 * stage 1, NAND2. Feedback pair is the same as every other stage (L = 1.1 um: sets f_T; Wp/Wn = 3
 * because the long PMOS is weak: trip point 0.54 V, rise and fall edges within 1.5x).

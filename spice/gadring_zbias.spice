@@ -1,10 +1,3 @@
-* gadring_zbias: bias of the ZTC reference ring (zring).
-* A diode-connected lv NMOS (replica of the zring feet) fed from VDD through rppd sets VBN; the
-* bias current is (VDD - VBN)/R. The replica sits just below its ZTC point (L = 10 um, 2 um
-* fingers), so that VBN falls with temperature and cancels rppd's +170 ppm/C: what must be flat is
-* the current (DR8). cap_cmim filters VBN (DR9). EN low opens the supply switch (the resistor's
-* current is cut) and pulls VBN to VSS. Its figures are in the README's results, each with the
-* deck that made it.
 .subckt gadring_zbias VDD VSS EN VBN
 * EN inverter: enb drives the supply switch and the VBN pull-down
 XPI enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -1,18 +1,3 @@
-* gadring_zring: ZTC reference ring oscillator, two starved ramp stages closed through a latch.
-* Stage a ramps its cap_cmim node sa down from VDD with the NMOS foot current Ia (foot at VBN);
-* stage b ramps sb up from VSS with the PMOS head current Ib (head mirrored from an NMOS at VBN).
-* One reading inverter per stage sees its ramp cross its switching point VM; the crossing flips a
-* NOR latch (OUT, pn), which hands the current to the other stage and resets this one to its rail.
-* The reset runs while the other stage ramps, so it is off the period. Period:
-*     T = Ca (VDD - VM) / Ia + Cb VM / Ib + td_a + td_b  ~  C VDD / I + td    (Ca = Cb, Ia = Ib)
-* VM cancels between the two ramps, since both are read by the same inverter; td_a and td_b are the
-* delays from each crossing to the next ramp's start (the reading inverter past VM on a slow ramp,
-* then two or three gates), the only terms with a law of their own. Two crossings a period, and
-* ramps as long as the period allows, keep them a small share.
-* The starving current is steered, never switched off: a same-type pair moves it between the ramp
-* node and a dump to the far rail, so the foot (head) stays saturated and its drain stays put.
-* EN low forces OUT low: stage a waits at VDD, stage b is held at VSS; the ring stops (its bias
-* is off too, VBN at VSS). Every device is drawn once (no m), so each mismatches on its own.
 .subckt gadring_zring VDD VSS EN VBN OUT
 * --- currents ---
 * foot, stage a: same L and finger width (2 um) as the zbias replica and the same size, so Ia
@@ -37,8 +22,10 @@ XRa sa ob VDD VDD sg13_lv_pmos w=1u l=0.13u
 * park: holds sa at VDD while EN is low, so that the ring waits at the start of stage a's ramp
 * with both currents already in their running paths (no kick to VBN when EN rises); minimum size
 XPa sa EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* ramp cap: 8 x 8 um of cmim (about 96 fF) sets T with Ia for f_Z near 60 MHz, and swamps the
-* gate, junction and wire capacitance on sa (whose laws differ)
+* ramp cap: 8 x 8 um of cmim, about 96 fF (the kit's 1.5 fF/um2): C VDD / I with the bias current
+* is most of T, so the latch's delays stay a small share; it swamps the gate, junction and wire
+* capacitance on sa (whose laws differ); larger would slow f_Z at slow, 1.05 V, where W_Z's 14 us
+* window is set, and lengthen every bench point
 XCa sa VSS cap_cmim w=8u l=8u
 * --- stage b: ramps up while OUT is high ---
 * steering pair: XSb into sb while OUT is high (ob low), XDb dumps to VSS while OUT is low
