@@ -1,27 +1,3 @@
-# Shared parts of Gadring's command benches (source it; procs in namespace gb).
-#
-# A bench point is one ngspice run of benches/point.sp: the whole gadring_analog (both rings, the
-# bias and both buffers, counter clock pins loaded with 20 fF) at one temperature and supply. It
-# proves that it counts settled rings (review finding R1): each ring's period is measured in two
-# successive windows (ZTC ring: KZ cycles each, after a wait; temperature ring: KT cycles each, from
-# its enable), and the two windows must agree within SETTLE_TOL, or the point is run once more with
-# twice the wait and then fails. The period is the mean of the two windows. The temperature ring
-# runs through both rings' windows (in the drawn core its edges pull the ZTC ring, as while a
-# conversion counts N); both rings are fed from one ideal supply.
-# The ZTC ring starts as it does when EN rises on a settled bias: en_z is high from the operating
-# point, whose ring nodes are held by .ic at the parked state, so that the bias settles with both
-# ramp currents in their running paths; released at t = 0, the ring starts without kicking its bias
-# (a 0.01 % settle within about 200 ns, against 2 % and 500 ns from the ring's own metastable
-# operating point). Where that start fails, the point starts parked, as a conversion does (bias and
-# ring enabled at 1 ns), with the bias's longer wait.
-# Periods become the counts that gadring_ctrl's counters would give (N: both tring edges in W_Z
-# zring cycles; S: zring edges counted as the RTL counts them in the 16 us gate; floor, saturation
-# at 4095). Readings come from the RTL correction itself (rtl/gadring_engine.sv: the process gain
-# and the reading, in Icarus); the trims are derived here the production way, with the
-# RTL's own fixed-point D, and the process register takes the 1.2 V trim point's supply code.
-#
-# Signoff supplies, for each corner and sample: SIGNOFF_HEADER (models, seed, .temp, .param vdd),
-# SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (this run's folder), SIGNOFF_VDD and SIGNOFF_TEMP.
 namespace eval gb {
     variable ROOT [file dirname [file dirname [file normalize [info script]]]]
     variable PARAMS [file join $ROOT rtl gadring_params.svh]
@@ -37,6 +13,8 @@ namespace eval gb {
     variable KT 40                ;# tring cycles in each of the two proof windows
     variable SKIP_T 2             ;# tring cycles after its enable before the first window
     variable SETTLE_TOL 1e-4      ;# the two windows' periods must agree to this (R1)
+    variable BEAT_NEAR 0.02       ;# f_T / f_Z this close to a whole number: the rings may pull
+    variable BEAT_KZ_MAX 400      ;# the longest windows of whole beats, in ZTC-ring cycles
     # zring wait before its first window, by start: from the .ic start it settles to about 0.01 %
     # within 200 ns; from parked, in about 1100 ns at slow, cold (the bias charges its cap)
     variable WAIT_NS {ic 300.0 parked 1300.0}
@@ -62,8 +40,11 @@ namespace eval gb {
     variable OFFSET_FRAC 6
     variable SLOPE_BITS 16
     variable SLOPE_FRAC 12
-    variable POINT_MEASURES {tt0 tt1 tt2 tz0 tz1 tz2 iavg}
+    variable POINT_MEASURES {tt0 tt1 tt2 tz0 tz1 tz2 iavg vbn}
     variable CORE_FLAT 0          ;# set by gb::stage: the run's cells hold the drawn core, flat
+    # benches/fit.tcl alone: a point still unsettled after its second attempt is taken with the
+    # two windows' mean, and its settle_ppm says so (the signoff benches fail it)
+    variable ACCEPT_UNSETTLED 0
 }
 
 # Errors: a bench error is thrown with -errorcode {GB KIND}; KIND is BENCH, NOSTART (no operating
@@ -124,7 +105,7 @@ proc gb::params {} {
     }
     set p [dict create]
     set missing {}
-    foreach name {W_Z S_NOM Q_Q G_Q H_Q N_FLOOR S_FLOOR N_NOM A_T_Q A_TT_Q A_Z_Q TRIM_OFFSET_NOM TRIM_SLOPE_NOM TRIM_CODE_S_NOM} {
+    foreach name {W_Z S_NOM G_Q N_FLOOR S_FLOOR N_NOM A_T_Q A_TT_Q A_Z_Q SUP_C1_Q SUP_C2_Q SUP_C3_Q TRIM_OFFSET_NOM TRIM_SLOPE_NOM TRIM_CODE_S_NOM TRIM_CURV_NOM TRIM_SUP_A_NOM TRIM_SUP_B_NOM} {
         if {[dict exists $found $name]} { dict set p $name [dict get $found $name] } else { lappend missing $name }
     }
     if {$missing ne ""} { gb::fail "$PARAMS lacks [join $missing {, }]" }
@@ -263,9 +244,9 @@ proc gb::run_point_deck {text name folder temp names start last} {
 
 # The two rings' periods from the proof windows' crossing times: each ring's two windows must agree
 # within SETTLE_TOL; returns the mean periods t_z, t_t and the larger disagreement settle_ppm.
-proc gb::settled_periods {values {name point}} {
-    variable KZ
-    variable KT
+proc gb::settled_periods {values {name point} {check 1} {KZ {}} {KT {}}} {
+    if {$KZ eq ""} { set KZ $gb::KZ }
+    if {$KT eq ""} { set KT $gb::KT }
     variable SETTLE_TOL
     set result [dict create]
     set worst 0.0
@@ -277,7 +258,7 @@ proc gb::settled_periods {values {name point}} {
         set second [expr {($t2 - $t1) / $cycles}]
         if {!($first > 0 && $second > 0)} { gb::fail "$name: no ${ring}ring period measured" }
         set gap [expr {abs($second - $first) / $second}]
-        if {$gap > $SETTLE_TOL} {
+        if {$check && $gap > $SETTLE_TOL} {
             gb::fail [format "%s: the %sring's two windows differ by %.1f ppm (at most %.0f)" \
                           $name $ring [expr {$gap * 1e6}] [expr {$SETTLE_TOL * 1e6}]] UNSETTLED
         }
@@ -331,6 +312,8 @@ proc gb::measure {env temp vdd p tag {guess {}}} {
     variable SKIP_T
     variable KT
     variable KZ
+    variable BEAT_NEAR
+    variable BEAT_KZ_MAX
     variable POINT_MEASURES
     set folder [dict get $env dir]
     gb::stage $env $folder
@@ -346,17 +329,19 @@ proc gb::measure {env temp vdd p tag {guess {}}} {
     set start ic
     set wait [dict get $WAIT_NS ic]
     set suffix ""
-    set last {tt1 tt2 tz1 tz2 iavg}
-    for {set attempt 1} {$attempt <= 2} {incr attempt} {
+    set last {tt1 tt2 tz1 tz2 iavg vbn}
+    set kz $KZ
+    set kt $KT
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
         set run {
             # the temperature ring runs through both rings' windows: in the drawn core it pulls the
             # ZTC ring by some 200 ppm, as it does while a conversion counts N, and a ring parked
             # in the middle of the ZTC ring's windows set them apart by that much
-            set t_off_ns [expr {max(1.0 + ($SKIP_T + 2 * $KT + 2) * $t_t * 1e9, $wait + (2 * $KZ + 2) * $t_z * 1e9)}]
+            set t_off_ns [expr {max(1.0 + ($SKIP_T + 2 * $kt + 2) * $t_t * 1e9, $wait + (2 * $kz + 2) * $t_z * 1e9)}]
             set stop_ns [expr {$t_off_ns + 2.0}]
             set text [gb::deck point.sp [list pt_temp [format %g $temp] pt_vdd [format %g $vdd] \
                           ic_start [expr {$start eq "ic"}] t_off [format %.3f $t_off_ns] \
-                          stop [format %.1f $stop_ns] wait [format %g $wait] skip_t $SKIP_T kt $KT kz $KZ]]
+                          stop [format %.1f $stop_ns] wait [format %g $wait] skip_t $SKIP_T kt $kt kz $kz]]
             set names $POINT_MEASURES
             if {$start eq "ic"} { lappend names sa_start }
             gb::run_point_deck $text ${name}_$start$suffix $folder $temp $names $start $last
@@ -382,12 +367,27 @@ proc gb::measure {env temp vdd p tag {guess {}}} {
                           $name [dict get $values sa_start]]
         }
         try {
-            set periods [gb::settled_periods $values ${name}_$start$suffix]
+            set periods [gb::settled_periods $values ${name}_$start$suffix \
+                             [expr {$attempt == 1 || !$gb::ACCEPT_UNSETTLED}] $kz $kt]
             break
         } trap {GB UNSETTLED} {message} {
-            if {$attempt == 2} { gb::fail $message UNSETTLED }
-            set wait [expr {$wait * 2}]
-            append suffix _long
+            if {$attempt == 1} {
+                set wait [expr {$wait * 2}]
+                append suffix _long
+                continue
+            }
+            # beside a crossing of the rings (f_T near m f_Z) they pull each other and their
+            # periods swing at the beat of f_T and m f_Z: windows of whole beats measure the mean
+            # that a conversion's window counts, with the same proof
+            set r [expr {([dict get $values tz2] - [dict get $values tz0]) / (2.0 * $kz) / \
+                         (([dict get $values tt2] - [dict get $values tt0]) / (2.0 * $kt))}]
+            set d [expr {abs($r - round($r))}]
+            if {$attempt == 3 || $d >= $BEAT_NEAR || $d == 0} { gb::fail $message UNSETTLED }
+            set beat [expr {1.0 / $d}]
+            set kz [expr {int(round(ceil($KZ / $beat) * $beat))}]
+            if {$kz > $BEAT_KZ_MAX} { gb::fail "$message; the rings' beat lasts $kz ZTC-ring cycles" UNSETTLED }
+            set kt [expr {int(round($kz * $r))}]
+            append suffix _beat
         }
     }
     set point [gb::counts [dict get $periods t_z] [dict get $periods t_t] $p]
@@ -401,6 +401,7 @@ proc gb::measure {env temp vdd p tag {guess {}}} {
     dict set point start $start
     dict set point wait_ns $wait
     dict set point zring_power_uw [expr {-[dict get $values iavg] * $vdd * 1e6}]
+    dict set point vbn_mv [expr {[dict get $values vbn] * 1e3}]
     return $point
 }
 
@@ -434,59 +435,70 @@ proc gb::spread {values} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
 
-# ---- the correction's arithmetic, as the RTL does it (for the trims only)
-
-# D in LSB 2^-6 count, with the RTL's shifts (arithmetic, floor).
-proc gb::d_code {n s slope p} {
-    set ds [expr {$s - [dict get $p S_NOM]}]
-    return [expr {($n << 6) + (($slope * $s) >> 6) + (([dict get $p Q_Q] * $ds * $ds) >> 14)}]
-}
+# ---- the correction's law, for the trims and the figures beside the RTL's readings
 
 proc gb::clamp_signed {value bits} {
     set high [expr {(1 << ($bits - 1)) - 1}]
     return [expr {max(-$high - 1, min($high, $value))}]
 }
 
-# Production trims at 27 C: the slope so that D(1.14 V) = D(1.26 V), the Q term included; then the
-# offset C27 = D at 1.2 V with that quantised slope, and the process register S27, the supply code
-# at 1.2 V. low, high, mid: points (dicts with n, s).
+# Production trims at 27 C (doc/engine.md), from the conversions at 1.14, 1.2 and 1.26 V (low,
+# high, mid: points, dicts with n and s): with D = N + k S + 2 k (S - S27)^2 / S27, the slope k so
+# that D(1.14 V) = D(1.26 V); the offset C27 = D at 1.2 V with that quantised slope, 64 N + k S27 in
+# the pin's LSB; the process register S27, the supply code at 1.2 V; the curvature QD = 2 k / S27;
+# and the supply term's A = (c1 Lam + c2) / S27 and B = c3 Lam / S27, Lam = 1 / L27^2 with the ZTC
+# ring's law at the trim L27 = ln(S(1.26) / S(1.14)) / 0.12 V.
 proc gb::derive_trims {low high mid p} {
     variable SLOPE_FRAC
     variable SLOPE_BITS
     variable OFFSET_BITS
     set ls [dict get $low s]
     set hs [dict get $high s]
-    if {$hs == $ls} { gb::fail "the supply code did not move between the slope-trim supplies" }
-    set q_low [expr {[dict get $p Q_Q] * ($ls - [dict get $p S_NOM]) ** 2 / 2.0 ** 20}]
-    set q_high [expr {[dict get $p Q_Q] * ($hs - [dict get $p S_NOM]) ** 2 / 2.0 ** 20}]
-    set k [expr {-(([dict get $high n] - [dict get $low n]) + ($q_high - $q_low)) / double($hs - $ls)}]
+    set s27 [dict get $mid s]
+    if {$hs == $ls || $ls <= 0} { gb::fail "the supply code did not move between the slope-trim supplies" }
+    set k [expr {-([dict get $high n] - [dict get $low n]) / (($hs - $ls) + 2.0 * (($hs - $s27) ** 2 - ($ls - $s27) ** 2) / $s27)}]
     set slope [gb::clamp_signed [gb::round_even [expr {$k * 2 ** $SLOPE_FRAC}]] $SLOPE_BITS]
-    set offset [gb::clamp_signed [gb::d_code [dict get $mid n] [dict get $mid s] $slope $p] $OFFSET_BITS]
-    return [dict create trim_offset $offset trim_slope $slope trim_code_s [dict get $mid s] k $k]
+    set offset [gb::clamp_signed [expr {([dict get $mid n] << 6) + (($slope * $s27) >> 6)}] $OFFSET_BITS]
+    set curv [gb::clamp_signed [gb::round_even [expr {2.0 * $slope / 4096.0 / $s27 * 2 ** 20}]] 16]
+    set l27 [expr {log(double($hs) / $ls) / ([lindex $gb::V_TRIM 1] - [lindex $gb::V_TRIM 0])}]
+    set lam [expr {1.0 / ($l27 * $l27)}]
+    set c1 [expr {[dict get $p SUP_C1_Q] / 4096.0}]
+    set c2 [expr {[dict get $p SUP_C2_Q] / 4096.0}]
+    set c3 [expr {[dict get $p SUP_C3_Q] / 4096.0}]
+    set sup_a [gb::clamp_signed [gb::round_even [expr {($c1 * $lam + $c2) / $s27 * 2 ** 22}]] 16]
+    set sup_b [gb::clamp_signed [gb::round_even [expr {$c3 * $lam / $s27 * 2 ** 22}]] 16]
+    return [dict create trim_offset $offset trim_slope $slope trim_code_s $s27 trim_curv $curv \
+                trim_sup_a $sup_a trim_sup_b $sup_b k $k l27 $l27]
 }
 
-# The three pins at their nominal, typical-corner values.
+# The pins at their nominal, typical-corner values.
 proc gb::nominal_trims {p} {
     return [dict create trim_offset [dict get $p TRIM_OFFSET_NOM] trim_slope [dict get $p TRIM_SLOPE_NOM] \
-                trim_code_s [dict get $p TRIM_CODE_S_NOM]]
+                trim_code_s [dict get $p TRIM_CODE_S_NOM] trim_curv [dict get $p TRIM_CURV_NOM] \
+                trim_sup_a [dict get $p TRIM_SUP_A_NOM] trim_sup_b [dict get $p TRIM_SUP_B_NOM]]
+}
+
+# The pins as the RTL correction and the co-simulation take them, in order.
+namespace eval gb {
+    variable PINS {trim_offset trim_slope trim_code_s trim_curv trim_sup_a trim_sup_b}
 }
 
 # One input of the RTL correction: counts n and s (a point's, or a conversion's code_n and code_s
-# as n and s) and the three pins.
+# as n and s) and the pins.
 proc gb::vector {n s trims} {
-    return [list $n $s [dict get $trims trim_offset] [dict get $trims trim_slope] [dict get $trims trim_code_s]]
+    return [list $n $s {*}[lmap pin $gb::PINS { dict get $trims $pin }]]
 }
 
-# The process codes of the pins, as rtl/gadring_engine.sv defines them but unquantised: p_t =
-# N27 S27 / (N_NOM S_NOM) - 1 with N27 from D's inverse at the trim, p_z = S27 / S_NOM - 1.
+# The process codes of the pins, unquantised: N27 = C27 - k S27, p_t = N27 S27 / (N_NOM S_NOM) - 1,
+# p_z = S27 / S_NOM - 1; and the process gain 1 + A_T p_t + A_TT p_t^2 + A_Z p_z.
 proc gb::process_codes {trims p} {
     set s27 [dict get $trims trim_code_s]
     set k [expr {[dict get $trims trim_slope] / 2.0 ** 12}]
-    set q [expr {[dict get $p Q_Q] / 2.0 ** 20}]
-    set n27 [expr {[dict get $trims trim_offset] / 64.0 - $k * $s27 - $q * ($s27 - [dict get $p S_NOM]) ** 2}]
-    return [dict create n27 $n27 \
-                p_t [expr {$n27 * $s27 / (double([dict get $p N_NOM]) * [dict get $p S_NOM]) - 1.0}] \
-                p_z [expr {double($s27) / [dict get $p S_NOM] - 1.0}]]
+    set n27 [expr {[dict get $trims trim_offset] / 64.0 - $k * $s27}]
+    set p_t [expr {$n27 * $s27 / (double([dict get $p N_NOM]) * [dict get $p S_NOM]) - 1.0}]
+    set p_z [expr {double($s27) / [dict get $p S_NOM] - 1.0}]
+    set gain [expr {1.0 + ([dict get $p A_T_Q] * $p_t + [dict get $p A_TT_Q] * $p_t * $p_t + [dict get $p A_Z_Q] * $p_z) / 4096.0}]
+    return [dict create n27 $n27 p_t $p_t p_z $p_z gain $gain]
 }
 
 # The gain of x that reads temps best with the map T = 27 + G x + H x^2 (G, H in C): least
@@ -508,12 +520,28 @@ proc gb::gain_needed {xs temps g h} {
     return $gain
 }
 
-# x = (C27 - D) / N on unfloored counts with the continuous D and the quantised trims.
+# x of the law on unfloored counts with the quantised pins, its supply term included and the
+# process gain left out (T = 27 + G gain x): x0 = (C27 - N - k S - QD (S - S27)^2) / N; m0 = gain x0;
+# x = x0 (1 + (S - S27) (A + B (m0 + (S - S27) / 512))).
 proc gb::x_real {n s trims p} {
-    set k [expr {[dict get $trims trim_slope] / 2.0 ** 12}]
-    set c27 [expr {[dict get $trims trim_offset] / 64.0}]
-    set d [expr {$n + $k * $s + [dict get $p Q_Q] / 2.0 ** 20 * ($s - [dict get $p S_NOM]) ** 2}]
-    return [expr {($c27 - $d) / $n}]
+    set codes [gb::process_codes $trims $p]
+    set ds [expr {$s - [dict get $trims trim_code_s]}]
+    set num [expr {[dict get $trims trim_offset] / 64.0 - $n - [dict get $trims trim_slope] / 4096.0 * $s \
+                       - [dict get $trims trim_curv] / 2.0 ** 20 * $ds * $ds}]
+    set x0 [expr {$num / $n}]
+    set m0 [expr {[dict get $codes gain] * $x0}]
+    set w [expr {([dict get $trims trim_sup_a] + [dict get $trims trim_sup_b] * ($m0 + $ds / 512.0)) / 2.0 ** 22}]
+    return [expr {$x0 * (1.0 + $ds * $w)}]
+}
+
+# The map: T = 27 C + G m, m = gain x (G in C).
+proc gb::map_c {m p} {
+    return [expr {27.0 + [dict get $p G_Q] / 256.0 * $m}]
+}
+
+# The reading from unfloored counts with the process gain given: the map of gain x_real.
+proc gb::reading_real {n s trims p gain} {
+    return [gb::map_c [expr {$gain * [gb::x_real $n $s $trims $p]}] $p]
 }
 
 # Runs the RTL correction (gadring_engine in Icarus, tb/corr_file_tb.sv) on
@@ -571,6 +599,9 @@ proc gb::compile_cosim {folder trims} {
                     -P gadring_cosim_top.TRIM_OFFSET=[dict get $trims trim_offset] \
                     -P gadring_cosim_top.TRIM_SLOPE=[dict get $trims trim_slope] \
                     -P gadring_cosim_top.TRIM_CODE_S=[dict get $trims trim_code_s] \
+                    -P gadring_cosim_top.TRIM_CURV=[dict get $trims trim_curv] \
+                    -P gadring_cosim_top.TRIM_SUP_A=[dict get $trims trim_sup_a] \
+                    -P gadring_cosim_top.TRIM_SUP_B=[dict get $trims trim_sup_b] \
                     -o [file join $folder gadring_cosim.vvp] [file join $ROOT tb gadring_cosim_top.sv] \
                     {*}[gb::rtl_sources] 2>@1} message]} {
         gb::fail "iverilog failed: [string range $message end-600 end]"

@@ -15,9 +15,7 @@ gb::main {
     puts "code_s = $s"
     puts [format "reading_c = %.4f" $trimmed]
     puts [format "reading_nominal_c = %.4f" [dict get $result reading_c]]
-    puts "trim_offset = [dict get $trims trim_offset]"
-    puts "trim_slope = [dict get $trims trim_slope]"
-    puts "trim_code_s = [dict get $trims trim_code_s]"
+    foreach pin $gb::PINS { puts "$pin = [dict get $trims $pin]" }
     puts "n_freq = [dict get $freq n]"
     puts "s_freq = [dict get $freq s]"
     puts "count_diff_lsb = [gb::count_diff $result $freq]"

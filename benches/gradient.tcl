@@ -1,50 +1,3 @@
-# Bench gradient: what a linear threshold-voltage gradient across the core does to the reading, for
-# the common-centroid placement of the two rings (temperature ring gadring_tring; ZTC ring
-# gadring_zring with its bias gadring_zbias). Run only through signoff/gradient.toml (`make
-# gradient`), on the leaf cells' schematics: the offsets are keyed by the schematic's device names.
-#
-# Positions: the drawn core's device table (build/core/devices.txt from `make core`, or the file
-# that GRADIENT_DEVICES names): core_instance cell device type x_um y_um area_um2, in the core's
-# coordinates. Devices named '-' are the layout's dummies, which the schematic lacks: they get no
-# offset and count in no centroid. A missing or unparsable table, a device of the table that the
-# netlist lacks, or a MOS of a drawn instance with no line in the table stops the bench.
-#
-# The gradient (gx, gy), in V/um, is zero at the reference point (x0, y0): the centre of the ZTC
-# ring's current row, the mean of the positions of xz's XFa and XMN (one physical place however
-# the core is drawn). Each MOS gets dV = gx (x - x0) + gy (y - y0), as a DC source in series with
-# its gate, since the kit's sg13_lv subcircuits fix the model's delvto at 0: an NMOS's gate inside
-# is g - dV, a PMOS's g + dV; for dV > 0 each device's |Vth| is in effect dV higher, so both types
-# are weaker. It is done on per-instance copies of each drawn cell (gadring_tring__xt and so on),
-# added to the run folder's cells.spice, and on the instance lines of the staged gadring_core.spice
-# and gadring_analog.spice, which then name those copies (the buffers xbt and xbz are handled
-# wherever they are instantiated; an instance with no line in the table gets no offset, and the
-# run names it as undrawn).
-#
-# Run, at 27 C, 1.2 V only: the production trims on the die without gradient (gb::trim_points,
-# gb::derive_trims); then one point each with the gradient along +x, -x, +y and -y, each an
-# ngspice run in a folder of its own (grad_px, grad_mx, grad_py, grad_my), sequential, with the
-# same run length as the no-gradient 1.2 V point, so that the decks differ by the offsets alone.
-# Prints:
-#   gradient_uv_per_um                 the gradient's magnitude
-#   ref_x_um, ref_y_um                 the reference point
-#   tring_x_um, tring_y_um             gate-area-weighted centroid of xt's MOS (dummies left out)
-#   zring_x_um, zring_y_um             the same of xz's MOS
-#   ztc_x_um, ztc_y_um                 the same of xz's and xb's MOS together
-#   tring_zring_um, tring_ztc_um       distances between those centroids
-#   undrawn_instances                  instances of the leaf cells with no line in the table
-#   f_t_mhz, f_z_mhz                   the no-gradient 1.2 V point's rings
-#   f_t_mhz_TAG, f_z_mhz_TAG           each gradient point's rings (TAG px mx py my)
-#   shift_TAG_c                        its reading less the no-gradient point's, same trims, from
-#                                      unfloored counts: x = gb::x_real, T = 27 + G m + H m^2 with
-#                                      m = gain x and the RTL's process gain for these trims
-#   shift_TAG_floored_c                the same by the RTL correction on floored counts (quantised
-#                                      at about 0.1 C: the unfloored figure is the main one)
-#   shift_x_c, shift_y_c               odd part of each +- pair, (shift_p - shift_m) / 2: the
-#                                      gradient's effect; the main figures
-#   even_x_c, even_y_c                 even part, (shift_p + shift_m) / 2: what is not linear in the
-#                                      gradient, i.e. the points' numerical noise and curvature
-#   shift_x_floored_c, shift_y_floored_c   odd parts on floored counts
-#   window_us, settle_ppm              as every bench prints them
 source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval grad {
@@ -349,11 +302,8 @@ proc gb::stage {env folder} {
     }
 }
 
-# The reading from unfloored counts: x = gb::x_real, T = 27 + G m + H m^2, m = gain x.
 proc grad::reading_real {point trims p gain} {
-    set x [gb::x_real [dict get $point n_real] [dict get $point s_real] $trims $p]
-    set m [expr {$gain * $x}]
-    return [expr {27.0 + [dict get $p G_Q] / 256.0 * $m + [dict get $p H_Q] / 256.0 * $m * $m}]
+    return [gb::reading_real [dict get $point n_real] [dict get $point s_real] $trims $p $gain]
 }
 
 if {![info exists ::GRADIENT_PROCS_ONLY]} {

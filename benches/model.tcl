@@ -37,7 +37,8 @@ proc fit_include {t_coef z_coef} {
 # Runs gadring_ctrl against the ring model for each {temp vdd} at the nominal pins; returns the
 # counts of each conversion, in order.
 proc model_conversions {folder conditions p} {
-    set lines [lmap c $conditions { format "%s %s %s %s %s" {*}$c [dict get $p TRIM_OFFSET_NOM] [dict get $p TRIM_SLOPE_NOM] [dict get $p TRIM_CODE_S_NOM] }]
+    set nominal [gb::nominal_trims $p]
+    set lines [lmap c $conditions { join [concat $c [lmap pin $gb::PINS { dict get $nominal $pin }]] " " }]
     gb::spit [file join $folder model_in.txt] [join $lines \n]\n
     set sources [concat [gb::rtl_sources] [list [file join $gb::ROOT model gadring_rings.sv] [file join $gb::ROOT tb gadring_model_tb.sv]]]
     set here [pwd]
@@ -109,7 +110,9 @@ gb::main {
     puts "trim_slope = [dict get $trims trim_slope]"
     puts "model_trim_offset = [dict get $m_trims trim_offset]"
     puts "model_trim_slope = [dict get $m_trims trim_slope]"
-    puts "trim_code_s = [dict get $trims trim_code_s]"
-    puts "model_trim_code_s = [dict get $m_trims trim_code_s]"
+    foreach pin [lrange $gb::PINS 2 end] {
+        puts "$pin = [dict get $trims $pin]"
+        puts "model_$pin = [dict get $m_trims $pin]"
+    }
     puts [format "max_diff_c = %.4f" [tcl::mathfunc::max {*}$diffs]]
 }

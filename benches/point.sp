@@ -1,9 +1,4 @@
 * Gadring bench point: both rings' periods in two successive windows each, at one temperature and supply
-* benches/bench.tcl runs a copy in the run's folder with each point's values on its .param lines.
-* pt_temp, pt_vdd: the point's temperature (C) and supply (V). ic_start 1: en_z high throughout, the
-* ZTC ring held parked by .ic at the operating point and released at t = 0; 0: ring and bias enabled
-* at 1 ns, as in a conversion. t_off: the temperature ring is parked again here (ns), once both rings' windows
-* are over. stop: the run's end (ns). wait: the ZTC ring's first window starts after it (ns).
 .param pt_temp=27 pt_vdd=1.2 ic_start=1 t_off=934.333 stop=1278.7 wait=300
 * windows: kt temperature-ring cycles each after skip_t cycles, kz ZTC-ring cycles each
 .param skip_t=2 kt=40 kz=20
@@ -31,7 +26,7 @@ xdut vdd 0 en_t en_z t_clk z_clk gadring_analog
 * counter clock pin loads: at least 20 fF each, as the synthesised counters load them
 cl_t t_clk 0 20f
 cl_z z_clk 0 20f
-.save v(t_clk) v(z_clk) i(vsup) v(xdut.xcore.xz.sa)
+.save v(t_clk) v(z_clk) i(vsup) v(xdut.xcore.xz.sa) v(xdut.vbn)
 
 .control
 * trapezoidal steps of at most 50 ps (benches/bench.tcl says why)
@@ -45,6 +40,7 @@ meas tran tz0 when v(z_clk)=$&half td=$&wait rise=1
 meas tran tz1 when v(z_clk)=$&half td=$&wait rise=$&r_z1
 meas tran tz2 when v(z_clk)=$&half td=$&wait rise=$&r_z2
 meas tran iavg avg i(vsup) from=tz0 to=tz2
+meas tran vbn avg v(xdut.vbn) from=tz0 to=tz2
 echo point_done
 .endc
 .end

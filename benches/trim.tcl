@@ -1,16 +1,3 @@
-# Bench trim: reading error after the production trim, at -20, 27 and 105 C, 1.2 V, in one run.
-# The trims are derived in this run at 27 C (slope from 1.14 and 1.26 V, offset at 1.2 V, the
-# process register from the 1.2 V point's supply code); the same chip is then read at -20 and
-# 105 C, 1.2 V. Prints error_c (the error of largest magnitude of the three temperatures, sign
-# kept), each temperature's error beside it (error_m20_c, error_27_c, error_105_c) and its error
-# without the process gain (error_T_uncomp_c: trim_code_s 0), untrimmed_c (27 C, 1.2 V, with the
-# three pins at their nominal, typical-corner values), f_t_mhz, f_z_mhz, code_n and code_s at each
-# temperature, the three pins, the process codes (p_t, p_z), the process gain that the RTL gives
-# for these pins (process_gain), the gain that this chip's -20 and 105 C points need with G and H
-# fixed (gain_needed, from unfloored counts) and the one against the other (gain_residual_pct), and
-# window_us (the longest window of every point simulated). Its rows run it at 27 C, 1.2 V; any
-# other temperature or supply fails the bench rather than be read as something it is not.
-# signoff/process.toml runs it at one-factor process points as well (doc/process.md).
 source [file join [file dirname [info script]] bench.tcl]
 
 set TEMPS {-20.0 27.0 105.0}
@@ -28,7 +15,7 @@ gb::main {
     }
     gb::check_window [list $low $high {*}[dict values $rows]]
     set trims [gb::derive_trims $low $high $mid $p]
-    set uncomp [dict replace $trims trim_code_s 0]
+    set uncomp [dict replace $trims trim_code_s 0 trim_curv 0 trim_sup_a 0 trim_sup_b 0]
     set vectors {}
     foreach t $TEMPS { lappend vectors [gb::vector [dict get $rows $t n] [dict get $rows $t s] $trims] }
     foreach t $TEMPS { lappend vectors [gb::vector [dict get $rows $t n] [dict get $rows $t s] $uncomp] }
@@ -50,7 +37,7 @@ gb::main {
     }
     # the gain this chip needs, from unfloored counts away from 27 C
     set g [expr {[dict get $p G_Q] / 256.0}]
-    set h [expr {[dict get $p H_Q] / 256.0}]
+    set h 0.0
     set away [lsearch -all -inline -not -real $TEMPS $gb::T_TRIM]
     set xs [lmap t $away { gb::x_real [dict get $rows $t n_real] [dict get $rows $t s_real] $trims $p }]
     set needed [gb::gain_needed $xs $away $g $h]
@@ -59,9 +46,7 @@ gb::main {
     puts [format "f_t_mhz = %.4f" [dict get $mid f_t_mhz]]
     puts "code_n = [dict get $mid n]"
     puts "code_s = [dict get $mid s]"
-    puts "trim_offset = [dict get $trims trim_offset]"
-    puts "trim_slope = [dict get $trims trim_slope]"
-    puts "trim_code_s = [dict get $trims trim_code_s]"
+    foreach pin $gb::PINS { puts "$pin = [dict get $trims $pin]" }
     puts [format "p_t = %.5f" [dict get $codes p_t]]
     puts [format "p_z = %.5f" [dict get $codes p_z]]
     puts [format "process_gain = %.6f" $gain]

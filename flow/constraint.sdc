@@ -8,7 +8,7 @@ set_clock_uncertainty 0.1 [all_clocks]
 set_clock_groups -asynchronous -group {clk} -group {t_clk} -group {z_clk}
 
 # pins other than the clocks belong to clk's domain; rst_n asserts asynchronously
-set_input_delay  200.0 -clock clk [get_ports {en start trim_offset* trim_slope*}]
+set_input_delay  200.0 -clock clk [get_ports {en start trim_*}]
 set_input_delay  200.0 -clock clk [get_ports rst_n]
 set_output_delay 200.0 -clock clk [get_ports {en_t en_z code_n* code_s* temp* valid ovf sovf timeout}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]

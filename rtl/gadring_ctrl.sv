@@ -1,40 +1,4 @@
-// Gadring conversion control: FSM, supply gate, window, counters, timeout and correction.
-//
-// Clock domains: clk (bench clock, 1 MHz), z_clk (zring, up to 120 MHz), t_clk (tring, up to
-// 250 MHz). Both edges of both rings are counted: N = t_clk edges in the window, S = z_clk edges
-// in the supply gate, each from a rising-edge and a falling-edge counter (gadring_edge_count, the
-// falling one on the inverted clock), each counter with its own clear and gate synchronisers. The
-// correction (gadring_engine) runs on z_clk: the process gain from the pins while the rings count,
-// the reading once both counts are final.
-// Crossings:
-//   clk -> rings : clr_n, a clk register, clears every ring-domain register of the counts
-//                  asynchronously (so a dead ring is cleared too) and is released through a two-flop
-//                  reset synchroniser in each ring domain (each counter and the window); gate and
-//                  win_req are levels from clk registers, taken in through three-flop synchronisers,
-//                  one flop more than the reset synchroniser, so the counters are out of reset before
-//                  a gate or window edge can reach them. eng_clr_n clears the engine's control and
-//                  is released the same way, a clk cycle later.
-//   pins -> z    : the trim pins are static (fuses): the engine reads them while it computes the
-//                  gain (40 z_clk cycles from its release, about 1.3 us at the slowest zring) and
-//                  keeps what it needs of them; a pin that changes in that time spoils that
-//                  conversion's reading alone.
-//   t -> z       : win_z, a z_clk register, through the t_clk counters' three-flop synchronisers;
-//                  the t_clk counters' gate-closing acknowledgements (each set once a conversion)
-//                  through two-flop synchronisers in z_clk: then N is final. The falling-edge S
-//                  counter is on the inverted z_clk, the same clock: its count and its done flag
-//                  are read at the next rising edge (a half-period path), as the window's end is.
-//   z -> clk     : done, the engine's result flag (set once a conversion), sampled at the clk edge
-//                  that ends cycle 17 and used half a cycle later, when the result (the engine's
-//                  registers, still since done rose) is taken into the outputs.
-//
-// Cycles (1 MHz clk; r: rising edge, f: the falling edge in the middle of the cycle): -1 rings on
-// (from idle only); 0f counters released, supply gate and window requested, engine cleared; 1f
-// engine released: the process gain; 1 window opens in z_clk and lasts W_Z z_clk cycles; 16f supply
-// gate closes (open exactly 16 clk); once N and S are final (about 5 z_clk cycles later) the engine
-// reads them (36 z_clk cycles); 17f counters cleared; 17r (the end of cycle 17) done sampled, next
-// conversion or idle; 0f of the next (18.5 us after cycle 0 began) the result with valid, or
-// timeout, for one clk cycle. The tring (en_t) runs from the start of cycle -1 or 0 until N is
-// final.
+// Gadring's conversion control: FSM, supply gate, window, counters, timeout and correction (doc/engine.md).
 `timescale 1ns/1ps
 module gadring_ctrl (
     input  logic        clk,          // bench clock, 1 MHz
@@ -46,6 +10,9 @@ module gadring_ctrl (
     input  logic [19:0] trim_offset,  // signed, C27, LSB 2^-6 count
     input  logic [15:0] trim_slope,   // signed, k, LSB 2^-12 count per supply-code LSB
     input  logic [11:0] trim_code_s,  // S27: the supply code of the production conversion (27 C, 1.2 V)
+    input  logic [15:0] trim_curv,    // signed, QD: the supply curvature about S27, LSB 2^-20 count per S LSB^2
+    input  logic [15:0] trim_sup_a,   // signed, A: the supply term's first coefficient, LSB 2^-22 per S LSB
+    input  logic [15:0] trim_sup_b,   // signed, B: its second, LSB 2^-22 per S LSB per unit of z
     output logic        en_t,         // tring on
     output logic        en_z,         // zring and bias on
     output logic [11:0] code_n,       // N, tring edges (both) in W_Z zring cycles, saturating
@@ -291,9 +258,10 @@ module gadring_ctrl (
             s_ovf_c <= s_sum[12];
         end
 
-    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q),
-                     .S_FLOOR(S_FLOOR), .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) engine (
+    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .G_Q(G_Q), .S_FLOOR(S_FLOOR),
+                     .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) engine (
         .ck(z_clk), .rst_n(e_rst_n), .hard_rst_n(rst_c_n), .trim_offset(trim_offset),
-        .trim_slope(trim_slope), .trim_code_s(trim_code_s), .counts_ok(cap), .n(n_cap), .s(s_cap),
-        .gain(), .done(done_e), .temp(temp_z));
+        .trim_slope(trim_slope), .trim_code_s(trim_code_s), .trim_curv(trim_curv), .trim_sup_a(trim_sup_a),
+        .trim_sup_b(trim_sup_b), .counts_ok(cap), .n(n_cap), .s(s_cap),
+        .gain(), .const_ok(), .done(done_e), .temp(temp_z));
 endmodule

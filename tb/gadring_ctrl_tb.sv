@@ -14,6 +14,7 @@ module gadring_ctrl_tb;
     logic [19:0] trim_offset = '0;
     logic [15:0] trim_slope = '0;
     logic [11:0] trim_code_s = '0;
+    logic [15:0] trim_curv = '0, trim_sup_a = '0, trim_sup_b = '0;
     wire         en_t, en_z, valid, ovf, sovf, timeout;
     wire  [11:0] code_n, code_s;
     wire  [15:0] temp;
@@ -21,6 +22,7 @@ module gadring_ctrl_tb;
     gadring_ctrl dut (
         .clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
         .trim_offset(trim_offset), .trim_slope(trim_slope), .trim_code_s(trim_code_s),
+        .trim_curv(trim_curv), .trim_sup_a(trim_sup_a), .trim_sup_b(trim_sup_b),
         .en_t(en_t), .en_z(en_z), .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid),
         .ovf(ovf), .sovf(sovf), .timeout(timeout));
 
@@ -96,147 +98,155 @@ module gadring_ctrl_tb;
         else    begin failed++; $display("FAIL %s: %s", name, why); end
     endtask
 
-    // ------------------------------------------------------------------ reference correction
-    // Plain integer arithmetic, 128-bit signed: no clamp but those that the law itself holds (the
-    // gain's and the process codes'), no narrow widths.
+    localparam int ENGINE_CYCLES = 80;            // reset to done with the counts final at once (doc/engine.md)
+
+    // ------------------------------------------------------------------ reference law
+    // Plain integer arithmetic, 128-bit signed, from the law of doc/engine.md: no clamp or width
+    // but those that the law itself holds.
+    function automatic longint clampv(input logic signed [127:0] v, input longint lo, input longint hi);
+        if (v < lo) return lo;
+        if (v > hi) return hi;
+        return longint'(v);
+    endfunction
+    // the signed value of v's low w bits
+    function automatic longint wrapv(input logic signed [127:0] v, input int w);
+        logic signed [127:0] m;
+        m = v & ((128'sd1 <<< w) - 1);
+        return longint'((m >= (128'sd1 <<< (w - 1))) ? m - (128'sd1 <<< w) : m);
+    endfunction
     function automatic longint ref_gain(input longint off, input longint slope, input longint code,
-            input longint s_nom, input longint n_nom, input longint q_q, input longint s_floor,
+            input longint s_nom, input longint n_nom, input longint s_floor,
             input longint a_t, input longint a_tt, input longint a_z);
-        logic signed [127:0] sq, n27, nq, ns16, ptq, pzq, pt, pz, g;
+        logic signed [127:0] n27, nq, ns16, ptq, pzq, pt, pz, g;
         if (code < s_floor) return 16384;
-        sq   = (code - s_nom) * (code - s_nom);
-        n27  = 128'(off) - ((128'(slope) * code) >>> 6) - ((128'(q_q) * (sq >>> 7)) >>> 7);
-        nq   = (n27 < 0) ? 0 : (n27 > 262143) ? 262143 : n27;
-        nq   = nq >>> 2;
+        n27  = 128'(off) - ((128'(slope) * code) >>> 6);
+        nq   = clampv(n27, 0, 262143) >>> 2;
         ns16 = 128'(16) * n_nom * s_nom;
         ptq  = ((128'sd1 <<< 41) + ns16 / 2) / ns16;
         pzq  = ((128'sd1 <<< 26) + s_nom / 2) / s_nom;
-        pt   = ((((nq * code) >>> 11) * ptq) >>> 18) - 4096;
-        pz   = ((128'(code) * pzq) >>> 14) - 4096;
-        if (pt > 1024) pt = 1024;
-        if (pt < -1024) pt = -1024;
-        if (pz > 1024) pz = 1024;
-        if (pz < -1024) pz = -1024;
-        g = 16384 + ((128'(a_t) * pt) >>> 10) + ((128'(a_tt) * ((pt * pt) >>> 6)) >>> 16) + ((128'(a_z) * pz) >>> 10);
-        if (g < 8192) g = 8192;
-        if (g > 32767) g = 32767;
-        return longint'(g);
+        pt   = clampv(((((nq * code) >>> 11) * ptq) >>> 18) - 4096, -1024, 1024);
+        pz   = clampv(((128'(code) * pzq) >>> 14) - 4096, -1024, 1024);
+        g    = 16384 + ((128'(a_t) * pt) >>> 10) + ((128'(a_tt) * ((pt * pt) >>> 6)) >>> 16) + ((128'(a_z) * pz) >>> 10);
+        return clampv(g, 8192, 32767);
     endfunction
-
-    // The reading as the engine computes it (clamp 1) or as the combinational correction of
-    // commit 57524d4 did (clamp 0): the two differ only where |x| >= 2, which the engine
-    // saturates by num's sign.
-    function automatic logic signed [15:0] ref_corr(input longint n, input longint s,
-            input longint off, input longint slope, input longint gain, input longint s_nom,
-            input longint q_q, input longint g_q, input longint h_q, input bit clamp = 1'b1);
-        logic signed [127:0] d, num, x, xm, t, nn, ss, ds;
-        nn  = n; ss = s; ds = ss - s_nom;
-        d   = (nn <<< 6) + ((128'(slope) * ss) >>> 6) + ((128'(q_q) * ds * ds) >>> 14);
-        num = 128'(off) - d;
+    function automatic logic signed [15:0] ref_corr(input longint n, input longint s, input longint off,
+            input longint slope, input longint code, input longint curv, input longint sa, input longint sb,
+            input longint gain, input longint s_nom, input longint s_floor, input longint g_q);
+        logic signed [127:0] s27, ds, num, mag, q, m0, z, az, bz, w, f, d, m, t;
+        s27 = (code < s_floor) ? s_nom : code;
+        ds  = s - s27;
+        num = 128'(off) - (128'(n) <<< 6) - ((128'(slope) * s) >>> 6) - ((128'(curv) * ds * ds) >>> 14);
         if (n == 0) return (num == 0) ? 16'sd3456 : (num < 0 ? -16'sd32768 : 16'sd32767);
-        x  = (num <<< 10) / nn;                   // truncates toward zero
-        if (clamp && (x >= (128'sd1 <<< 17) || x <= -(128'sd1 <<< 17)))
-            return (num < 0) ? -16'sd32768 : 16'sd32767;
-        xm = ((x < 0 ? -x : x) * gain) >>> 14;    // the gain on the magnitude
-        x  = (x < 0) ? -xm : xm;
-        t = 128'sd3456 + ((128'(g_q) * x) >>> 17) + ((128'(h_q) * x * x) >>> 33);
-        if (t > 32767)  return 16'sd32767;
-        if (t < -32768) return -16'sd32768;
-        return 16'(t);
+        mag = num < 0 ? -num : num;
+        if ((mag >>> 7) >= n) return num < 0 ? -16'sd32768 : 16'sd32767;
+        q  = (mag <<< 10) / n;
+        m0 = (q * gain) >>> 14;
+        z  = num < 0 ? (ds <<< 7) - m0 : (ds <<< 7) + m0;
+        az = (z < 0 ? -z : z) & 128'hfffff;
+        bz = (128'(sb) * az) >>> 16;
+        w  = wrapv(z < 0 ? 128'(sa) - bz : 128'(sa) + bz, 19);
+        f  = wrapv((w * (ds < 0 ? -ds : ds)) >>> 6, 19);
+        d  = (f * m0) >>> 16;
+        m  = (ds < 0 ? m0 - d : m0 + d) & 128'hfffff;
+        t  = 3456 + (((num < 0 ? -128'(g_q) : 128'(g_q)) * m) >>> 17);
+        return 16'(clampv(t, -32768, 32767));
     endfunction
 
     // the project's constants: the gain from the pins, and the reading
     function automatic longint ref_gain_p(input longint off, input longint slope, input longint code);
-        return ref_gain(off, slope, code, S_NOM, N_NOM, Q_Q, S_FLOOR, A_T_Q, A_TT_Q, A_Z_Q);
+        return ref_gain(off, slope, code, S_NOM, N_NOM, S_FLOOR, A_T_Q, A_TT_Q, A_Z_Q);
     endfunction
     function automatic logic signed [15:0] ref_temp(input longint n, input longint s,
-            input longint off, input longint slope, input longint code);
-        return ref_corr(n, s, off, slope, ref_gain_p(off, slope, code), S_NOM, Q_Q, G_Q, H_Q);
+            input longint off, input longint slope, input longint code,
+            input longint curv, input longint sa, input longint sb);
+        return ref_corr(n, s, off, slope, code, curv, sa, sb, ref_gain_p(off, slope, code), S_NOM, S_FLOOR, G_Q);
     endfunction
 
+    // the offset pin of a die whose trim point counts n at code s: C27 = 64 n + k s
     function automatic longint d_ref(input longint n, input longint s, input longint slope);
-        logic signed [127:0] ds;
-        ds = s - S_NOM;
-        return (n <<< 6) + ((slope * s) >>> 6) + ((128'(Q_Q) * ds * ds) >>> 14);
-    endfunction
-
-    // |x| = |num| << 10 / n of a reading (0 for n = 0), LSB 2^-16
-    function automatic longint x_abs(input longint n, input longint s, input longint off,
-            input longint slope, input longint s_nom, input longint q_q);
-        logic signed [127:0] num, ds;
-        ds  = s - s_nom;
-        num = 128'(off) - ((128'(n) <<< 6) + ((128'(slope) * s) >>> 6) + ((128'(q_q) * ds * ds) >>> 14));
-        if (n == 0) return 0;
-        if (num < 0) num = -num;
-        return longint'((num <<< 10) / n);
+        return (n <<< 6) + ((slope * s) >>> 6);
     endfunction
 
     // ------------------------------------------------------------------ correction engines
     // the engine with the project's constants (e0, the one gadring_ctrl builds) and five more
-    // sets, the widths' extremes among them (|G_Q| < 2^18, |H_Q| < 2^14, Q_Q 16 bits, A_* 18 bits,
-    // S_NOM at least 513 and N_NOM S_NOM above 2^20: the engine's operand widths), each on its own
-    // clock; counts_ok is high from the start, so each computes the gain and then the reading
+    // sets, the widths' extremes among them (|G_Q| < 2^18, A_* 18 bits, S_NOM above 512 and N_NOM
+    // S_NOM above 2^20: the engine's operand widths), each on its own clock; counts_ok is high from
+    // the start, so each computes the gain and then the reading
     logic [11:0] cn, cs, ccode;
     logic signed [19:0] coff;
-    logic signed [15:0] cslope;
+    logic signed [15:0] cslope, ccurv, csa, csb;
     localparam int NE = 6;
     wire signed [15:0] et[0:NE-1];
     wire        [14:0] eg[0:NE-1];
-    wire      [NE-1:0] edone;
+    wire      [NE-1:0] edone, eok;
     logic eclk = 1'b0, erst_n = 1'b0;
     always #2 eclk = ~eclk;                       // the engines' own clock in these checks
     longint es_nom[0:NE-1]   = '{S_NOM, 1800, 513, 4095, 2047, 1000};
     longint en_nom[0:NE-1]   = '{N_NOM, 2500, 2100, 4095, 2000, 3000};
-    longint eq_q[0:NE-1]     = '{Q_Q, -700, -32768, 32767, 5, -32768};
     longint eg_q[0:NE-1]     = '{G_Q, 95000, -80000, 0, 262143, -262143};
-    longint eh_q[0:NE-1]     = '{H_Q, -9000, 12000, 0, -16383, 16383};
     longint es_floor[0:NE-1] = '{S_FLOOR, 512, 0, 4095, 600, 512};
     longint ea_t[0:NE-1]     = '{A_T_Q, 30000, -131072, 131071, 0, -5000};
     longint ea_tt[0:NE-1]    = '{A_TT_Q, -50000, 131071, -131072, 0, 20000};
     longint ea_z[0:NE-1]     = '{A_Z_Q, 9000, -131072, 131071, 0, 3000};
-    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .Q_Q(Q_Q), .G_Q(G_Q), .H_Q(H_Q), .S_FLOOR(S_FLOOR),
+    gadring_engine #(.S_NOM(S_NOM), .N_NOM(N_NOM), .G_Q(G_Q), .S_FLOOR(S_FLOOR),
                      .A_T(A_T_Q), .A_TT(A_TT_Q), .A_Z(A_Z_Q)) e0 (
         .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
-        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[0]), .done(edone[0]), .temp(et[0]));
-    gadring_engine #(.S_NOM(1800), .N_NOM(2500), .Q_Q(-700), .G_Q(95000), .H_Q(-9000), .S_FLOOR(512),
+        .trim_curv(ccurv), .trim_sup_a(csa), .trim_sup_b(csb),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[0]), .const_ok(eok[0]), .done(edone[0]), .temp(et[0]));
+    gadring_engine #(.S_NOM(1800), .N_NOM(2500), .G_Q(95000), .S_FLOOR(512),
                      .A_T(30000), .A_TT(-50000), .A_Z(9000)) e1 (
         .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
-        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[1]), .done(edone[1]), .temp(et[1]));
-    gadring_engine #(.S_NOM(513), .N_NOM(2100), .Q_Q(-32768), .G_Q(-80000), .H_Q(12000), .S_FLOOR(0),
+        .trim_curv(ccurv), .trim_sup_a(csa), .trim_sup_b(csb),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[1]), .const_ok(eok[1]), .done(edone[1]), .temp(et[1]));
+    gadring_engine #(.S_NOM(513), .N_NOM(2100), .G_Q(-80000), .S_FLOOR(0),
                      .A_T(-131072), .A_TT(131071), .A_Z(-131072)) e2 (
         .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
-        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[2]), .done(edone[2]), .temp(et[2]));
-    gadring_engine #(.S_NOM(4095), .N_NOM(4095), .Q_Q(32767), .G_Q(0), .H_Q(0), .S_FLOOR(4095),
+        .trim_curv(ccurv), .trim_sup_a(csa), .trim_sup_b(csb),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[2]), .const_ok(eok[2]), .done(edone[2]), .temp(et[2]));
+    gadring_engine #(.S_NOM(4095), .N_NOM(4095), .G_Q(0), .S_FLOOR(4095),
                      .A_T(131071), .A_TT(-131072), .A_Z(131071)) e3 (
         .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
-        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[3]), .done(edone[3]), .temp(et[3]));
-    gadring_engine #(.S_NOM(2047), .N_NOM(2000), .Q_Q(5), .G_Q(262143), .H_Q(-16383), .S_FLOOR(600),
+        .trim_curv(ccurv), .trim_sup_a(csa), .trim_sup_b(csb),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[3]), .const_ok(eok[3]), .done(edone[3]), .temp(et[3]));
+    gadring_engine #(.S_NOM(2047), .N_NOM(2000), .G_Q(262143), .S_FLOOR(600),
                      .A_T(0), .A_TT(0), .A_Z(0)) e4 (
         .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
-        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[4]), .done(edone[4]), .temp(et[4]));
-    gadring_engine #(.S_NOM(1000), .N_NOM(3000), .Q_Q(-32768), .G_Q(-262143), .H_Q(16383), .S_FLOOR(512),
+        .trim_curv(ccurv), .trim_sup_a(csa), .trim_sup_b(csb),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[4]), .const_ok(eok[4]), .done(edone[4]), .temp(et[4]));
+    gadring_engine #(.S_NOM(1000), .N_NOM(3000), .G_Q(-262143), .S_FLOOR(512),
                      .A_T(-5000), .A_TT(20000), .A_Z(3000)) e5 (
         .ck(eclk), .rst_n(erst_n), .hard_rst_n(1'b1), .trim_offset(coff), .trim_slope(cslope), .trim_code_s(ccode),
-        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[5]), .done(edone[5]), .temp(et[5]));
+        .trim_curv(ccurv), .trim_sup_a(csa), .trim_sup_b(csb),
+        .counts_ok(1'b1), .n(cn), .s(cs), .gain(eg[5]), .const_ok(eok[5]), .done(edone[5]), .temp(et[5]));
 
-    // one run of every engine on the present pins and counts: reset, then 80 cycles (the gain
-    // and the reading take 71 at most); counts an engine not done by then
-    int enotdone = 0;
+    // one run of every engine on the present pins and counts: reset, then 100 cycles (the gain
+    // and the reading take ENGINE_CYCLES at most); each engine's gain taken when its constants are
+    // final (the register then serves the reading); counts an engine not done, and keeps the most
+    // cycles that e0 took
+    int enotdone = 0, ecycles = 0;
+    longint egain[0:NE-1];
+    for (genvar v = 0; v < NE; v++) begin : gain_at_ok
+        always @(posedge eok[v]) egain[v] = eg[v];
+    end
     task automatic run_engines();
+        int c;
         @(negedge eclk) erst_n = 1'b0;
         @(negedge eclk) erst_n = 1'b1;
-        repeat (80) @(negedge eclk);
+        c = 0;
+        while (!edone[0] && c < 100) begin @(negedge eclk); c++; end
+        if (c > ecycles) ecycles = c;
+        repeat (100 - c) @(negedge eclk);
         if (edone !== {NE{1'b1}}) enotdone++;
     endtask
 
     task automatic corr_check();
         int seed = 12345;
-        int bad[0:NE-1], pbad[0:NE-1], sat[0:NE-1], pclamp[0:NE-1];
+        int bad[0:NE-1], pbad[0:NE-1], sat[0:NE-1], pclamp[0:NE-1], active;
         longint gmin[0:NE-1], gmax[0:NE-1];
         string first[0:NE-1], pfirst[0:NE-1];
-        longint n, s, off, slope, code, e, g;
-        int nvec = 0, today = 0, today_bad = 0;
-        string today_first = "";
+        longint n, s, off, slope, code, curv, sa, sb, e, g;
+        int nvec = 0;
+        active = 0;
         for (int v = 0; v < NE; v++) begin
             bad[v] = 0; pbad[v] = 0; sat[v] = 0; pclamp[v] = 0; first[v] = ""; pfirst[v] = "";
             gmin[v] = 1 << 20; gmax[v] = 0;
@@ -247,20 +257,25 @@ module gadring_ctrl_tb;
                     n = $urandom(seed) % 4096; s = $urandom % 4096;
                     slope = $signed(16'($urandom)); off = $signed(20'($urandom));
                     code = $urandom % 4096;
+                    curv = $signed(16'($urandom)); sa = $signed(16'($urandom)); sb = $signed(16'($urandom));
                 end
                 1: begin                          // small n
                     n = $urandom % 64; s = $urandom % 4096;
                     slope = $signed(16'($urandom)); off = $signed(20'($urandom));
                     code = $urandom % 4096;
+                    curv = $signed(16'($urandom)); sa = $signed(16'($urandom)); sb = $signed(16'($urandom));
                 end
-                default: begin                    // realistic: offset near D at another count,
-                    n = 1800 + $urandom % 2200;   // the process register near this S
-                    s = 500 + $urandom % 3300;
-                    slope = $signed(16'($urandom % 4096)) - 2048;
-                    off = d_ref(n + longint'($urandom % 1601) - 800, s, slope);
+                default: begin                    // realistic: offset near this die's trim point,
+                    n = 1500 + $urandom % 2500;   // the supply code near the process register
+                    code = 700 + $urandom % 2800;
+                    s = code + longint'($urandom % 801) - 400;
+                    slope = -longint'($urandom % 16000);
+                    off = d_ref(n + longint'($urandom % 1201) - 600, code, slope);
                     if (off > 524287) off = 524287;
                     if (off < -524288) off = -524288;
-                    code = s + longint'($urandom % 401) - 200;
+                    curv = -longint'($urandom % 8000);
+                    sa = $urandom % 16000;
+                    sb = $urandom % 24000;
                 end
             endcase
             if (i < 16) begin                     // edge vectors
@@ -269,46 +284,39 @@ module gadring_ctrl_tb;
                 slope = (i < 8) ? -32768 : 32767;
                 off = (i % 4 < 2) ? -524288 : 524287;
                 code = (i % 4 == 0) ? 0 : (i % 4 == 1) ? 4095 : (i % 4 == 2) ? S_FLOOR : S_FLOOR - 1;
-                if (i == 0) begin off = 0; slope = 0; s = 0; end   // 0/0
+                curv = (i % 4 < 2) ? -32768 : 32767; sa = (i % 3 == 0) ? 32767 : -32768; sb = (i % 2) ? 32767 : -32768;
+                if (i == 0) begin off = 0; slope = 0; s = 0; curv = 0; sa = 0; sb = 0; end   // 0/0
             end
-            cn = n; cs = s; coff = off; cslope = slope; ccode = code;
+            cn = n; cs = s; coff = off; cslope = slope; ccode = code; ccurv = curv; csa = sa; csb = sb;
             run_engines();
             nvec++;
+            if (sa != 0 || sb != 0) active++;
             for (int v = 0; v < NE; v++) begin
-                g = ref_gain(off, slope, code, es_nom[v], en_nom[v], eq_q[v], es_floor[v],
-                             ea_t[v], ea_tt[v], ea_z[v]);
+                g = ref_gain(off, slope, code, es_nom[v], en_nom[v], es_floor[v], ea_t[v], ea_tt[v], ea_z[v]);
                 if (g == 8192 || g == 32767) pclamp[v]++;
                 if (g < gmin[v]) gmin[v] = g;
                 if (g > gmax[v]) gmax[v] = g;
-                if (longint'(eg[v]) != g) begin
+                if (egain[v] != g) begin
                     if (pbad[v] == 0)
                         pfirst[v] = $sformatf("off=%0d slope=%0d code=%0d: got %0d, want %0d",
-                                              off, slope, code, eg[v], g);
+                                              off, slope, code, egain[v], g);
                     pbad[v]++;
                 end
-                e = ref_corr(n, s, off, slope, g, es_nom[v], eq_q[v], eg_q[v], eh_q[v]);
+                e = ref_corr(n, s, off, slope, code, curv, sa, sb, g, es_nom[v], es_floor[v], eg_q[v]);
                 if (e == 32767 || e == -32768) sat[v]++;
                 if (longint'(et[v]) != e) begin
                     if (bad[v] == 0)
-                        first[v] = $sformatf("n=%0d s=%0d off=%0d slope=%0d code=%0d gain=%0d: got %0d, want %0d",
-                                             n, s, off, slope, code, g, et[v], e);
+                        first[v] = $sformatf("n=%0d s=%0d off=%0d slope=%0d code=%0d curv=%0d a=%0d b=%0d: got %0d, want %0d",
+                                             n, s, off, slope, code, curv, sa, sb, et[v], e);
                     bad[v]++;
-                end
-                // against the law of commit 57524d4 wherever |x| < 2
-                if (x_abs(n, s, off, slope, es_nom[v], eq_q[v]) < (longint'(1) <<< 17)) begin
-                    today++;
-                    if (longint'(et[v]) != ref_corr(n, s, off, slope, g, es_nom[v], eq_q[v], eg_q[v], eh_q[v], 1'b0)) begin
-                        if (today_bad == 0) today_first = $sformatf("set %0d, n=%0d s=%0d off=%0d slope=%0d code=%0d", v, n, s, off, slope, code);
-                        today_bad++;
-                    end
                 end
             end
         end
         for (int v = 0; v < NE; v++) begin
             string why;
             if (bad[v] == 0)
-                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated (S_NOM=%0d Q_Q=%0d G_Q=%0d H_Q=%0d, gains %0d to %0d)",
-                                nvec, sat[v], es_nom[v], eq_q[v], eg_q[v], eh_q[v], gmin[v], gmax[v]);
+                why = $sformatf("%0d vectors equal the integer reference, %0d of them saturated, %0d with the supply term's pins set (S_NOM=%0d G_Q=%0d)",
+                                nvec, sat[v], active, es_nom[v], eg_q[v]);
             else
                 why = $sformatf("%0d of %0d differ, first %s", bad[v], nvec, first[v]);
             report(bad[v] == 0, $sformatf("corr_reference_%0d", v), why);
@@ -316,19 +324,15 @@ module gadring_ctrl_tb;
         for (int v = 0; v < NE; v++) begin
             string why;
             if (pbad[v] == 0)
-                why = $sformatf("%0d gains equal the integer reference, %0d of them clamped (S_NOM=%0d N_NOM=%0d S_FLOOR=%0d A_T=%0d A_TT=%0d A_Z=%0d)",
-                                nvec, pclamp[v], es_nom[v], en_nom[v], es_floor[v], ea_t[v], ea_tt[v], ea_z[v]);
+                why = $sformatf("%0d gains equal the integer reference, %0d of them clamped (S_NOM=%0d N_NOM=%0d S_FLOOR=%0d A_T=%0d A_TT=%0d A_Z=%0d, gains %0d to %0d)",
+                                nvec, pclamp[v], es_nom[v], en_nom[v], es_floor[v], ea_t[v], ea_tt[v], ea_z[v], gmin[v], gmax[v]);
             else
                 why = $sformatf("%0d of %0d differ, first %s", pbad[v], nvec, pfirst[v]);
             report(pbad[v] == 0, $sformatf("gain_reference_%0d", v), why);
         end
-        if (today_bad == 0)
-            today_first = $sformatf("%0d readings with |x| < 2 (over the six sets) equal the combinational correction's law of commit 57524d4", today);
-        else
-            today_first = $sformatf("%0d of %0d readings with |x| < 2 differ from the law of commit 57524d4, first %s", today_bad, today, today_first);
-        report(today_bad == 0 && today > 0, "corr_equals_57524d4", today_first);
-        report(enotdone == 0, "engine_in_80_cycles", $sformatf("%0d runs of %0d found an engine not done 80 cycles after its reset",
-                                                               enotdone, nvec));
+        report(enotdone == 0 && ecycles <= ENGINE_CYCLES, "engine_cycles",
+               $sformatf("%0d runs of %0d found an engine not done 100 cycles after its reset; e0 took at most %0d cycles (at most %0d)",
+                         enotdone, nvec, ecycles, ENGINE_CYCLES));
     endtask
 
     // Dies of unequal process codes, in both directions, through the project's engine: each
@@ -346,16 +350,58 @@ module gadring_ctrl_tb;
             code  = dies[i][1];
             off   = d_ref(dies[i][0], code, slope);
             n     = dies[i][0] * 95 / 100;        // a reading above 27 C
-            cn = n; cs = code; coff = off; cslope = slope; ccode = code;
+            cn = n; cs = code; coff = off; cslope = slope; ccode = code; ccurv = -2400; csa = 5800; csb = 7900;
             run_engines();
             g = ref_gain_p(off, slope, code);
-            e = ref_temp(n, code, off, slope, code);
-            ok = (longint'(eg[0]) == g) && (et[0] == e) && (g != 16384);
+            e = ref_temp(n, code, off, slope, code, -2400, 5800, 7900);
+            ok = (egain[0] == g) && (et[0] == e) && (g != 16384);
             report(ok, $sformatf("process_die_%0d", i),
                    $sformatf("N27=%0d S27=%0d (p_t %+.4f, p_z %+.4f): gain %0d (reference %0d, 16384 is 1), temp %0d (reference %0d)",
                              dies[i][0], code, real'(dies[i][0] * code) / real'(N_NOM * S_NOM) - 1.0,
-                             real'(code) / real'(S_NOM) - 1.0, eg[0], g, et[0], e));
+                             real'(code) / real'(S_NOM) - 1.0, egain[0], g, et[0], e));
         end
+    endtask
+
+    // The supply term at the ends of the reading and of the supply code, through the project's
+    // engine: the rows' slow and fast dies' codes, readings near x = +-0.25 and +0.96, and up to
+    // 4095 counts, supply codes 15 % under and over the trim's, and at 512 and 4095; each against
+    // the reference, and the term's sign: on a hot die, a supply code over the trim's reads higher
+    // than the same counts with the term's pins at 0.
+    task automatic supply_term_ends();
+        longint dies[0:1][0:3] = '{'{2538, 1184, 5820, 5900}, '{1981, 1835, 5200, 9300}};  // N27 S27 A B
+        longint slope, off, code, n, s, g, sa, sb;
+        longint ns[0:3], ss[0:3];
+        logic signed [15:0] e, e0;
+        int bad, moved, checked;
+        string first;
+        bad = 0; moved = 0; checked = 0; first = "";
+        for (int i = 0; i < 2; i++) begin
+            slope = (i == 0) ? -12818 : -6000;
+            code  = dies[i][1];
+            sa    = dies[i][2];
+            sb    = dies[i][3];
+            off   = d_ref(dies[i][0], code, slope);
+            ns = '{dies[i][0] * 80 / 100, dies[i][0] * 113 / 100, dies[i][0] * 51 / 100, 4095};
+            ss = '{code * 85 / 100, code * 115 / 100, 512, 4095};
+            for (int a = 0; a < 4; a++) for (int b = 0; b < 4; b++) begin
+                n = ns[a]; s = ss[b];
+                cn = n; cs = s; coff = off; cslope = slope; ccode = code; ccurv = -2 * slope * 256 / code; csa = sa; csb = sb;
+                run_engines();
+                g = ref_gain_p(off, slope, code);
+                e = ref_corr(n, s, off, slope, code, ccurv, sa, sb, g, S_NOM, S_FLOOR, G_Q);
+                checked++;
+                if (et[0] != e) begin
+                    if (bad == 0) first = $sformatf("die %0d n=%0d s=%0d: got %0d, want %0d", i, n, s, et[0], e);
+                    bad++;
+                end
+                e0 = ref_corr(n, s, off, slope, code, ccurv, 0, 0, g, S_NOM, S_FLOOR, G_Q);
+                if (a == 0 && b == 1 && e > e0) moved++;   // hot, supply code high: the term raises the reading
+            end
+        end
+        if (bad != 0) first = {", first ", first};
+        report(bad == 0 && moved == 2, "supply_term_ends",
+               $sformatf("%0d readings at the ends of x and of S against the reference, %0d differ%s; the term raises a hot reading at a high supply code on %0d of 2 dies",
+                         checked, bad, first, moved));
     endtask
 
     // ------------------------------------------------------------------ stimulus helpers
@@ -417,12 +463,16 @@ module gadring_ctrl_tb;
         // correction and process gain against the reference
         corr_check();
         process_directions();
+        supply_term_ends();
 
         // realistic trims: k = -150/4096 count per S LSB, C27 a little below this D (S = 2038,
         // both z_clk edges in 16 us at the typical ring)
         trim_slope  = -16'sd150;
         trim_offset = 20'(d_ref(2560, 2038, -150));
         trim_code_s = 12'd2038;                   // the process register: this die's S at its trim
+        trim_curv   = -16'sd38;                   // QD = 2 k / S27
+        trim_sup_a  = 16'sd5000;                  // the supply term
+        trim_sup_b  = 16'sd7000;
         en = 1'b1;
         #2300 rst_n = 1'b1;
         #5000;
@@ -435,7 +485,7 @@ module gadring_ctrl_tb;
         one_conversion();
         ne = n_expect(); se = s_expect();
         if (v_cnt >= 1) begin
-            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s, $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b));
             ok = (v_cnt == 1) && (real'(v_n[0]) >= ne - 2.0) && (real'(v_n[0]) <= ne + 2.0) &&
                  (real'(v_s[0]) >= se - 1.0) && (real'(v_s[0]) <= se + 1.0) &&
                  ($signed(v_temp[0]) == tref) && !v_ovf[0] && !v_sovf[0] && to_cnt == 0;
@@ -497,7 +547,7 @@ module gadring_ctrl_tb;
         one_conversion();
         ne = n_expect();
         if (v_cnt == 1) begin
-            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s, $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b));
             report(v_s[0] == 12'hfff && v_sovf[0] && !v_ovf[0] && $signed(v_temp[0]) == tref &&
                    real'(v_n[0]) >= ne - 2.0 && real'(v_n[0]) <= ne + 2.0,
                    "zring_fast_sovf", $sformatf("S=%0d sovf=%0b (true S %.1f), N=%0d (expect %.2f), temp=%0d (reference %0d)",
@@ -511,7 +561,7 @@ module gadring_ctrl_tb;
         z_half = 12000.0 / (2.0 * W_Z);
         one_conversion();
         if (v_cnt == 1) begin
-            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
+            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s, $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b));
             report(v_n[0] == 12'hfff && v_ovf[0] && !v_sovf[0] && $signed(v_temp[0]) == tref,
                    "tring_fast_ovf", $sformatf("N=%0d ovf=%0b (true N %.1f), S=%0d, temp=%0d (reference %0d)",
                                                v_n[0], v_ovf[0], n_expect(), v_s[0], $signed(v_temp[0]), tref));
@@ -541,7 +591,7 @@ module gadring_ctrl_tb;
             one_conversion();
             ne = n_expect(); se = s_expect();
             if (v_cnt == 1) begin
-                tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s);
+                tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), trim_code_s, $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b));
                 if (se > 4095.0)
                     ok = v_s[0] == 12'hfff && v_sovf[0];
                 else
@@ -607,14 +657,15 @@ module gadring_ctrl_tb;
         // die: gain 1, the reading uncompensated), at the floor and at 4095 (compensated, the
         // process codes clamped), each against the reference and against the uncompensated reading
         trim_offset = 20'(d_ref(2100, 2038, -150));
+        trim_curv = '0; trim_sup_a = '0; trim_sup_b = '0;   // the supply term's pins unfused here
         foreach (pr_code[i]) begin
             trim_code_s = 12'(pr_code[i]);
             one_conversion();
             pr_gain = ref_gain_p($signed(trim_offset), $signed(trim_slope), pr_code[i]);
             if (v_cnt == 1) begin
-                tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), pr_code[i]);
-                tunc = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), 16384,
-                                S_NOM, Q_Q, G_Q, H_Q);
+                tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), pr_code[i], $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b));
+                tunc = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), pr_code[i],
+                                $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b), 16384, S_NOM, S_FLOOR, G_Q);
                 ok = to_cnt == 0 && $signed(v_temp[0]) == tref &&
                      (pr_comp[i] ? (pr_gain != 16384 && tref != tunc) : (pr_gain == 16384 && tref == tunc));
                 report(ok, pr_name[i], $sformatf("trim_code_s=%0d: temp=%0d (reference %0d, uncompensated %0d), gain %0d (16384 is 1), N=%0d S=%0d",
@@ -622,8 +673,10 @@ module gadring_ctrl_tb;
             end else report(1'b0, pr_name[i], $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
         end
 
-        // 10. trim_code_s changed while a conversion runs (start held): it is sampled at cycle 0,
-        // so the first result keeps the old code and the next takes the new one
+        // 10. trim_code_s changed while a conversion runs (start held), after the gain is taken
+        // (cycles 1 and 2) and before the reading (cycles 16 and 17), which reads the die's code
+        // again: the first result has the old code's gain and the new code's supply terms (the one
+        // spoiled reading), the next takes the new code throughout
         trim_code_s = 12'd2038;
         clear_monitors();
         @(negedge clk) start = 1'b1;
@@ -632,10 +685,12 @@ module gadring_ctrl_tb;
         @(negedge clk) start = 1'b0;
         #40000;
         if (v_cnt >= 2) begin                     // (start falls during the next one's cycle 0)
-            tref = ref_temp(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), 2038);
-            tref2 = ref_temp(v_n[1], v_s[1], $signed(trim_offset), $signed(trim_slope), 0);
+            tref = ref_corr(v_n[0], v_s[0], $signed(trim_offset), $signed(trim_slope), 0, $signed(trim_curv),
+                            $signed(trim_sup_a), $signed(trim_sup_b), ref_gain_p($signed(trim_offset), $signed(trim_slope), 2038),
+                            S_NOM, S_FLOOR, G_Q);
+            tref2 = ref_temp(v_n[1], v_s[1], $signed(trim_offset), $signed(trim_slope), 0, $signed(trim_curv), $signed(trim_sup_a), $signed(trim_sup_b));
             ok = to_cnt == 0 && $signed(v_temp[0]) == tref && $signed(v_temp[1]) == tref2 && tref != tref2;
-            report(ok, "trim_code_s_changed", $sformatf("first temp=%0d (reference with 2038: %0d), second temp=%0d (reference with 0: %0d)",
+            report(ok, "trim_code_s_changed", $sformatf("first temp=%0d (reference with 2038's gain and 0's code: %0d), second temp=%0d (reference with 0: %0d)",
                                                      $signed(v_temp[0]), tref, $signed(v_temp[1]), tref2));
         end else report(1'b0, "trim_code_s_changed", $sformatf("valid %0d times, timeout %0d", v_cnt, to_cnt));
 

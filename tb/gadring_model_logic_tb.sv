@@ -12,6 +12,7 @@ module gadring_model_logic_tb;
     logic [19:0] trim_offset = TRIM_OFFSET_NOM;
     logic [15:0] trim_slope = TRIM_SLOPE_NOM;
     logic [11:0] trim_code_s = TRIM_CODE_S_NOM;
+    logic [15:0] trim_curv = TRIM_CURV_NOM, trim_sup_a = TRIM_SUP_A_NOM, trim_sup_b = TRIM_SUP_B_NOM;
     wire         t_clk, z_clk, en_t, en_z, valid, ovf, sovf, timeout;
     wire  [11:0] code_n, code_s;
     wire  [15:0] temp;
@@ -22,6 +23,7 @@ module gadring_model_logic_tb;
     gadring_ctrl dut (
         .clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
         .trim_offset(trim_offset), .trim_slope(trim_slope), .trim_code_s(trim_code_s),
+        .trim_curv(trim_curv), .trim_sup_a(trim_sup_a), .trim_sup_b(trim_sup_b),
         .en_t(en_t), .en_z(en_z),
         .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid), .ovf(ovf), .sovf(sovf),
         .timeout(timeout));

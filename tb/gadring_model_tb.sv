@@ -1,5 +1,6 @@
 // Model bench harness: gadring_ctrl against the real-number ring model, one conversion from idle
-// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope trim_code_s"). benches/model.tcl
+// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope trim_code_s trim_curv trim_sup_a
+// trim_sup_b"). benches/model.tcl
 // writes that file and gadring_model_fit.svh (the ring model with its fitted parameters) in its
 // run folder, compiles this with both and reads the "model_result" lines.
 `timescale 1ns/1fs
@@ -11,6 +12,7 @@ module gadring_model_tb;
     logic [19:0] trim_offset = '0;
     logic [15:0] trim_slope = '0;
     logic [11:0] trim_code_s = '0;
+    logic [15:0] trim_curv = '0, trim_sup_a = '0, trim_sup_b = '0;
     real         temp_c = 27.0, vdd = 1.2;
 
     always #500 clk = ~clk;                       // 1 MHz bench clock, rising at 500 ns + k us
@@ -18,6 +20,7 @@ module gadring_model_tb;
     gadring_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .start(start), .t_clk(t_clk), .z_clk(z_clk),
         .trim_offset(trim_offset), .trim_slope(trim_slope), .trim_code_s(trim_code_s),
+        .trim_curv(trim_curv), .trim_sup_a(trim_sup_a), .trim_sup_b(trim_sup_b),
         .en_t(en_t), .en_z(en_z),
         .code_n(code_n), .code_s(code_s), .temp(temp), .valid(valid), .ovf(ovf), .sovf(sovf),
         .timeout(timeout)
@@ -25,7 +28,7 @@ module gadring_model_tb;
 
 `include "gadring_model_fit.svh"
 
-    integer    fd, got, off, slope, code, lines = 0;
+    integer    fd, got, off, slope, code, curv, sup_a, sup_b, lines = 0;
     real       t_in, v_in;
     realtime   t_start;
 
@@ -38,14 +41,17 @@ module gadring_model_tb;
         #700 rst_n = 1'b1;                        // released 0.2 us after the first clk edge
         repeat (2) @(posedge clk);                // the controller's reset synchroniser lets go
         forever begin
-            got = $fscanf(fd, "%f %f %d %d %d\n", t_in, v_in, off, slope, code);
-            if (got != 5) break;
+            got = $fscanf(fd, "%f %f %d %d %d %d %d %d\n", t_in, v_in, off, slope, code, curv, sup_a, sup_b);
+            if (got != 8) break;
             lines++;
             temp_c = t_in;
             vdd = v_in;
             trim_offset = off[19:0];
             trim_slope = slope[15:0];
             trim_code_s = code[11:0];
+            trim_curv = curv[15:0];
+            trim_sup_a = sup_a[15:0];
+            trim_sup_b = sup_b[15:0];
             en = 1'b1;
             @(negedge clk) start = 1'b1;          // from idle, as a host register would
             @(posedge clk) t_start = $realtime;

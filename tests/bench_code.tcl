@@ -76,13 +76,15 @@ foreach {label variant} {"N halved" counts_half_n "S doubled" counts_double_s "n
 # ---- trims from known counts
 proc trims_ok {derive} {
     foreach row [rows trims.txt] {
-        lassign $row n_lo s_lo n_hi s_hi n_mid s_mid s_nom q_q slope offset
-        set p [dict create S_NOM [expr {int($s_nom)}] Q_Q [expr {int($q_q)}]]
+        lassign $row n_lo s_lo n_hi s_hi n_mid s_mid c1 c2 c3 slope offset curv sup_a sup_b
+        set p [dict create SUP_C1_Q [expr {int($c1)}] SUP_C2_Q [expr {int($c2)}] SUP_C3_Q [expr {int($c3)}]]
         set got [{*}$derive [dict create n [expr {int($n_lo)}] s [expr {int($s_lo)}]] \
                      [dict create n [expr {int($n_hi)}] s [expr {int($s_hi)}]] \
                      [dict create n [expr {int($n_mid)}] s [expr {int($s_mid)}]] $p]
-        if {[dict get $got trim_slope] != int($slope) || [dict get $got trim_offset] != int($offset)} {
-            return [list 0 "got slope [dict get $got trim_slope] offset [dict get $got trim_offset], want [expr {int($slope)}] [expr {int($offset)}]"]
+        foreach {pin want} [list trim_slope $slope trim_offset $offset trim_curv $curv trim_sup_a $sup_a trim_sup_b $sup_b] {
+            if {[dict get $got $pin] != int($want)} {
+                return [list 0 "got $pin [dict get $got $pin], want [expr {int($want)}]"]
+            }
         }
     }
     return {1 {}}
@@ -91,26 +93,36 @@ check "trims from known counts (trims.txt)" {*}[trims_ok gb::derive_trims]
 
 # derive_trims with its slope scaled (2: a factor of 2; -1: a swapped sign)
 proc with_k {scale low high mid p} {
-    set k [expr {[dict get [gb::derive_trims $low $high $mid $p] k] * $scale}]
-    set slope [gb::clamp_signed [gb::round_even [expr {$k * 2 ** $gb::SLOPE_FRAC}]] $gb::SLOPE_BITS]
-    return [dict create trim_slope $slope trim_offset [gb::clamp_signed [gb::d_code [dict get $mid n] [dict get $mid s] $slope $p] $gb::OFFSET_BITS]]
+    set got [gb::derive_trims $low $high $mid $p]
+    set slope [gb::clamp_signed [gb::round_even [expr {[dict get $got k] * $scale * 2 ** $gb::SLOPE_FRAC}]] $gb::SLOPE_BITS]
+    dict set got trim_slope $slope
+    dict set got trim_offset [expr {([dict get $mid n] << 6) + (($slope * [dict get $mid s]) >> 6)}]
+    return $got
 }
-# derive_trims with the Q term's sign swapped
-proc swapped_q {low high mid p} {
-    dict set p Q_Q [expr {-[dict get $p Q_Q]}]
-    return [gb::derive_trims $low $high $mid $p]
+# derive_trims with the curvature's sign swapped, and with the supply term's law taken as 1 / L
+proc swapped_curv {low high mid p} {
+    set got [gb::derive_trims $low $high $mid $p]
+    dict set got trim_curv [expr {-[dict get $got trim_curv]}]
+    return $got
 }
-foreach {label variant} {"slope doubled" {with_k 2} "slope sign swapped" {with_k -1} "Q term's sign swapped" swapped_q} {
+proc law_not_squared {low high mid p} {
+    set got [gb::derive_trims $low $high $mid $p]
+    set l [dict get $got l27]
+    dict set got trim_sup_b [gb::round_even [expr {[dict get $p SUP_C3_Q] / 4096.0 / $l / [dict get $mid s] * 2 ** 22}]]
+    return $got
+}
+foreach {label variant} {"slope doubled" {with_k 2} "slope sign swapped" {with_k -1} "curvature's sign swapped" swapped_curv
+                         "supply term over L, not L^2" law_not_squared} {
     check "trims.txt catches a trim with its $label" [expr {![lindex [trims_ok $variant] 0]}]
 }
 check "the process register takes the 1.2 V trim point's supply code" \
-    [expr {[dict get [gb::derive_trims {n 2300 s 1400} {n 2210 s 1550} {n 2256 s 1472} {S_NOM 1473 Q_Q -2422}] trim_code_s] == 1472}]
+    [expr {[dict get [gb::derive_trims {n 2300 s 1400} {n 2210 s 1550} {n 2256 s 1472} {SUP_C1_Q 0 SUP_C2_Q 0 SUP_C3_Q 0}] trim_code_s] == 1472}]
 
 # ---- the process codes and the gain a chip needs
 # pins of a die with N27 = 2538 and S27 = 1184: p_t = 2538 * 1184 / (2254 * 1473) - 1, p_z = 1184 / 1473 - 1
-set pp [dict create S_NOM 1473 Q_Q -2422 N_NOM 2254]
+set pp [dict create S_NOM 1473 N_NOM 2254 A_T_Q 0 A_TT_Q 0 A_Z_Q 0]
 set die_trims [dict create trim_slope -13717 trim_code_s 1184 \
-    trim_offset [expr {round(64 * (2538 + -13717 / 4096.0 * 1184 + -2422 / 2.0 ** 20 * (1184 - 1473) ** 2))}]]
+    trim_offset [expr {round(64 * (2538 + -13717 / 4096.0 * 1184))}]]
 set codes [gb::process_codes $die_trims $pp]
 check "process codes from known pins (p_t -0.09488, p_z -0.19620)" \
     [expr {abs([dict get $codes p_t] - (2538.0 * 1184 / (2254.0 * 1473) - 1)) < 2e-5 && abs([dict get $codes p_z] - (1184.0 / 1473 - 1)) < 1e-9}] $codes

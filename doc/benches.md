@@ -7,15 +7,178 @@ signoff, any ngspice error voids a run, as does a failed measure that other line
 holds what the files' opening comments said; it was written from the files and their configurations,
 and nothing was run for it. Figures are in the README's results, with their runs.
 
-Not described here: benches/bench.tcl (the shared parts of the command benches: the bench point, its
-proof of settling, the trims and the readings), benches/point.sp, benches/trim.tcl,
-benches/supply.tcl, benches/fit.tcl and benches/gradient.tcl, each with its own opening comment.
-
 The decks are plain ngspice decks with a title line. signoff supplies the kit's models, the corner's
 temperature and `vdd`, and the cells (from their extraction where the configuration gives a layout);
 it drops the decks' own copies of the library's cells. Unless a section says otherwise, a deck
 integrates with the trapezoidal method, ngspice's default tolerances and steps of at most 50 ps, as
 the project's benches do.
+
+## The command benches' shared code and the bench point
+
+### benches/bench.tcl
+
+The shared parts of the command benches (sourced; procedures in namespace gb).
+
+A bench point is one ngspice run of benches/point.sp: the whole gadring_analog (both rings, the bias
+and both buffers, counter clock pins loaded with 20 fF) at one temperature and supply. It proves that
+it counts settled rings (review finding R1): each ring's period is measured in two successive windows
+(ZTC ring: KZ cycles each, after a wait; temperature ring: KT cycles each, from its enable), and the
+two windows must agree within SETTLE_TOL (1e-4), or the point is run once more with twice the wait
+and then fails. The period is the mean of the two windows. The temperature ring runs through both
+rings' windows (in the drawn core its edges pull the ZTC ring, as while a conversion counts N); both
+rings are fed from one ideal supply. The point also prints the bias node VBN's mean over the ZTC
+ring's windows (vbn_mv in the point's figures).
+
+The ZTC ring starts as it does when EN rises on a settled bias: en_z is high from the operating
+point, whose ring nodes are held by .ic at the parked state, so that the bias settles with both ramp
+currents in their running paths; released at t = 0, the ring starts without kicking its bias (a
+0.01 % settle within about 200 ns, against 2 % and 500 ns from the ring's own metastable operating
+point). Where that start fails, the point starts parked, as a conversion does (bias and ring enabled
+at 1 ns), with the bias's longer wait.
+
+Periods become the counts that gadring_ctrl's counters would give (N: both tring edges in W_Z zring
+cycles; S: zring edges counted as the RTL counts them in the 16 us gate; floor, saturation at 4095).
+Readings come from the RTL correction itself (rtl/gadring_engine.sv in Icarus through
+tb/corr_file_tb.sv, one line of counts and pins a reading); the pins are derived here the production
+way (gb::derive_trims: doc/engine.md, The pins), and gb::x_real and gb::reading_real give the same
+law on unfloored counts, for figures beside the RTL's readings.
+
+signoff supplies, for each corner and sample: SIGNOFF_HEADER (models, seed, .temp, .param vdd),
+SIGNOFF_NETLIST (the drawn core, extracted), SIGNOFF_DIR (this run's folder), SIGNOFF_VDD and
+SIGNOFF_TEMP. benches/fit.tcl alone sets gb::ACCEPT_UNSETTLED: there a point still unsettled after
+its second attempt is taken with the mean of its windows and its settle_ppm printed (a point beside
+the rings' 3:1 crossing, doc/crossings.md); the signoff benches fail it.
+
+### benches/point.sp
+
+The bench point's deck; benches/bench.tcl runs a copy in the run's folder with each point's values on
+its .param lines. pt_temp, pt_vdd: the point's temperature (C) and supply (V). ic_start 1: en_z high
+throughout, the ZTC ring held parked by .ic at the operating point and released at t = 0; 0: ring and
+bias enabled at 1 ns, as in a conversion. t_off: the temperature ring is parked again there (ns), once
+both rings' windows are over. stop: the run's end (ns). wait: the ZTC ring's first window starts after
+it (ns). kt, kz, skip_t: the windows' lengths in cycles and the temperature ring's cycles skipped.
+
+### benches/trim.tcl
+
+Reading error after the production trim, at -20, 27 and 105 C, 1.2 V, in one run. The pins are
+derived in the run at 27 C (gb::derive_trims: slope from 1.14 and 1.26 V, offset, register and
+curvature at 1.2 V, the supply term's pins from the ZTC ring's law between 1.14 and 1.26 V); the
+same chip is then read at -20 and 105 C, 1.2 V. Prints error_c (the error of largest magnitude of
+the three temperatures, sign kept), each temperature's error beside it (error_m20_c, error_27_c,
+error_105_c) and its error uncompensated (error_T_uncomp_c: the register, the curvature and the
+supply term's pins at 0, so the gain is 1), untrimmed_c (27 C, 1.2 V, with the pins at their
+nominal, typical-corner values), f_t_mhz, f_z_mhz, code_n and code_s at each temperature, the six
+pins, the process codes (p_t, p_z), the process gain that the RTL gives for these pins
+(process_gain), the gain that this chip's -20 and 105 C points need with G fixed (gain_needed, from
+unfloored counts by gb::x_real) and the one against the other (gain_residual_pct), and window_us
+(the longest window of every point simulated). Its rows run it at 27 C, 1.2 V; any other
+temperature or supply fails the bench rather than be read as something it is not.
+signoff/process.toml runs it at one-factor process points as well (doc/process.md).
+
+### benches/supply.tcl
+
+Reading change after trim across the supply, at the row's temperature, with pins derived in the run
+at 27 C. Seven supplies, 1.08 to 1.32 V in 40 mV steps (design review R20: five in 60 mV steps
+missed a bow between them); at 27 C the 1.2 V trim point serves as the 1.2 V reading, so the run
+simulates the three trim points and six more, at -20 and 105 C the trim points and seven. Prints
+reading_T_c, code_n_T and code_s_T at each supply (T: 108 to 132), the six pins, sens_c_per_v (the
+readings' least-squares slope against the supply, C/V), change_c (max minus min at 1.08, 1.2 and
+1.32 V: row supply_change), span_c (max minus min of the seven: rows supply_span_27 and
+supply_span_hot_cold), bow_c (the mean of the 1.08 and 1.32 V readings against 1.2 V) and s_step_c
+(how far the 1.2 V reading moves for one supply-code count more: row supply_code_step), with
+window_us and settle_ppm.
+
+### benches/gradient.tcl
+
+What a linear threshold-voltage gradient across the core does to the reading, for the
+common-centroid placement of the two rings (temperature ring gadring_tring; ZTC ring gadring_zring
+with its bias gadring_zbias). Run only through signoff/gradient.toml (`make gradient`), on the leaf
+cells' schematics: the offsets are keyed by the schematic's device names.
+
+Positions: the drawn core's device table (build/core/devices.txt from `make core`, or the file that
+GRADIENT_DEVICES names): core_instance cell device type x_um y_um area_um2, in the core's
+coordinates. Devices named '-' are the layout's dummies, which the schematic lacks: they get no
+offset and count in no centroid. A missing or unparsable table, a device of the table that the
+netlist lacks, or a MOS of a drawn instance with no line in the table stops the bench.
+
+The gradient (gx, gy), in V/um, is zero at the reference point (x0, y0): the centre of the ZTC
+ring's current row, the mean of the positions of xz's XFa and XMN (one physical place however the
+core is drawn). Each MOS gets dV = gx (x - x0) + gy (y - y0), as a DC source in series with its gate,
+since the kit's sg13_lv subcircuits fix the model's delvto at 0: an NMOS's gate inside is g - dV, a
+PMOS's g + dV; for dV > 0 each device's |Vth| is in effect dV higher, so both types are weaker. It
+is done on per-instance copies of each drawn cell (gadring_tring__xt and so on), added to the run
+folder's cells.spice, and on the instance lines of the staged gadring_core.spice and
+gadring_analog.spice, which then name those copies (the buffers xbt and xbz are handled wherever
+they are instantiated; an instance with no line in the table gets no offset, and the run names it
+as undrawn).
+
+Run, at 27 C, 1.2 V only: the production trims on the die without gradient (gb::trim_points,
+gb::derive_trims); then one point each with the gradient along +x, -x, +y and -y, each an ngspice
+run in a folder of its own (grad_px, grad_mx, grad_py, grad_my), sequential, with the same run
+length as the no-gradient 1.2 V point, so that the decks differ by the offsets alone. Prints:
+
+| Figure | What |
+|---|---|
+| gradient_uv_per_um | the gradient's magnitude |
+| ref_x_um, ref_y_um | the reference point |
+| tring_x_um, tring_y_um | gate-area-weighted centroid of xt's MOS (dummies left out) |
+| zring_x_um, zring_y_um | the same of xz's MOS |
+| ztc_x_um, ztc_y_um | the same of xz's and xb's MOS together |
+| tring_zring_um, tring_ztc_um | distances between those centroids |
+| undrawn_instances | instances of the leaf cells with no line in the table |
+| f_t_mhz, f_z_mhz | the no-gradient 1.2 V point's rings |
+| f_t_mhz_TAG, f_z_mhz_TAG | each gradient point's rings (TAG px mx py my) |
+| shift_TAG_c | its reading less the no-gradient point's, same trims, from unfloored counts (gb::reading_real with the RTL's process gain for these pins) |
+| shift_TAG_floored_c | the same by the RTL correction on floored counts (quantised at about 0.1 C: the unfloored figure is the main one) |
+| shift_x_c, shift_y_c | odd part of each +- pair, (shift_p - shift_m) / 2: the gradient's effect; the main figures |
+| even_x_c, even_y_c | even part, (shift_p + shift_m) / 2: what is not linear in the gradient, i.e. the points' numerical noise and curvature |
+| shift_x_floored_c, shift_y_floored_c | odd parts on floored counts |
+| window_us, settle_ppm | as every bench prints them |
+
+### benches/fit.tcl
+
+The generator of rtl/gadring_params.svh, the fixed design constants, from transistor runs:
+`tclsh benches/fit.tcl [--jobs N] [--study] [--reuse build/fit/points.txt]`. It runs the bench
+points of benches/bench.tcl outside signoff, with the kit's models at the process points named in
+it (no mismatch), in build/fit/, on the netlist that the signoff benches simulate (the drawn core,
+extracted by `signoff extract` from the GDS that `make core` builds). Every point goes into
+build/fit/points.txt as it finishes; --reuse takes the points of such a file and simulates only
+what it lacks (a fit made again on the same netlist). --study adds the rows' slow and fast devices
+and passives as checks, never fitted, prints the supply study's candidate laws (doc/supply.md) and
+writes its constants into build/fit/, never over rtl/. It derives:
+
+- W_Z, the window in ZTC-ring cycles: the window lasts at most 14 us at the slowest point (ss with
+  res and cap wcs, 1.05 V = 1.08 V less the ripple's dip, -20 and 105 C), less three sigma of the
+  ZTC ring's mismatch spread (design review DR1).
+- S_NOM, the supply code at typical, 27 C, 1.2 V; N_NOM, with S_NOM the process register's
+  reference: typical's N27 S27 / S_NOM.
+- G, the map T = 27 C + G m, on typical's -20, 0, 27, 50, 80 and 105 C at 1.2 V.
+- A_T, A_TT, A_Z, the process gain 1 + A_T p_t + A_TT p_t^2 + A_Z p_z, least squares over the
+  one-factor process points alone (tt, ss and ff with typical passives, tt with rppd and cap_cmim at
+  wcs and at bcs): each point's gain is the one that reads its -20 and 105 C at 1.2 V best with G
+  fixed (doc/process.md).
+- c1, c2, c3 (SUP_C*_Q), the supply term's constants, least squares of each point's readings at the
+  seven supplies against its 1.2 V reading, at -20, 27 and 105 C, over the same one-factor points
+  (doc/supply.md). G, the gain's law and the terms are fitted in turn, four times over.
+- The pins' nominal values: typical's own production pins.
+
+It writes the file with a header naming this generator and the run; the file is committed.
+benches/crossings.tcl uses its corner set-up (fit::setup, fit::points).
+
+### benches/zring_split.sp
+
+The ZTC ring's supply law split into its parts (doc/supply.md, The cause): the drawn core extracted
+flat, the temperature ring parked, each buffer's clock loaded with 20 fF, the ZTC ring started
+parked by .ic as the bench point starts it. At -20, 27 and 105 C (set in .control, 15 successive
+transients in one run): f_Z and VBN at 1.14, 1.2 and 1.26 V with the bias live, and f_Z at 1.14
+and 1.26 V with VBN held at its live 1.2 V value through 10 ohm (a source that the switch resistor
+ties on; 1 Tohm while live). Each half period is split into the ramp (from the latch output's
+crossing of VDD / 2 to the ramp node's crossing of the reading inverter's switching point, taken
+from a self-biased copy of that inverter in the deck) and the rest. Prints the laws lz_T (live),
+lfix_T (at fixed bias), li_T (the bias current's, from VBN), lbias_T, each part's share of the
+period and its law, and the fall of each from -20 to 105 C (fall_lz, fall_bias, fall_ramp,
+fall_rest), with the windows' disagreement (settle_*, splitchk_ppm) and out-of-order edges
+(order_bad). Run through signoff/process.toml at the one-factor process points.
 
 ## Decks of the cells' and the core's configurations
 

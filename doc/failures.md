@@ -427,3 +427,31 @@ over the ZTC ring's feet tracks (xa, vbp, yb, 0.24 to 0.30 fF each from the ring
 bias's VBN line. Fix: the links hop onto Metal5 over Metal4 shields on VSS where they cross those
 lines: 0.05 fF on xa, 0.7 fF into VBN (1.0 before), and f_T 2.5 % lower again (the shields' own
 capacitance; 89.0 MHz at typ, 105 C, its two windows 6 ppm apart).
+
+## The supply when hot and cold (issue of the two-dimensional correction)
+
+**The fit's study stopped at the 3:1 crossing.** The first run of benches/fit.tcl --study
+(2026-12-26) stopped after 18 min 32 s and 87 core-minutes at the point tt with passives at wcs,
+-20 C, 1.12 V: f_T within 0.7 % of 3 f_Z, the rings pulled each other, and the ZTC ring's two
+windows differed by 145 ppm (at most 100); the collect had kept nothing of the points before it.
+Fix: the collect writes build/fit/points.txt point by point and `--reuse` takes it back; the fit
+may take such a point unsettled (it fits on many), and the bench point (gb::measure) got a third
+attempt with windows of whole beats where the rings sit near a whole ratio (127-cycle windows at
+ss_wcs, -20 C, 1.16 V, which then passed). The crossing itself: doc/crossings.md.
+
+**Computing the supply factors on chip made the logic 64,456 um2.** The first engine of the
+supply law computed QD = 2 k / S27 and the two supply coefficients from a fused L27 itself (a
+second division and three products while the gain is computed): yosys reported 64,456 um2 for
+gadring_ctrl against 48,737 before, over the 60,000 um2 row. Cause: a second divider and the
+registers to hold its three results. Fix: production computes the three factors from its own
+three conversions and fuses them (trim_curv, trim_sup_a, trim_sup_b); the engine only applies
+them: 51,022 um2 in yosys.
+
+**The routed logic missed z_clk at the slow corner by 0.054 ns.** With the supply term the engine
+was 37,032 um2 and its multiply step the worst path: the flow's synthesis (ABC's area script) made
+the product's adder and the sum with ph two ripple chains in series, and after placement the step
+took 8.06 ns of z_clk's 8.33 (flow_setup -0.054 ns, the same in two runs). A setup margin for the
+repair (SETUP_SLACK_MARGIN 0.3) made it -0.67 ns and 60,244 um2. Fix: the multiply step written out
+(Booth digits in a carry-save tree, then a 10-bit adder into pl and a carry, and ph's 20-bit adder
+by carry select; doc/engine.md): ph's latest input 5.86 ns instead of 7.33 before placement, and
+308 um2 less.
