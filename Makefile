@@ -40,7 +40,11 @@ ripple: core
 # configuration, then the whole specification last: its last line is the verdict.
 test: bench-tests rule-tests datasheet-check core
 	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@signoff run $(CONFIG) > build/test_gadring.log 2>&1 & main=$$!; \
+	  signoff run signoff/gadring_flow.toml; flow=$$?; \
+	  wait $$main; rc=$$?; cat build/test_gadring.log; \
+	  test $$flow -eq 0 && test $$rc -eq 0
 
 bench-tests:
 	tclsh tests/bench_code.tcl

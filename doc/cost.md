@@ -54,7 +54,17 @@ least, and the transistor trims need the 1.14 and 1.26 V points. No point can go
 flow/run.tcl`, four threads) took 21.0 min in the CI run of 757557c (19,281 cells) and 7.4 min,
 1,218 s of user time, on commit 9df3f8d (4,669 cells; two conversions running beside it).
 
-**Five supplies, not the specification's seven:** in place since commit 12f5fda (supply bench).
+**Five supplies, not the specification's seven:** in place since commit 12f5fda (supply bench);
+undone by the issue of the supply when hot and cold (review R20): the span rows need the seven,
+and the supply bench now runs 9 runs of 7 supplies (63 points, 24 more).
+
+**The flow beside the transistor benches (review R24).** signoff runs a configuration's benches in
+the order that its rows need them, the locked rows first: the flow's rows are the project's own,
+so in signoff/gadring.toml the flow bench started after every transistor bench that a locked row
+needs (at 32.7 min of the CI run of 5752ab4) and ran alone to its end (45.1 min). Its rows and
+bench now stand in a configuration of their own, signoff/gadring_flow.toml, which `make test`
+runs at the same time as signoff/gadring.toml (the flow's output first, then signoff/gadring.toml's
+log, whose last line stays the verdict; `make test` fails if either fails).
 
 ## What is left
 
