@@ -1,7 +1,3 @@
-# make datasheet: doc/datasheet.md from datasheet/datasheet.md.in, the committed figures in
-# doc/data/ (datasheet/collect.tcl) and the limits of signoff/gadring.limits.toml and
-# signoff/gadring.toml; the plots doc/datasheet_*.png through gnuplot (datasheet/*.gp).
-# Run from the project's root. A missing file, figure or row stops it with an error.
 set root [pwd]
 set data [file join $root doc data]
 set work [file join $root build datasheet]
@@ -72,6 +68,7 @@ proc num {x {digits 2}} { return [format %.${digits}f $x] }
 lassign [table run_values.csv ,] values_head values
 lassign [table run_table.tsv \t] table_head table_rows
 lassign [table run_supply.csv ,] supply_head supply
+lassign [table run_supply_fit.csv ,] - supply_fit
 lassign [table curves.csv ,] curves_head curves
 lassign [run_of $values_head] run_commit run_date
 lassign [run_of $curves_head] curves_commit curves_date
@@ -79,7 +76,7 @@ set RUN "full run of $run_commit ($run_date)"
 set CRUN "curves run of $curves_commit ($curves_date)"
 
 set specs {}
-foreach path {signoff/gadring.limits.toml signoff/gadring.toml} {
+foreach path {signoff/gadring.limits.toml signoff/gadring.toml signoff/gadring_flow.toml} {
     set specs [concat $specs [blocks $path spec]]
 }
 set corners [blocks signoff/gadring.limits.toml corner]
@@ -240,6 +237,26 @@ append E [line "Analog and buffer power, converting" "27 C, 1.2 V" [per_corner {
 append E [line "Counted against measured counts" "conversion bench" [per_corner {return "[num [largest [vals count_agreement $c]] 0] LSB"}]]
 set ELECTRICAL $E
 
+# ---------------------------------------------------------------- supply
+set sf [dict create]
+set names [lindex $supply_fit 0]
+foreach r [lrange $supply_fit 1 end] {
+    set d [dict create]
+    foreach n $names v $r { dict set d $n $v }
+    dict set sf [dict get $d corner] [expr {round([dict get $d temp])}] $d
+}
+proc sfit {c t name} {
+    if {![dict exists $::sf $c $t $name]} { fail "doc/data/run_supply_fit.csv has no $name at $c, $t C" }
+    return [dict get $::sf $c $t $name]
+}
+set S "| Corner | Temperature | Slope, 1.08 to 1.32 V | Span | Change, 1.08 / 1.2 / 1.32 V | Bow | One S count |\n|---|---|---|---|---|---|---|\n"
+foreach c $cnames {
+    foreach t {-20 27 105} {
+        append S "| $c | $t C | [num [sfit $c $t sens_c_per_v] 2] C/V | [num [sfit $c $t span_c] 2] C | [num [sfit $c $t change_c] 2] C | [num [sfit $c $t bow_c] 2] C | [num [sfit $c $t s_step_c] 3] C |\n"
+    }
+}
+set SUPPLY $S
+
 # ---------------------------------------------------------------- error budget
 set q_n   [largest [vals resolution]]
 set q_s   [largest [vals supply_code_step]]
@@ -294,10 +311,9 @@ append LOGIC "| Routing DRC violations | [flow drc_violations] |\n"
 append LOGIC "| Nets breaking the antenna rule | [flow antenna_nets] |\n"
 append LOGIC "| Flow run time | [flow minutes] min |\n"
 append LOGIC "\nClocks as constrained (flow/constraint.sdc): clk 1000 ns, t_clk 4 ns, z_clk 8.33 ns, asynchronous to\n"
-append LOGIC "one another. The correction is sequential on z_clk (rtl/gadring_engine.sv): one 19 x 10 bit\n"
-append LOGIC "multiplier step a cycle and a radix-4 divider, 40 cycles for the process gain while the rings\n"
-append LOGIC "count and 36 for the reading once both counts are final, bit for bit the law of the combinational\n"
-append LOGIC "correction it replaced wherever |x| < 2."
+append LOGIC "one another. The correction is sequential on z_clk (rtl/gadring_engine.sv, doc/engine.md): a 19 x 10\n"
+append LOGIC "bit multiply step a cycle (Booth digits in a carry-save tree) and a radix-4 divider, 34 cycles for\n"
+append LOGIC "the process gain while the rings count and 37 for the reading once both counts are final.\n"
 
 # ---------------------------------------------------------------- plots
 foreach c $cnames {
@@ -331,7 +347,7 @@ foreach plot {rings error supply} {
 
 # ---------------------------------------------------------------- the document
 set text [slurp [file join $root datasheet datasheet.md.in]]
-foreach key {RUN CRUN CORNERS ELECTRICAL ROWS BUDGET BUDGET_SUM LOGIC} {
+foreach key {RUN CRUN CORNERS ELECTRICAL SUPPLY ROWS BUDGET BUDGET_SUM LOGIC} {
     set text [string map [list @$key@ [string trimright [set $key] \n]] $text]
 }
 if {[regexp {@[A-Z_]+@} $text left]} { fail "datasheet.md.in: no value for $left" }

@@ -494,3 +494,21 @@ antenna nets.
 Read by the flow through flow/config.mk (MAKE_TRACKS, FASTROUTE_TCL): the routing tracks, Metal1 to
 Metal5 at 0.48 um in x and 0.42 um in y, TopMetal1 at 2.28 um and TopMetal2 at 4.0 um; global
 routing on MIN_ROUTING_LAYER to MAX_ROUTING_LAYER with a layer adjustment of 0.3.
+
+## datasheet/collect.tcl and datasheet/make.tcl
+
+`tclsh datasheet/collect.tcl run ROOT` (make run-data RUN=ROOT) copies the figures that the
+datasheet uses out of a full run's folders, ROOT being a clone where `bash .ci/run` finished, into
+doc/data/, each file headed by the run that made it: run_values.csv and run_table.tsv (the
+values.csv and table.md of build/signoff/gadring/spec and build/signoff/gadring_flow/spec, one
+header each), run_supply.csv (the supply bench's readings and supply codes at its seven supplies,
+one run per corner and temperature), run_supply_fit.csv (its slope, span, change, bow and
+one-count step per run) and run_flow.csv (the flow bench's figures). `tclsh datasheet/collect.tcl
+curves` (make curves) takes the curves bench at typ, slow and fast into curves.csv. Run from the
+project's root; a missing folder, log or figure stops it with an error.
+
+`tclsh datasheet/make.tcl` (make datasheet) writes doc/datasheet.md from datasheet/datasheet.md.in,
+the figures in doc/data/ and the limits of signoff/gadring.limits.toml, signoff/gadring.toml and
+signoff/gadring_flow.toml, and the plots doc/datasheet_*.png through gnuplot (datasheet/*.gp);
+with DATASHEET_OUT set it writes them there instead (make datasheet-check, which compares the
+result with doc/datasheet.md). A missing file, figure or row stops it with an error.
