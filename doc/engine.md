@@ -58,7 +58,7 @@ final.
 D = N + k S + QD (S - S27)^2 is the supply-compensated count; L27 = ln(S(1.26 V) / S(1.14 V)) /
 0.12 V is the ZTC ring's own supply law at the trim, from the two slope conversions that production
 makes anyway; c1, c2 and c3 are design constants (rtl/gadring_params.svh, SUP_C*_Q, fitted by
-benches/fit.tcl on the one-factor process points: doc/supply.md). benches/bench.tcl's
+benches/fit.tcl on the one-factor process points other than tt, the typ corner's own: doc/supply.md). benches/bench.tcl's
 gb::derive_trims derives all six pins from the three production conversions the same way for every
 bench. A trim_code_s under S_FLOOR (512) is an unfused register: the gain is then exactly 1 and the
 die's code in ds is S_NOM; unfused curvature and supply-term pins (0) leave D linear and the supply

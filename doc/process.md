@@ -106,3 +106,9 @@ trim_code_s under S's floor (an unfused die) gives a gain of exactly 1. The read
 trim at slow and fast (the trim bench's error_c, row error_corners) falls from +9.77 and -11.24 C
 to +1.06 and -1.50 C; what is left at -20 C and 105 C has the same sign at each corner, a
 curvature that no gain removes.
+
+Since the supply term (doc/supply.md) the fit takes the gain's law with that term in place and the
+map linear (T = 27 C + G m): A_T_Q 5119, A_TT_Q 13018 and A_Z_Q 624, that is
+gain = 1 + 1.2498 p_t + 3.1782 p_t^2 + 0.1523 p_z (rtl/gadring_params.svh, benches/fit.tcl of
+2026-12-26 on the one-factor points). The gain and error_corners at slow and fast are in the README's
+results; the supply term reads the ZTC ring's own drift from 27 C as supply there (doc/supply.md).

@@ -138,11 +138,13 @@ What the table shows:
     PA = c1 / L27^2 + c2,  PB = c3 / L27^2        L27 = ln(S(1.26 V) / S(1.14 V)) / 0.12 V
     T  = 27 C + G m
 
-c1 = 0.3169, c2 = 0.7261, c3 = 0.6924 (SUP_C1_Q 1298, SUP_C2_Q 2974, SUP_C3_Q 2836 in LSB 2^-12),
-fitted by benches/fit.tcl on the one-factor points alone (the fit of rtl/gadring_params.svh, with G,
-the process gain's law and the terms fitted in turn four times over); G = 356.69 C (G_Q 91312),
-the map now linear: its residual at typical over -20 to 105 C is 0.35 C at most (0.24 C with the
-quadratic term before).
+c1 = 0.3167, c2 = 0.7258, c3 = 0.6882 (SUP_C1_Q 1297, SUP_C2_Q 2973, SUP_C3_Q 2819 in LSB 2^-12),
+fitted by benches/fit.tcl on the one-factor points other than tt (ss, ff, and tt with passives at
+wcs and at bcs): tt is the typ corner's own process, where the supply rows read, so the typ rows
+are checks too (the candidates above were compared with tt among the fitted points; without it
+the chosen law's constants move by 0.6 % at most). G, the process gain's law and the terms are
+fitted in turn four times over; G = 356.69 C (G_Q 91312), the map now linear: its residual at
+typical over -20 to 105 C is 0.35 C at most (0.24 C with the quadratic term before).
 
 Where it is computed. The per-die factors (QD, and A = PA / S27, B = PB / S27) are functions of the
 three production conversions at 27 C alone, which production already makes; production computes
@@ -160,13 +162,13 @@ with --reuse on the study's points, 2026-12-26):
 
 | Point | span -20 / 27 / 105 C | error at 1.2 V, -20 / 105 C |
 |---|---|---|
-| tt | 0.89 / 0.51 / 1.29 | +0.14 / -0.31 |
-| ss | 0.81 / 0.38 / 0.63 | +1.83 / +1.05 |
-| ff | 1.44 / 0.63 / 1.44 | -3.11 / -2.05 |
-| tt, passives wcs | 1.14 / 0.99 / 1.70 | +0.56 / +0.11 |
-| tt, passives bcs | 1.38 / 1.14 / 2.00 | -0.46 / -0.45 |
-| ss, wcs (check) | 0.85 / 0.53 / 0.86 | +2.36 / +1.27 |
-| ff, bcs (check) | 1.93 / 0.44 / 1.45 | -3.59 / -2.58 |
+| tt (check) | 0.90 / 0.51 / 1.30 | +0.14 / -0.31 |
+| ss | 0.81 / 0.38 / 0.64 | +1.83 / +1.05 |
+| ff | 1.43 / 0.63 / 1.45 | -3.10 / -2.05 |
+| tt, passives wcs | 1.14 / 0.99 / 1.71 | +0.56 / +0.11 |
+| tt, passives bcs | 1.38 / 1.14 / 2.02 | -0.46 / -0.45 |
+| ss, wcs (check) | 0.85 / 0.53 / 0.87 | +2.36 / +1.27 |
+| ff, bcs (check) | 1.90 / 0.44 / 1.46 | -3.59 / -2.58 |
 
 The rows' own figures come from the supply and trim benches, with floored counts, quantised pins
 and the RTL: README, Results.
