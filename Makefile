@@ -1,22 +1,3 @@
-# Gadring: the designers' commands (Gadring specification, "The customer's text").
-#   make typ                                  one conversion at 27 C, 1.2 V, 1 MHz clock: code and reading
-#   make sweep T="-20 27 105" VDD="1.08 1.2 1.32"   the same conversion at each listed point
-#   make ripple                               the ripple bench at typical
-#   make test                                 the measurement code's tests, then every signoff configuration;
-#                                             the last line is the verdict
-#   make bench-tests                          known-answer tests of the benches' measurement code, and
-#                                             dry runs of the bench scripts (no transistor simulated)
-#   make logic-bench                          the control logic's own bench (behavioural rings)
-#   make core                                 the drawn core and its cells from scratch (build/gds/CELL.gds)
-#   make drc / lvs / pex                      the drawn cells' DRC, LVS, extraction through signoff
-#   make rules / rule-tests                   the own rule script on the drawn cells / its known-answer tests
-#   make layout-png                           doc/core_layout.png from the drawn core
-#   make model                                the ring model against the transistors at typical
-#   make gradient                             the reading's shift under a linear Vth gradient across the core
-#   make flow                                 gadring_ctrl through the stock OpenROAD flow, judged at slow and fast
-#   make curves                               the datasheet's curves at typ, slow and fast (doc/data/curves.csv)
-#   make run-data RUN=DIR                     a full run's figures into doc/data/, for the datasheet
-#   make datasheet                            doc/datasheet.md and its plots from doc/data/
 CONFIG  := signoff/gadring.toml
 T       ?= 27
 VDD     ?= 1.2
@@ -36,15 +17,15 @@ sweep: core
 ripple: core
 	signoff sim $(CONFIG) ripple --corner typ --samples 0
 
-# The measurement code's and the rule script's tests, the drawn cells built, each drawn cell's own
-# configuration, then the whole specification last: its last line is the verdict.
+# the whole specification in the background, beside the drawn cells' and the flow's
+# configurations; its log last, whose last line is the verdict
 test: bench-tests rule-tests datasheet-check core
-	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
 	@mkdir -p build
 	@signoff run $(CONFIG) > build/test_gadring.log 2>&1 & main=$$!; \
+	  cells=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || cells=1; done; \
 	  signoff run signoff/gadring_flow.toml; flow=$$?; \
 	  wait $$main; rc=$$?; cat build/test_gadring.log; \
-	  test $$flow -eq 0 && test $$rc -eq 0
+	  test $$cells -eq 0 && test $$flow -eq 0 && test $$rc -eq 0
 
 bench-tests:
 	tclsh tests/bench_code.tcl

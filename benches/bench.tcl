@@ -41,6 +41,8 @@ namespace eval gb {
     variable SLOPE_BITS 16
     variable SLOPE_FRAC 12
     variable POINT_MEASURES {tt0 tt1 tt2 tz0 tz1 tz2 iavg vbn}
+    variable JOBS 4               ;# gb::measure_each: bench points of one run at once
+    variable POINT_CMD [list tclsh [file join $ROOT benches point.tcl]]
     variable CORE_FLAT 0          ;# set by gb::stage: the run's cells hold the drawn core, flat
     # benches/fit.tcl alone: a point still unsettled after its second attempt is taken with the
     # two windows' mean, and its settle_ppm says so (the signoff benches fail it)
@@ -580,14 +582,66 @@ proc gb::readings {vectors folder {tag corr}} {
 }
 
 # The three production trim conversions at 27 C, as bench points: {low high mid}.
-proc gb::trim_points {env p {tag trim}} {
+proc gb::trim_points {env p {specs {}}} {
     variable T_TRIM
     variable V_TRIM
     variable V_OFFSET
-    set mid [gb::measure $env $T_TRIM $V_OFFSET $p $tag]
-    set low [gb::measure $env $T_TRIM [lindex $V_TRIM 0] $p $tag $mid]
-    set high [gb::measure $env $T_TRIM [lindex $V_TRIM 1] $p $tag $mid]
-    return [list $low $high $mid]
+    set mid [gb::measure $env $T_TRIM $V_OFFSET $p trim]
+    set specs [linsert $specs 0 [list $T_TRIM [lindex $V_TRIM 0] trim] [list $T_TRIM [lindex $V_TRIM 1] trim]]
+    set points [gb::measure_each $env $mid $specs]
+    return [list [lindex $points 0] [lindex $points 1] $mid [lrange $points 2 end]]
+}
+
+# Bench points at once, as gb::measure would take them one after another from the guess: each
+# {temp vdd tag} of specs by a tclsh of its own (POINT_CMD) in a folder of its own, at most JOBS at
+# a time. Returns the points in the order of specs; any point's failure stops the bench.
+proc gb::measure_each {env guess specs} {
+    variable POINT_CMD
+    variable JOBS
+    variable EACH_DONE {}
+    set guess [dict create t_z [dict get $guess t_z] t_t [dict get $guess t_t]]
+    set points [lrepeat [llength $specs] {}]
+    set failures {}
+    set next 0
+    set live 0
+    while {$live > 0 || ($failures eq "" && $next < [llength $specs])} {
+        if {$failures eq "" && $next < [llength $specs] && $live < $JOBS} {
+            lassign [lindex $specs $next] temp vdd tag
+            set folder [file join [dict get $env dir] [string map {- m} [format "each_%s_%sC_%.3fV" $tag [format %g $temp] $vdd]]]
+            set child [dict replace $env dir $folder]
+            set chan [open "|[list {*}$POINT_CMD $child $temp $vdd $tag $guess] 2>@1" r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list gb::each_read $chan $next {}]
+            incr next
+            incr live
+            continue
+        }
+        vwait ::gb::EACH_DONE
+        foreach done $EACH_DONE {
+            lassign $done i text code
+            incr live -1
+            if {$code == 0 && [regexp -line {^point: (.*)$} $text - point]} {
+                lset points $i $point
+            } else {
+                set why [regexp -inline -line {^bench error: .*$} $text]
+                lappend failures [expr {$why ne "" ? [string range [lindex $why 0] 13 end] : "point [lindex $specs $i]: [string range $text end-400 end]"}]
+            }
+        }
+        set EACH_DONE {}
+    }
+    if {$failures ne ""} { gb::fail [join $failures "; "] }
+    return $points
+}
+
+proc gb::each_read {chan i text} {
+    append text [read $chan]
+    if {![eof $chan]} {
+        fileevent $chan readable [list gb::each_read $chan $i $text]
+        return
+    }
+    fconfigure $chan -blocking 1
+    set code [catch {close $chan}]
+    lappend ::gb::EACH_DONE [list $i $text $code]
 }
 
 # ---- one full conversion: gadring_ctrl in Icarus (ngspice d_cosim) against the transistors
@@ -668,11 +722,12 @@ proc gb::conversion_beside_points {env p ripple tag point_tag} {
     set nominal [gb::nominal_trims $p]
     set handle [gb::conversion_start $env [dict get $env temp] [dict get $env vdd] $nominal $ripple $tag]
     if {[catch {
-        lassign [gb::trim_points $env $p] low high mid
         if {abs([dict get $env temp] - $T_TRIM) < 1e-9 && abs([dict get $env vdd] - $V_OFFSET) < 1e-9} {
+            lassign [gb::trim_points $env $p] low high mid
             set here $mid
         } else {
-            set here [gb::measure $env [dict get $env temp] [dict get $env vdd] $p $point_tag $mid]
+            lassign [gb::trim_points $env $p [list [list [dict get $env temp] [dict get $env vdd] $point_tag]]] low high mid here
+            set here [lindex $here 0]
         }
     } message options]} {
         catch {close [lindex $handle 0]}

@@ -5,10 +5,11 @@ set TEMPS {-20.0 0.0 15.0 27.0 45.0 70.0 90.0 105.0}
 gb::main {
     set run [gb::environment]
     set p [gb::params]
-    lassign [gb::trim_points $run $p] low high mid
+    set away [lsearch -all -inline -not -real $TEMPS $gb::T_TRIM]
+    lassign [gb::trim_points $run $p [lmap t $away { list $t $gb::V_OFFSET curve }]] low high mid points
     set rows [dict create]
     foreach t $TEMPS {
-        dict set rows $t [expr {$t == $gb::T_TRIM ? $mid : [gb::measure $run $t $gb::V_OFFSET $p curve $mid]}]
+        dict set rows $t [expr {$t == $gb::T_TRIM ? $mid : [lindex $points [lsearch -real $away $t]]}]
     }
     gb::check_window [list $low $high {*}[dict values $rows]]
     set trims [gb::derive_trims $low $high $mid $p]

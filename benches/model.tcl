@@ -71,15 +71,18 @@ gb::main {
         gb::fail "the model bench runs at 27 C, 1.2 V (asked: [dict get $run temp] C, [dict get $run vdd] V)"
     }
     set p [gb::params]
-    lassign [gb::trim_points $run $p] low high mid
-    set grid [list $mid]
+    set specs {}
     foreach t $GRID_T {
         foreach v $GRID_V {
             if {$t == $gb::T_TRIM && $v == $gb::V_OFFSET} continue
-            lappend grid [gb::measure $run $t $v $p grid $mid]
+            lappend specs [list $t $v grid]
         }
     }
-    set compare [lmap t $COMPARE_T { gb::measure $run $t $gb::V_OFFSET $p compare $mid }]
+    set k [llength $specs]
+    foreach t $COMPARE_T { lappend specs [list $t $gb::V_OFFSET compare] }
+    lassign [gb::trim_points $run $p $specs] low high mid points
+    set grid [linsert [lrange $points 0 $k-1] 0 $mid]
+    set compare [lrange $points $k end]
     gb::check_window [concat $grid [list $low $high] $compare]
     lassign [fit_law $grid f_t_mhz] t_coef t_res
     lassign [fit_law $grid f_z_mhz] z_coef z_res

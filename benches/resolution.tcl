@@ -4,9 +4,9 @@ gb::main {
     set run [gb::environment]
     set p [gb::params]
     set t_mid [dict get $run temp]
-    lassign [gb::trim_points $run $p] low high mid
-    set cold [gb::measure $run [expr {$t_mid - 5.0}] [dict get $run vdd] $p res $mid]
-    set hot [gb::measure $run [expr {$t_mid + 5.0}] [dict get $run vdd] $p res $mid]
+    set vdd [dict get $run vdd]
+    lassign [gb::trim_points $run $p [list [list [expr {$t_mid - 5.0}] $vdd res] [list [expr {$t_mid + 5.0}] $vdd res]]] low high mid points
+    lassign $points cold hot
     gb::check_window [list $cold $hot $low $high $mid]
     set slope [expr {([dict get $hot n_real] - [dict get $cold n_real]) / 10.0}]
     if {$slope == 0} { gb::fail "the count did not move with temperature" }

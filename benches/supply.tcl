@@ -6,15 +6,19 @@ set CHANGE {1.08 1.2 1.32}
 gb::main {
     set run [gb::environment]
     set p [gb::params]
-    lassign [gb::trim_points $run $p] low high mid
+    set temp [dict get $run temp]
+    set at_mid [lmap vdd $STEPS { expr {abs($temp - $gb::T_TRIM) < 1e-9 && abs($vdd - $gb::V_OFFSET) < 1e-9} }]
+    set specs {}
+    foreach vdd $STEPS m $at_mid { if {!$m} { lappend specs [list $temp $vdd supply] } }
+    lassign [gb::trim_points $run $p $specs] low high mid measured
     set trims [gb::derive_trims $low $high $mid $p]
-    set at_trim_temp [expr {abs([dict get $run temp] - $gb::T_TRIM) < 1e-9}]
     set points {}
-    foreach vdd $STEPS {
-        if {$at_trim_temp && abs($vdd - $gb::V_OFFSET) < 1e-9} {
+    foreach m $at_mid {
+        if {$m} {
             lappend points $mid
         } else {
-            lappend points [gb::measure $run [dict get $run temp] $vdd $p supply $mid]
+            set measured [lassign $measured pt]
+            lappend points $pt
         }
     }
     gb::check_window [list $low $high $mid {*}$points]

@@ -8,10 +8,11 @@ gb::main {
         gb::fail "the trim bench runs at 27 C, 1.2 V (asked: [dict get $run temp] C, [dict get $run vdd] V)"
     }
     set p [gb::params]
-    lassign [gb::trim_points $run $p] low high mid
+    set away [lsearch -all -inline -not -real $TEMPS $gb::T_TRIM]
+    lassign [gb::trim_points $run $p [lmap t $away { list $t $gb::V_OFFSET row }]] low high mid points
     set rows [dict create]
     foreach t $TEMPS {
-        dict set rows $t [expr {$t == $gb::T_TRIM ? $mid : [gb::measure $run $t $gb::V_OFFSET $p row $mid]}]
+        dict set rows $t [expr {$t == $gb::T_TRIM ? $mid : [lindex $points [lsearch -real $away $t]]}]
     }
     gb::check_window [list $low $high {*}[dict values $rows]]
     set trims [gb::derive_trims $low $high $mid $p]
@@ -38,7 +39,6 @@ gb::main {
     # the gain this chip needs, from unfloored counts away from 27 C
     set g [expr {[dict get $p G_Q] / 256.0}]
     set h 0.0
-    set away [lsearch -all -inline -not -real $TEMPS $gb::T_TRIM]
     set xs [lmap t $away { gb::x_real [dict get $rows $t n_real] [dict get $rows $t s_real] $trims $p }]
     set needed [gb::gain_needed $xs $away $g $h]
     set codes [gb::process_codes $trims $p]

@@ -346,8 +346,11 @@ foreach plot {rings error supply} {
 }
 
 # ---------------------------------------------------------------- the document
+if {![regexp {localparam\s+int\s+W_Z\s*=\s*(\d+)} [slurp [file join $root rtl gadring_params.svh]] - W_Z]} {
+    fail "rtl/gadring_params.svh: no W_Z"
+}
 set text [slurp [file join $root datasheet datasheet.md.in]]
-foreach key {RUN CRUN CORNERS ELECTRICAL SUPPLY ROWS BUDGET BUDGET_SUM LOGIC} {
+foreach key {RUN CRUN CORNERS ELECTRICAL SUPPLY ROWS BUDGET BUDGET_SUM LOGIC W_Z} {
     set text [string map [list @$key@ [string trimright [set $key] \n]] $text]
 }
 if {[regexp {@[A-Z_]+@} $text left]} { fail "datasheet.md.in: no value for $left" }

@@ -1,9 +1,4 @@
-// Logic bench of gadring_ctrl with behavioural rings (clock generators with set half periods that
-// can be stopped or stuck), and a check of the correction engine (the process gain and the
-// reading) against a plain integer reference, with the project's constants and five more sets.
-// Expected counts: N = t_clk edges (both) in W_Z z_clk cycles, 2 W_Z t_z / t_t, within 2; S = z_clk
-// edges (both) in the 16 clk supply gate, 16 us / (t_z / 2), within 1.
-// Prints one line per case (PASS/FAIL and why), then "failures = M", then "N passed, M failed".
+// Logic bench of gadring_ctrl with behavioural rings (doc/benches.md).
 `timescale 1ns/1ps
 module gadring_ctrl_tb;
 `include "gadring_params.svh"

@@ -1,9 +1,4 @@
-// Logic bench of gadring_ctrl driven by the real-number ring model at its typical defaults.
-// Reset test: every output is sampled at every clk edge, from reset through two conversions, a
-// reset mid-conversion and the conversion after it; any x or z fails. Readings: conversions from
-// idle at -20, 27, 60 and 105 C, 1.2 V, with the trim pins at their nominal (typical) values, must
-// read the model's own temperature within the 4 C of error_typ.
-// Prints one line per case (PASS/FAIL and why), then "failures = M", then "N passed, M failed".
+// Logic bench of gadring_ctrl driven by the real-number ring model (doc/benches.md).
 `timescale 1ns/1fs
 module gadring_model_logic_tb;
 `include "gadring_params.svh"

@@ -1,8 +1,4 @@
-// Model bench harness: gadring_ctrl against the real-number ring model, one conversion from idle
-// for each line of model_in.txt ("temp_c vdd trim_offset trim_slope trim_code_s trim_curv trim_sup_a
-// trim_sup_b"). benches/model.tcl
-// writes that file and gadring_model_fit.svh (the ring model with its fitted parameters) in its
-// run folder, compiles this with both and reads the "model_result" lines.
+// The model bench's harness: gadring_ctrl against the real-number ring model (doc/benches.md).
 `timescale 1ns/1fs
 module gadring_model_tb;
     logic        clk = 1'b0, rst_n = 1'b0, en = 1'b0, start = 1'b0;

@@ -1,12 +1,3 @@
-# Known-answer tests of the benches' own measurement code (benches/bench.tcl).
-#     tclsh tests/bench_code.tcl
-# Counts from known periods, trims from known counts, the worst picked from unequal values in both
-# orders, and logs that are missing, garbled, cut short, at the wrong temperature or unsettled, which
-# must fail. The trim and count answers must also be sharp enough that a factor of 2 or a swapped
-# sign in the code under test fails them: each such variant is run against the same answers and must
-# be caught. Inputs are in tests/cases/bench/ and tests/cases/gradient/ (the gradient bench's
-# device table and netlist copies). Prints a line a test and "N passed, M failed"; exits
-# non-zero on any failure.
 set ROOT [file dirname [file dirname [file normalize [info script]]]]
 set CASES [file join $ROOT tests cases bench]
 source [file join $ROOT benches bench.tcl]

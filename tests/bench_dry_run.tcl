@@ -1,15 +1,40 @@
-# Dry runs of the command benches' scripts: each of trim, supply, resolution, curves, model and
-# gradient runs whole, with gb::measure answering from a synthetic ring law in place of ngspice (no
-# transistor is simulated; the RTL correction and the ring model still run in Icarus). The gradient
-# bench reads the leaf cells' schematics as its netlist and a device table made up here (each MOS of
-# gadring_core's instances on a grid), so its table checks and netlist copies run too. It catches a script that
-# stops or prints a figure that is not a number before a full run spends minutes of simulation on
-# it; the figures themselves are not judged. The conversion and ripple benches co-simulate and are
-# left out. Prints a line a bench and "N passed, M failed"; exits non-zero on any failure.
-#     tclsh tests/bench_dry_run.tcl
 set ROOT [file dirname [file dirname [file normalize [info script]]]]
 set BENCHES {trim supply resolution curves model gradient}
 set work [file join $ROOT build bench_dry_run]
+
+# bench.tcl, with gb::measure answering from the synthetic law.
+proc dry_law {} {
+    source [file join $::ROOT benches bench.tcl]
+    # f_T falls 0.27 %/C and rises 1.0 /V; f_Z rises 0.43 /V: the typical rings' first-order laws
+    proc gb::measure {env temp vdd p tag {guess {}}} {
+        set t_t [expr {1.0 / (120.7e6 * (1.0 - 0.0027 * ($temp - 27.0)) * (1.0 + 1.0 * ($vdd - 1.2)))}]
+        set t_z [expr {1.0 / (46.0e6 * (1.0 + 0.43 * ($vdd - 1.2)))}]
+        set pt [gb::counts $t_z $t_t $p]
+        dict set pt temp $temp
+        dict set pt vdd $vdd
+        dict set pt f_t_mhz [expr {1e-6 / $t_t}]
+        dict set pt f_z_mhz [expr {1e-6 / $t_z}]
+        dict set pt t_z $t_z
+        dict set pt t_t $t_t
+        dict set pt settle_ppm 1.0
+        dict set pt start ic
+        dict set pt wait_ns 300.0
+        dict set pt zring_power_uw 40.0
+        return $pt
+    }
+}
+
+# A bench script without its line that sources bench.tcl, which would put the real gb::measure back.
+proc dry_eval {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {[regsub -line {^source .*bench\.tcl.*$} $text "" text] != 1} {
+        puts stderr "$path: no line that sources bench.tcl"
+        exit 1
+    }
+    uplevel #0 $text
+}
 
 # The child: one bench with the synthetic law.
 if {[lindex $argv 0] eq "--bench"} {
@@ -54,33 +79,18 @@ if {[lindex $argv 0] eq "--bench"} {
         set ::env(SIGNOFF_NETLIST) [file join $::env(SIGNOFF_DIR) cells.spice]
         set ::env(GRADIENT_DEVICES) [file join $::env(SIGNOFF_DIR) devices.txt]
     }
-    source [file join $ROOT benches bench.tcl]
-    # f_T falls 0.27 %/C and rises 1.0 /V; f_Z rises 0.43 /V: the typical rings' first-order laws
-    proc gb::measure {env temp vdd p tag {guess {}}} {
-        set t_t [expr {1.0 / (120.7e6 * (1.0 - 0.0027 * ($temp - 27.0)) * (1.0 + 1.0 * ($vdd - 1.2)))}]
-        set t_z [expr {1.0 / (46.0e6 * (1.0 + 0.43 * ($vdd - 1.2)))}]
-        set pt [gb::counts $t_z $t_t $p]
-        dict set pt temp $temp
-        dict set pt vdd $vdd
-        dict set pt f_t_mhz [expr {1e-6 / $t_t}]
-        dict set pt f_z_mhz [expr {1e-6 / $t_z}]
-        dict set pt t_z $t_z
-        dict set pt t_t $t_t
-        dict set pt settle_ppm 1.0
-        dict set pt start ic
-        dict set pt wait_ns 300.0
-        dict set pt zring_power_uw 40.0
-        return $pt
-    }
-    set f [open [file join $ROOT benches $bench.tcl]]
-    set text [read $f]
-    close $f
-    # the bench's own line that sources bench.tcl would put the real gb::measure back
-    if {[regsub -line {^source .*bench\.tcl.*$} $text "" text] != 1} {
-        puts stderr "benches/$bench.tcl: no line that sources bench.tcl"
-        exit 1
-    }
-    eval $text
+    dry_law
+    # the bench's points at once go through the same law (the --point child below)
+    set gb::POINT_CMD [list [info nameofexecutable] [info script] --point]
+    dry_eval [file join $ROOT benches $bench.tcl]
+    exit 0
+}
+
+# The child of gb::measure_each: one point with the synthetic law.
+if {[lindex $argv 0] eq "--point"} {
+    dry_law
+    set argv [lrange $argv 1 end]
+    dry_eval [file join $ROOT benches point.tcl]
     exit 0
 }
 

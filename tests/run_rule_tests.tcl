@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Known-answer tests of layout/rules.tcl on the small layouts in tests/cases/ (Magic lambda, 10 nm).
-# Each case: layout, expected exit code (0 pass, 1 violation, 2 missing or unreadable), and a
-# pattern that the output must hold. Exits non-zero when any answer is wrong.
-#   tclsh tests/run_rule_tests.tcl        (make rule-tests)
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases {
     lub_pass.mag             0 {LU.b: .* farthest point 15.00 um .*: pass}
