@@ -7,7 +7,10 @@ supply code with every reading. A zero-temperature-coefficient (ZTC) reference r
 of a temperature ring; its own count against the bench clock is the supply code; and a trimmed
 linear correction removes what supply dependence is left. The rings are also the process sensor:
 the supply code of the production conversion at 27 C is stored (the process register, pin
-trim_code_s), and the reading's gain is compensated with it (doc/process.md).
+trim_code_s), and the reading's gain is compensated with it (doc/process.md). The supply that the
+slope trim leaves away from 27 C is taken out by a term in the reading and the supply code's
+distance from the die's own, scaled by the ZTC ring's own supply law measured at the trim
+(doc/supply.md): three more fused pins, computed by production from its three conversions.
 
 ```
               VDD (1.08 to 1.32 V, noisy core rail)
@@ -20,110 +23,130 @@ trim_code_s), and the reading's gain is compensated with it (doc/process.md).
    |  +-------------------------------------------+                   |            |
    +---------------------------------------------- EN_T  EN_Z ------+            |
                                                      ^     ^                      v
-   +------------------------------ gadring_ctrl (SystemVerilog, sg13g2_stdcell) ----------+
-   |  FSM (18 clk, 19.5 from idle)  N = t_clk edges (both) in W_Z z_clk cycles, 12 bit sat|
-   |  S = z_clk edges (both) in 16 clk, 12 bit sat.  D = N + k S + Q (S - S_NOM)^2         |
-   |  engine on z_clk: one 19 x 10 bit multiplier step and a radix-4 divider a cycle       |
-   |  process gain g = 1 + A_T p_t + A_TT p_t^2 + A_Z p_z, from the pins alone (cycle 1-2) |
-   |    p_t = N27 S27 / (N_NOM S_NOM) - 1, p_z = S27 / S_NOM - 1, N27 from D(N27, S27) = C27 |
-   |  x = (C27 - D) / N     T = 27 C + G g x + H (g x)^2                                    |
-   |  k = trim_slope, C27 = trim_offset, S27 = trim_code_s (the process register)           |
-   +----------------------------------------------------------------------------------------+
-        clk (1 MHz)  rst_n  en  start  trim_offset  trim_slope  trim_code_s  ->  temp  code_n  code_s  valid ...
+   +------------------------------ gadring_ctrl (SystemVerilog, sg13g2_stdcell) --------------+
+   |  FSM (18 clk, 19.5 from idle)  N = t_clk edges (both) in W_Z z_clk cycles, 12 bit sat    |
+   |  S = z_clk edges (both) in 16 clk, 12 bit sat.  D = N + k S + QD (S - S27)^2             |
+   |  engine on z_clk: a 19 x 10 bit multiply step (Booth, carry-save) and a radix-4 divider  |
+   |  process gain g = 1 + A_T p_t + A_TT p_t^2 + A_Z p_z, from the pins alone (cycle 1-2)    |
+   |    p_t = N27 S27 / (N_NOM S_NOM) - 1, p_z = S27 / S_NOM - 1, N27 from D(N27, S27) = C27  |
+   |  x = (C27 - D) / N    m = g x (1 + u (PA + PB (g x + (S - S27) / 512)))  T = 27 C + G m  |
+   |  u = (S - S27) / S27;  k, C27, S27 (the process register), QD, PA / S27, PB / S27: pins  |
+   +------------------------------------------------------------------------------------------+
+        clk (1 MHz)  rst_n  en  start  trim_offset  trim_slope  trim_code_s  trim_curv  trim_sup_a  trim_sup_b
+                                                                  ->  temp  code_n  code_s  valid ...
 ```
 
 ## Results
 
-Run of record: `bash .ci/run` (the tests of the measurement code, the drawn cells' configurations,
-then `signoff run signoff/gadring.toml`) in a clean clone of commit 7c870ca, 2026-12-25, empty
-HOME, nothing else running, 8 cores: exit 0, last line SIGNOFF OPEN (supply_code_step at fast the
-one row that fails, on the pending list). Every transistor bench simulates the drawn core,
-extracted flat: both rings, the bias and both buffers with their routes (The drawn core, below).
-In parentheses: the full run of d698d9c, before the redraw (the rings and bias from their cells'
-own extractions, the buffers from their schematic).
+Run of record for the figures: `make -o datasheet-check test` (the tests of the measurement code,
+the drawn cells' configurations, `signoff run signoff/gadring.toml` and `signoff run
+signoff/gadring_flow.toml`; the datasheet check left out, whose data this run made) in a clean
+clone of commit 7c5e47d under the project's folder, 2026-12-26, empty HOME: exit 0, last line
+SIGNOFF OPEN (supply_code_step at fast the one row that fails, on the pending list), the flow's
+SIGNOFF PASS, the lock compared (PASS). Every transistor bench simulates the drawn core, extracted
+flat: both rings, the bias and both buffers with their routes (The drawn core, below). In
+parentheses: the CI run of 7c870ca, before the supply term (issue of the supply when hot and
+cold, doc/supply.md).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| error_typ | -4 to 4 C | -2.18 to +2.00 C (-2.96 to +3.02) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
-| error_corners | -6 to 6 C | slow +1.27 C, fast -1.43 C at -20 C; +0.48 and -1.00 C at 105 C (+1.06, -1.50 at -20 C) | slow and fast, 1.2 V | met |
-| untrimmed_spread (stretch) | sigma | 6.23 C (7.63) | typ, 30 samples, 27 C | reported |
-| supply_change | at most 3 C | 0.55 typ, 1.03 slow, 1.16 fast (0.35, 1.34, 1.11) | 27 C | met |
-| ripple_shift | at most 1.5 C | 0.938 typ, 0.859 slow (1.023, 0.984) | corner supply and temperature | met |
+| error_typ | -4 to 4 C | -2.78 to +2.22 C (-2.18 to +2.00) | typ, 30 mismatch samples, worst of -20, 27, 105 C | met |
+| error_corners | -6 to 6 C | slow +2.36 C, fast -3.55 C at -20 C; +1.02 and -2.73 C at 105 C (+1.27 and -1.43 C at -20 C; +0.48 and -1.00 C at 105 C) | slow and fast, 1.2 V | met |
+| untrimmed_spread (stretch) | sigma | 6.17 C (6.23) | typ, 30 samples, 27 C | reported |
+| supply_change | at most 3 C | 0.62 typ, 0.58 slow, 0.52 fast (0.55, 1.03, 1.16) | 27 C | met |
+| ripple_shift | at most 1.5 C | 0.945 typ, 0.703 slow (0.938, 0.859) | corner supply and temperature | met |
 | conversion_time | at most 20 us | 19.51 us (19.51) | typ, slow and fast | met |
-| resolution | at most 0.5 C/LSB | 0.238 C/LSB (0.210: the temperature ring is now 10 % slower, its routes drawn) | slow, 105 C | met |
-| power | at most 200 uW | 78.4 uW (79.1) | typ, 27 C | met |
-| model_agreement | at most 1 C | 0.289 C (0.281; largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
-| supply_span_27 (stretch) | at most 1 C | 0.55 typ, 1.03 slow, 1.16 fast | 27 C, five supplies 1.08 to 1.32 V | unmet at slow and fast |
-| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 8.6 typ, 9.7 slow, 10.8 fast; 105 C: 18.8, 17.9, 22.2 | -20, 105 C | unmet |
+| resolution | at most 0.5 C/LSB | 0.238 C/LSB (0.238) | slow, 105 C | met |
+| power | at most 200 uW | 78.4 uW (78.4) | typ, 27 C | met |
+| model_agreement | at most 1 C | 0.297 C (0.289; largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
+| supply_span_27 (stretch) | at most 1 C | 0.62 typ, 0.58 slow, 0.66 fast (0.55, 1.03, 1.16 over five supplies) | 27 C, seven supplies 1.08 to 1.32 V | met |
+| supply_span_hot_cold (stretch) | at most 3 C | -20 C: 1.05 typ, 0.84 slow, 1.89 fast; 105 C: 1.24, 0.87, 1.28 (-20 C: 8.6, 9.7, 10.8; 105 C: 18.8, 17.9, 22.2 over five supplies) | -20, 105 C, seven supplies | met |
 | logic_bench (own) | 0 failures | 0 of 59 cases | RTL benches (behavioural rings; ring model) | met |
-| count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 0 fast | every corner | met |
-| zring_frequency (own) | 43.7 to 48.3 MHz | 45.96 MHz (46.02) | typ, 27 C, 1.2 V | met |
-| process_gain_spread (own) | sigma/mean at most 0.5 % | 0.38 % (0.42) | typ, 30 samples | met |
-| supply_code_step (own) | at most 0.3 C | 0.289 typ, 0.250 slow, 0.328 fast (0.266, 0.234, 0.305) | 27 C, 1.2 V | unmet at fast (pending) |
-| flow_setup, flow_hold (own) | at least 0 ns | setup 0.421 ns (slow), hold 0.094 ns (fast) | stock flow, slow and fast libraries | met |
+| count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 0 fast (1, 1, 0) | every corner | met |
+| zring_frequency (own) | 43.7 to 48.3 MHz | 45.96 MHz (45.96) | typ, 27 C, 1.2 V | met |
+| process_gain_spread (own) | sigma/mean at most 0.5 % | 0.45 % (0.38) | typ, 30 samples | met |
+| supply_code_step (own) | at most 0.3 C | 0.297 typ, 0.250 slow, 0.344 fast (0.289, 0.250, 0.328) | 27 C, 1.2 V | unmet at fast (pending) |
+| flow_setup, flow_hold (own) | at least 0 ns | setup 0.487 ns (slow), hold 0.095 ns (fast) (0.421, 0.094) | stock flow, slow and fast libraries | met |
 | flow_drc, flow_antenna (own) | 0 | 0 and 0 | routed gadring_ctrl | met |
-| logic_area (own) | at most 60,000 um2 | 56,490 um2 (56,852) | routed gadring_ctrl, cells less fillers | met |
+| logic_area (own) | at most 60,000 um2 | 58,015 um2 (56,490) | routed gadring_ctrl, cells less fillers | met |
 
-That run: 37 min 17 s and 253 core-minutes (user plus system), the four planted faults of
-signoff/gadring.toml caught (210 s) and those of the cells' configurations (tring_via_shifted and
-core_vbn_open, LVS), every drawn cell's configuration SIGNOFF PASS, `make datasheet-check` passed.
-Each bench's core-minutes (the `core_s` that every bench and the flow print: their own and their
-children's processor time, summed over the bench's runs): trim 100.3 (32 runs), supply 38.7 (9),
-conversion 39.4 (3), ripple 26.5 (2), flow 16.9 (four threads), model 10.3, resolution 3.6; the
-rest (the cells' configurations, `make core`, the tests, the power, zring and logic benches) 17.
-Before it, on the way: the CI run of 01333d6 (40 min 41 s, 270 core-minutes) failed two bench
-points' proof of settling, and that of e8f0dce (38 min 58 s, 260; not quiet: a one-point check and
-an extraction ran beside its last minutes) three mismatch samples at 105 C:
-the temperature ring pulled the ZTC ring once both were simulated in one extraction (doc/failures.md;
-fixed in 4d96bd9 and bbacce3). CI's budgets of 30 min and 200 core-minutes are still missed
-(pending, cost).
+The reading against the supply after the trims, from the same run's supply bench (C/V, the
+least-squares slope over the seven supplies; doc/datasheet.md has each point):
 
-The earlier runs' records (the full run of d698d9c: 38 min 47 s, 273 core-minutes; the CI runs of
-d80778e and b3b1fd5: 44 min 12 s and 301, 41 min 52 s and 282) are in the history of this file.
+| Corner | -20 C | 27 C | 105 C |
+|---|---|---|---|
+| typ | -2.6 | -1.8 | -3.0 |
+| slow | -2.9 | -1.7 | -0.2 |
+| fast | +0.6 (bow -1.65 C: the span is the curve's) | +0.1 | -4.1 |
+
+Before the supply term the reading moved -78 C/V at 105 C and +36 C/V at -20 C at typ (the CI run
+of 5752ab4, as the design review's R19 records). What the term costs at 1.2 V: the slow and fast readings at -20 and 105 C moved by 1 to 2 C
+(error_corners), within the 6 C row; the supply term reads the ZTC ring's own drift from 27 C as
+supply (doc/supply.md, Candidates).
+
+That run: 48 min 55 s and 269 core-minutes (user plus system; not quiet: a supply bench at typ, a
+conversion at slow and the bench and logic tests of the next commit ran beside its first 35
+minutes, some 33 core-minutes of their own), the five planted faults of signoff/gadring.toml caught
+(283 s) and those of the cells' configurations (tring_via_shifted and core_vbn_open, LVS), every
+drawn cell's configuration SIGNOFF PASS. Each bench's core-minutes (the `core_s` that every bench
+and the flow print: their own and their children's processor time, summed over the bench's runs):
+trim 94.9 (32 runs), supply 55.8 (9 runs of seven supplies), conversion 39.7 (3), ripple 26.9 (2),
+flow 23.4 (four threads), model 9.7, resolution 3.5; the rest (the cells' configurations, `make
+core`, the tests, the power, zring and logic benches) about 16. The flow ran beside the transistor
+benches, from 1.9 to 15.4 min (R24). Before it, on the way: the same command on commit 7d4c7dd
+(quiet, but on the session machine before this one: 65 min 50 s and 369 core-minutes, each bench
+about a third dearer than here for the same points; supply slow at -20 C alone for its last 18
+minutes). The CI run of record for the cost is under Cost, below.
 
 The process register (doc/process.md): the trim conversion at 1.2 V stores its supply code S27;
 with the other pins it gives N27, and p_t = N27 S27 / (N_NOM S_NOM) - 1 (the temperature ring's
 f_T at the trim: the MOS corner) and p_z = S27 / S_NOM - 1 (f_Z: MOS and passives) set the gain
-1 + 1.062 p_t + 2.270 p_t^2 + 0.132 p_z on x (benches/fit.tcl on commit bbacce3, on the drawn core
-extracted flat). Fitted on five one-factor process points alone, it leaves at most 0.29 % of gain
-there; the gain is 0.891 at slow and 1.163 at fast (trim bench, run of record), corners that it
-never saw. doc/process.md's study of the laws was made on the cells before this redraw and is not
-run again. Over the 30 mismatch samples the gain spreads 0.38 %. The gain also multiplies the step
-that one S count makes in the reading: 0.328 C at fast against the own row's 0.3 C (pending, with
-the fractional S as the lever).
+1 + 1.2498 p_t + 3.1782 p_t^2 + 0.1523 p_z on x (benches/fit.tcl, refitted with the supply term in
+place on the study's points; rtl/gadring_params.svh). Fitted on five one-factor process points
+alone, the gain is 0.877 at slow and 1.197 at fast (trim bench, run of record; 0.878 and 1.199
+needed there), corners that it never saw. Over the 30 mismatch samples the gain spreads 0.45 %.
+The gain also multiplies the step that one S count makes in the reading: 0.344 C at fast against
+the own row's 0.3 C (pending; doc/attempts/supply_code_step.md).
 
 The logic through the kit's stock OpenROAD flow (flow bench of the same run): gadring_ctrl in
-sg13g2_stdcell, 4,610 cells (fillers aside), 56,490 um2 of cells (own row logic_area, at most
-60,000) on a die of 139,805 um2, against 19,281 cells and 205,900 um2 in the run of 58ef5b5 (the
-constants fitted on the redrawn core changed the netlist a little);
-routed with no DRC and no antenna violation, positive setup and hold slack at the slow (1.08 V,
-125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate and the clocks of flow/constraint.sdc
-unchanged (z_clk 8.33 ns), judged one corner at a time on the routed parasitics. The flow's own
-`make lvs` is not used (it fails as installed); no LVS of the routed logic is run.
+sg13g2_stdcell, 4,870 cells (fillers aside), 58,015 um2 of cells (own row logic_area, at most
+60,000) on a die of 143,031 um2, routed with no DRC and no antenna violation, positive setup and
+hold slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate and the
+clocks of flow/constraint.sdc (z_clk 8.33 ns), judged one corner at a time on the routed
+parasitics. The flow's own `make lvs` is not used (it fails as installed); no LVS of the routed
+logic is run.
 
-The correction engine (rtl/gadring_engine.sv): one sequential multiplier (a 19-bit operand times a
-10-bit digit of the other, Booth-coded, with its accumulate) and a radix-4 divider on z_clk compute
-the process gain from the pins while the rings count (40 z_clk cycles) and the reading once both
-counts are final (36 cycles). It computes the combinational correction's integer law bit for bit
-wherever |x| < 2 (a reading needs |x| < 1), and saturates by num's sign beyond it (logic bench:
-corr_equals_57524d4, 1,411 readings over six sets of constants; every reading of the full run's
-bench points the same). To give it the time, the conversion's plan moves half a clk cycle at both
-ends against the architecture's table: the supply gate opens and closes at the falling clk edges
-of cycles 0 and 16 (the rings settle 1.5 us from idle, not 2; zring_settle on the extracted core
-measured 0.98 us at slow, 2026-12-24), and the result comes at the falling edge after cycle 17 (19.5 us from idle, 19.51 measured
-against the 20 us row; back to back still 18 clk). The engine then has 1.5 us after the gate
-closes: at a 30.7 MHz zring (a 14 us window, slower than any corner's) it finishes 0.229 us early
-(logic bench window_14us_valid), and a zring that stops before it finishes gives timeout. The
-temperature ring stops once N is final (en_t), and the trim pins, static fuses, are read by the
-engine in cycles 1 and 2 rather than registered at cycle 0 (Ports). The design failures on the way
-are in doc/failures.md.
+The correction engine (rtl/gadring_engine.sv, doc/engine.md): one multiply step a z_clk cycle (a
+19-bit operand times a 10-bit digit of the other, radix-4 Booth partial products in a carry-save
+tree) and a radix-4 divider compute the process gain from the pins while the rings count (34 z_clk
+cycles) and the reading with its supply term once both counts are final (37 cycles). The logic
+bench checks it against a plain integer reference of the law (cases corr_reference_*, the
+project's constants and five more sets, with the term at the ends of x and of S and an unfused
+die). To give it the time, the conversion's plan moves half a clk cycle at both ends against the
+architecture's table: the supply gate opens and closes at the falling clk edges of cycles 0 and 16
+(the rings settle 1.5 us from idle, not 2; zring_settle on the extracted core measured 0.98 us at
+slow, 2026-12-24), and the result comes at the falling edge after cycle 17 (19.5 us from idle,
+19.51 measured against the 20 us row; back to back still 18 clk). The engine then has 1.5 us after
+the gate closes: at a 30.7 MHz zring (a 14 us window, slower than any corner's) it finishes 0.153 us
+early (logic bench window_14us_valid), and a zring that stops before it finishes gives timeout.
+The temperature ring stops once N is final (en_t), and the trim pins, static fuses, are read by
+the engine in cycles 1 and 2 and in the reading rather than registered at cycle 0 (Ports). The
+design failures on the way are in doc/failures.md.
+
+Cost: CI's budgets are 30 minutes on 8 cores and 200 core-minutes (the issue of the supply when
+hot and cold set a ceiling of 45 minutes and 300 core-minutes for its seven supplies). The full run
+of record above took 48 min 55 s and 269 core-minutes, not quiet. Since it, a run's points after
+its first are measured at once and the cells' configurations run beside the specification
+(doc/cost.md; the same decks, so the same figures); the quiet CI run of that change is recorded
+here once made.
 
 `make typ` in a clean clone of commit 01333d6 (empty HOME, nothing else running, 2026-12-25): 11 min
 57 s and 14.4 core-minutes, `make core` and the co-simulated conversion on the drawn core at typ
 (19.51 us, reading 27.0 C at the nominal pins), against the 10 min budget (pending, cost).
-`tclsh benches/fit.tcl --jobs 6` on commit bbacce3: 5 min 48 s and 25.5 core-minutes; `make curves`
-on 7c870ca (the datasheet's curves): 7 min 9 s and 18.6 core-minutes on three cores; the model bench
-at typ alone on c56ff6c: 11 min 37 s.
+`tclsh benches/fit.tcl --jobs 6` on commit bbacce3: 5 min 48 s and 25.5 core-minutes, and with
+`--reuse build/fit/points.txt` (the study's points, no simulation) about 2 s; `make curves` on 5774a87 (the datasheet's curves, a run's points at once): 3 min 26 s and 19.2
+core-minutes (7 min 9 s and 18.6 on 7c870ca, one point after another);
+the model bench at typ alone on c56ff6c: 11 min 37 s.
 
 ### The drawn core
 
@@ -223,8 +246,10 @@ prints that list before it runs the tests.
 
     make typ      # one conversion at 27 C and 1.2 V with a 1 MHz bench clock: prints the code and the reading
     make test     # the tests of the benches' measurement code and of the rule script, the drawn cells
-                  # built and checked, then the whole specification: only a last line of SIGNOFF PASS
-                  # is signed off
+                  # built, then the whole specification (signoff/gadring.toml) with the drawn cells'
+                  # configurations and the flow's (signoff/gadring_flow.toml) beside it: only a last
+                  # line of SIGNOFF PASS, with the cells' and the flow's SIGNOFF PASS above it, is
+                  # signed off
 
 Also: `make sweep T="-20 27 105" VDD="1.08 1.2 1.32"` (the same conversion at each listed point),
 `make ripple` (60 mV peak-to-peak, 17 MHz square ripple with 200 ps edges through 1 ohm),
@@ -243,13 +268,18 @@ doc/data/curves.csv, about 10 min of three cores), `make run-data RUN=DIR` (a fi
 figures, in the clean clone DIR, into doc/data/), `make datasheet` (doc/datasheet.md and its plots
 from doc/data/) and `make datasheet-check` (the same into build/datasheet_check, compared with
 doc/datasheet.md; `make test` runs it). `tclsh benches/fit.tcl` regenerates rtl/gadring_params.svh;
-`tclsh benches/crossings.tcl` runs the crossings (doc/crossings.md). `bash .ci/run` is what CI runs.
+`tclsh benches/crossings.tcl` runs the crossings (doc/crossings.md). `bash .ci/run` is what CI runs:
+it installs what is missing of make, rsync and gnuplot-nox (apt), checks every other tool, the kit
+and ngspice's Icarus bridge (a missing one fails with its name), prints signoff/pending, and runs
+`make test`; it passes with an empty HOME.
 
 ## Tools
 
 - **signoff** (the project's sign-off, on PATH): `signoff run signoff/gadring.toml` judges every
   row of the specification's locked limits (signoff/gadring.limits.toml) and the project's own
-  rows; `signoff run signoff/gadring_tring.toml`, `signoff/gadring_zbias.toml`,
+  rows but the flow's; `signoff run signoff/gadring_flow.toml` judges the flow's rows (flow_setup,
+  flow_hold, flow_drc, flow_antenna, logic_area), and `make test` runs the two at once (doc/cost.md,
+  R24); `signoff run signoff/gadring_tring.toml`, `signoff/gadring_zbias.toml`,
   `signoff/gadring_zring.toml`, `signoff/gadring_buf.toml` and `signoff/gadring_core.toml` judge
   each drawn cell's (and the assembled core's) DRC, LVS, extraction and rows on the cell alone. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
   all that failed is listed in signoff/pending. signoff/zring_decks.toml serves `signoff sim` alone:
@@ -286,9 +316,12 @@ gadring_ctrl:
 | start | in | 1 | a level, synchronous to clk, sampled in idle and at the end of cycle 17: high begins a conversion (held high: back-to-back conversions, 18 clk apart; one-cycle pulse: one conversion, its result 19.5 clk after the edge that saw start, then idle with rings off) |
 | t_clk | in | 1 | temperature-ring clock from gadring_analog (up to 250 MHz); both edges counted |
 | z_clk | in | 1 | ZTC-ring clock from gadring_analog (up to 120 MHz); both edges counted in S, rising edges time the window |
-| trim_offset | in | 20 | signed, C27: D at 27 C and 1.2 V, LSB 2^-6 count (plus or minus 8192 counts); static (fuses): read by the correction engine in cycles 1 and 2 of each conversion (40 z_clk cycles after the middle of cycle 1), so a change there spoils that one reading |
+| trim_offset | in | 20 | signed, C27: D at 27 C and 1.2 V, LSB 2^-6 count (plus or minus 8192 counts); static (fuses): read by the correction engine in cycles 1 and 2 of each conversion (34 z_clk cycles after the middle of cycle 1), so a change there spoils that one reading |
 | trim_slope | in | 16 | signed, k: LSB 2^-12 count per supply-code LSB (plus or minus 8); static, read as trim_offset |
-| trim_code_s | in | 12 | unsigned, S27: the process register, code_s of the production conversion at 27 C, 1.2 V; static, read as trim_offset; a code under S's floor (512, an unfused die) gives a process gain of exactly 1, the reading uncompensated |
+| trim_code_s | in | 12 | unsigned, S27: the process register, code_s of the production conversion at 27 C, 1.2 V; static, read as trim_offset and again in the reading (cycles 16 and 17); a code under S's floor (512, an unfused die) gives a process gain of exactly 1 and S_NOM as the die's code |
+| trim_curv | in | 16 | signed, QD = 2 k / S27: the supply curvature about the die's code, LSB 2^-20 count per supply-code LSB squared; static, read in the reading; 0 (unfused): none |
+| trim_sup_a | in | 16 | signed, A = PA / S27 = (c1 / L27^2 + c2) / S27, LSB 2^-22 per supply-code LSB; static, read in the reading; 0 with trim_sup_b 0 (unfused): no supply term |
+| trim_sup_b | in | 16 | signed, B = PB / S27 = c3 / L27^2 / S27, LSB 2^-22 per supply-code LSB per unit of reading; static, read in the reading |
 | en_t, en_z | out | 1 | ring enables (en_z also runs the bias); en_t falls once N is final (at 10 to 15 us of a conversion) and rises with the next cycle 0 |
 | code_n | out | 12 | unsigned: t_clk edges (both polarities) in W_Z z_clk cycles; saturates at 4095 with ovf |
 | code_s | out | 12 | unsigned supply code: z_clk edges (both polarities) in 16 clk, about 1470 at typical (S_NOM); saturates at 4095 with sovf |
@@ -298,11 +331,15 @@ gadring_ctrl:
 | timeout | out | 1 | high for one clk (with valid's timing) when a conversion ended without a result: the engine not done by the end of cycle 17 (a window or an acknowledgement missing, or a zring that stops before the reading is computed on its clock), or N or S under its floor (a dead ring never leaves a stale or short reading) |
 
 Production trim, at 27 C alone: conversions at 1.14 and 1.26 V give k so that D(1.14) = D(1.26),
-the fixed Q term included; a conversion at 1.2 V then gives C27 = D with that k, and its code_s is
-stored as S27. The three values are the pins trim_slope, trim_offset and trim_code_s (C27 and k
-quantised to their pins' LSBs, S27 as counted); nothing else is measured or stored. The fixed
-design constants (W_Z, S_NOM, Q, G, H, the process gain's N_NOM, A_T, A_TT and A_Z, the floors and
-the pins' nominal values) are in rtl/gadring_params.svh, generated by benches/fit.tcl.
+the die's own curvature QD = 2 k / S27 included, and L27 = ln(S(1.26) / S(1.14)) / 0.12 V from
+their supply codes (the ZTC ring's own supply law); a conversion at 1.2 V then gives C27 = D with
+that k, and its code_s is stored as S27. From these production computes QD, A and B (c1, c2 and c3
+are design constants) and fuses the six pins trim_slope, trim_offset, trim_code_s, trim_curv,
+trim_sup_a and trim_sup_b (each quantised to its pin's LSB, S27 as counted); nothing else is
+measured (doc/engine.md, The pins; benches/bench.tcl's gb::derive_trims does the same for every
+bench). The fixed design constants (W_Z, S_NOM, G, the process gain's N_NOM, A_T, A_TT and A_Z,
+the supply term's c1, c2 and c3, the floors and the pins' nominal values) are in
+rtl/gadring_params.svh, generated by benches/fit.tcl.
 
 Fitted constants, the points that fitted them, and where they are judged (benches/fit.tcl; each
 row's own corner and readings are never fitted on):
@@ -310,8 +347,9 @@ row's own corner and readings are never fitted on):
 | Constants | Fitted on | Judged on |
 |---|---|---|
 | W_Z | slow devices and passives, 1.05 V, -20 and 105 C, less 3 sigma of the ZTC ring | window_us of every bench (at most 14 us), conversion_time at every corner, logic bench window cases |
-| S_NOM, Q | typical, 27 C, 1.08 to 1.32 V in 60 mV steps (no mismatch) | supply_change and the supply spans at every corner, with their own trims |
-| G, H | typical, 1.2 V, -20, 0, 27, 50, 80 and 105 C (no mismatch) | error_typ over 30 mismatch samples (other chips), the model bench's six temperatures, error_corners |
+| S_NOM | typical, 27 C, 1.2 V (no mismatch): the unfused die's code and p_z's reference | the process gain's rows below |
+| G | typical, 1.2 V, -20, 0, 27, 50, 80 and 105 C (no mismatch), with the supply term and gain law in place | error_typ over 30 mismatch samples (other chips), the model bench's six temperatures, error_corners |
+| c1, c2, c3 (SUP_C*_Q, the supply term) | the one-factor process points other than tt: ss and ff devices with typical passives, tt devices with rppd and cap_cmim at wcs and at bcs; -20, 27 and 105 C at 1.08 to 1.32 V in 40 mV steps, each against its 1.2 V reading after its own 27 C trims (doc/supply.md) | supply_span_27 and supply_span_hot_cold at typ (tt, never fitted), slow (ss with wcs passives) and fast (ff with bcs), supply_change at every corner, error_typ over mismatch |
 | N_NOM, A_T, A_TT, A_Z | the one-factor process points: tt, ss and ff devices with typical passives, tt devices with rppd and cap_cmim at wcs and at bcs; 27 C trims, -20 and 105 C at 1.2 V (doc/process.md) | error_corners at slow (ss with wcs passives) and fast (ff with bcs), and process_gain_spread and error_typ over mismatch |
 | nominal pins | typical's own production trims | untrimmed_c; the pins of the co-simulated conversions (then re-trimmed) |
 
@@ -319,26 +357,30 @@ row's own corner and readings are never fitted on):
 
     spice/    one cell a file (leaf cells, gadring_core, gadring_analog)
     rtl/      gadring_ctrl, its edge counter, the correction engine (gadring_engine: the process
-              gain and the reading), the generated design constants
+              gain and the reading with its supply term; doc/engine.md), the generated design
+              constants
     model/    gadring_rings.sv, the real-number model of both rings (ln f quadratic in supply, its
               coefficients quadratic in temperature)
     tb/       the logic benches (behavioural rings; the ring model: reset test and readings), the
               model bench's harness, the correction harness and the co-simulation's top for the
               benches, synthesis
-    benches/  command benches in Tcl (trim, supply, resolution, conversion, ripple, model, curves)
-              with their shared code bench.tcl and the two decks that they run with each point's
+    benches/  command benches in Tcl (trim, supply, resolution, conversion, ripple, model, curves, gradient)
+              with their shared code bench.tcl (point.tcl: one point, for the points that a run
+              measures at once) and the two decks that they run with each point's
               values (point.sp: a bench point; conversion.sp: a co-simulated conversion); the power
               deck, the block decks (tring_freq, zbias_op, zring_*, core_alone); fit.tcl, crossings.tcl
     flow/     config.mk, constraint.sdc and the flow's driver run.tcl and report.tcl (OpenROAD)
     datasheet/  datasheet.md.in, make.tcl, collect.tcl and the gnuplot scripts
     layout/   core.tcl (the drawn cells and the core in Magic Tcl), gds.tcl (each GDS in a Magic of its
               own), rules.tcl (LU.b, wide-line spacing), plot.tcl
-    signoff/  gadring.toml, curves.toml (the datasheet's curves), process.toml (the process
+    signoff/  gadring.toml, gadring_flow.toml (the flow's rows), curves.toml (the datasheet's curves), process.toml (the process
               register's correlation study), zring_decks.toml (the ZTC ring's design decks), one
               configuration a drawn cell, the locked limits, pending
     tests/    bench_code.tcl and run_rule_tests.tcl with their inputs in cases/; faults/: deliberate
               test bugs that signoff plants in a copy of the project
     doc/      the datasheet (datasheet.md, generated, with its plots), review table
               (design_review.rst), design failures (failures.md), the process register's study
-              (process.md), crossings, attempts/, the layout's picture; data/: the figures that the
-              datasheet is made from (generated)
+              (process.md), the supply study (supply.md), the engine's law, pins and machine
+              (engine.md), the cells' and benches' notes (cells.md, benches.md), cost (cost.md),
+              crossings, attempts/, the layout's picture; data/: the figures that the datasheet is
+              made from, and the supply study's points (generated)

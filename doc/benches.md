@@ -49,6 +49,22 @@ SIGNOFF_TEMP. benches/fit.tcl alone sets gb::ACCEPT_UNSETTLED: there a point sti
 its second attempt is taken with the mean of its windows and its settle_ppm printed (a point beside
 the rings' 3:1 crossing, doc/crossings.md); the signoff benches fail it.
 
+A run's points after the first (27 C, 1.2 V, which every other point takes as its guess of the
+periods) are measured at once by gb::measure_each: each point is a tclsh of its own,
+benches/point.tcl, which runs gb::measure in a folder of its own under the run's (each_TAG_TEMPC_VDDV)
+and prints the point as a Tcl dict; at most JOBS (4) run at a time, each one ngspice of one thread.
+The decks and the guess are those that the points would have one after another, so each point is
+the same ngspice run as before; the run's core_s counts the children's processor time, since it waits for them. A
+point that fails stops the bench with its message, once the points already running have ended.
+gb::trim_points takes the run's other points ({temp vdd tag} each) and measures them beside the
+1.14 and 1.26 V trim points.
+
+### benches/point.tcl
+
+One bench point for gb::measure_each: its arguments are the run (the dict of gb::environment, with
+the point's own folder), the temperature, the supply, the tag and the guess (the first point's
+periods t_z and t_t); it prints `point: DICT` and the core_s line.
+
 ### benches/point.sp
 
 The bench point's deck; benches/bench.tcl runs a copy in the run's folder with each point's values on
@@ -228,6 +244,15 @@ settled (about 1 us from idle at slow; doc/failures.md). Prints f_t_mhz and f_z_
 core_tring_frequency (80 to 200 MHz) and core_zring_frequency (28 to 118 MHz), the ranges of the
 rings' own rows. Planted fault core_vbn_open (the Via1 of the core's VBN link left out) must fail
 LVS.
+
+## signoff/process.toml
+
+The correlation study of the process register (doc/process.md), for `signoff sim
+signoff/process.toml trim --corner C` only: the trim bench (benches/trim.tcl) at one-factor process
+points at 1.2 V, 27 C (its trims there, then -20 and 105 C at 1.2 V), with the drawn core extracted
+as in signoff/gadring.toml (make core first). The one-factor points are those that benches/fit.tcl
+fits the process gain on; ss_wcs and ff_bcs are the rows' slow and fast devices and passives at
+1.2 V, checks that are never fitted. It names no row, so it is never given to `signoff run`.
 
 ## Decks of the full configuration (signoff/gadring.toml)
 
@@ -512,3 +537,63 @@ the figures in doc/data/ and the limits of signoff/gadring.limits.toml, signoff/
 signoff/gadring_flow.toml, and the plots doc/datasheet_*.png through gnuplot (datasheet/*.gp);
 with DATASHEET_OUT set it writes them there instead (make datasheet-check, which compares the
 result with doc/datasheet.md). A missing file, figure or row stops it with an error.
+
+## Tests of the benches' code
+
+### tests/bench_dry_run.tcl
+
+Dry runs of the command benches' scripts: each of trim, supply, resolution, curves, model and
+gradient runs whole, with gb::measure answering from a synthetic ring law in place of ngspice (no
+transistor is simulated; the RTL correction and the ring model still run in Icarus). The points
+that gb::measure_each takes at once go through the same law: its children are this script again
+(`--point`), so the launching, the collecting and the order of the points are run too. The gradient
+bench reads the leaf cells' schematics as its netlist and a device table made up here (each MOS of
+gadring_core's instances on a grid), so its table checks and netlist copies run too. It catches a
+script that stops or prints a figure that is not a number before a full run spends minutes of
+simulation on it; the figures themselves are not judged. The conversion and ripple benches
+co-simulate and are left out. Prints a line a bench and "N passed, M failed"; exits non-zero on any
+failure (`tclsh tests/bench_dry_run.tcl`).
+
+### tests/bench_code.tcl
+
+Known-answer tests of the benches' own measurement code (benches/bench.tcl), `tclsh
+tests/bench_code.tcl`: counts from known periods, trims from known counts, the worst picked from
+unequal values in both orders, and logs that are missing, garbled, cut short, at the wrong
+temperature or unsettled, which must fail. The trim and count answers must also be sharp enough that
+a factor of 2 or a swapped sign in the code under test fails them: each such variant is run against
+the same answers and must be caught. Inputs are in tests/cases/bench/ and tests/cases/gradient/ (the
+gradient bench's device table and netlist copies). Prints a line a test and "N passed, M failed";
+exits non-zero on any failure.
+
+### tests/run_rule_tests.tcl
+
+Known-answer tests of layout/rules.tcl on the small layouts in tests/cases/ (Magic lambda, 10 nm),
+`make rule-tests`. Each case: layout, expected exit code (0 pass, 1 violation, 2 missing or
+unreadable), and a pattern that the output must hold. Exits non-zero when any answer is wrong.
+
+## The logic benches
+
+### tb/gadring_ctrl_tb.sv
+
+Logic bench of gadring_ctrl with behavioural rings (clock generators with set half periods that can
+be stopped or stuck), and a check of the correction engine (the process gain and the reading)
+against a plain integer reference, with the project's constants and five more sets. Expected counts:
+N = t_clk edges (both) in W_Z z_clk cycles, 2 W_Z t_z / t_t, within 2; S = z_clk edges (both) in the
+16 clk supply gate, 16 us / (t_z / 2), within 1. Prints one line per case (PASS/FAIL and why), then
+"failures = M", then "N passed, M failed".
+
+### tb/gadring_model_logic_tb.sv
+
+Logic bench of gadring_ctrl driven by the real-number ring model at its typical defaults. Reset test:
+every output is sampled at every clk edge, from reset through two conversions, a reset
+mid-conversion and the conversion after it; any x or z fails. Readings: conversions from idle at
+-20, 27, 60 and 105 C, 1.2 V, with the trim pins at their nominal (typical) values, must read the
+model's own temperature within the 4 C of error_typ. Prints one line per case (PASS/FAIL and why),
+then "failures = M", then "N passed, M failed".
+
+### tb/gadring_model_tb.sv
+
+The model bench's harness: gadring_ctrl against the real-number ring model, one conversion from idle
+for each line of model_in.txt ("temp_c vdd trim_offset trim_slope trim_code_s trim_curv trim_sup_a
+trim_sup_b"). benches/model.tcl writes that file and gadring_model_fit.svh (the ring model with its
+fitted parameters) in its run folder, compiles this with both and reads the "model_result" lines.

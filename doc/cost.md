@@ -66,10 +66,29 @@ bench now stand in a configuration of their own, signoff/gadring_flow.toml, whic
 runs at the same time as signoff/gadring.toml (the flow's output first, then signoff/gadring.toml's
 log, whose last line stays the verdict; `make test` fails if either fails).
 
+**A run's points at once, and the cells' configurations beside the specification.** A full run's
+core-minutes are its points' and conversions', but its wall time is set by the runs that end it:
+signoff starts the runs in the order that the locked rows need them, so the supply bench's six runs
+at -20 and 105 C (ten points each, one after another) started late and ended the run (in the run
+of 7d4c7dd, slow at -20 C alone for its last 18 minutes, one point there taking windows of whole
+beats). A run now measures its first point (27 C, 1.2 V, every other point's guess) and then all its
+other points at once, at most four at a time, each in a folder of its own (gb::measure_each,
+doc/benches.md): the same decks, so the same figures (the supply bench at typ, `signoff sim
+signoff/gadring.toml supply --corner typ --samples 0` on the working tree of 2026-12-26 beside a
+full run: every code and reading of the three runs as in the run of 7d4c7dd; 6 min 15 s wall, 18.9
+core-minutes). A trim run then takes two points' time and a supply run about four, against five and
+ten. `make test` also starts signoff/gadring.toml first and runs the drawn cells' configurations
+and then the flow's beside it, where they ran before it (1 min 45 s in the full run of 7c5e47d).
+The core-minutes do not change. `make curves` on 5774a87: 3 min 26 s against 7 min 9 s on 7c870ca,
+the same points and figures.
+
 ## What is left
 
-The points themselves: about 260 bench points of about 50 s each and seven conversions of about
-14 minutes are some 300 core-minutes before any lever that changes a figure. `make typ` is the
-co-simulated conversion at typ: 12 min 3 s and 13.8 core-minutes in a clean clone of commit 02cc8f7
-(2026-12-25, nothing else running), 22.8 us of both rings at 50 ps steps. Both stay
-on the pending list (cost), with the figures of the full run of record.
+The points themselves: some 290 bench points (the supply bench's 87 among them) and five
+co-simulated conversions. On this session's machine a point costs 33 to 40 s of one core (a trim run of five
+points, 166 s; full run of 7c5e47d), and the whole run about 270 core-minutes, under the issue's
+300 but over CI's 200; the same points cost a third more on the machine of the session before
+(the full run of 7d4c7dd: 369 core-minutes), so the figure moves with the machine. `make typ` is
+the co-simulated conversion at typ: 12 min 3 s and 13.8 core-minutes in a clean clone of commit
+02cc8f7 (2026-12-25, nothing else running), 22.8 us of both rings at 50 ps steps. Both stay on the
+pending list (cost), with the figures of the runs of record (README, Results).

@@ -130,9 +130,10 @@ correction harness gives the same.
   smaller (0.383 and 0.641 C). The correction harness gives one count of N 0.258 C (at 70 C, 1717
   against 1718) and one count of S 0.406 C (at 69 C, 1885 against 1886), and the five steps lie
   within 0.04 C of what those make of the counts' steps. The fast readings lie 4.3 to 5.3 C under
-  the temperature: that is the supply of 1.32 V, the fast corner's supply span (row
-  supply_span_hot_cold, unmet; the supply bench reads 94.16 C at fast, 105 C, 1.32 V in the run of
-  record), and not pulling; their wander from one temperature to the next (up to 0.62 C) is the
+  the temperature: that is the supply of 1.32 V, the fast corner's supply span before the supply
+  term (row supply_span_hot_cold, unmet then; the supply bench read 94.16 C at fast, 105 C, 1.32 V
+  in the CI run of 7c870ca, and reads within 1.3 C of its 1.2 V reading since, doc/supply.md), and
+  not pulling; their wander from one temperature to the next (up to 0.62 C) is the
   counts' quantisation, S's count above all. The readings come from the control logic of commit
   5752ab4 (its correction and constants); the counts are what show pulling.
 - Counted and frequency-derived counts agree within 1 LSB across the crossing at both corners. At

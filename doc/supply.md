@@ -170,5 +170,41 @@ with --reuse on the study's points, 2026-12-26):
 | ss, wcs (check) | 0.85 / 0.53 / 0.87 | +2.36 / +1.27 |
 | ff, bcs (check) | 1.90 / 0.44 / 1.46 | -3.59 / -2.58 |
 
-The rows' own figures come from the supply and trim benches, with floored counts, quantised pins
-and the RTL: README, Results.
+## The rows with the term
+
+From the supply and trim benches, with floored counts, quantised pins and the RTL: the full run of
+7c5e47d (README, Results; `make -o datasheet-check test` in a clean clone, 2026-12-26), beside the
+CI run of 7c870ca before the term (five supplies then, seven now). In C.
+
+| Row | typ | slow | fast | before: typ / slow / fast |
+|---|---|---|---|---|
+| supply_span_hot_cold, -20 C (at most 3) | 1.05 | 0.84 | 1.89 | 8.6 / 9.7 / 10.8 |
+| supply_span_hot_cold, 105 C (at most 3) | 1.24 | 0.87 | 1.28 | 18.8 / 17.9 / 22.2 |
+| supply_span_27 (at most 1) | 0.62 | 0.58 | 0.66 | 0.55 / 1.03 / 1.16 |
+| supply_change (at most 3) | 0.62 | 0.58 | 0.52 | 0.55 / 1.03 / 1.16 |
+| error_corners, -20 C at 1.2 V (-6 to 6) | | +2.36 | -3.55 | +1.27 / -1.43 (slow / fast) |
+| error_corners, 105 C at 1.2 V | | +1.02 | -2.73 | +0.48 / -1.00 |
+| error_typ, 30 samples (-4 to 4) | -2.78 to +2.22 | | | -2.18 to +2.00 |
+| ripple_shift (at most 1.5) | 0.945 | 0.703 | | 0.938 / 0.859 |
+| supply_code_step (at most 0.3) | 0.297 | 0.250 | 0.344 | 0.289 / 0.250 / 0.328 |
+
+The reading at 27 C and 1.2 V is the trims' own and does not move (the term is zero there). The
+rows' spans against the float law's in the fit (the table above, tt, ss with wcs and ff with bcs):
+within 0.05 C at slow, 0.15 C at typ and 0.22 C at fast, the counts' and pins' quantisation.
+
+What the term costs:
+
+- At 1.2 V away from 27 C the slow and fast readings move by 1 to 2 C (error_corners), as the
+  candidates' table says: the term reads the ZTC ring's drift from its 27 C code as supply. Within
+  the 6 C row.
+- Over mismatch the same holds die by die: a die whose ZTC ring falls from 27 to 105 C (the ring's
+  slope mismatch, design review R15) counts a lower S at 105 C, which the term reads as a low rail.
+  On the full run's 30 samples at typical the trim bench's counts and pins give at 105 C -2.78 to
+  +2.22 C, and -2.23 to +1.94 C with the same counts and pins but trim_sup_a and trim_sup_b at 0
+  (tb/corr_file_tb.sv through gb::readings, 2026-12-26): the term adds about a quarter to the
+  worst die at 105 C (sample 18: S 1478 at 105 C against its S27 of 1482). error_typ holds (4 C),
+  but the datasheet's linear error budget at typical, error_typ plus supply_change plus
+  ripple_shift, is now 4.34 C against 4 C (3.66 C before the term): signoff/pending, error_budget.
+  One trim temperature cannot tell the die's drift from its supply; the code expected at the
+  present temperature (x_e above) takes out the drift that process sets, not the mismatch's.
+
