@@ -141,7 +141,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
      - the times of ``make typ``, of one bench point and of one co-simulated conversion, and of the
        full run, recorded in doc/failures.md and the README
      - open: recorded in the README (Results, Cost): each full run's time, core-minutes and each
-       bench's share, and make typ's (11 min 57 s on 01333d6); pending, cost
+       bench's share (the CI run of 903199a: 37 min 43 s, 274 core-minutes), and make typ's
+       (11 min 57 s on 01333d6); pending, cost
    * - R7 the supply code's LSB is worth 0.35 C
      - S counts both z_clk edges (rtl/gadring_ctrl.sv; logic bench supply_code cases); the
        supply bench prints s_step_c, the reading's step for one S count at 27 C, 1.2 V (own row
@@ -194,9 +195,10 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
-     - open: the full run of 7c5e47d took 48 min 55 s and 269 core-minutes on 8 cores (not quiet),
-       the same command on 7d4c7dd 65 min 50 s and 369 on the session machine before, the CI run
-       of 7c870ca 37 min 17 s and 253 (five supplies); each bench's core-minutes, from the core_s that every bench prints, in the
+     - open: the CI run of 903199a took 37 min 43 s and 274 core-minutes on a quiet 8-core
+       machine (the full run of 7c5e47d 48 min 55 s and 269, not quiet; the same command on
+       7d4c7dd 65 min 50 s and 369 on the session machine before; the CI run of 7c870ca 37 min
+       17 s and 253 with five supplies); each bench's core-minutes, from the core_s that every bench prints, in the
        README; the levers tried and the step-cap study that refused the largest in doc/cost.md;
        make typ 11 min 57 s on 01333d6 (pending, cost)
    * - R13 the logic is five times the analog core
@@ -323,7 +325,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        doc/cost.md)
      - met for the flow: in the full run it ran from 1.9 to 15.4 min of a 48 min 55 s run.
        The runs that ended it since, the supply bench's at -20 and 105 C, now measure their points
-       at once (README, Results, Cost)
+       at once: the CI run of 903199a took 37 min 43 s, the flow from 8.2 to 31.0 min beside the
+       specification's 37.7 (README, Results, Cost)
    * - R25 files open with essays
      - the engine's law and machine and the control's crossings in doc/engine.md (the logic
        bench's reference cites it); cells, decks, bench and flow scripts, tests and the

@@ -137,8 +137,14 @@ Cost: CI's budgets are 30 minutes on 8 cores and 200 core-minutes (the issue of 
 hot and cold set a ceiling of 45 minutes and 300 core-minutes for its seven supplies). The full run
 of record above took 48 min 55 s and 269 core-minutes, not quiet. Since it, a run's points after
 its first are measured at once and the cells' configurations run beside the specification
-(doc/cost.md; the same decks, so the same figures); the quiet CI run of that change is recorded
-here once made.
+(doc/cost.md; the same decks, so the same figures). The CI run of commit 903199a (`bash .ci/run`
+with CI=true in a clean clone under the project's folder, empty HOME, nothing else running, 8
+cores, 2026-12-26): exit 0, SIGNOFF OPEN as above, every figure of signoff/gadring.toml the same
+as the run of record's (values.csv compared), in 37 min 43 s and 274 core-minutes: within the
+issue's ceiling, over CI's budgets (pending, cost). signoff/gadring.toml ran from 0.1 to 37.7 min
+(its rows 35.5 min, the five faults 2.1 min); beside it the cells' configurations to 8.2 min and
+the flow from 8.2 to 31.0 min. Each bench's core-minutes there: trim 97.4, supply 57.5,
+conversion 38.7, ripple 25.4, flow 23.1, model 9.7, resolution 3.9; the rest about 18.
 
 `make typ` in a clean clone of commit 01333d6 (empty HOME, nothing else running, 2026-12-25): 11 min
 57 s and 14.4 core-minutes, `make core` and the co-simulated conversion on the drawn core at typ

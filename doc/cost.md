@@ -80,14 +80,17 @@ core-minutes). A trim run then takes two points' time and a supply run about fou
 ten. `make test` also starts signoff/gadring.toml first and runs the drawn cells' configurations
 and then the flow's beside it, where they ran before it (1 min 45 s in the full run of 7c5e47d).
 The core-minutes do not change. `make curves` on 5774a87: 3 min 26 s against 7 min 9 s on 7c870ca,
-the same points and figures.
+the same points and figures. The CI run of 903199a, with both: 37 min 43 s and 274 core-minutes,
+every figure of signoff/gadring.toml as in the full run of 7c5e47d (48 min 55 s and 269, not
+quiet, without them); the specification's configuration ended last, its rows at 35.5 min, the flow
+at 31.0 min beside it.
 
 ## What is left
 
 The points themselves: some 290 bench points (the supply bench's 87 among them) and five
 co-simulated conversions. On this session's machine a point costs 33 to 40 s of one core (a trim run of five
-points, 166 s; full run of 7c5e47d), and the whole run about 270 core-minutes, under the issue's
-300 but over CI's 200; the same points cost a third more on the machine of the session before
+points, 166 s; full run of 7c5e47d), and the whole run about 270 core-minutes (274 in the CI run of 903199a), under the
+issue's 300 but over CI's 200; the same points cost a third more on the machine of the session before
 (the full run of 7d4c7dd: 369 core-minutes), so the figure moves with the machine. `make typ` is
 the co-simulated conversion at typ: 12 min 3 s and 13.8 core-minutes in a clean clone of commit
 02cc8f7 (2026-12-25, nothing else running), 22.8 us of both rings at 50 ps steps. Both stay on the
