@@ -581,7 +581,8 @@ proc gb::readings {vectors folder {tag corr}} {
     return [lmap r [gb::correct $vectors $folder $tag] { lindex $r 0 }]
 }
 
-# The three production trim conversions at 27 C, as bench points: {low high mid}.
+# The three production trim conversions at 27 C as bench points, and the run's other points of specs
+# ({temp vdd tag} each) beside the 1.14 and 1.26 V ones: {low high mid points}.
 proc gb::trim_points {env p {specs {}}} {
     variable T_TRIM
     variable V_TRIM

@@ -37,8 +37,6 @@ namespace eval fit {
         ff_bcs          {mos mos_ff res res_bcs cap cap_bcs hbt hbt_bcs}
     }
     variable DRAWN {}
-    # the supply study's candidate laws (doc/supply.md): label {base terms}
-    variable QMODE [expr {[info exists ::env(FIT_QMODE)] ? $::env(FIT_QMODE) : "nom"}]
     variable NO_H [expr {[info exists ::env(FIT_NO_H)] ? $::env(FIT_NO_H) : 0}]
     variable S_NOM_STUDY 1471
     variable LAM_MEASURED [expr {[info exists ::env(FIT_LAM_MEASURED)] ? $::env(FIT_LAM_MEASURED) : 1}]
@@ -584,6 +582,8 @@ proc fit::supply_study {pts p laws} {
     }
     set q_q [gb::round_even [expr {[lindex [fit::lstsq $rows $rhs] 1] * 2 ** 20}]]
     puts "supply study: the fixed curvature of the law before it, Q_Q = $q_q (LSB 2^-20 count per code^2)"
+    puts [format "supply study: each fitted point's own curvature about its code, averaged: crel = %.3f (the design's 2 k / S27: 2)" \
+              [fit::fit_crel $pts $fitted]]
     set modes [dict create nom [fit::contexts $pts $names [dict merge $p [list Q_Q $q_q]]] \
                    rel [fit::contexts $pts $names $p 2]]
     foreach mode {nom rel} {

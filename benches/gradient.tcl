@@ -302,10 +302,6 @@ proc gb::stage {env folder} {
     }
 }
 
-proc grad::reading_real {point trims p gain} {
-    return [gb::reading_real [dict get $point n_real] [dict get $point s_real] $trims $p $gain]
-}
-
 if {![info exists ::GRADIENT_PROCS_ONLY]} {
 gb::main {
     set run [gb::environment]
@@ -378,14 +374,14 @@ gb::main {
     set results [gb::correct $vectors [dict get $run dir]]
     set gain [lindex $results 0 1]
     set base_floored [lindex $results 0 0]
-    set base [grad::reading_real $mid $trims $p $gain]
+    set base [gb::reading_real [dict get $mid n_real] [dict get $mid s_real] $trims $p $gain]
     puts [format "f_t_mhz = %.5f" [dict get $mid f_t_mhz]]
     puts [format "f_z_mhz = %.5f" [dict get $mid f_z_mhz]]
     set shift [dict create]
     set floored [dict create]
     foreach {tag -} $grad::DIRECTIONS r [lrange $results 1 end] {
         set pt [dict get $points $tag]
-        dict set shift $tag [expr {[grad::reading_real $pt $trims $p $gain] - $base}]
+        dict set shift $tag [expr {[gb::reading_real [dict get $pt n_real] [dict get $pt s_real] $trims $p $gain] - $base}]
         dict set floored $tag [expr {[lindex $r 0] - $base_floored}]
         puts [format "f_t_mhz_%s = %.5f" $tag [dict get $pt f_t_mhz]]
         puts [format "f_z_mhz_%s = %.5f" $tag [dict get $pt f_z_mhz]]

@@ -12,9 +12,9 @@ module gadring_engine #(
     input  logic               ck,           // zring clock
     input  logic               rst_n,        // asynchronous clear; the gain starts on its release
     input  logic               hard_rst_n,   // the chip's reset: clears the datapath registers
-    input  logic signed [19:0] trim_offset,  // C27, LSB 2^-6 count  (the three pins: read while the
-    input  logic signed [15:0] trim_slope,   // k, LSB 2^-12 count per S LSB      gain is computed,
-    input  logic        [11:0] trim_code_s,  // S27, the process register         then no more)
+    input  logic signed [19:0] trim_offset,  // C27, LSB 2^-6 count (read while the gain is computed)
+    input  logic signed [15:0] trim_slope,   // k, LSB 2^-12 count per S LSB (the same)
+    input  logic        [11:0] trim_code_s,  // S27, the process register (the same, and at each reading)
     input  logic signed [15:0] trim_curv,    // QD, LSB 2^-20 count per S LSB^2 (static: read at each reading)
     input  logic signed [15:0] trim_sup_a,   // A, LSB 2^-22 per S LSB
     input  logic signed [15:0] trim_sup_b,   // B, LSB 2^-22 per S LSB per unit of z
@@ -22,7 +22,7 @@ module gadring_engine #(
     input  logic        [11:0] n,            // tring count (held from counts_ok to done)
     input  logic        [11:0] s,            // supply code
     output logic        [14:0] gain,         // process gain, LSB 2^-14, from const_ok until the reading
-    output logic               const_ok,     // the die's constants are final (the pins are read no more)
+    output logic               const_ok,     // the gain is final (trim_offset and trim_slope are read no more)
     output logic               done,         // temp is final (set once until rst_n)
     output logic signed [15:0] temp          // LSB 2^-7 C, while done
 );
@@ -138,8 +138,8 @@ module gadring_engine #(
     assign t36 = 27'(p >>> 36);
     assign t37 = 27'(p >>> 37);
     // a product (c = 2) as the next operand, its low bits cleared where the law truncates it:
-    // (S27 - S_NOM)^2 >> 7, << 7; (u << 8) >> 19, << 19, that is u >> 11, << 19; (p_t^2 << 2)
-    // >> 8, << 8, that is p_t^2 >> 6, << 8
+    // (u << 8) >> 19, << 19, that is u >> 11, << 19; (p_t^2 << 2) >> 8, << 8, that is p_t^2 >> 6,
+    // << 8
     logic [35:0] pm, pmask;
     assign pmask = (st == L_P5) ? 36'h7ffff : (st == L_P9) ? 36'hff : 36'h0;
     assign pm    = p[55:20] & ~pmask;

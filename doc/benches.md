@@ -179,7 +179,11 @@ writes its constants into build/fit/, never over rtl/. It derives:
 - The pins' nominal values: typical's own production pins.
 
 It writes the file with a header naming this generator and the run; the file is committed.
-benches/crossings.tcl uses its corner set-up (fit::setup, fit::points).
+benches/crossings.tcl uses its corner set-up (fit::setup, fit::points). Three environment variables
+serve the study alone and are unset for the design's fit: FIT_POINTS names the file that the
+points go into (build/fit/points.txt); FIT_NO_H=1 fits the candidates' map without its quadratic
+term H; FIT_LAM_MEASURED=0 takes the design law's 1 / L27^2 from the process codes in place of the
+die's measured L27 (the candidate "Lam from the codes" of doc/supply.md).
 
 ### benches/zring_split.sp
 
