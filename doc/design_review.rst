@@ -14,12 +14,11 @@ plan, with the test or run that answers it and its state:
 
 Figures name the run that made them. "Full run" is ``make -o datasheet-check test`` of commit
 7c5e47d (``signoff run`` of signoff/gadring.toml and signoff/gadring_flow.toml, in a clean clone,
-2026-12-26) named in the README's results; rows that this file does not say were run again keep the
-figures of the earlier runs that they name (58ef5b5's full run, 2026-12-25, where a row says "full
-run of 58ef5b5"). "Fit run" is ``benches/fit.tcl`` (the header of rtl/gadring_params.svh names its
+2026-12-26) named in the README's results; other figures name their own runs. "Fit run" is ``benches/fit.tcl`` (the header of rtl/gadring_params.svh names its
 date); single-bench runs are ``signoff sim signoff/gadring.toml
 BENCH --corner C``; "crossings" is ``benches/crossings.tcl`` (doc/crossings.md, 2026-12-25); zring block decks
-are benches/zring_*.sp. Every figure is from the schematic unless it says "extracted".
+are benches/zring_*.sp. The full run, the CI runs since 7c870ca and the fit run simulate the drawn
+core extracted flat; the other figures say whether they are from the schematic or extracted.
 
 Start-up: the design has no feedback amplifier and no self-biased block. The bias is fed from the
 supply through rppd, so it has no zero-current state; both rings start from EN alone. The run that

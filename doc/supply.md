@@ -172,9 +172,10 @@ with --reuse on the study's points, 2026-12-26):
 
 ## The rows with the term
 
-From the supply and trim benches, with floored counts, quantised pins and the RTL: the full run of
-7c5e47d (README, Results; `make -o datasheet-check test` in a clean clone, 2026-12-26), beside the
-CI run of 7c870ca before the term (five supplies then, seven now). In C.
+From the supply and trim benches, with floored counts, quantised pins and the RTL, on the drawn
+core extracted flat: the full run of 7c5e47d (README, Results; `make -o datasheet-check test` in a
+clean clone, 2026-12-26; the CI run of 903199a gave the same figures), beside the CI run of 7c870ca
+before the term (five supplies then, seven now). In C.
 
 | Row | typ | slow | fast | before: typ / slow / fast |
 |---|---|---|---|---|
