@@ -194,8 +194,8 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
    * - R12 CI would not finish on a 2-core machine; its record was taken on a loaded one
      - each full run timed with nothing else running, its time and core-minutes and each bench's
        share in the README
-     - open: the CI run of 903199a took 37 min 43 s and 274 core-minutes on a quiet 8-core
-       machine (the full run of 7c5e47d 48 min 55 s and 269, not quiet; the same command on
+     - open: the CI runs of 903199a and 710f05d took 37 min 43 s and 274 core-minutes, and
+       41 min 49 s and 286, on a quiet 8-core machine (the full run of 7c5e47d 48 min 55 s and 269, not quiet; the same command on
        7d4c7dd 65 min 50 s and 369 on the session machine before; the CI run of 7c870ca 37 min
        17 s and 253 with five supplies); each bench's core-minutes, from the core_s that every bench prints, in the
        README; the levers tried and the step-cap study that refused the largest in doc/cost.md;

@@ -144,7 +144,11 @@ as the run of record's (values.csv compared), in 37 min 43 s and 274 core-minute
 issue's ceiling, over CI's budgets (pending, cost). signoff/gadring.toml ran from 0.1 to 37.7 min
 (its rows 35.5 min, the five faults 2.1 min); beside it the cells' configurations to 8.2 min and
 the flow from 8.2 to 31.0 min. Each bench's core-minutes there: trim 97.4, supply 57.5,
-conversion 38.7, ripple 25.4, flow 23.1, model 9.7, resolution 3.9; the rest about 18.
+conversion 38.7, ripple 25.4, flow 23.1, model 9.7, resolution 3.9; the rest about 18. The CI run
+of 710f05d (the review's comment and script mends after it, the same conditions): exit 0, the
+same figures again, 41 min 49 s and 286 core-minutes (trim 107.7, supply 58.2, conversion 38.8,
+ripple 26.0, flow 22.6, model 10.5, resolution 3.9): the same points, a tenth dearer; the machine's
+own spread between two quiet runs.
 
 `make typ` in a clean clone of commit 01333d6 (empty HOME, nothing else running, 2026-12-25): 11 min
 57 s and 14.4 core-minutes, `make core` and the co-simulated conversion on the drawn core at typ

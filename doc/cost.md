@@ -83,7 +83,8 @@ The core-minutes do not change. `make curves` on 5774a87: 3 min 26 s against 7 m
 the same points and figures. The CI run of 903199a, with both: 37 min 43 s and 274 core-minutes,
 every figure of signoff/gadring.toml as in the full run of 7c5e47d (48 min 55 s and 269, not
 quiet, without them); the specification's configuration ended last, its rows at 35.5 min, the flow
-at 31.0 min beside it.
+at 31.0 min beside it. The CI run of 710f05d, the same points: 41 min 49 s and 286 core-minutes,
+the spread between two quiet runs on one machine.
 
 ## What is left
 
