@@ -335,6 +335,10 @@ slow and fast: rows conversion_time and count_agreement), and the crossings show
        this one's: rtl/, tb/, benches/, tests/, datasheet/, flow/, signoff/*.toml, the Makefile,
        .ci/run); the specification itself has no Style paragraph, so the house style is the
        developers' guide's; to be read at the next review
+   * - The supply figures and the 4 C headline
+     - README and datasheet wording
+     - met: supply figures named one trim's, supply_span_27 failing for other trims; 4 C named
+       the 30-sample run's; a typical die beyond -4 C noted
    * - Planted faults
      - replica_length_slip (circuit, tests/faults/replica_length_slip.patch, caught by
        zring_frequency), bias_rppd_length (circuit, tests/faults/bias_rppd_length.patch, caught by

@@ -2,15 +2,16 @@
 
 Gadring is an on-die temperature sensor for a 100G optical-link transceiver on IHP SG13G2. It runs
 from the noisy 1.2 V core rail that it shares with the SerDes logic, converts at 50 kS/s (18 bench
-clocks a conversion at 1 MHz, 19.5 from idle), reads within 4 C after one trim at 27 C, and gives a
-supply code with every reading. A zero-temperature-coefficient (ZTC) reference ring gates the count
-of a temperature ring; its own count against the bench clock is the supply code; and a trimmed
-linear correction removes what supply dependence is left. The rings are also the process sensor:
-the supply code of the production conversion at 27 C is stored (the process register, pin
-trim_code_s), and the reading's gain is compensated with it (doc/process.md). The supply that the
-slope trim leaves away from 27 C is taken out by a term in the reading and the supply code's
-distance from the die's own, scaled by the ZTC ring's own supply law measured at the trim
-(doc/supply.md): three more fused pins, computed by production from its three conversions.
+clocks a conversion at 1 MHz, 19.5 from idle), reads within 4 C after one trim at 27 C over the
+30-sample mismatch run at typical, and gives a supply code with every reading. A
+zero-temperature-coefficient (ZTC) reference ring gates the count of a temperature ring; its own
+count against the bench clock is the supply code; and a trimmed linear correction removes what
+supply dependence is left. The rings are also the process sensor: the supply code of the production
+conversion at 27 C is stored (the process register, pin trim_code_s), and the reading's gain is
+compensated with it (doc/process.md). The supply that the slope trim leaves away from 27 C is taken
+out by a term in the reading and the supply code's distance from the die's own, scaled by the ZTC
+ring's own supply law measured at the trim (doc/supply.md): three more fused pins, computed by
+production from its three conversions.
 
 ```
               VDD (1.08 to 1.32 V, noisy core rail)
@@ -40,13 +41,13 @@ distance from the die's own, scaled by the ZTC ring's own supply law measured at
 
 Run of record for the figures: `make -o datasheet-check test` (the tests of the measurement code,
 the drawn cells' configurations, `signoff run signoff/gadring.toml` and `signoff run
-signoff/gadring_flow.toml`; the datasheet check left out, whose data this run made) in a clean
-clone of commit 7c5e47d under the project's folder, 2026-12-26, empty HOME: exit 0, last line
-SIGNOFF OPEN (supply_code_step at fast the one row that fails, on the pending list), the flow's
-SIGNOFF PASS, the lock compared (PASS). Every transistor bench simulates the drawn core, extracted
-flat: both rings, the bias and both buffers with their routes (The drawn core, below). In
-parentheses: the CI run of 7c870ca, before the supply term (issue of the supply when hot and
-cold, doc/supply.md).
+signoff/gadring_flow.toml`; the datasheet check left out, whose data this run made) in a clean clone
+of commit 7c5e47d under the project's folder, 2026-12-26, empty HOME: exit 0, last line SIGNOFF OPEN
+(supply_code_step at fast the one row that fails, on the pending list), the flow's SIGNOFF PASS, the
+lock compared (PASS). Every transistor bench simulates the drawn core, extracted flat: both rings,
+the bias and both buffers with their routes (The drawn core, below). In parentheses: the CI run of
+7c870ca, before the supply term (issue of the supply when hot and cold, doc/supply.md). The supply
+rows are one production trim's, with one conversion at each supply.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -59,7 +60,7 @@ cold, doc/supply.md).
 | resolution | at most 0.5 C/LSB | 0.238 C/LSB (0.238) | slow, 105 C | met |
 | power | at most 200 uW | 78.4 uW (78.4) | typ, 27 C | met |
 | model_agreement | at most 1 C | 0.297 C (0.289; largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
-| supply_span_27 (stretch) | at most 1 C | 0.62 typ, 0.58 slow, 0.66 fast (0.55, 1.03, 1.16 over five supplies) | 27 C, seven supplies 1.08 to 1.32 V | met |
+| supply_span_27 (stretch) | at most 1 C | 0.62 typ, 0.58 slow, 0.66 fast (0.55, 1.03, 1.16 over five supplies) | 27 C, seven supplies 1.08 to 1.32 V | met by this trim; failing for other trims of the same die, whose one-count quantisation in the trim conversions takes it over 1 C |
 | supply_span_hot_cold (stretch) | at most 3 C | -20 C: 1.05 typ, 0.84 slow, 1.89 fast; 105 C: 1.24, 0.87, 1.28 (-20 C: 8.6, 9.7, 10.8; 105 C: 18.8, 17.9, 22.2 over five supplies) | -20, 105 C, seven supplies | met |
 | logic_bench (own) | 0 failures | 0 of 59 cases | RTL benches (behavioural rings; ring model) | met |
 | count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 0 fast (1, 1, 0) | every corner | met |

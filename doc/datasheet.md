@@ -8,7 +8,8 @@ specification's rows come from the full run of 7c5e47d (2026-12-26); the curves 
 
 Gadring is an on-die temperature sensor for a 100G optical-link transceiver on IHP SG13G2. It
 runs from the noisy 1.2 V core rail, converts at 50 kS/s (18 clocks of a 1 MHz bench clock, 19.5
-from idle), reads within 4 C after one trim at 27 C, and gives a supply code with every reading.
+from idle), reads within 4 C after one trim at 27 C over the 30-sample mismatch run at typical,
+and gives a supply code with every reading.
 A temperature ring (a long-channel inverter ring, gadring_tring) runs faster when cold; a
 current-starved ring whose starving devices sit at their zero-temperature-coefficient (ZTC) gate
 voltage (gadring_zring, biased by gadring_zbias: an rppd resistor into a diode-connected replica,
@@ -136,6 +137,9 @@ The reading after trim against the supply, 1.08 to 1.32 V in 40 mV steps, at eac
 supply bench, benches/supply.tcl, in the full run of 7c5e47d (2026-12-26)): the least-squares slope, the span (max minus min
 of the seven readings), the change over 1.08, 1.2 and 1.32 V alone, the bow (the mean of the two
 ends less the 1.2 V reading) and the move of the reading for one supply-code count at 1.2 V.
+These supply figures, and the supply rows and error budget term below, are one production trim's,
+with one conversion at each supply; supply_span_27 (stretch) is met by that trim but fails for
+other trims of the same die, whose one-count quantisation in the trim conversions takes it over 1 C.
 
 | Corner | Temperature | Slope, 1.08 to 1.32 V | Span | Change, 1.08 / 1.2 / 1.32 V | Bow | One S count |
 |---|---|---|---|---|---|---|
@@ -202,8 +206,10 @@ process gain leaves (the ZTC ring's temperature coefficient moves with process; 
 and the ZTC ring's drift from its 27 C code, which the supply term reads as supply (doc/supply.md).
 At typical the mismatch of the ZTC ring's temperature coefficient is most of it (its chord from 27
 to 105 C: design review R15), and the supply term reads that ring's drift as supply too, which
-adds about a quarter at 105 C (signoff/pending, error_budget). The model term applies to readings made with the
-real-number model (model/), not to the chip's.
+adds about a quarter at 105 C (signoff/pending, error_budget). The 30-sample worst is therefore no
+bound on typical dies: a typical die outside that run was seen reading beyond -4 C at 105 C, from
+the ZTC ring's slope mismatch. The model term applies to readings made with the real-number model
+(model/), not to the chip's.
 
 ## Layout
 
