@@ -60,7 +60,7 @@ rows are one production trim's, with one conversion at each supply.
 | resolution | at most 0.5 C/LSB | 0.238 C/LSB (0.238) | slow, 105 C | met |
 | power | at most 200 uW | 78.4 uW (78.4) | typ, 27 C | met |
 | model_agreement | at most 1 C | 0.297 C (0.289; largest of -10, 5, 15, 45, 70, 90 C) | typ, 1.2 V | met |
-| supply_span_27 (stretch) | at most 1 C | 0.62 typ, 0.58 slow, 0.66 fast (0.55, 1.03, 1.16 over five supplies) | 27 C, seven supplies 1.08 to 1.32 V | met by this trim; failing for other trims of the same die, whose one-count quantisation in the trim conversions takes it over 1 C |
+| supply_span_27 (stretch) | at most 1 C | 0.62 typ, 0.58 slow, 0.66 fast (0.55, 1.03, 1.16 over five supplies) | 27 C, seven supplies 1.08 to 1.32 V | met by this trim; failing for other trims of the same die, whose one-count quantisation in the trim conversions takes it over 1 C (trims of the nominal die at other ring phases, extracted core: not a run of this project) |
 | supply_span_hot_cold (stretch) | at most 3 C | -20 C: 1.05 typ, 0.84 slow, 1.89 fast; 105 C: 1.24, 0.87, 1.28 (-20 C: 8.6, 9.7, 10.8; 105 C: 18.8, 17.9, 22.2 over five supplies) | -20, 105 C, seven supplies | met |
 | logic_bench (own) | 0 failures | 0 of 59 cases | RTL benches (behavioural rings; ring model) | met |
 | count_agreement (own) | at most 1 LSB | 1 typ, 1 slow, 0 fast (1, 1, 0) | every corner | met |

@@ -137,9 +137,11 @@ The reading after trim against the supply, 1.08 to 1.32 V in 40 mV steps, at eac
 supply bench, benches/supply.tcl, in the full run of 7c5e47d (2026-12-26)): the least-squares slope, the span (max minus min
 of the seven readings), the change over 1.08, 1.2 and 1.32 V alone, the bow (the mean of the two
 ends less the 1.2 V reading) and the move of the reading for one supply-code count at 1.2 V.
-These supply figures, and the supply rows and error budget term below, are one production trim's,
-with one conversion at each supply; supply_span_27 (stretch) is met by that trim but fails for
-other trims of the same die, whose one-count quantisation in the trim conversions takes it over 1 C.
+These supply figures, and the supply rows and the error budget's supply term below, are one
+production trim's, with one conversion at each supply; supply_span_27 (stretch) is met by that trim
+but fails for other trims of the same die, whose one-count quantisation in the trim conversions
+takes it over 1 C (trims of the nominal die at other ring phases, extracted core: not a run of this
+project).
 
 | Corner | Temperature | Slope, 1.08 to 1.32 V | Span | Change, 1.08 / 1.2 / 1.32 V | Bow | One S count |
 |---|---|---|---|---|---|---|
@@ -208,7 +210,8 @@ At typical the mismatch of the ZTC ring's temperature coefficient is most of it 
 to 105 C: design review R15), and the supply term reads that ring's drift as supply too, which
 adds about a quarter at 105 C (signoff/pending, error_budget). The 30-sample worst is therefore no
 bound on typical dies: a typical die outside that run was seen reading beyond -4 C at 105 C, from
-the ZTC ring's slope mismatch. The model term applies to readings made with the real-number model
+the ZTC ring's slope mismatch (a larger mismatch run at typical, trimmed the production way, read
+at 1.2 V: not a run of this project). The model term applies to readings made with the real-number model
 (model/), not to the chip's.
 
 ## Layout
